@@ -1,0 +1,134 @@
+* vco testbench: vco_bias and vco at one band and one vctrl
+* ----------------------------------------------------------------------------
+* vco.sp  Oscillation frequency, swing and current at one point
+* ----------------------------------------------------------------------------
+.include vco_bias.sp
+.include vco.sp
+.include cml_div2.sp
+
+.param band  = 7
+.param vctrl = 0.6
+
+.options method=trap
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The core and the bias have their own sources so that the tail current can be
+* read from the core supply alone.
+Vcore vdd_core 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vdiv  vdd_div  0 {vdd}
+
+* bias current
+Ivco  vdd_bias i_vco 50u
+Rivco vdd_bias i_vco 1meg
+
+* enable
+Ven   en_src 0 {vdd}
+Ren   en_src en 1k
+
+* ----------------------------------------------------------------------------
+* Control inputs
+* ----------------------------------------------------------------------------
+Vband0 bit0 0 {vdd*(band-2*floor(band/2))}
+Vband1 bit1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vband2 bit2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vband3 bit3 0 {vdd*floor(band/8)}
+Rband0 bit0 band0 1k
+Rband1 bit1 band1 1k
+Rband2 bit2 band2 1k
+Rband3 bit3 band3 1k
+
+Vctl  vctrl_src 0 {vctrl}
+Rctl  vctrl_src vctrl 1k
+
+* The loop filter puts the rest of C2 (0.54 pF less the 0.24 pF of the
+* varactors) on vctrl, which holds down the ripple at twice the frequency.
+XC2   vctrl 0 cap_cmim w=14u l=14u
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+Xbias i_vco en tail_gate vdd_bias 0 vco_bias
+Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
+
+* divider load and wire
+Idiv  vdd_div i_div 50u
+Ridiv vdd_div i_div 1meg
+Xdiv  outp outn ip in qp qn i_div vdd_div 0 cml_div2
+XCwp  outp 0 cparasitic c=5f
+XCwn  outn 0 cparasitic c=5f
+
+* kick
+.ic v(outp)=0.6405 v(outn)=0.6395
+
+* ----------------------------------------------------------------------------
+* Coil alone
+* ----------------------------------------------------------------------------
+Xcoil coilp coiln 0 coil_2n
+Icoil coiln coilp dc 0 ac 1
+Rcoil coiln 0 1g
+
+.control
+ac lin 1 4.8g 4.8g
+let zcoil = v(coilp) - v(coiln)
+let coil_q = imag(zcoil) / real(zcoil)
+echo coil_q = $&coil_q
+
+tran 4p 16n 0 4p
+
+* frequency over 20 cycles after 6 ns
+let vdiff = v(outp) - v(outn)
+let t1 = -1
+let t2 = -1
+meas tran t1 when vdiff=0 rise=1 td=6n
+meas tran t2 when vdiff=0 rise=21 td=6n
+if t2 <= t1
+  echo Error: fewer than 20 cycles after settling
+  quit 1
+end
+
+* Every measurement starts from an impossible value, so a failed one is caught.
+let vmax = -99
+let vmin = 99
+let vavgp = -99
+let vavgn = -99
+let dmax = -99
+let icore = 1
+let ibias = 1
+meas tran vmax max v(outp) from=$&t1 to=$&t2
+meas tran vmin min v(outp) from=$&t1 to=$&t2
+meas tran vavgp avg v(outp) from=$&t1 to=$&t2
+meas tran vavgn avg v(outn) from=$&t1 to=$&t2
+meas tran dmax max vdiff from=$&t1 to=$&t2
+meas tran icore avg i(vcore) from=$&t1 to=$&t2
+meas tran ibias avg i(vbias) from=$&t1 to=$&t2
+if (vmax < -9) | (vmin > 9) | (vavgp < -9) | (vavgn < -9) | (dmax < -9) | (icore > 0) | (ibias > 0)
+  echo Error: a measurement failed
+  quit 1
+end
+
+* start-up, first time the difference reaches 90 % of its final peak
+let threshold = 0.9 * dmax
+let tstart = -1
+meas tran tstart when vdiff=$&threshold rise=1
+if tstart < 0
+  echo Error: start-up not seen
+  quit 1
+end
+
+let freq_ghz = 20 / (t2 - t1) / 1e9
+let swing = vmax - vmin
+let vcm = (vavgp + vavgn) / 2
+let tail_ma = -icore * 1e3
+let power_mw = -(icore + ibias) * v(vdd_core)[0] * 1e3
+let startup_ns = tstart * 1e9
+echo freq_ghz = $&freq_ghz
+echo swing = $&swing
+echo vcm = $&vcm
+echo tail_ma = $&tail_ma
+echo power_mw = $&power_mw
+echo startup_ns = $&startup_ns
+.endc
+.end

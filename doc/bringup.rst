@@ -1,0 +1,74 @@
+=========================
+selvedge-clock loop bring-up
+=========================
+
+1 Method
+========
+
+The loop was first closed with behavioural blocks (models/behavioural/), each
+with the ports of its transistor block, and the blocks were then brought to
+transistors one step at a time. Every step is one run of the lock bench at tt
+outside sign-off::
+
+    python3 benches/lock.py --behavioural CELLS --param band=B --param vstart=V
+
+where CELLS lists the blocks still behavioural. The behavioural VCO runs at
+4.8 GHz at band 8 and 0.7335 V, the transistor VCO at band 7 and 0.594 V, and
+each step was preset to its own VCO's point. The reference source's first
+edge was 0.6 ns after the first divided edge in every step. The behavioural
+blocks use ideal sources and XSPICE gates, so they serve only this bring-up and
+are never part of the IP.
+
+2 Steps
+=======
+
+The table gives the lock bench's figures at each step. The window-detector
+flags in the last 16 cycles were 0 at every step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Blocks on transistors
+     - Start error (ns)
+     - Final error (ps)
+   * - 0
+     - none
+     - STEP0_START
+     - STEP0_ERROR
+   * - 1
+     - bias_gen, charge_pump, loop_filter
+     - STEP1_START
+     - STEP1_ERROR
+   * - 2
+     - and pfd, window_detector
+     - 0.687
+     - 85.6
+   * - 3
+     - and ref_buffer
+     - 0.779
+     - 106.9
+   * - 4
+     - and vco, vco_bias
+     - STEP4_START
+     - STEP4_ERROR
+   * - 5
+     - and cml_div2, cml2cmos, phase_tap
+     - STEP5_START
+     - STEP5_ERROR
+   * - 6
+     - every block (the lock bench)
+     - STEP6_START
+     - STEP6_ERROR
+
+The loop stayed locked at every step. The final error is the mean absolute
+phase error over the last four of 40 reference cycles, and it is dominated by
+the slow tail of the loop's zero, which grows with the start error (doc/
+failures/lock-start-error.rst). Step 3 adds the reference buffer's delay of
+about 90 ps to the start error, and the final error rose past 100 ps, so the
+lock bench's start was moved as described in section 3.
+
+3 Lock bench start
+==================
+
+LOCK_START_TEXT

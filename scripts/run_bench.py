@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# run_bench.py  Run one ngspice bench deck at one corner
+# ----------------------------------------------------------------------------
+"""Usage: run_bench.py DECK [--corner tt] [--out FOLDER] [--param NAME=VALUE ...]
+
+The deck is a plain ngspice deck with a title line and no model cards. The
+corner's kit models, temperature and vdd are put in after the title, the
+kit's standard cells and the project's circuits are on the search path, and
+ngspice runs in a folder of its own. Exit status is non-zero when ngspice
+reports an error.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
+                    r"Unable to open|no such command|Too (few|many) parameters", re.M)
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+def corners():
+    table = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner, seed=1):
+    process = corner["process"]
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"),
+                ("RES", f"res_{corner.get('res', 'typ')}"), ("CAP", f"cap_{corner.get('cap', 'typ')}"),
+                ("HBT", f"hbt_{corner.get('hbt', 'typ')}"),
+                ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
+    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections]
+    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
+              f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi),
+             f"setcs sourcepath = ( $sourcepath {ROOT / 'circuits'} {ROOT / 'benches'} {MODELS} )"]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def run(deck, corner_name="tt", out=None, params=()):
+    corner = corners()[corner_name]
+    folder = Path(out or ROOT / "build/benches" / f"{Path(deck).stem}-{corner_name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+
+    # Parameters from the command line go after the deck's own, since the last .param wins.
+    title, *body = Path(deck).read_text().rstrip().split("\n")
+    if body and body[-1].strip().lower() == ".end":
+        body.pop()
+    extra = [f".param {param}" for param in params]
+    (folder / "deck.sp").write_text("\n".join([title, header(corner), *body, *extra, ".end", ""]))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    failed = ERRORS.findall(text)
+    return folder, text, done.returncode or bool(failed)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out")
+    parser.add_argument("--param", action="append", default=[])
+    args = parser.parse_args()
+    folder, text, failed = run(args.deck, args.corner, args.out, args.param)
+    sys.stdout.write(text)
+    if failed:
+        print(f"run_bench: ngspice failed, see {folder}/run.log", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
