@@ -26,7 +26,7 @@ from selvedge.waves import MeasurementError, crossings, read_wrdata  # noqa: E40
 
 CYCLES = 40
 START_ERROR = 0.6e-9
-PRE_RUN = 18e-9
+PRE_RUN = 24e-9
 FREF = 150e6
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
               "vco", "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
@@ -119,7 +119,7 @@ def main():
 
     with open(folder / "cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "vctrl_v", "flag_next"])
+        writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "vctrl_mid_cycle_v", "flag_next"])
         for cycle in range(CYCLES):
             writer.writerow([cycle, f"{result.ref_edges[cycle] * 1e9:.4f}", f"{result.phase_error[cycle] * 1e12:.2f}",
                              f"{result.vctrl[cycle]:.4f}", int(result.flags[cycle])])

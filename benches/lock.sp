@@ -18,7 +18,7 @@
 .param tenable = 1
 .param tstop  = 14n
 .param band   = 7
-.param vstart = 0.618
+.param vstart = 0.65
 
 * ---- supplies and bias ----------------------------------------------------
 vdd     vdd 0 {vdd}

@@ -14,8 +14,9 @@ outside sign-off::
 
 where CELLS lists the blocks still behavioural. The behavioural VCO runs at
 4.8 GHz at band 8 and 0.7335 V, the transistor VCO at band 7 and 0.594 V, and
-each step was preset to its own VCO's point. The reference source's first
-edge was 0.6 ns after the first divided edge in every step. The behavioural
+each step was preset to its own VCO's point. Every step used the lock bench's
+own start (section 3), with div leading the first counted reference edge by
+0.6 ns at the sources. The behavioural
 blocks use ideal sources and XSPICE gates, so they serve only this bring-up and
 are never part of the IP.
 
@@ -71,4 +72,20 @@ lock bench's start was moved as described in section 3.
 3 Lock bench start
 ==================
 
-LOCK_START_TEXT
+The pump is held off while the VCO and dividers start, as it is in the
+controller's search, and vctrl and the C1 plate are preset by initial
+condition. A first run of 24 ns with the pump off finds a divided edge that
+follows a whole reference period. The lock run then starts the reference
+after the first divided edge, so that the PFD pairs each reference edge with
+the divided edge before it, and places the reference so that div leads the
+first counted reference edge by 0.6 ns at the sources. The pump is enabled
+1.5 ns after the reference edge one period earlier. The counted cycles begin
+at the first reference edge after that, and the start error is measured there
+at the PFD inputs, where the reference buffer's delay adds to it.
+
+An earlier form of the bench held the reference low until its first edge and
+placed that edge 1 ns after the first divided edge. The first divided edge
+comes from the dividers' start-up, not from a whole count of 32 VCO cycles,
+and the run reported a 0.78 ns start while the error one cycle later was only
+0.18 ns. The first reference edge is now placed after a regular divided edge,
+and the earlier cycles, with the pump off, are not counted.

@@ -52,7 +52,7 @@ def lock_run(waves, vdd, period, cycles=40, start=0.0):
     detector's output), vctrl, and supply current and voltage of the macro (i_vdd, v_vdd; i_vdd is
     ngspice's source current, negative while the macro draws). The run must hold cycles + 1 reference
     edges after start. The flag register updates on each reference edge, so the flag of cycle k is read half a period
-    after edge k + 1.
+    after edge k + 1, and vctrl half a period after each counted edge, clear of the PFD's pulses.
     """
     time = waves["time"]
     ref_edges = crossings(time, waves["ref"], vdd / 2)
@@ -69,7 +69,7 @@ def lock_run(waves, vdd, period, cycles=40, start=0.0):
     errors = pair_edges(ref_edges[:cycles], div_edges, period)
     samples = value_at(time, waves["flag"], ref_edges[1:] + period / 2)
     flags = logic_levels(samples, vdd, "flag")
-    vctrl = value_at(time, waves["vctrl"], ref_edges[:cycles])
+    vctrl = value_at(time, waves["vctrl"], ref_edges[:cycles] + period / 2)
     supply = -waves["i_vdd"] * waves["v_vdd"]
     power = mean_over(time, supply, ref_edges[cycles - 16], ref_edges[cycles])
     if power <= 0:
