@@ -23,51 +23,70 @@ are never part of the IP.
 2 Steps
 =======
 
-The table gives the lock bench's figures at each step. The window-detector
-flags in the last 16 cycles were 0 at every step.
+The table gives the lock bench's figures at each step, with the preset band
+and vctrl of the step's VCO. The window-detector flags in the last 16 cycles
+were 0 at every step.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Blocks on transistors
+     - Preset
      - Start error (ns)
      - Final error (ps)
    * - 0
      - none
-     - STEP0_START
-     - STEP0_ERROR
+     - band 8, 0.7335 V
+     - 0.686
+     - 56.6
    * - 1
      - bias_gen, charge_pump, loop_filter
-     - STEP1_START
-     - STEP1_ERROR
+     - band 8, 0.7335 V
+     - 0.687
+     - 85.7
    * - 2
      - and pfd, window_detector
-     - 0.687
-     - 85.6
+     - band 8, 0.7335 V
+     - 0.688
+     - 69.5
    * - 3
      - and ref_buffer
-     - 0.779
-     - 106.9
+     - band 8, 0.7335 V
+     - 0.781
+     - 93.9
    * - 4
      - and vco, vco_bias
-     - STEP4_START
-     - STEP4_ERROR
+     - band 7, 0.618 V
+     - 0.780
+     - 0.7
    * - 5
      - and cml_div2, cml2cmos, phase_tap
-     - STEP5_START
-     - STEP5_ERROR
+     - band 7, 0.618 V
+     - 0.773
+     - 73.4
    * - 6
-     - every block (the lock bench)
-     - STEP6_START
-     - STEP6_ERROR
+     - every block
+     - band 7, 0.618 V
+     - 0.756
+     - 62.7
+   * - 7
+     - every block, the lock bench as committed
+     - band 7, 0.65 V
+     - 0.731
+     - 42.8
 
 The loop stayed locked at every step. The final error is the mean absolute
 phase error over the last four of 40 reference cycles, and it is dominated by
 the slow tail of the loop's zero, which grows with the start error (doc/
 failures/lock-start-error.rst). Step 3 adds the reference buffer's delay of
-about 90 ps to the start error, and the final error rose past 100 ps, so the
-lock bench's start was moved as described in section 3.
+about 90 ps to the start error, which shows in the final error. In step 4 the
+behavioural divider put no load on the tank, so vctrl settled near 0.47 V,
+well below its preset, and that step's small final error is not comparable
+with the others. Step 6 settled
+near 0.65 V on vctrl rather than at 0.618 V, so the committed bench presets
+0.65 V (doc/failures/lock-preset.rst). Step 7 is the sign-off run of the lock
+bench.
 
 3 Lock bench start
 ==================

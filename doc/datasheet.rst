@@ -149,3 +149,47 @@ crossover near 4 MHz.
      - 210 MHz/V
    * - control window
      - 0.3 V to vdd - 0.3 V
+
+5 Lock and power
+================
+
+The whole PLL, every block on transistors, locks at tt in one ngspice run of
+the lock bench (benches/lock.sp and benches/lock.py, run by `signoff run` and
+by `make lock`). The bench presets band 7 and vctrl 0.65 V, holds the pump
+off while the VCO and dividers start, and enables it one reference cycle
+before the first counted edge, at which div leads the reference. The figures
+of the sign-off run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - phase error at the first counted reference edge
+     - 0.731 ns
+     - at least 0.6 ns
+   * - window-detector flags in the last 16 of 40 cycles
+     - 0
+     - 0
+   * - mean absolute phase error over the last 4 of 40 cycles
+     - 42.8 ps
+     - at most 100 ps
+   * - supply power of the whole IP in lock, buffers and serializer drive
+       included
+     - 8.98 mW
+     - at most 36 mW
+
+The serializer loads (40 fF of gate and 30 fF of wire on each phase) run from
+their own supply in the bench, so their own switching is not counted, while
+the buffers' charging of them is. The lock bench took 1271 s of its 30-minute
+limit in that run, with one other ngspice run on the machine.
+
+6 Verification status
+=====================
+
+Only the lock bench, the top-level operating point at tt (benches/op.sp, run
+by tests/test_operating_point.py) and each block's own testbench at tt have
+been run on the final circuits. The slow and fast corners, the mismatch run,
+the noise budget, the models, the controller and the layout are not built or
+not run yet, and signoff/pending lists each of them with its reason.

@@ -9,6 +9,6 @@ the 16 kOhm resistor, vctrl settled near 0.80 V, and the mean error over the
 last four of 40 cycles was 99 ps, at the edge of the 100 ps row.
 
 Band 7 runs at 4.800 GHz at 0.594 V in the VCO testbench, but the loop puts
-3 fF more wire on each tank node, and a run preset there settled near
-0.65 V. The bench now presets band 7 and 0.65 V on both vctrl and the C1
-plate.
+3 fF more wire on each tank node. A whole-loop run preset to 0.618 V ended
+with vctrl near 0.65 V between the pump's pulses and still drifting up. The
+bench now presets band 7 and 0.65 V on both vctrl and the C1 plate.

@@ -25,18 +25,29 @@ block is drawn yet, so no figure comes from an extracted layout.
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| phase error at the first reference edge | RESULT_START ns | at least 0.6 ns | `make lock` (lock bench), tt | schematic |
-| window-detector flags in the last 16 of 40 cycles | RESULT_FLAGS | 0 | `make lock`, tt | schematic |
-| mean phase error over the last 4 of 40 cycles | RESULT_ERROR ps | at most 100 ps | `make lock`, tt | schematic |
-| supply power of the whole IP in lock, buffers included | RESULT_POWER mW | at most 36 mW | `make lock`, tt | schematic |
-| VCO coverage, 16 bands, vctrl 0.3 to 0.9 V | 4.512 to 5.100 GHz | 4.52 to 5.09 GHz (design target) | benches/vco.sp swept by band and vctrl, tt | schematic |
-| KVCO at 4.8 GHz (band 7, 0.594 V) | 210 MHz/V | 160 to 250 MHz/V (design target) | benches/vco.sp, tt | schematic |
+| phase error at the first counted reference edge | 0.731 ns | at least 0.6 ns | lock bench in `signoff run signoff/pll.toml`, tt | schematic |
+| window-detector flags in the last 16 of 40 cycles | 0 | 0 | the same run | schematic |
+| mean phase error over the last 4 of 40 cycles | 42.8 ps | at most 100 ps | the same run | schematic |
+| supply power of the whole IP in lock, buffers included | 8.98 mW | at most 36 mW | the same run | schematic |
+| VCO coverage, 16 bands, vctrl 0.3 to 0.9 V | 4.512 to 5.100 GHz | 4.52 to 5.09 GHz (plan) | `make vco-sweep`, tt | schematic |
+| largest spacing of adjacent band centres | 36.5 MHz | 38 MHz (plan) | `make vco-sweep`, tt | schematic |
+| least overlap of adjacent bands | 73.2 % | 25 % | `make vco-sweep`, tt | schematic |
+| KVCO at 0.6 V, band 7 | 210 MHz/V | 160 to 250 MHz/V (plan) | `make vco-sweep`, tt | schematic |
+
+The VCO rows are at tt only, so they stand beside the specification's range
+and overlap rows, which hold at every corner and stay open until the blocks
+bench runs them there.
 
 Every other row of the specification is still open. `make test` prints the
 open items (signoff/pending) before the sign-off run, and the run prints each
 row with its state.
 
 ![Lock transient](plots/lock_transient.png)
+
+![VCO tuning curves](plots/vco_tuning.png)
+
+Both plots are drawn by `make plots` (scripts/plot_lock.py and
+scripts/plot_vco.py); the lock transient is that of the sign-off run above.
 
 ## Set-up and use
 
@@ -49,10 +60,14 @@ make lock      # the main job: the whole-PLL lock transient at tt, figures and c
 make test      # unit tests, then the sign-off run of signoff/pll.toml
 ```
 
+CI runs `bash .ci/run`, which installs the Debian packages it needs and then
+runs `make test`.
+
 Each creates its Python environment in build/venv from requirements.txt on
-first use. `make plots` redraws plots/lock_transient.png from the last `make
-lock`. `make bench B=vco CORNER=ss` runs one block testbench at one corner, and
-`make op` prints the bias currents of the whole PLL.
+first use. `make bench B=vco CORNER=ss` runs one block testbench at one
+corner, `make vco-sweep` sweeps every band, and `make op` prints the bias
+currents of the whole PLL. `make plots` redraws the plots from the last `make
+lock` and `make vco-sweep` at tt.
 
 The project needs the `signoff` command, which judges every row of the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed
