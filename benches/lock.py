@@ -2,12 +2,7 @@
 # ----------------------------------------------------------------------------
 # lock.py  Whole-loop lock bench and its figures
 # ----------------------------------------------------------------------------
-"""Runs benches/lock.sp on the whole transistor PLL and prints its figures.
-
-Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
-$SIGNOFF_DIR. Run by hand (make lock) it builds its own header and netlist
-from circuits/ at the corner given by --corner.
-"""
+"""Usage: lock.py [--corner tt] [--out FOLDER], or as a signoff command bench"""
 
 import argparse
 import csv

@@ -2,14 +2,7 @@
 # ----------------------------------------------------------------------------
 # run_bench.py  Run one ngspice bench deck at one corner
 # ----------------------------------------------------------------------------
-"""Usage: run_bench.py DECK [--corner tt] [--out FOLDER] [--param NAME=VALUE ...]
-
-The deck is a plain ngspice deck with a title line and no model cards. The
-corner's kit models, temperature and vdd are put in after the title, the
-kit's standard cells and the project's circuits are on the search path, and
-ngspice runs in a folder of its own. Exit status is non-zero when ngspice
-reports an error.
-"""
+"""Usage: run_bench.py DECK [--corner tt] [--out FOLDER] [--param NAME=VALUE ...]"""
 
 import argparse
 import os

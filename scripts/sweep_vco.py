@@ -2,13 +2,7 @@
 # ----------------------------------------------------------------------------
 # sweep_vco.py  VCO tuning curves over every band and vctrl
 # ----------------------------------------------------------------------------
-"""Usage: sweep_vco.py [--corner tt] [--jobs 2] [--out build/vco-sweep-tt]
-
-Runs benches/vco.sp for each band at vctrl 0.3 to 0.9 V, one ngspice run a
-point, writes tuning.csv in the out folder and prints each band's range, its
-frequency and KVCO at 0.6 V, and the coverage, spacing and overlap of the
-bands inside the control window.
-"""
+"""Usage: sweep_vco.py [--corner tt] [--jobs 2] [--out build/vco-sweep-tt]"""
 
 import argparse
 import csv
