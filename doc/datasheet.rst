@@ -182,8 +182,8 @@ of the sign-off run are given below.
 
 The serializer loads (40 fF of gate and 30 fF of wire on each phase) run from
 their own supply in the bench, so their own switching is not counted, while
-the buffers' charging of them is. The lock bench took 1271 s of its 30-minute
-limit in that run, with one other ngspice run on the machine.
+the buffers' charging of them is. The lock bench took 972 s of its 30-minute
+limit in the last clean-clone CI run, alone on the machine.
 
 6 Verification status
 =====================

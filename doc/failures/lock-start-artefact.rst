@@ -2,7 +2,7 @@ Lock run started on a start-up edge of the dividers
 ===================================================
 
 The first form of the lock bench held the reference low, found the first
-divided edge in a short run, and placed the first reference edge 1 ns after
+divided edge in a short run, and placed the first reference edge 0.6 ns after
 it. The whole-transistor run then reported a start error of 0.78 ns, yet one
 cycle later the error was 0.18 ns and the final error 6 ps. The first divided
 edge, at 0.57 ns, came from the TSPC chain settling out of its operating
