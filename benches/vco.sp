@@ -8,6 +8,8 @@
 
 .param band  = 7
 .param vctrl = 0.6
+.param tstop = 16n
+.csparam tstop = {tstop}
 
 .options method=trap
 
@@ -76,7 +78,7 @@ let zcoil = v(coilp) - v(coiln)
 let coil_q = imag(zcoil) / real(zcoil)
 echo coil_q = $&coil_q
 
-tran 4p 16n 0 4p
+tran 4p $&tstop 0 4p
 
 * frequency over 20 cycles after 6 ns
 let vdiff = v(outp) - v(outn)
@@ -109,6 +111,56 @@ if (vmax < -9) | (vmin > 9) | (vavgp < -9) | (vavgn < -9) | (dmax < -9) | (icore
   quit 1
 end
 
+* Gate stress over the measured cycles. The varactor channels sit on vctrl.
+* A core device sees the whole differential swing from gate to drain.
+let stress_varactor_v = -1
+foreach gate gate1p gate1n gate2p gate2n gate3p gate3n
+  let stress = abs(v(xvco.$gate) - v(vctrl))
+  let peak = -1
+  meas tran peak max stress from=$&t1 to=$&t2
+  if peak < 0
+    echo Error: varactor stress at $gate not measured
+    quit 1
+  end
+  if peak > stress_varactor_v
+    let stress_varactor_v = peak
+  end
+end
+
+let stress_core_v = -1
+let stress_switch_v = -1
+let core_n = abs(vdiff)
+let core_p = abs(v(outp) - v(xvco.tail))
+let core_q = abs(v(outn) - v(xvco.tail))
+let core_r = abs(v(outp) - v(vdd_core))
+let core_s = abs(v(outn) - v(vdd_core))
+foreach pair core_n core_p core_q core_r core_s
+  let peak = -1
+  meas tran peak max $pair from=$&t1 to=$&t2
+  if peak < 0
+    echo Error: core stress $pair not measured
+    quit 1
+  end
+  if peak > stress_core_v
+    let stress_core_v = peak
+  end
+end
+
+foreach bit 0 1 2 3
+  foreach side p n
+    let stress = abs(v(xvco.bank$bit$side) - v(band$bit))
+    let peak = -1
+    meas tran peak max stress from=$&t1 to=$&t2
+    if peak < 0
+      echo Error: switch stress at bank$bit$side not measured
+      quit 1
+    end
+    if peak > stress_switch_v
+      let stress_switch_v = peak
+    end
+  end
+end
+
 * start-up, first time the difference reaches 90 % of its final peak
 let threshold = 0.9 * dmax
 let tstart = -1
@@ -130,5 +182,8 @@ echo vcm = $&vcm
 echo tail_ma = $&tail_ma
 echo power_mw = $&power_mw
 echo startup_ns = $&startup_ns
+echo stress_varactor_v = $&stress_varactor_v
+echo stress_core_v = $&stress_core_v
+echo stress_switch_v = $&stress_switch_v
 .endc
 .end
