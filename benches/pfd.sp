@@ -1,6 +1,6 @@
 pfd testbench
 * ----------------------------------------------------------------------------
-* pfd.sp  PFD pulse widths and reset delay versus skew
+* pfd.sp  PFD pulse widths, delay and complement gaps versus skew
 * ----------------------------------------------------------------------------
 * div is ref delayed by skew, so a positive skew lets ref lead and widens up.
 * The window detector and the charge pump are the real loads, and the power
@@ -58,9 +58,23 @@ let skews[4] = 1e-9
 set labels = ( m1000 m200 0 p200 p1000 )
 set failures = 0
 set position = 0
+set reset_width = none
+set delay = none
+set power_uw = none
+
+* ---- complement gaps --------------------------------------------------------
+* A gap is the time from the crossing of the switch that turns on to the
+* crossing of its partner that turns off, both at vdd/2, so a negative gap
+* leaves both switches of a pair off. The pump's source pair is PMOS (XMup on
+* upb, XMupd on up) and its sink pair NMOS (XMdn on dn, XMdnd on dnb).
+set gap_up_rise = 1
+set gap_up_fall = 1
+set gap_dn_rise = 1
+set gap_dn_fall = 1
 
 * ---- one run a skew, third cycle measured ----------------------------------
-* Results are kept in variables, because every reset opens a new plot.
+* Results are kept in variables, because every reset opens a new plot. A
+* failed measurement keeps its preset value, which no real figure can take.
 foreach label $labels
   let skew_value = skews[$position]
   alterparam skew = $&skew_value
@@ -73,44 +87,84 @@ foreach label $labels
   meas tran w_up trig v(up) val=$&half rise=1 td=13n targ v(up) val=$&half fall=1 td=13n
   meas tran w_dn trig v(dn) val=$&half rise=1 td=13n targ v(dn) val=$&half fall=1 td=13n
   if w_up < 0 or w_dn < 0
-    echo "pfd_measure_failed_skew_$label = 1"
+    echo "Error: pfd width measurement failed at skew $label"
     let count = $failures + 1
     set failures = "$&count"
+  else
+    let up_ps = w_up*1e12
+    let dn_ps = w_dn*1e12
+    let net_ps = (w_up-w_dn)*1e12
+    echo "up_width_ps_skew_$label = $&up_ps"
+    echo "dn_width_ps_skew_$label = $&dn_ps"
+    echo "net_pulse_ps_skew_$label = $&net_ps"
   end
-  let up_ps = w_up*1e12
-  let dn_ps = w_dn*1e12
-  let net_ps = (w_up-w_dn)*1e12
-  echo "up_width_ps_skew_$label = $&up_ps"
-  echo "dn_width_ps_skew_$label = $&dn_ps"
-  echo "net_pulse_ps_skew_$label = $&net_ps"
 
-  * complement alignment and power at zero skew
+  let g_up_rise = 1
+  let g_up_fall = 1
+  let g_dn_rise = 1
+  let g_dn_fall = 1
+  meas tran g_up_rise trig v(upb) val=$&half fall=1 td=13n targ v(up)  val=$&half rise=1 td=13n
+  meas tran g_up_fall trig v(up)  val=$&half fall=1 td=13n targ v(upb) val=$&half rise=1 td=13n
+  meas tran g_dn_rise trig v(dn)  val=$&half rise=1 td=13n targ v(dnb) val=$&half fall=1 td=13n
+  meas tran g_dn_fall trig v(dnb) val=$&half rise=1 td=13n targ v(dn)  val=$&half fall=1 td=13n
+  if abs(g_up_rise) > 1n or abs(g_up_fall) > 1n or abs(g_dn_rise) > 1n or abs(g_dn_fall) > 1n
+    echo "Error: pfd gap measurement failed at skew $label"
+    let count = $failures + 1
+    set failures = "$&count"
+  else
+    let worst = $gap_up_rise
+    if g_up_rise < worst
+      set gap_up_rise = "$&g_up_rise"
+    end
+    let worst = $gap_up_fall
+    if g_up_fall < worst
+      set gap_up_fall = "$&g_up_fall"
+    end
+    let worst = $gap_dn_rise
+    if g_dn_rise < worst
+      set gap_dn_rise = "$&g_dn_rise"
+    end
+    let worst = $gap_dn_fall
+    if g_dn_fall < worst
+      set gap_dn_fall = "$&g_dn_fall"
+    end
+  end
+
+  * ---- reset width, delay, glitch and power at zero skew
   if skew_value = 0
-    let narrower = up_ps
-    if dn_ps < up_ps
-      let narrower = dn_ps
+    if w_up > 0 and w_dn > 0
+      let narrower = w_up*1e12
+      if w_dn < w_up
+        let narrower = w_dn*1e12
+      end
+      set reset_width = "$&narrower"
     end
-    set reset_delay = "$&narrower"
 
-    let up_rise = -1
-    let up_fall = -1
-    let dn_rise = -1
-    let dn_fall = -1
-    meas tran up_rise trig v(up) val=$&half rise=1 td=13n targ v(upb) val=$&half fall=1 td=13n
-    meas tran up_fall trig v(up) val=$&half fall=1 td=13n targ v(upb) val=$&half rise=1 td=13n
-    meas tran dn_rise trig v(dn) val=$&half rise=1 td=13n targ v(dnb) val=$&half fall=1 td=13n
-    meas tran dn_fall trig v(dn) val=$&half fall=1 td=13n targ v(dnb) val=$&half rise=1 td=13n
-    if up_rise < -0.5 or up_fall < -0.5 or dn_rise < -0.5 or dn_fall < -0.5
-      echo "pfd_measure_failed_alignment = 1"
+    let w_upb = -1
+    let w_dnb = -1
+    meas tran w_upb trig v(upb) val=$&half fall=1 td=13n targ v(upb) val=$&half rise=1 td=13n
+    meas tran w_dnb trig v(dnb) val=$&half fall=1 td=13n targ v(dnb) val=$&half rise=1 td=13n
+    if w_upb < 0 or w_dnb < 0
+      echo "Error: pfd complement width measurement failed"
+      let count = $failures + 1
+      set failures = "$&count"
+    else
+      let upb_ps = w_upb*1e12
+      let dnb_ps = w_dnb*1e12
+      echo "upb_low_width_ps_skew_0 = $&upb_ps"
+      echo "dnb_low_width_ps_skew_0 = $&dnb_ps"
     end
-    let up_rise_ps = up_rise*1e12
-    let up_fall_ps = up_fall*1e12
-    let dn_rise_ps = dn_rise*1e12
-    let dn_fall_ps = dn_fall*1e12
-    echo "up_upb_skew_rise_ps = $&up_rise_ps"
-    echo "up_upb_skew_fall_ps = $&up_fall_ps"
-    echo "dn_dnb_skew_rise_ps = $&dn_rise_ps"
-    echo "dn_dnb_skew_fall_ps = $&dn_fall_ps"
+
+    let ref_to_up = -1
+    meas tran ref_to_up trig v(ref) val=$&half rise=1 td=13n targ v(up) val=$&half rise=1 td=13n
+    if ref_to_up < 0
+      echo "Error: pfd delay measurement failed"
+      let count = $failures + 1
+      set failures = "$&count"
+    else
+      let delay_value = ref_to_up*1e12
+      set delay = "$&delay_value"
+    end
 
     * no second pulse may follow the reset
     let up_after = 2
@@ -118,29 +172,48 @@ foreach label $labels
     meas tran up_after max v(up) from=16.8n to=21.8n
     meas tran dn_after max v(dn) from=16.8n to=21.8n
     if up_after > 1.5 or dn_after > 1.5
-      echo "pfd_measure_failed_glitch = 1"
+      echo "Error: pfd glitch measurement failed"
+      let count = $failures + 1
+      set failures = "$&count"
+    else
+      let glitch = 0
+      if up_after > half or dn_after > half
+        let glitch = 1
+      end
+      echo "pfd_glitch_after_reset = $&glitch"
     end
-    let glitch = 0
-    if up_after > half or dn_after > half
-      let glitch = 1
-    end
-    echo "pfd_glitch_after_reset = $&glitch"
 
     let supply_current = 1
     meas tran supply_current avg i(vdd) from=8.6667n to=22n
     if supply_current > 0
-      echo "pfd_measure_failed_power = 1"
+      echo "Error: pfd power measurement failed"
+      let count = $failures + 1
+      set failures = "$&count"
+    else
+      let power = -supply_current*v(vdd)[0]*1e6
+      set power_uw = "$&power"
     end
-    let power = -supply_current*v(vdd)[0]*1e6
-    set power_uw = "$&power"
   end
   let next = $position + 1
   set position = "$&next"
 end
 
 * ---- summary ----------------------------------------------------------------
-echo "reset_delay_ps = $reset_delay"
-echo "supply_power_uw = $power_uw"
+* A figure whose measurement failed is left out, so a parser cannot take a
+* preset for a result.
+if $failures = 0
+  let value = $gap_up_rise*1e12
+  echo "up_pair_gap_rise_ps = $&value"
+  let value = $gap_up_fall*1e12
+  echo "up_pair_gap_fall_ps = $&value"
+  let value = $gap_dn_rise*1e12
+  echo "dn_pair_gap_rise_ps = $&value"
+  let value = $gap_dn_fall*1e12
+  echo "dn_pair_gap_fall_ps = $&value"
+  echo "reset_width_ps = $reset_width"
+  echo "delay_ps = $delay"
+  echo "supply_power_uw = $power_uw"
+end
 echo "pfd_failures = $failures"
 .endc
 .end
