@@ -6,7 +6,9 @@
 
 import argparse
 import csv
+import hashlib
 import os
+import re
 import subprocess
 import sys
 import time
@@ -16,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from selvedge.lock import lock_run  # noqa: E402
+from run_bench import ERRORS  # noqa: E402
+from selvedge.lock import deck, lock_run  # noqa: E402
+from selvedge.operating_point import find_operating_point  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CYCLES = 40
@@ -25,12 +29,13 @@ PRE_RUN = 24e-9
 FREF = 150e6
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
               "vco", "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
+TOP_LEVEL = ["circuits/pll.sp", "benches/lock.sp", "benches/serializer_load.sp"]
 PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": "v(xpll.vctrl)",
           "v_vdd": "v(vdd)", "i_vdd": "i(vdd)"}
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Set-up and runner
 # ----------------------------------------------------------------------------
 def own_setup(folder, corner, behavioural=()):
     """Header and netlist for a run outside signoff. Cells named in behavioural take their bring-up models."""
@@ -45,23 +50,62 @@ def own_setup(folder, corner, behavioural=()):
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
 
 
-def deck(header, netlist, params, waves):
-    body = (ROOT / "benches/lock.sp").read_text().rstrip().split("\n")
-    title, body = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
-    control = [".control", "run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {waves} " + " ".join(PROBES.values()), ".endc"]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body,
-                      *(f".param {name}={value}" for name, value in params.items()), *control, ".end", ""])
-
-
 def simulate(folder, name, text):
+    """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
+    folder = Path(folder)
+    for old in folder.glob(f"{name}.*"):
+        old.unlink()
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    lines = (folder / f"{name}.log").read_text(errors="replace").split("\n")
-    trouble = [line for line in lines if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
+    trouble = ERRORS.search((folder / f"{name}.log").read_text(errors="replace"))
     if done.returncode or trouble:
-        raise MeasurementError(f"ngspice failed in {name}: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+        found = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
+        raise MeasurementError(f"ngspice failed in {name}: {found}")
+
+
+# ----------------------------------------------------------------------------
+# Provenance
+# ----------------------------------------------------------------------------
+def commit():
+    try:
+        done = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=12"], cwd=ROOT,
+                              capture_output=True, text=True)
+    except OSError:
+        return "unknown (no git)"
+    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
+
+
+def cell_sources(netlist):
+    """(cell, file, hash) of every leaf cell: the file that defines it, read through the netlist's includes."""
+    pending, seen, found = [Path(netlist)], set(), {}
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in seen:
+            continue
+        seen.add(path)
+        text = path.read_text(errors="replace")
+        for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I):
+            found.setdefault(match.group(1).lower(), path)
+        for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
+            target = Path(match.group(1).strip("'\""))
+            pending.append(target if target.is_absolute() else path.parent / target)
+    absent = [cell for cell in LEAF_CELLS if cell not in found]
+    if absent:
+        raise MeasurementError(f"{netlist}: no subcircuit {', '.join(absent)}")
+    return [(cell, found[cell], digest(found[cell])) for cell in LEAF_CELLS]
+
+
+def provenance(run, corner, netlist, found):
+    lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}", f"netlist: {netlist}"]
+    lines += [f"cell {cell}: {path} sha256 {code}" for cell, path, code in cell_sources(netlist)]
+    lines += [f"top {name}: sha256 {digest(ROOT / name)}" for name in TOP_LEVEL]
+    lines += [f"operating point: {found}"]
+    return lines
 
 
 # ----------------------------------------------------------------------------
@@ -77,20 +121,38 @@ def main():
 
     started = time.monotonic()
     if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        if args.param or args.behavioural:
+            raise MeasurementError("--param and --behavioural are for bring-up runs and are refused under signoff")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+        run = f"signoff, folder {folder}"
     else:
-        folder = Path(args.out)
+        folder = Path(args.out).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist, vdd = own_setup(folder, args.corner, [cell for cell in args.behavioural.split(",") if cell])
         os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+        corner = args.corner
+        run = "outside signoff: benches/lock.py " + " ".join(sys.argv[1:])
+    (folder / "cycles.csv").unlink(missing_ok=True)
     period = 1 / FREF
     given = dict(entry.split("=", 1) for entry in args.param)
 
-    # Pre-run: pump off, to find a divided edge that follows a whole period.
-    simulate(folder, "prerun", deck(header, netlist, given | {"tfirst": 1, "tenable": 1, "tstop": PRE_RUN, "fref": FREF},
-                                    "prerun.txt"))
+    # Operating point of this corner, then a pre-run from it with the pump
+    # off to find a divided edge that follows a whole period. A bring-up run
+    # with behavioural blocks gives its own band and vstart instead, because
+    # the search measures the transistor VCO.
+    if "band" in given and "vstart" in given:
+        preset = {"band": given["band"], "vstart": given["vstart"], "vzero": given.get("vzero", given["vstart"])}
+        found = f"given by --param: band {preset['band']}, vctrl {preset['vstart']} V"
+    else:
+        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate)
+        preset = {"band": point.band, "vstart": f"{point.vctrl_v:.4f}", "vzero": f"{point.vctrl_v:.4f}"}
+        found = f"band {point.band}, vctrl {point.vctrl_v:.4f} V"
+    preset["fref"] = FREF
+    simulate(folder, "prerun", deck(header, netlist, preset | given | {"tfirst": 1, "tenable": 1, "tstop": PRE_RUN},
+                                    "prerun.txt", [PROBES["div"]]))
     early = read_wrdata(folder / "prerun.txt", [PROBES["div"]])
     edges = crossings(early["time"], early[PROBES["div"]], vdd / 2)
     regular = [later for earlier, later in zip(edges, edges[1:]) if abs(later - earlier - period) < 0.01 * period]
@@ -106,19 +168,24 @@ def main():
     first_ref = counted - int((counted - edges[0] - 0.1e-9) / period) * period
     enable = counted - period + 1.5e-9
     stop = counted + (CYCLES + 1.6) * period
-    params = {"tfirst": f"{first_ref:.6e}", "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}", "fref": FREF}
-    simulate(folder, "lock", deck(header, netlist, given | params, "lock.txt"))
+    timing = {"tfirst": f"{first_ref:.6e}", "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}"}
+    simulate(folder, "lock", deck(header, netlist, preset | given | timing, "lock.txt", list(PROBES.values())))
     table = read_wrdata(folder / "lock.txt", list(PROBES.values()))
     waves = {"time": table["time"], **{key: table[name] for key, name in PROBES.items()}}
     result = lock_run(waves, vdd, period, CYCLES, start=enable)
 
     with open(folder / "cycles.csv", "w", newline="") as handle:
+        handle.write("# cycles.csv  Lock bench record, one row a counted reference cycle\n"
+                     "# Generated by benches/lock.py from its lock transient (schematic).\n")
+        handle.writelines(f"# {line}\n" for line in provenance(run, corner, netlist, found))
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "vctrl_mid_cycle_v", "flag_next"])
         for cycle in range(CYCLES):
             writer.writerow([cycle, f"{result.ref_edges[cycle] * 1e9:.4f}", f"{result.phase_error[cycle] * 1e12:.2f}",
                              f"{result.vctrl[cycle]:.4f}", int(result.flags[cycle])])
 
+    print(f"band = {preset['band']}")
+    print(f"vctrl_v = {float(preset['vstart']):.4f}")
     print(f"initial_phase_error_ns = {result.initial_phase_error_ns:.4f}")
     print(f"flagged_cycles_last16 = {result.flagged_cycles_last16}")
     print(f"final_phase_error_ps = {result.final_phase_error_ps:.2f}")

@@ -4,21 +4,25 @@
 * ----------------------------------------------------------------------------
 * The pump is held off while the VCO and dividers start, as in the
 * controller's search, and is enabled at tenable, one reference cycle before
-* the first counted edge. benches/lock.py runs the deck twice: once with the
-* pump off to find the divided edges, then with the reference placed so that
-* div leads it by the start error at the first counted edge.
+* the first counted edge. benches/lock.py first runs the deck with the pump
+* off to find the band and vctrl of the corner (hold high, then vctrl preset
+* by initial condition), then once more to find the divided edges, and last
+* with the reference placed so that div leads it by the start error at the
+* first counted edge.
 
 .include circuits/pll.sp
 .include benches/serializer_load.sp
 
-.param fref   = 150e6
-.param tref   = {1/fref}
-.param tedge  = 150p
-.param tfirst = 1
+.param fref    = 150e6
+.param tref    = {1/fref}
+.param tedge   = 150p
+.param tfirst  = 1
 .param tenable = 1
-.param tstop  = 14n
-.param band   = 7
-.param vstart = 0.65
+.param tstop   = 14n
+.param band    = 7
+.param vstart  = {vdd/2}
+.param vzero   = {vstart}
+.param hold    = 0
 
 * ---- supplies and bias ----------------------------------------------------
 vdd     vdd 0 {vdd}
@@ -45,7 +49,7 @@ ven     en_src 0 {vdd}
 ren     en_src en 1k
 vpump   pump_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 rpump   pump_src pump_en 1k
-vhold   hold_src 0 0
+vhold   hold_src 0 {vdd*hold}
 rhold   hold_src hold 1k
 
 * ---- macro and serializer loads -------------------------------------------
@@ -59,10 +63,11 @@ cdiv    div_out 0 5f
 cflag   flag 0 5f
 
 * ---- preset loop state and oscillator kick --------------------------------
-.ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vstart}
+.ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vzero}
 .ic v(xpll.vco_p)={vdd/2+0.1} v(xpll.vco_n)={vdd/2-0.1}
 
 .option method=trap
 .tran 2p {tstop} 0 4p
 .save v(clk_ref) v(div_out) v(flag) v(xpll.vctrl) v(vdd) i(vdd) v(clk_0) v(clk_90)
++ v(xpll.vco_p) v(xpll.vco_n)
 .end

@@ -1,16 +1,35 @@
 # ----------------------------------------------------------------------------
 # test_lock_measure.py  Known answers for the lock transient's figures
 # ----------------------------------------------------------------------------
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from selvedge.lock import lock_run
 from selvedge.waves import MeasurementError, read_wrdata
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 PERIOD = 1 / 150e6
 START = 10e-9
 EDGE = 50e-12
+THRESHOLD = 0.5e-9
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("benches/lock.py", "lock_bench")
+plot = load("scripts/plot_lock.py", "plot_lock")
 
 
 def square(time, rises, duty, period=PERIOD):
@@ -23,68 +42,175 @@ def square(time, rises, duty, period=PERIOD):
     return value
 
 
-def record(errors, flagged=(), cycles=40, current=-5e-3, div_duty=0.6):
-    """A synthetic run: reference rising every period from START, div offset by errors[k] (div minus ref)."""
+def record(errors, flagged=None, cycles=40, current=-5e-3, div_duty=0.6):
+    """A synthetic run: reference rising every period from START, div offset by errors[k] (div minus ref).
+
+    The flag register shows cycle k during the period after reference edge k + 1. By default a
+    detector at 0.5 ns flags each cycle; flagged lists the cycles to flag instead.
+    """
     time = np.arange(0, START + (cycles + 1.5) * PERIOD, 2e-12)
+    errors = np.asarray(errors)
     ref_rises = START + PERIOD * np.arange(cycles + 2)
-    div_rises = ref_rises[:len(errors)] + np.asarray(errors)
+    div_rises = ref_rises[:len(errors)] + errors
+    if flagged is None:
+        flagged = np.nonzero(np.abs(errors) > THRESHOLD)[0]
     flag = np.zeros_like(time)
     for cycle in flagged:
-        # The register shows cycle k during the period after reference edge k + 1.
         flag[(time > ref_rises[cycle + 1] + 0.1e-9) & (time < ref_rises[cycle + 2])] = VDD
+    supply = current(time) if callable(current) else np.full_like(time, current)
     return {"time": time, "ref": square(time, ref_rises, 0.3), "div": square(time, div_rises, div_duty),
-            "flag": flag, "vctrl": np.full_like(time, 0.6), "i_vdd": np.full_like(time, current),
-            "v_vdd": np.full_like(time, VDD)}
+            "flag": flag, "vctrl": np.full_like(time, 0.6), "i_vdd": supply, "v_vdd": np.full_like(time, VDD)}
 
 
 def settling(cycles=41, first=1.0e-9, last=20e-12):
-    return first * (last / first) ** (np.arange(cycles) / (cycles - 5)).clip(max=1)
+    """Div leading by first at the first counted edge and decaying to last, as the bench sets up."""
+    return -first * (last / first) ** (np.arange(cycles) / (cycles - 5)).clip(max=1)
 
 
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
 def test_known_settling_run():
-    run = lock_run(record(settling(), flagged=[3, 30, 35]), VDD, PERIOD)
+    run = lock_run(record(settling()), VDD, PERIOD)
     assert run.initial_phase_error_ns == pytest.approx(1.0, rel=0.01)
+    assert run.phase_error[0] == pytest.approx(-1.0e-9, rel=0.01)
     assert run.final_phase_error_ps == pytest.approx(20.0, rel=0.02)
-    assert run.flagged_cycles_last16 == 2
+    assert run.flagged_cycles_last16 == 0
     assert run.power_mw == pytest.approx(6.0, rel=0.01)
     assert len(run.phase_error) == 40
 
 
-def test_sign_follows_div_lagging_or_leading():
-    lagging = lock_run(record(np.full(41, 0.7e-9)), VDD, PERIOD)
-    leading = lock_run(record(np.full(41, -0.7e-9)), VDD, PERIOD)
-    assert lagging.phase_error[0] == pytest.approx(0.7e-9, rel=0.01)
-    assert leading.phase_error[0] == pytest.approx(-0.7e-9, rel=0.01)
-    assert leading.initial_phase_error_ns == pytest.approx(0.7, rel=0.01)
-
-
 def test_rising_edges_not_falling():
     # With a 30 % reference and a 60 % div, falling edges would read 2 ns more error.
-    run = lock_run(record(np.full(41, 50e-12), div_duty=0.6), VDD, PERIOD)
+    run = lock_run(record(np.full(41, -50e-12), div_duty=0.6), VDD, PERIOD)
     assert run.final_phase_error_ps == pytest.approx(50.0, rel=0.02)
 
 
 def test_last_cycle_flag_counts_and_cycle_23_does_not():
-    assert lock_run(record(settling(), flagged=[39]), VDD, PERIOD).flagged_cycles_last16 == 1
-    assert lock_run(record(settling(), flagged=[23]), VDD, PERIOD).flagged_cycles_last16 == 0
-    assert lock_run(record(settling(), flagged=[24]), VDD, PERIOD).flagged_cycles_last16 == 1
+    # Held at 0.5 ns, inside the detector's guard band, where either flag is accepted.
+    held = np.full(41, -0.5e-9)
+    assert lock_run(record(held, flagged=[39]), VDD, PERIOD).flagged_cycles_last16 == 1
+    assert lock_run(record(held, flagged=[23]), VDD, PERIOD).flagged_cycles_last16 == 0
+    assert lock_run(record(held, flagged=[24]), VDD, PERIOD).flagged_cycles_last16 == 1
+    assert lock_run(record(held, flagged=range(40)), VDD, PERIOD).flagged_cycles_last16 == 16
 
 
 def test_final_error_averages_the_last_four_cycles():
-    errors = np.full(41, 10e-12)
+    errors = np.full(41, -10e-12)
     errors[36:40] = [40e-12, -80e-12, 120e-12, -160e-12]
     assert lock_run(record(errors), VDD, PERIOD).final_phase_error_ps == pytest.approx(100.0, rel=0.02)
 
 
+def test_error_changing_sign_between_cycles_keeps_one_edge_each():
+    errors = np.full(41, -10e-12)
+    errors[30:34] = [15e-12, -15e-12, 15e-12, -15e-12]
+    run = lock_run(record(errors), VDD, PERIOD)
+    assert run.phase_error[30:34] * 1e12 == pytest.approx([15, -15, 15, -15], abs=0.5)
+
+
 def test_counting_starts_after_start():
-    # Two earlier cycles, 0.3 ns off, come before the pump is enabled and are not counted.
+    # Two earlier cycles, 0.3 ns lagging, come before the pump is enabled and are not counted.
     errors = np.concatenate([[0.3e-9, 0.3e-9], settling()])
     run = lock_run(record(errors, cycles=42), VDD, PERIOD, start=START + 1.5 * PERIOD)
     assert run.initial_phase_error_ns == pytest.approx(1.0, rel=0.01)
     assert run.ref_edges[0] == pytest.approx(START + 2 * PERIOD, abs=0.1e-9)
+
+
+def test_power_averages_the_last_16_cycles():
+    # The current falls by 1 mA a cycle, so a window one cycle late or early,
+    # or 8 or 17 cycles long, reads at least 3 % off.
+    def current(time):
+        cycle = np.floor((time - START) / PERIOD).clip(min=0)
+        return -(2e-3 + 1e-3 * cycle)
+
+    run = lock_run(record(settling(), current=current), VDD, PERIOD)
+    assert run.power_mw == pytest.approx(1.2 * (2 + 31.5), rel=0.005)
+
+
+# ----------------------------------------------------------------------------
+# Window detector against the measured error
+# ----------------------------------------------------------------------------
+def test_dead_detector_fails():
+    # A 0.73 ns start puts cycles 0 and 1 above 0.65 ns.
+    with pytest.raises(MeasurementError, match="did not flag"):
+        lock_run(record(settling(first=0.73e-9), flagged=[]), VDD, PERIOD)
+
+
+def test_detector_stuck_high_fails():
+    with pytest.raises(MeasurementError, match="flagged cycles"):
+        lock_run(record(settling(first=0.73e-9), flagged=range(40)), VDD, PERIOD)
+
+
+def test_one_missed_flag_fails():
+    with pytest.raises(MeasurementError, match=r"\[1\]"):
+        lock_run(record(settling(first=0.73e-9), flagged=[0]), VDD, PERIOD)
+
+
+def test_flag_inside_the_guard_band_is_either():
+    errors = settling(first=0.73e-9)
+    errors[1] = -0.55e-9
+    for flagged in ([0], [0, 1]):
+        lock_run(record(errors, flagged=flagged), VDD, PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Start as the bench sets it up
+# ----------------------------------------------------------------------------
+def test_lagging_start_fails():
+    with pytest.raises(MeasurementError, match="lags"):
+        lock_run(record(-settling(first=0.73e-9)), VDD, PERIOD)
+
+
+def test_second_cycle_of_the_other_sign_fails():
+    # The start-artefact case: a start-up edge read as a 0.78 ns lead, with div lagging one cycle later.
+    errors = settling(first=0.73e-9)
+    errors[0:2] = [-0.78e-9, 0.18e-9]
+    with pytest.raises(MeasurementError, match="one cycle"):
+        lock_run(record(errors), VDD, PERIOD)
+
+
+def test_run_that_started_settled_fails():
+    errors = settling(first=0.73e-9)
+    errors[0:2] = [-0.78e-9, -0.18e-9]
+    with pytest.raises(MeasurementError, match="one cycle"):
+        lock_run(record(errors), VDD, PERIOD)
+
+
+def test_leading_start_that_decays_passes():
+    run = lock_run(record(settling(first=0.73e-9)), VDD, PERIOD)
+    assert run.phase_error[0] == pytest.approx(-0.73e-9, rel=0.01)
+    assert run.initial_phase_error_ns == pytest.approx(0.73, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Divided edges
+# ----------------------------------------------------------------------------
+def test_double_rate_div_fails():
+    # The true edges are 20 ps late, with one more edge half a period after each.
+    waves = record(settling())
+    rises = START + PERIOD * np.arange(41) + 20e-12
+    waves["div"] = square(waves["time"], np.sort(np.concatenate([rises, rises + PERIOD / 2])), 0.3)
+    with pytest.raises(MeasurementError, match="2 divided edges"):
+        lock_run(waves, VDD, PERIOD)
+
+
+def test_runt_edge_each_cycle_fails():
+    waves = record(settling())
+    rises = START + PERIOD * np.arange(41) + PERIOD * 0.8
+    runt = np.zeros_like(waves["time"])
+    for rise in rises:
+        runt += 0.7 * VDD * np.exp(-(((waves["time"] - rise) / 60e-12) ** 2))
+    waves["div"] = np.maximum(waves["div"], runt)
+    with pytest.raises(MeasurementError, match="2 divided edges"):
+        lock_run(waves, VDD, PERIOD)
+
+
+def test_missing_div_edge_fails():
+    waves = record(settling())
+    rises = START + PERIOD * np.arange(41) + settling()
+    waves["div"] = square(waves["time"], np.delete(rises, 20), 0.6)
+    with pytest.raises(MeasurementError, match="0 divided edges"):
+        lock_run(waves, VDD, PERIOD)
 
 
 # ----------------------------------------------------------------------------
@@ -93,15 +219,6 @@ def test_counting_starts_after_start():
 def test_stuck_div_fails():
     waves = record(settling())
     waves["div"] = np.zeros_like(waves["time"])
-    with pytest.raises(MeasurementError):
-        lock_run(waves, VDD, PERIOD)
-
-
-def test_missing_div_edge_fails():
-    waves = record(settling())
-    errors = settling()
-    rises = START + PERIOD * np.arange(41) + errors
-    waves["div"] = square(waves["time"], np.delete(rises, 20), 0.6)
     with pytest.raises(MeasurementError):
         lock_run(waves, VDD, PERIOD)
 
@@ -126,6 +243,114 @@ def test_supply_sign_swapped_fails():
 def test_wrong_reference_period_fails():
     with pytest.raises(MeasurementError):
         lock_run(record(settling()), VDD, PERIOD * 1.05)
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints FAKE_LOG and exits with FAKE_EXIT."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text('#!/bin/sh\nprintf "%s\\n" "$FAKE_LOG"\nexit "${FAKE_EXIT:-0}"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOG", "Circuit: lock\nNo. of Data Rows : 100")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder, monkeypatch
+
+
+def test_clean_log_passes(fake_ngspice):
+    folder, _ = fake_ngspice
+    bench.simulate(folder, "lock", "* deck\n.end\n")
+    assert (folder / "lock.log").exists()
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xpll",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08",
+    "ngspice.c: simulation(s) aborted",
+    "Unable to open lock.txt for writing",
+    "Fatal error: out of memory",
+])
+def test_each_failure_line_fails(fake_ngspice, line):
+    folder, monkeypatch = fake_ngspice
+    monkeypatch.setenv("FAKE_LOG", f"Circuit: lock\n{line}\nNo. of Data Rows : 100")
+    with pytest.raises(MeasurementError):
+        bench.simulate(folder, "lock", "* deck\n.end\n")
+
+
+def test_exit_code_fails(fake_ngspice):
+    folder, monkeypatch = fake_ngspice
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    with pytest.raises(MeasurementError):
+        bench.simulate(folder, "lock", "* deck\n.end\n")
+
+
+def test_old_outputs_are_removed(fake_ngspice):
+    folder, _ = fake_ngspice
+    (folder / "lock.txt").write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    bench.simulate(folder, "lock", "* deck\n.end\n")
+    assert not (folder / "lock.txt").exists()
+    with pytest.raises(FileNotFoundError):
+        read_wrdata(folder / "lock.txt", ["v(a)"])
+
+
+# ----------------------------------------------------------------------------
+# Refusals under signoff and the record's provenance
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("option", [["--param", "band=3"], ["--behavioural", "vco"]])
+def test_bring_up_options_refused_under_signoff(tmp_path, option):
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2",
+                                "SIGNOFF_CORNER": "tt"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lock.py"), *option], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "refused under signoff" in done.stderr
+    assert not list(tmp_path.glob("*.sp"))
+
+
+def test_cell_sources_follow_the_includes(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for cell in bench.LEAF_CELLS:
+        (tmp_path / "cells" / f"{cell}.sp").write_text(f".subckt {cell} a b\n.ends {cell}\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(f".include cells/{cell}.sp\n" for cell in bench.LEAF_CELLS))
+    sources = bench.cell_sources(netlist)
+    assert [cell for cell, _, _ in sources] == bench.LEAF_CELLS
+    assert sources[7][1] == (tmp_path / "cells/vco.sp").resolve()
+    assert sources[7][2] == bench.digest(tmp_path / "cells/vco.sp")
+    assert sources[7][2] != sources[6][2]
+
+
+def test_cell_missing_from_the_netlist_fails(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(".subckt vco a b\n.ends vco\n")
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        bench.cell_sources(netlist)
+
+
+def write_cycles(path, header):
+    rows = "cycle,ref_edge_ns,phase_error_ps,vctrl_mid_cycle_v,flag_next\n0,20.1,-730.0,0.64,1\n1,26.8,-650.0,0.64,1\n"
+    path.write_text(header + rows)
+
+
+def test_plot_reads_its_run_from_the_record(tmp_path):
+    write_cycles(tmp_path / "cycles.csv", "# cycles.csv  Lock bench record\n# run: signoff, folder /tmp/x\n"
+                                          "# corner: ss\n# commit: 48178f8\n")
+    facts, rows = plot.read_cycles(tmp_path / "cycles.csv")
+    assert facts["run"] == "signoff, folder /tmp/x" and facts["corner"] == "ss"
+    assert [row["phase_error_ps"] for row in rows] == ["-730.0", "-650.0"]
+
+
+def test_plot_of_a_record_without_its_run_fails(tmp_path):
+    write_cycles(tmp_path / "cycles.csv", "# corner: tt\n# commit: 48178f8\n")
+    with pytest.raises(SystemExit):
+        plot.read_cycles(tmp_path / "cycles.csv")
 
 
 # ----------------------------------------------------------------------------
