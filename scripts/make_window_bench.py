@@ -103,9 +103,9 @@ while cycle <= 14
   let magnitude = magnitudes[cycle - 1]
   let edge = cycle + 1
   let sample_time = first_edge + (edge + 1)*period + 2n
-  let flag_level = -1
+  let flag_level = -10
   meas tran flag_level find v(flag) at=$&sample_time
-  if flag_level < 0
+  if flag_level < -5
     let failures = failures + 1
   end
   let seen = 0
@@ -133,9 +133,9 @@ foreach direction ref_leads div_leads
   while index < 26
     let edge = start + index
     let sample_time = first_edge + (edge + 1)*period + 2n
-    let flag_level = -1
+    let flag_level = -10
     meas tran flag_level find v(flag) at=$&sample_time
-    if flag_level < 0
+    if flag_level < -5
       let failures = failures + 1
     end
     let seen = 0
@@ -166,12 +166,28 @@ foreach direction ref_leads div_leads
     let previous = seen
     let index = index + 1
   end
-  echo "threshold_ns_$direction = $&threshold"
   echo "order_errors_$direction = $&order_errors"
+  if threshold < 0 or order_errors > 0
+    echo "Error: no single flag step in the $direction staircase"
+    let failures = failures + 1
+  end
+  if start = 16
+    let threshold_ref = threshold
+  else
+    let threshold_div = threshold
+  end
   let start = start + 26
 end
 
 * ---- summary ----------------------------------------------------------------
+* A threshold is left out when any measurement failed, so a parser cannot
+* take a preset for a result.
+if failures = 0
+  echo "threshold_ref_lead_ns = $&threshold_ref"
+  echo "threshold_div_lead_ns = $&threshold_div"
+else
+  echo "Error: window detector measurements failed"
+end
 echo "flag_errors = $&flag_errors"
 echo "window_measure_failures = $&failures"
 .endc
