@@ -1,0 +1,701 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py  Controller bench in Icarus around the analog models
+# ----------------------------------------------------------------------------
+"""Usage: logic.py [--out FOLDER] [--params FOLDER], or as a signoff command bench"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from selvedge import rnm  # noqa: E402
+from selvedge.waves import MeasurementError  # noqa: E402
+
+TARGET = 512
+RATIO = 32
+WINDOW_CYCLES = 256
+REF_LOW = 147.5e6
+REF_HIGH = 153.75e6
+WINDOW_MARGIN_V = 0.3
+CORNERS = ["tt", "ss", "ff"]
+FITTED = ROOT / "models" / "fitted"
+BENCH = ROOT / "benches" / "logic"
+RTL = ROOT / "rtl"
+
+# Bounds, in reference cycles from reset release or from the fault, that the cases hold the controller to.
+START_CYCLES = 128
+STEP_CYCLES = 16 + WINDOW_CYCLES + 8
+SEARCH_BOUND = 1 + START_CYCLES + 5 * STEP_CYCLES + 30
+DIV_STUCK_BOUND = 1 + START_CYCLES + 4
+DIV_STOP_LOST_BOUND = 16 + 5
+DIV_STOP_FAIL_BOUND = DIV_STOP_LOST_BOUND + 2
+OVERRIDE_BOUND = 1 + START_CYCLES + STEP_CYCLES + 2
+ACQUIRE_CYCLES = 512
+FLAG_CYCLES = 8
+
+# A count misses 2 x 256 x f / (32 fref) by less than one when div_out is square.
+COUNT_TOLERANCE = 1.0
+
+
+class ToolError(Exception):
+    """A tool or a source that keeps the bench from running at all."""
+
+
+# ----------------------------------------------------------------------------
+# Figures from the fitted curves
+# ----------------------------------------------------------------------------
+def mid_rail_hz(params, code):
+    return float(rnm.curve(params, code, params["hold_v_v"]))
+
+
+def exact_count(vco_hz, fref_hz):
+    """Edges of both kinds of div_out over the window, as a real number."""
+    return 2 * WINDOW_CYCLES * vco_hz / (RATIO * fref_hz)
+
+
+def count_hz(fref_hz):
+    """One count as a VCO frequency."""
+    return RATIO * fref_hz / TARGET
+
+
+def nearest_codes(params, fref_hz):
+    """Codes whose mid-rail frequency lies within one count of the nearest one's distance from 32 fref."""
+    target = RATIO * fref_hz
+    misses = [abs(mid_rail_hz(params, code) - target) for code in range(16)]
+    best = min(misses)
+    return sorted(code for code, miss in enumerate(misses) if miss <= best + count_hz(fref_hz))
+
+
+def boundary_points(params, offset_hz=1e6):
+    """(code, fref) with 32 fref at each band's mid-rail frequency +-offset_hz, inside the reference range."""
+    points = []
+    for code in range(16):
+        for sign in (-1, 1):
+            fref = (mid_rail_hz(params, code) + sign * offset_hz) / RATIO
+            if REF_LOW <= fref <= REF_HIGH:
+                points.append((code, sign, fref))
+    return points
+
+
+def reach_hz(params, code):
+    """Least distance the band tunes from mid-rail to either edge of the control window."""
+    middle = mid_rail_hz(params, code)
+    low = float(rnm.curve(params, code, WINDOW_MARGIN_V))
+    high = float(rnm.curve(params, code, params["vdd_v"] - WINDOW_MARGIN_V))
+    return min(abs(high - middle), abs(middle - low))
+
+
+def cal_fail_bracket(param_sets, steps=1251):
+    """(lowest, highest) admissible miss limit in counts over the parameter sets.
+
+    The lower end is the largest miss the nearest choice leaves anywhere in the reference range, plus one count
+    for the count's own resolution. The upper end is the least reach from mid-rail of any band that can be
+    chosen, in counts at the highest reference, where a count is widest. A limit must be at least the first and
+    below the second.
+    """
+    if not param_sets:
+        raise MeasurementError("no parameter set for the cal_fail bracket")
+    lower, upper = 0.0, math.inf
+    for params in param_sets:
+        chosen = set()
+        for fref in np.linspace(REF_LOW, REF_HIGH, steps):
+            target = RATIO * fref
+            misses = [abs(mid_rail_hz(params, code) - target) for code in range(16)]
+            lower = max(lower, min(misses) / count_hz(fref) + 1)
+            chosen.update(nearest_codes(params, fref))
+        for code in chosen:
+            upper = min(upper, reach_hz(params, code) / count_hz(REF_HIGH))
+    return lower, upper
+
+
+def shifted(params, band, edge_hz, top):
+    """A copy of params with every band moved so that band's highest (top) or lowest frequency is edge_hz."""
+    grid = np.linspace(params["vco_vmin_v"], params["vco_vmax_v"], 201)
+    values = rnm.curve(params, band, grid)
+    shift = edge_hz - (float(np.max(values)) if top else float(np.min(values)))
+    copy = dict(params)
+    copy["vco_c0_hz"] = [value + shift for value in params["vco_c0_hz"]]
+    return copy
+
+
+# ----------------------------------------------------------------------------
+# Simulator output
+# ----------------------------------------------------------------------------
+@dataclass
+class Run:
+    records: dict = field(default_factory=dict)
+    errors: list = field(default_factory=list)
+    fatal: str = ""
+
+    def first(self, kind):
+        found = self.records.get(kind, [])
+        return found[0] if found else None
+
+    def all(self, kind):
+        return self.records.get(kind, [])
+
+
+RECORD_KINDS = {"state", "window", "lock_lost", "cal_fail", "locked", "released", "result", "reset_check",
+                "reset_summary", "div_stopped", "flag_forced", "flag_released", "bench_divider", "parameter"}
+FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
+
+
+def value(word):
+    try:
+        return int(word)
+    except ValueError:
+        try:
+            return float(word)
+        except ValueError:
+            return word
+
+
+def parse(text):
+    """Records of a testbench's output. A line that is none of them raises MeasurementError."""
+    run = Run()
+    lines = text.splitlines()
+    for number, line in enumerate(lines, start=1):
+        stripped = line.strip()
+        if not stripped or FINISH_LINE.match(stripped):
+            continue
+        if stripped.startswith("FATAL"):
+            run.fatal = stripped
+            continue
+        if stripped.startswith("Time:") and run.fatal:
+            continue
+        if stripped.startswith("error:"):
+            run.errors.append(stripped[6:].strip())
+            continue
+        words = stripped.split()
+        if words[0] not in RECORD_KINDS or not all("=" in word for word in words[1:]):
+            raise MeasurementError(f"output line {number} is not a record: {stripped[:100]!r}")
+        run.records.setdefault(words[0], []).append(
+            {key: value(item) for key, item in (word.split("=", 1) for word in words[1:])})
+    return run
+
+
+class Icarus:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.tools = {name: shutil.which(name) for name in ("iverilog", "vvp")}
+        absent = [name for name, where in self.tools.items() if where is None]
+        if absent:
+            raise ToolError(f"{', '.join(absent)} not found on PATH")
+
+    def compile(self, name, sources, top, include_dir=None):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        missing = [str(source) for source in sources if not Path(source).exists()]
+        if missing:
+            raise ToolError(f"sources missing: {', '.join(missing)}")
+        image = folder / f"{top}.vvp"
+        command = [self.tools["iverilog"], "-g2012", "-s", top, "-o", str(image)]
+        if include_dir:
+            command += ["-I", str(include_dir)]
+        command += [str(source) for source in sources]
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not image.exists():
+            raise ToolError(f"iverilog failed on {name}: {(done.stdout + done.stderr).strip()[-1500:]}")
+        return image
+
+    def run(self, image, name, plusargs):
+        folder = self.folder / "runs" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        arguments = [f"+{key}={item}" for key, item in plusargs.items()]
+        done = subprocess.run([self.tools["vvp"], "-n", str(image), *arguments], cwd=folder,
+                              capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        (folder / "vvp.log").write_text(text)
+        run = parse(text)
+        if done.returncode != 0 and not run.fatal:
+            raise ToolError(f"vvp failed in {name} with exit code {done.returncode}")
+        return run
+
+
+# ----------------------------------------------------------------------------
+# Judges
+# ----------------------------------------------------------------------------
+@dataclass
+class Case:
+    name: str
+    problems: list
+    detail: str = ""
+
+    @property
+    def passed(self):
+        return not self.problems
+
+
+def common_problems(run):
+    """What fails any case: a model assertion, an error line, an unknown output, no result."""
+    problems = []
+    if run.fatal:
+        problems.append(f"model stopped the run: {run.fatal}")
+    problems += run.errors[:3]
+    result = run.first("result")
+    if result is None:
+        problems.append("no result line")
+    elif result.get("unknown", 0):
+        problems.append(f"{result['unknown']} edges saw an unknown output")
+    return problems, result
+
+
+def window_problems(run, params, fref_hz, states=("SEARCH",)):
+    """Every window counted in the given states must match the fitted curve of its band within one count."""
+    problems = []
+    for window in run.all("window"):
+        if window["state"] not in states:
+            continue
+        expected = exact_count(mid_rail_hz(params, window["band"]), fref_hz)
+        if abs(window["sum"] - expected) >= COUNT_TOLERANCE:
+            problems.append(f"band {window['band']} counted {window['sum']} against {expected:.2f}")
+    return problems
+
+
+def judge_search(run, params, fref_hz, accepted, windows_expected=(4, 5)):
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    windows = [window for window in run.all("window") if window["state"] == "SEARCH"]
+    if result["state"] != "ACQUIRE" or result["cal_fail"] != 0:
+        problems.append(f"search ended in {result['state']} with cal_fail {result['cal_fail']}")
+    if result["band"] not in accepted:
+        problems.append(f"chose band {result['band']}, nearest {accepted}")
+    if len(windows) not in windows_expected:
+        problems.append(f"{len(windows)} search windows, not {' or '.join(map(str, windows_expected))}")
+    if result["cycle"] > SEARCH_BOUND:
+        problems.append(f"search ended at cycle {result['cycle']}, after {SEARCH_BOUND}")
+    problems += window_problems(run, params, fref_hz)
+    return problems, f"band {result['band']} count {result['count']} after {len(windows)} windows"
+
+
+def judge_lock(run, params, fref_hz):
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, "", None
+    if result["outcome"] != "done" or result["state"] != "LOCKED" or result["locked"] != 1:
+        problems.append(f"ended {result['outcome']} in {result['state']}")
+    if result["cal_fail"] or result["lock_lost"]:
+        problems.append(f"cal_fail {result['cal_fail']} lock_lost {result['lock_lost']}")
+    accepted = nearest_codes(params, fref_hz)
+    if result["band"] not in accepted:
+        problems.append(f"locked on band {result['band']}, nearest {accepted}")
+    locked_windows = [window for window in run.all("window") if window["state"] == "LOCKED"]
+    if not locked_windows:
+        problems.append("no window counted in lock")
+    for window in locked_windows:
+        if not 255 <= window["whole"] <= 257:
+            problems.append(f"window in lock counted {window['whole']} whole cycles")
+    problems += window_problems(run, params, fref_hz)
+    lock = run.first("locked")
+    released = run.first("released")
+    lock_time = None
+    if lock is None or released is None:
+        problems.append("no lock or release time")
+    else:
+        lock_time = lock["time"] - released["time"]
+    detail = f"band {result['band']}" + (f", locked {lock_time * 1e6:.2f} us after release" if lock_time else "")
+    return problems, detail, lock_time
+
+
+def judge_failure(run, band, bound, state="FAILED"):
+    """The calibration must fail, on the given band (None for any), within bound cycles of reset release."""
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    if result["state"] != state or result["cal_fail"] != 1 or result["locked"] != 0:
+        problems.append(f"ended in {result['state']} with cal_fail {result['cal_fail']} locked {result['locked']}")
+    if band is not None and result["band"] != band:
+        problems.append(f"ended on band {result['band']}, not {band}")
+    failed = run.first("cal_fail")
+    if failed is None or failed["cycle"] > bound:
+        problems.append(f"cal_fail at cycle {failed['cycle'] if failed else 'never'}, bound {bound}")
+    return problems, f"cal_fail at cycle {failed['cycle'] if failed else '-'} on band {result['band']}"
+
+
+def judge_div_stop(run):
+    problems, result = common_problems(run)
+    stopped = run.first("div_stopped")
+    lost = run.first("lock_lost")
+    failed = run.first("cal_fail")
+    if result is None or stopped is None:
+        return problems + ["div_out was never stopped"], ""
+    if lost is None or lost["cycle"] - stopped["cycle"] > DIV_STOP_LOST_BOUND:
+        problems.append(f"lock_lost {lost['cycle'] - stopped['cycle'] if lost else 'never'} cycles after the stop")
+    if failed is None or failed["cycle"] - stopped["cycle"] > DIV_STOP_FAIL_BOUND:
+        problems.append(f"cal_fail {failed['cycle'] - stopped['cycle'] if failed else 'never'} cycles after the stop")
+    if result["state"] != "FAILED" or result["locked"] != 0:
+        problems.append(f"ended in {result['state']} with locked {result['locked']}")
+    detail = ""
+    if lost and failed:
+        detail = f"lock_lost {lost['cycle'] - stopped['cycle']} and cal_fail {failed['cycle'] - stopped['cycle']} cycles after"
+    return problems, detail
+
+
+def judge_acquire_timeout(run):
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    states = run.all("state")
+    acquire = [index for index, record in enumerate(states) if record["to"] == "ACQUIRE"]
+    if len(acquire) != 2:
+        problems.append(f"{len(acquire)} passes through ACQUIRE, not 2")
+    for index in acquire:
+        if index + 1 >= len(states):
+            problems.append("ACQUIRE never left")
+            continue
+        spent = states[index + 1]["cycle"] - states[index]["cycle"]
+        if spent != ACQUIRE_CYCLES:
+            problems.append(f"ACQUIRE lasted {spent} cycles, not {ACQUIRE_CYCLES}")
+    if len(acquire) == 2 and [record["to"] for record in states[acquire[0] + 1:acquire[1]]][:1] != ["SEARCH"]:
+        problems.append("the first timeout did not repeat SEARCH")
+    if result["state"] != "FAILED" or result["cal_fail"] != 1 or result["locked"] != 0:
+        problems.append(f"ended in {result['state']} with cal_fail {result['cal_fail']}")
+    return problems, f"cal_fail at cycle {result['cycle']} after {len(acquire)} acquisitions"
+
+
+def judge_flag_loss(run, flagged):
+    problems, result = common_problems(run)
+    forced = run.first("flag_forced")
+    lost = run.first("lock_lost")
+    if result is None or forced is None:
+        return problems + ["flag was never forced"], ""
+    if flagged >= FLAG_CYCLES:
+        # The flag register adds one cycle, so the eighth flagged cycle is acted on one edge later.
+        if lost is None or not FLAG_CYCLES <= lost["cycle"] - forced["cycle"] <= FLAG_CYCLES + 2:
+            problems.append(f"lock_lost {lost['cycle'] - forced['cycle'] if lost else 'never'} cycles after the flag")
+        if result["outcome"] != "relocked" or result["state"] != "LOCKED":
+            problems.append(f"ended {result['outcome']} in {result['state']}")
+        detail = f"lock_lost {lost['cycle'] - forced['cycle'] if lost else '-'} cycles after the flag, relocked"
+    else:
+        if lost is not None or result["outcome"] != "stayed":
+            problems.append(f"{flagged} flagged cycles lost lock")
+        detail = f"{flagged} flagged cycles kept lock"
+    return problems, detail
+
+
+def judge_count_loss(run, must_see):
+    """Every window in lock after the bench divider: lock lost at the next edge exactly when outside 255 to 257."""
+    problems, result = common_problems(run)
+    started = run.first("bench_divider")
+    if result is None or started is None:
+        return problems + ["the bench divider never took over"], ""
+    leave = [record["cycle"] for record in run.all("state") if record["to"] == "SEARCH" and record["cycle"] > started["cycle"]]
+    seen = set()
+    for window in run.all("window"):
+        if window["state"] != "LOCKED" or window["cycle"] <= started["cycle"]:
+            continue
+        outside = window["whole"] <= 254 or window["whole"] >= 258
+        lost_here = window["cycle"] + 1 in leave
+        seen.add((window["whole"], lost_here))
+        if outside != lost_here:
+            problems.append(f"count {window['whole']} {'kept' if not lost_here else 'lost'} lock")
+    if must_see not in seen:
+        problems.append(f"no window counted {must_see[0]} with lock {'lost' if must_see[1] else 'kept'}")
+    return problems, "windows " + ", ".join(f"{count}{'(lost)' if lost else ''}" for count, lost in sorted(seen))
+
+
+def judge_registers(run):
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    if result["outcome"] != "done" or result["register_errors"]:
+        problems.append(f"{result['register_errors']} register errors, outcome {result['outcome']}")
+    return problems, "every address written and read"
+
+
+def judge_reset(run):
+    problems, result = common_problems(run)
+    summary = run.first("reset_summary")
+    checks = run.all("reset_check")
+    if summary is None or len(checks) != 5:
+        return problems + [f"{len(checks)} reset checks, not 5"], "", None
+    unknown = sum(check["unknown_bits"] for check in checks)
+    if summary["wrong"]:
+        problems.append(f"{summary['wrong']} checks found outputs away from their reset values")
+    if result is None or result["outcome"] != "done":
+        problems.append("no lock after the second reset")
+    return problems, f"{unknown} unknown output bits over {len(checks)} checks", unknown
+
+
+def judge_aperture(run, windows_wanted):
+    problems = []
+    if run.fatal:
+        problems.append(run.fatal)
+    problems += run.errors[:3]
+    result = run.first("result")
+    if result is None or result.get("outcome") != "done":
+        return problems + ["the sweep did not run to its end"], ""
+    if result["windows"] < windows_wanted:
+        problems.append(f"{result['windows']} windows, not {windows_wanted}")
+    if result["losses"] or result["lock_lost"] or result["state"] != 4:
+        problems.append(f"lock lost ({result['losses']} times), state {result['state']}")
+    if not 255 <= result["whole_min"] <= result["whole_max"] <= 257:
+        problems.append(f"whole counts {result['whole_min']} to {result['whole_max']}")
+    if result["hits_rise"] == 0 or result["hits_fall"] == 0 or result["off_nominal"] == 0:
+        problems.append("the sweep never put an enable edge inside an aperture")
+    if result["unknown"]:
+        problems.append(f"{result['unknown']} edges saw an unknown output")
+    return problems, (f"{result['windows']} windows over {result['swept_ps']} ps, whole {result['whole_min']} to "
+                      f"{result['whole_max']}, {result['hits_rise']} rising and {result['hits_fall']} falling hits")
+
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+def synthesise(folder, sources=None, top="pll_controller"):
+    """(problems, cells, latches) from Yosys on the controller, or on sources with that top."""
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise ToolError("yosys not found on PATH")
+    sources = sorted(RTL.glob("*.sv")) if sources is None else sources
+    if not sources:
+        raise ToolError("no controller sources")
+    folder.mkdir(parents=True, exist_ok=True)
+    script = (f"read_slang {' '.join(str(path) for path in sources)} --top {top}\n"
+              f"hierarchy -check -top {top}\n"
+              f"synth -top {top}\n"
+              "check\n"
+              "tee -o stat.txt stat\n")
+    (folder / "synth.ys").write_text(script)
+    environment = dict(os.environ, TMPDIR="/tmp")
+    done = subprocess.run([yosys, "-s", "synth.ys"], cwd=folder, capture_output=True, text=True, env=environment)
+    log = done.stdout + done.stderr
+    (folder / "yosys.log").write_text(log)
+    problems = []
+    if done.returncode != 0:
+        errors = [line for line in log.splitlines() if "ERROR" in line]
+        problems.append("yosys: " + (errors[0].strip() if errors else f"exit code {done.returncode}"))
+    stat = (folder / "stat.txt").read_text() if (folder / "stat.txt").exists() else ""
+    cells = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
+    latches = sum(int(count) for count, kind in re.findall(r"^\s*(\d+)\s+\$_(DLATCH|SR)\w*\s*$", stat, re.M))
+    found = re.findall(r"Found and reported (\d+) problems", log)
+    if not found:
+        problems.append("yosys check printed no summary")
+    elif int(found[-1]):
+        problems.append(f"yosys check found {found[-1]} problems")
+    if cells is None:
+        problems.append("yosys printed no cell count")
+    if latches:
+        problems.append(f"{latches} latches")
+    warnings = [line.strip() for line in log.splitlines() if line.startswith("Warning")]
+    problems += [f"yosys {line}" for line in warnings[:3]]
+    return problems, int(cells.group(1)) if cells else -1, latches
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def closed_loop_sources(folder_with_include):
+    return [BENCH / "logic_tb.sv", *rnm.model_sources(), *sorted(RTL.glob("*.sv"))]
+
+
+def compile_model(icarus, name, params):
+    folder = icarus.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    rnm.write_include(params, folder / "fitted.svh")
+    try:
+        sources = closed_loop_sources(folder)
+    except MeasurementError as error:
+        raise ToolError(str(error)) from None
+    return icarus.compile(name, sources, "logic_tb", folder)
+
+
+def run_cases(icarus, param_sets):
+    cases = []
+    lock_times = []
+    images = {corner: compile_model(icarus, corner, params) for corner, params in param_sets.items()}
+    slow_top = shifted(param_sets["ss"], 0, 4.85e9, top=True)
+    fast_bottom = shifted(param_sets["ff"], 15, 4.79e9, top=False)
+    images["ss_band0_4g85"] = compile_model(icarus, "ss_band0_4g85", slow_top)
+    images["ff_band15_4g79"] = compile_model(icarus, "ff_band15_4g79", fast_bottom)
+    aperture = icarus.compile("aperture", [BENCH / "aperture_watch.sv", BENCH / "aperture_tb.sv",
+                                           *sorted(RTL.glob("*.sv"))], "aperture_tb")
+
+    def add(name, problems, detail=""):
+        cases.append(Case(name, problems, detail))
+        print(f"case {name}: {'pass' if not problems else 'FAIL'}" + (f" ({detail})" if detail else "")
+              + ("" if not problems else " -- " + "; ".join(problems[:4])), flush=True)
+
+    def run(image_name, name, **plusargs):
+        return icarus.run(images[image_name], name, {"seed": 1, **plusargs})
+
+    # ---- finding 1: nearest code at every band boundary and both reference ends
+    for corner, params in param_sets.items():
+        for code, sign, fref in boundary_points(params):
+            name = f"{corner}.boundary.band{code:02d}.{'minus' if sign < 0 else 'plus'}1mhz"
+            result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=0.37 * code)
+            add(name, *judge_search(result, params, fref, [code]))
+        for fref in (REF_LOW, REF_HIGH):
+            name = f"{corner}.reference_end.{fref / 1e6:.2f}mhz"
+            result = run(corner, name, scenario="search", fref_hz=repr(fref))
+            add(name, *judge_search(result, params, fref, nearest_codes(params, fref)))
+
+    # ---- finding 2: odd counts across a boundary, in 1 MHz steps
+    for corner, params in param_sets.items():
+        code = min(range(16), key=lambda c: abs(mid_rail_hz(params, c) - 4.8e9))
+        problems, counts = [], []
+        for step in range(-10, 11):
+            fref = (mid_rail_hz(params, code) + step * 1e6) / RATIO
+            result = run(corner, f"{corner}.odd_counts.{step:+d}mhz", scenario="override", override=code,
+                         fref_hz=repr(fref), vco_phase_init=0.11 * (step + 10))
+            found, _ = common_problems(result)
+            problems += found
+            windows = [window for window in result.all("window") if window["state"] == "SEARCH"]
+            if len(windows) != 1 or windows[0]["band"] != code:
+                problems.append(f"{len(windows)} windows at {step:+d} MHz")
+                continue
+            counts.append(windows[0]["sum"])
+            problems += window_problems(result, params, fref)
+        parities = {count % 2 for count in counts}
+        if parities != {0, 1}:
+            problems.append(f"counts {sorted(set(counts))} are all {'even' if parities == {0} else 'odd'}")
+        if not counts or not (min(counts) <= TARGET < max(counts)):
+            problems.append(f"counts {sorted(set(counts))} do not cross the target")
+        add(f"{corner}.odd_counts.band{code:02d}", problems, f"counts {sorted(set(counts))}")
+
+    # ---- finding 2: locked div_out swept over a period with random resolution
+    windows_wanted = 1000
+    result = icarus.run(aperture, "aperture_sweep", {"fref_hz": repr(REF_HIGH), "windows": windows_wanted,
+                                                     "per_step": 8, "step_s": "50e-12", "seed": 1})
+    add("aperture_sweep", *judge_aperture(result, windows_wanted))
+
+    # ---- finding 3 and lock time: each model at both reference ends
+    for corner, params in param_sets.items():
+        for fref in (REF_LOW, REF_HIGH):
+            name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
+            result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
+            problems, detail, lock_time = judge_lock(result, params, fref)
+            add(name, problems, detail)
+            if lock_time is not None:
+                lock_times.append(lock_time)
+    result = run("ss_band0_4g85", "ss.band0_top_4g85.153.75mhz", scenario="search", fref_hz=repr(REF_HIGH))
+    add("ss.band0_top_4g85.153.75mhz", *judge_failure(result, 0, SEARCH_BOUND))
+    result = run("ff_band15_4g79", "ff.band15_bottom_4g79.147.50mhz", scenario="search", fref_hz=repr(REF_LOW))
+    add("ff.band15_bottom_4g79.147.50mhz", *judge_failure(result, 15, SEARCH_BOUND))
+
+    # ---- finding 7: dead div_out, div_out stopping, unreachable override
+    params = param_sets["tt"]
+    result = run("tt", "tt.div_stuck_from_reset", scenario="div_stuck", fref_hz="150e6", max_cycles=2000)
+    add("tt.div_stuck_from_reset", *judge_failure(result, None, DIV_STUCK_BOUND))
+    result = run("tt", "tt.div_stops_in_lock", scenario="div_stop", fref_hz="150e6")
+    add("tt.div_stops_in_lock", *judge_div_stop(result))
+    farthest = max(range(16), key=lambda c: abs(mid_rail_hz(params, c) - RATIO * REF_HIGH))
+    result = run("tt", "tt.override_unreachable", scenario="override", override=farthest, fref_hz=repr(REF_HIGH))
+    add("tt.override_unreachable", *judge_failure(result, farthest, OVERRIDE_BOUND))
+    nearest = nearest_codes(params, 150e6)[0]
+    result = run("tt", "tt.override_reachable", scenario="override", override=nearest, fref_hz="150e6")
+    add("tt.override_reachable", *judge_search(result, params, 150e6, [nearest], windows_expected=(1,)))
+
+    # ---- calibration that cannot succeed: no cycle ever unflagged
+    result = run("tt", "tt.acquire_timeout", scenario="acquire_timeout", fref_hz="150e6", max_cycles=6000)
+    add("tt.acquire_timeout", *judge_acquire_timeout(result))
+
+    # ---- loss of lock by flags and by count
+    for flagged in (FLAG_CYCLES - 1, FLAG_CYCLES):
+        name = f"tt.flag_loss.{flagged}_cycles"
+        result = run("tt", name, scenario="flag_loss", fref_hz="150e6", flag_cycles=flagged)
+        add(name, *judge_flag_loss(result, flagged))
+    for cycles, must_see in ((256.75, (257, False)), (257.25, (258, True)),
+                             (255.25, (255, False)), (254.75, (254, True))):
+        name = f"tt.count_loss.{cycles:.2f}_cycles"
+        result = run("tt", name, scenario="count_loss", fref_hz="150e6", hold_windows=4,
+                     bench_ratio=repr(cycles / WINDOW_CYCLES))
+        add(name, *judge_count_loss(result, must_see))
+
+    # ---- registers and reset
+    result = run("tt", "tt.registers", scenario="registers", fref_hz="150e6", max_cycles=8000)
+    add("tt.registers", *judge_registers(result))
+    result = run("tt", "tt.reset", scenario="reset", fref_hz="150e6")
+    problems, detail, unknown = judge_reset(result)
+    add("tt.reset", problems, detail)
+    parameter = result.first("parameter")
+    return cases, lock_times, unknown, parameter
+
+
+def main():
+    parser = argparse.ArgumentParser(description="controller bench in Icarus around the analog models")
+    parser.add_argument("--out", default=str(ROOT / "build/logic"), help="run folder, outside signoff")
+    parser.add_argument("--params", default=str(FITTED), help="folder of tt.toml, ss.toml and ff.toml, outside signoff")
+    args = parser.parse_args()
+
+    started = time.monotonic()
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+        if Path(args.params).resolve() != FITTED.resolve():
+            print("error: --params is refused under signoff", file=sys.stderr)
+            return 2
+    else:
+        folder = Path(args.out)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    failures = 0
+    try:
+        param_sets = {}
+        for corner in CORNERS:
+            path = Path(args.params) / f"{corner}.toml"
+            try:
+                param_sets[corner] = rnm.load(path)
+            except MeasurementError as error:
+                raise ToolError(str(error)) from None
+            if param_sets[corner]["corner"] != corner:
+                raise ToolError(f"{path} holds corner {param_sets[corner]['corner']}")
+        print(f"parameters from {Path(args.params).resolve().relative_to(ROOT) if Path(args.params).resolve().is_relative_to(ROOT) else args.params}")
+
+        icarus = Icarus(folder)
+        cases, lock_times, unknown, parameter = run_cases(icarus, param_sets)
+
+        # ---- cal_fail bracket from the parameter sets
+        lower, upper = cal_fail_bracket(list(param_sets.values()))
+        limit = parameter["cal_fail_counts"] if parameter else None
+        problems = []
+        if limit is None:
+            problems.append("the testbench did not report CAL_FAIL_COUNTS")
+        elif not lower <= limit < upper:
+            problems.append(f"CAL_FAIL_COUNTS {limit} outside {lower:.2f} to {upper:.2f}")
+        cases.append(Case("cal_fail_bracket", problems, f"{limit} counts in {lower:.2f} to {upper:.2f}"))
+        print(f"case cal_fail_bracket: {'pass' if not problems else 'FAIL'} ({cases[-1].detail})"
+              + ("" if not problems else " -- " + "; ".join(problems)))
+
+        # ---- synthesis
+        problems, cells, latches = synthesise(folder / "synth")
+        cases.append(Case("synthesis", problems, f"{cells} cells, {latches} latches"))
+        print(f"case synthesis: {'pass' if not problems else 'FAIL'} ({cases[-1].detail})"
+              + ("" if not problems else " -- " + "; ".join(problems)))
+    except (ToolError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        print(f"wall_time_s = {time.monotonic() - started:.1f}")
+        return 1
+
+    failures = sum(not case.passed for case in cases)
+    print(f"cases = {len(cases)}")
+    print(f"cal_fail_counts = {limit}")
+    print(f"cal_fail_bracket_low_counts = {lower:.3f}")
+    print(f"cal_fail_bracket_high_counts = {upper:.3f}")
+    if lock_times:
+        print(f"lock_time_max_us = {max(lock_times) * 1e6:.3f}")
+    print(f"synth_cells = {cells}")
+    print(f"synth_latches = {latches}")
+    print(f"failures = {failures}")
+    print(f"reset_unknown_outputs = {unknown if unknown is not None else 18}")
+    print(f"wall_time_s = {time.monotonic() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

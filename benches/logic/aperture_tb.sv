@@ -1,0 +1,165 @@
+// ----------------------------------------------------------------------------
+// aperture_tb.sv  Locked div_out swept over a period, random resolution
+// ----------------------------------------------------------------------------
+`timescale 1s/1fs
+
+module aperture_tb;
+
+    real fref_hz;
+    int  windows_wanted;
+    int  windows_per_step;
+    real step_s;
+    int  seed;
+
+    logic       clk_ref = 1'b0;
+    logic       div_out = 1'b0;
+    logic       rst_n;
+    logic       en, pump_en, hold, locked, lock_lost, cal_fail;
+    logic [3:0] band;
+    logic [7:0] reg_rdata;
+
+    pll_controller dut (
+        .clk_ref, .rst_n, .div_out, .flag(1'b0), .en, .pump_en, .hold, .band,
+        .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata, .locked, .lock_lost, .cal_fail);
+
+    // ------------------------------------------------------------------------
+    // Clocks
+    // ------------------------------------------------------------------------
+    // div_out runs at the reference frequency, its phase stretched by step_s
+    // every windows_per_step windows once the controller has locked.
+    real div_shift_s = 0.0;
+
+    initial begin
+        if (!$value$plusargs("fref_hz=%f", fref_hz)) fref_hz = 153.75e6;
+        forever #(0.5 / fref_hz) clk_ref = !clk_ref;
+    end
+
+    initial begin
+        real shift;
+        #(0.37 / fref_hz);
+        forever begin
+            div_out = 1'b1;
+            #(0.5 / fref_hz);
+            div_out = 1'b0;
+            shift = div_shift_s;
+            div_shift_s = 0.0;
+            #(0.5 / fref_hz + shift);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Synchroniser apertures
+    // ------------------------------------------------------------------------
+    // A change inside the aperture leaves the first stage at a random level
+    // until its next clock, as a metastable flop may resolve either way.
+    logic div_out_n;
+    logic upset_rise, upset_fall, upset_toggle, upset_done_rise, upset_done_fall;
+    int   hits_rise = 0, hits_fall = 0, hits_reference = 0;
+
+    assign div_out_n = !div_out;
+
+    aperture_watch watch_rise      (.clk(div_out),   .d(dut.window_en),      .upset(upset_rise));
+    aperture_watch watch_fall      (.clk(div_out_n), .d(dut.window_en),      .upset(upset_fall));
+    aperture_watch watch_toggle    (.clk(clk_ref),   .d(dut.monitor.toggle), .upset(upset_toggle));
+    aperture_watch watch_done_rise (.clk(clk_ref),   .d(dut.done_rise),      .upset(upset_done_rise));
+    aperture_watch watch_done_fall (.clk(clk_ref),   .d(dut.done_fall),      .upset(upset_done_fall));
+
+    function automatic logic resolve();
+        return 1'($random(seed));
+    endfunction
+
+    always @(upset_rise) begin
+        hits_rise++;
+        #0.1e-12;
+        if (resolve()) force dut.counter_rise.window_sync.stage = 1'b1;
+        else           force dut.counter_rise.window_sync.stage = 1'b0;
+        #0.1e-12 release dut.counter_rise.window_sync.stage;
+    end
+
+    always @(upset_fall) begin
+        hits_fall++;
+        #0.1e-12;
+        if (resolve()) force dut.counter_fall.window_sync.stage = 1'b1;
+        else           force dut.counter_fall.window_sync.stage = 1'b0;
+        #0.1e-12 release dut.counter_fall.window_sync.stage;
+    end
+
+    always @(upset_toggle) begin
+        hits_reference++;
+        #0.1e-12;
+        if (resolve()) force dut.monitor.toggle_sync_cell.stage = 1'b1;
+        else           force dut.monitor.toggle_sync_cell.stage = 1'b0;
+        #0.1e-12 release dut.monitor.toggle_sync_cell.stage;
+    end
+
+    always @(upset_done_rise) begin
+        hits_reference++;
+        #0.1e-12;
+        if (resolve()) force dut.window.rise_done_sync.stage = 1'b1;
+        else           force dut.window.rise_done_sync.stage = 1'b0;
+        #0.1e-12 release dut.window.rise_done_sync.stage;
+    end
+
+    always @(upset_done_fall) begin
+        hits_reference++;
+        #0.1e-12;
+        if (resolve()) force dut.window.fall_done_sync.stage = 1'b1;
+        else           force dut.window.fall_done_sync.stage = 1'b0;
+        #0.1e-12 release dut.window.fall_done_sync.stage;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sweep
+    // ------------------------------------------------------------------------
+    int cycle = 0;
+    int windows = 0, losses = 0, whole_min = 511, whole_max = 0, off_nominal = 0, unknown = 0;
+
+    always @(posedge clk_ref) if (rst_n) cycle <= cycle + 1;
+
+    always @(posedge lock_lost) losses++;
+
+    always @(negedge clk_ref)
+        if (rst_n !== 1'b1 ? 1'b0 : (^{en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail}) === 1'bx)
+            unknown++;
+
+    initial begin
+        real swept_s;
+        if (!$value$plusargs("windows=%d", windows_wanted))    windows_wanted = 1000;
+        if (!$value$plusargs("per_step=%d", windows_per_step)) windows_per_step = 8;
+        if (!$value$plusargs("step_s=%f", step_s))             step_s = 50e-12;
+        if (!$value$plusargs("seed=%d", seed))                 seed = 1;
+
+        #1e-12;
+        rst_n = 1'b0;
+        #(3.3 / fref_hz);
+        rst_n = 1'b1;
+
+        while (dut.state != 3'd4 && cycle < 4000) @(posedge clk_ref);
+        if (dut.state != 3'd4) begin
+            $display("result outcome=not_locked cycle=%0d state=%0d", cycle, dut.state);
+            $finish;
+        end
+        $display("locked cycle=%0d band=%0d", cycle, band);
+
+        swept_s = 0.0;
+        while (windows < windows_wanted || swept_s < 1.0 / fref_hz) begin
+            @(posedge clk_ref);
+            if (dut.window_valid) begin
+                windows++;
+                if (dut.count_whole < whole_min) whole_min = dut.count_whole;
+                if (dut.count_whole > whole_max) whole_max = dut.count_whole;
+                if (dut.count_whole != 256) off_nominal++;
+                if (windows % windows_per_step == 0) begin
+                    div_shift_s = step_s;
+                    swept_s += step_s;
+                end
+            end
+            if (cycle > 2000000) break;
+        end
+        $display("result outcome=done windows=%0d swept_ps=%.0f losses=%0d lock_lost=%b whole_min=%0d whole_max=%0d off_nominal=%0d hits_rise=%0d hits_fall=%0d hits_reference=%0d unknown=%0d state=%0d",
+                 windows, swept_s * 1e12, losses, lock_lost, whole_min, whole_max, off_nominal, hits_rise, hits_fall,
+                 hits_reference, unknown, dut.state);
+        $finish;
+    end
+
+endmodule

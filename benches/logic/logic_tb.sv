@@ -1,0 +1,412 @@
+// ----------------------------------------------------------------------------
+// logic_tb.sv  Controller closed around the real-number analog model
+// ----------------------------------------------------------------------------
+`timescale 1s/1fs
+
+module logic_tb;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+    real    fref_hz;
+    string  scenario;
+    int     max_cycles;
+    int     override_code;
+    int     hold_windows;
+    int     flag_cycles;
+    real    bench_ratio;
+
+    localparam int RESET = 0, START = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
+
+    function automatic string state_name(input logic [2:0] code);
+        case (code)
+            3'd0:    return "RESET";
+            3'd1:    return "START";
+            3'd2:    return "SEARCH";
+            3'd3:    return "ACQUIRE";
+            3'd4:    return "LOCKED";
+            3'd5:    return "FAILED";
+            default: return "ILLEGAL";
+        endcase
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Model and controller
+    // ------------------------------------------------------------------------
+    logic       ref_in = 1'b0;
+    logic       rst_n;
+    logic       en, pump_en, hold;
+    logic [3:0] band;
+    logic       clk_ref, div_model, flag_model;
+    logic [3:0] reg_addr  = 4'd0;
+    logic [7:0] reg_wdata = 8'd0;
+    logic       reg_we    = 1'b0;
+    logic [7:0] reg_rdata;
+    logic       locked, lock_lost, cal_fail;
+
+    // div_out and flag into the controller: the model's, stuck, or the bench's own
+    localparam int FROM_MODEL = 0, STUCK_LOW = 1, STUCK_HIGH = 2, FROM_BENCH = 3;
+    int   div_source  = FROM_MODEL;
+    int   flag_source = FROM_MODEL;
+    logic div_bench   = 1'b0;
+    logic div_in, flag_in;
+
+    assign div_in  = div_source == FROM_MODEL ? div_model :
+                     div_source == FROM_BENCH ? div_bench : (div_source == STUCK_HIGH);
+    assign flag_in = flag_source == FROM_MODEL ? flag_model : (flag_source == STUCK_HIGH);
+
+    pll_analog_rn analog (
+        .ref_in, .en, .pump_en, .hold, .band, .clk_ref, .div_out(div_model), .flag(flag_model));
+
+    pll_controller dut (
+        .clk_ref, .rst_n, .div_out(div_in), .flag(flag_in), .en, .pump_en, .hold, .band,
+        .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .locked, .lock_lost, .cal_fail);
+
+    // ------------------------------------------------------------------------
+    // Reference and bench divider
+    // ------------------------------------------------------------------------
+    initial begin
+        if (!$value$plusargs("fref_hz=%f", fref_hz)) fref_hz = 150e6;
+        forever #(0.5 / fref_hz) ref_in = !ref_in;
+    end
+
+    // A square wave at bench_ratio times the reference, started on demand.
+    event bench_divider_start;
+    initial begin
+        @(bench_divider_start);
+        forever #(0.5 / (fref_hz * bench_ratio)) div_bench = !div_bench;
+    end
+
+    // ------------------------------------------------------------------------
+    // Monitors
+    // ------------------------------------------------------------------------
+    int cycle = 0;
+    int unknown_reports = 0;
+
+    always @(posedge clk_ref)
+        if (rst_n) cycle <= cycle + 1;
+
+    // every output known at every edge once reset has been applied
+    // Icarus gives $isunknown of a concatenation as 1 even when every bit is
+    // known, so bits are tested one at a time.
+    function automatic int unknown_bits(input logic [17:0] outputs);
+        int count;
+        count = 0;
+        for (int k = 0; k < 18; k++)
+            if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
+        return count;
+    endfunction
+
+    always @(negedge clk_ref)
+        if (unknown_bits({en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail}) != 0) begin
+            if (unknown_reports < 4)
+                $display("error: unknown output at cycle %0d: en %b pump_en %b hold %b band %b rdata %b status %b%b%b",
+                         cycle, en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail);
+            unknown_reports++;
+        end
+
+    // hold and pump never on together, and en up whenever either acts
+    always @(negedge clk_ref)
+        if (rst_n && (pump_en && hold || pump_en && !en))
+            $display("error: control outputs conflict at cycle %0d: en %b pump_en %b hold %b",
+                     cycle, en, pump_en, hold);
+
+    always @(dut.state)
+        $display("state cycle=%0d time=%.6e to=%s band=%0d", cycle, $realtime,
+                 state_name(dut.state), dut.band);
+
+    always @(posedge clk_ref)
+        if (dut.window_valid)
+            $display("window cycle=%0d state=%s band=%0d sum=%0d whole=%0d", cycle,
+                     state_name(dut.state), dut.band, dut.count_sum, dut.count_whole);
+
+    always @(posedge lock_lost) $display("lock_lost cycle=%0d", cycle);
+    always @(posedge cal_fail)  $display("cal_fail cycle=%0d", cycle);
+
+    // ------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------
+    // Inputs change on the falling edge, half a period from the edge that samples them.
+    task automatic reg_write(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk_ref);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(negedge clk_ref);
+        reg_we    = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [3:0] address, output logic [7:0] data);
+        @(negedge clk_ref);
+        reg_addr = address;
+        reg_we   = 1'b0;
+        @(negedge clk_ref);
+        data = reg_rdata;
+    endtask
+
+    int register_errors = 0;
+
+    task automatic expect_read(input logic [3:0] address, input logic [7:0] mask, input logic [7:0] want);
+        logic [7:0] data;
+        reg_read(address, data);
+        if ((data & mask) !== (want & mask)) begin
+            $display("error: register 0x%h reads 0x%h, expected 0x%h under mask 0x%h", address, data, want, mask);
+            register_errors++;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Waits
+    // ------------------------------------------------------------------------
+    task automatic wait_state(input int wanted, input int limit, output bit reached);
+        int stop;
+        stop = cycle + limit;
+        reached = 1'b0;
+        while (cycle < stop && !reached) begin
+            @(posedge clk_ref);
+            #1e-12;
+            reached = (dut.state == wanted);
+        end
+    endtask
+
+    task automatic wait_windows(input int count);
+        repeat (count) begin
+            @(posedge clk_ref);
+            while (!dut.window_valid) @(posedge clk_ref);
+        end
+    endtask
+
+    task automatic finish(input string outcome);
+        $display("result scenario=%s outcome=%s cycle=%0d state=%s band=%0d locked=%b lock_lost=%b cal_fail=%b count=%0d unknown=%0d register_errors=%0d",
+                 scenario, outcome, cycle, state_name(dut.state), band, locked, lock_lost, cal_fail,
+                 dut.last_count, unknown_reports, register_errors);
+        $finish;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset test
+    // ------------------------------------------------------------------------
+    int reset_unknown = 0;
+    int reset_wrong   = 0;
+
+    task automatic check_reset_outputs(input string when);
+        logic [17:0] outputs;
+        int unknown;
+        outputs = {en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail};
+        unknown = unknown_bits(outputs);
+        reset_unknown += unknown;
+        // reset values: en 0, pump_en 0, hold 1, band 8, rdata 0, status 0
+        if (outputs !== {1'b0, 1'b0, 1'b1, 4'b1000, 8'd0, 3'b000}) begin
+            $display("error: outputs %b %b %b %b %b %b%b%b %s, not their reset values",
+                     en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail, when);
+            reset_wrong++;
+        end
+        $display("reset_check when=%s unknown_bits=%0d", when, unknown);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Scenarios
+    // ------------------------------------------------------------------------
+    initial begin
+        bit reached;
+        int start_cycle;
+
+        if (!$value$plusargs("scenario=%s", scenario))      scenario = "lock";
+        if (!$value$plusargs("max_cycles=%d", max_cycles))  max_cycles = 6000;
+        if (!$value$plusargs("override=%d", override_code)) override_code = -1;
+        if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 4;
+        if (!$value$plusargs("flag_cycles=%d", flag_cycles)) flag_cycles = 8;
+        if (!$value$plusargs("bench_ratio=%f", bench_ratio)) bench_ratio = 1.0;
+
+        if (scenario == "div_stuck") div_source = STUCK_LOW;
+        if (scenario == "acquire_timeout") flag_source = STUCK_HIGH;
+
+        // reset from X to 0 once every process waits, released between reference edges
+        #1e-12;
+        rst_n = 1'b0;
+        #1e-9;
+        if (scenario == "reset") check_reset_outputs("before_clock");
+        #(3.3 / fref_hz);
+        if (scenario == "reset") check_reset_outputs("held");
+        rst_n = 1'b1;
+        $display("released cycle=%0d time=%.6e", cycle, $realtime);
+        $display("parameter cal_fail_counts=%0d", dut.CAL_FAIL_COUNTS);
+
+        if (override_code >= 0) begin
+            // written in START, so the search takes it
+            repeat (8) @(posedge clk_ref);
+            reg_write(4'h3, 8'h80 | 8'(override_code));
+        end
+
+        if (scenario == "search" || scenario == "override") begin
+            wait_state(SEARCH, 200, reached);
+            while (cycle < max_cycles && dut.state == SEARCH) @(posedge clk_ref);
+            #1e-12;
+            finish(dut.state == SEARCH ? "timeout" : "done");
+        end else if (scenario == "lock") begin
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            $display("locked cycle=%0d time=%.6e", cycle, $realtime);
+            wait_windows(hold_windows);
+            #1e-12;
+            finish("done");
+        end else if (scenario == "div_stuck" || scenario == "acquire_timeout") begin
+            wait_state(FAILED, max_cycles, reached);
+            finish(reached ? "done" : "timeout");
+        end else if (scenario == "div_stop") begin
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            wait_windows(1);
+            repeat (40) @(posedge clk_ref);
+            @(negedge div_model);
+            div_source = STUCK_LOW;
+            $display("div_stopped cycle=%0d", cycle);
+            wait_state(FAILED, 400, reached);
+            finish(reached ? "done" : "timeout");
+        end else if (scenario == "flag_loss") begin
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            wait_windows(1);
+            repeat (20) @(posedge clk_ref);
+            @(negedge clk_ref);
+            flag_source = STUCK_HIGH;
+            $display("flag_forced cycle=%0d cycles=%0d", cycle, flag_cycles);
+            repeat (flag_cycles) @(posedge clk_ref);
+            @(negedge clk_ref);
+            flag_source = FROM_MODEL;
+            $display("flag_released cycle=%0d", cycle);
+            start_cycle = cycle;
+            repeat (16) @(posedge clk_ref);
+            if (dut.state == LOCKED) begin
+                wait_windows(2);
+                #1e-12;
+                finish("stayed");
+            end
+            wait_state(LOCKED, max_cycles, reached);
+            wait_windows(1);
+            #1e-12;
+            finish(reached ? "relocked" : "not_relocked");
+        end else if (scenario == "count_loss") begin
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            wait_windows(1);
+            -> bench_divider_start;
+            @(posedge div_bench);
+            div_source = FROM_BENCH;
+            $display("bench_divider cycle=%0d ratio=%.6f", cycle, bench_ratio);
+            start_cycle = cycle;
+            while (cycle < start_cycle + hold_windows * 270 && dut.state == LOCKED) @(posedge clk_ref);
+            #1e-12;
+            finish(dut.state == LOCKED ? "stayed" : "lost");
+        end else if (scenario == "registers") begin
+            logic [7:0] data;
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            wait_windows(1);
+
+            // read-only registers keep their value under writes of ones and zeros
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+            reg_write(4'h0, 8'hff);
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+            reg_write(4'h0, 8'h00);
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+            expect_read(4'h2, 8'hff, {4'd0, band});
+            reg_write(4'h2, ~{4'd0, band});
+            expect_read(4'h2, 8'hff, {4'd0, band});
+            reg_read(4'h5, data);
+            if (data !== dut.last_count[7:0]) begin
+                $display("error: count low reads 0x%h against 0x%h", data, dut.last_count[7:0]);
+                register_errors++;
+            end
+            reg_read(4'h6, data);
+            if (data !== {6'd0, dut.last_count[9:8]}) begin
+                $display("error: count high reads 0x%h against 0x%h", data, dut.last_count[9:8]);
+                register_errors++;
+            end
+            reg_write(4'h5, 8'hff);
+            reg_write(4'h6, 8'hff);
+            reg_read(4'h6, data);
+            if (data[7:2] !== 6'd0) begin
+                $display("error: count high reads 0x%h after a write of ones", data);
+                register_errors++;
+            end
+
+            // status: locked and cal_fail read-only, lock_lost cleared by a one
+            expect_read(4'h1, 8'hff, 8'b001);
+            reg_write(4'h1, 8'hfd);
+            expect_read(4'h1, 8'hff, 8'b001);
+
+            // override: every bit written and read back, with no effect while locked
+            reg_write(4'h3, 8'h8a);
+            expect_read(4'h3, 8'hff, 8'h8a);
+            reg_write(4'h3, 8'h75);
+            expect_read(4'h3, 8'hff, 8'h05);
+            reg_write(4'h3, 8'h00);
+            expect_read(4'h3, 8'hff, 8'h00);
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+
+            // unused addresses read zero and ignore writes
+            for (int address = 7; address < 16; address++) begin
+                reg_write(4'(address), 8'hff);
+                expect_read(4'(address), 8'hff, 8'h00);
+            end
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+            expect_read(4'h4, 8'hff, 8'h00);
+
+            // control: only bit 0 restarts, and a restart searches again and locks
+            reg_write(4'h4, 8'hfe);
+            repeat (2) @(posedge clk_ref);
+            expect_read(4'h0, 8'hff, 8'(LOCKED));
+            reg_write(4'h4, 8'h01);
+            repeat (2) @(posedge clk_ref);
+            expect_read(4'h0, 8'hff, 8'(SEARCH));
+            expect_read(4'h1, 8'hff, 8'b000);
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) begin
+                $display("error: no lock after a restart");
+                register_errors++;
+            end
+
+            // lock_lost set by a loss, kept through the next lock, cleared by a one
+            @(negedge clk_ref);
+            flag_source = STUCK_HIGH;
+            repeat (10) @(posedge clk_ref);
+            @(negedge clk_ref);
+            flag_source = FROM_MODEL;
+            expect_read(4'h1, 8'h02, 8'h02);
+            wait_state(LOCKED, max_cycles, reached);
+            expect_read(4'h1, 8'hff, 8'b011);
+            reg_write(4'h1, 8'h02);
+            expect_read(4'h1, 8'hff, 8'b001);
+            if (lock_lost !== 1'b0) begin
+                $display("error: lock_lost output still set after its clear");
+                register_errors++;
+            end
+            #1e-12;
+            finish("done");
+        end else if (scenario == "reset") begin
+            @(posedge clk_ref);
+            #1e-12;
+            check_reset_outputs("released");
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            repeat (10) @(posedge clk_ref);
+            #(0.25 / fref_hz);
+            rst_n = 1'b0;
+            #(0.1 / fref_hz);
+            check_reset_outputs("asserted_in_lock");
+            #(2.3 / fref_hz);
+            rst_n = 1'b1;
+            @(posedge clk_ref);
+            #1e-12;
+            check_reset_outputs("released_again");
+            wait_state(LOCKED, max_cycles, reached);
+            $display("reset_summary unknown_bits=%0d wrong=%0d relocked=%b", reset_unknown, reset_wrong, reached);
+            finish(reached ? "done" : "not_relocked");
+        end else begin
+            $display("error: no scenario %s", scenario);
+            finish("unknown_scenario");
+        end
+    end
+
+endmodule

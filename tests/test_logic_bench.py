@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py  Known answers for the logic bench's figures and judges
+# ----------------------------------------------------------------------------
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from selvedge import rnm
+from selvedge.waves import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic"
+STANDIN = CASES / "standin"
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return rnm.load(STANDIN / "tt.toml")
+
+
+@pytest.fixture(scope="module")
+def ss():
+    return rnm.load(STANDIN / "ss.toml")
+
+
+def run_of(text):
+    return bench.parse(text)
+
+
+# ----------------------------------------------------------------------------
+# Counts and codes
+# ----------------------------------------------------------------------------
+def test_count_of_the_target_is_512():
+    assert bench.exact_count(4.8e9, 150e6) == pytest.approx(512.0)
+    assert bench.exact_count(4.8e9 + 9.375e6, 150e6) == pytest.approx(513.0)
+    assert bench.count_hz(150e6) == pytest.approx(9.375e6)
+
+
+def test_nearest_code_and_a_tie(tt):
+    # stand-in tt: code 7 at 4.818 GHz and code 8 at 4.782 GHz at mid-rail
+    assert bench.nearest_codes(tt, 4.818e9 / 32) == [7]
+    assert bench.nearest_codes(tt, 4.800e9 / 32) == [7, 8]
+    assert bench.nearest_codes(tt, 4.798e9 / 32) == [7, 8]
+    assert bench.nearest_codes(tt, 4.790e9 / 32) == [8]
+
+
+def test_boundary_points_inside_the_reference_range(tt):
+    points = bench.boundary_points(tt)
+    assert [code for code, _, _ in points] == [5, 5, 6, 6, 7, 7, 8, 8, 9, 9]
+    code, sign, fref = points[0]
+    assert sign == -1 and fref == pytest.approx((4.890e9 - 1e6) / 32)
+    assert all(bench.REF_LOW <= fref <= bench.REF_HIGH for _, _, fref in points)
+
+
+def test_cal_fail_bracket_known_answer(tt):
+    lower, upper = bench.cal_fail_bracket([tt])
+    # half the 36 MHz spacing at 147.75 MHz plus one count; 56.4 MHz of reach at 153.75 MHz
+    assert lower == pytest.approx(18e6 / (147.75e6 / 16) + 1, abs=1e-3)
+    assert upper == pytest.approx(56.4e6 / (153.75e6 / 16), abs=1e-3)
+
+
+def test_cal_fail_bracket_takes_the_worst_in_either_order(tt, ss):
+    forward = bench.cal_fail_bracket([tt, ss])
+    backward = bench.cal_fail_bracket([ss, tt])
+    assert forward == pytest.approx(backward)
+    assert forward[1] == pytest.approx(bench.cal_fail_bracket([ss])[1])
+    assert forward[1] < bench.cal_fail_bracket([tt])[1]
+
+
+def test_cal_fail_bracket_needs_a_parameter_set():
+    with pytest.raises(MeasurementError):
+        bench.cal_fail_bracket([])
+
+
+def test_shifted_band_edges(ss):
+    top = bench.shifted(ss, 0, 4.85e9, top=True)
+    grid = np.linspace(ss["vco_vmin_v"], ss["vco_vmax_v"], 201)
+    assert np.max(rnm.curve(top, 0, grid)) == pytest.approx(4.85e9)
+    bottom = bench.shifted(ss, 15, 4.79e9, top=False)
+    assert np.min(rnm.curve(bottom, 15, grid)) == pytest.approx(4.79e9)
+    assert ss["vco_c0_hz"][0] != top["vco_c0_hz"][0]
+
+
+# ----------------------------------------------------------------------------
+# Output records
+# ----------------------------------------------------------------------------
+def test_parse_records_errors_and_fatal():
+    run = run_of("state cycle=3 time=1e-08 to=START band=8\n"
+                 "error: something odd\n"
+                 "FATAL: model.sv:4: left its range\n"
+                 "       Time: 5  Scope: top\n"
+                 "bench.sv:183: $finish called at 16170079383 (1fs)\n")
+    assert run.first("state") == {"cycle": 3, "time": 1e-08, "to": "START", "band": 8}
+    assert run.errors == ["something odd"]
+    assert run.fatal.startswith("FATAL")
+
+
+def test_parse_refuses_a_garbled_line():
+    with pytest.raises(MeasurementError):
+        run_of("window cycle=4 sum=512\nwindow cycle 5\n")
+    with pytest.raises(MeasurementError):
+        run_of("Segmentation fault\n")
+
+
+def test_a_run_without_result_fails(tt):
+    run = run_of("state cycle=3 time=1e-08 to=START band=8\n")
+    problems, _ = bench.judge_search(run, tt, 150e6, [7])
+    assert "no result line" in problems
+
+
+def result_line(**fields):
+    base = {"scenario": "search", "outcome": "done", "cycle": 1248, "state": "ACQUIRE", "band": 7, "locked": 0,
+            "lock_lost": 0, "cal_fail": 0, "count": 514, "unknown": 0, "register_errors": 0}
+    base.update(fields)
+    return "result " + " ".join(f"{key}={item}" for key, item in base.items()) + "\n"
+
+
+def search_text(counts, **fields):
+    lines = [f"window cycle={409 + 279 * k} state=SEARCH band={band} sum={count} whole={count // 2}\n"
+             for k, (band, count) in enumerate(counts)]
+    return "".join(lines) + result_line(**fields)
+
+
+def test_search_judge_known_answer(tt):
+    # counts at 150 MHz: code 8 510.08, code 4 525.44, code 6 517.76, code 7 513.92
+    good = search_text([(8, 510), (4, 525), (6, 518), (7, 514)])
+    assert bench.judge_search(run_of(good), tt, 150e6, [7])[0] == []
+    assert bench.judge_search(run_of(good), tt, 150e6, [8])[0] != []
+
+
+def test_search_judge_catches_a_doubled_or_shifted_count(tt):
+    off_by_one = search_text([(8, 510), (4, 525), (6, 518), (7, 515)])
+    assert any("counted 515" in problem for problem in bench.judge_search(run_of(off_by_one), tt, 150e6, [7])[0])
+    halved = search_text([(8, 255), (4, 262), (6, 259), (7, 257)], count=257)
+    assert bench.judge_search(run_of(halved), tt, 150e6, [7])[0] != []
+    failed = search_text([(8, 510), (4, 525), (6, 518), (7, 514)], state="FAILED", cal_fail=1)
+    assert bench.judge_search(run_of(failed), tt, 150e6, [7])[0] != []
+
+
+def count_loss_text(windows, leave_cycle):
+    lines = ["bench_divider cycle=100 ratio=1.003\n"]
+    lines += [f"window cycle={cycle} state=LOCKED band=7 sum={2 * whole} whole={whole}\n" for cycle, whole in windows]
+    if leave_cycle is not None:
+        lines.append(f"state cycle={leave_cycle} time=1e-06 to=SEARCH band=8\n")
+    return "".join(lines) + result_line(scenario="count_loss", state="SEARCH")
+
+
+def test_count_loss_judge_in_both_directions():
+    lost_at_258 = count_loss_text([(363, 257), (626, 258)], 627)
+    assert bench.judge_count_loss(run_of(lost_at_258), (258, True))[0] == []
+    lost_at_257 = count_loss_text([(363, 257), (626, 258)], 364)
+    assert bench.judge_count_loss(run_of(lost_at_257), (258, True))[0] != []
+    kept_258 = count_loss_text([(363, 257), (626, 258)], None)
+    assert bench.judge_count_loss(run_of(kept_258), (258, True))[0] != []
+    lost_at_254 = count_loss_text([(363, 255), (626, 254)], 627)
+    assert bench.judge_count_loss(run_of(lost_at_254), (254, True))[0] == []
+    assert bench.judge_count_loss(run_of(lost_at_254), (258, True))[0] != []
+
+
+def aperture_text(**fields):
+    base = {"outcome": "done", "windows": 1048, "swept_ps": 6550, "losses": 0, "lock_lost": 0, "whole_min": 255,
+            "whole_max": 257, "off_nominal": 7, "hits_rise": 32, "hits_fall": 33, "hits_reference": 4239,
+            "unknown": 0, "state": 4}
+    base.update(fields)
+    return "result " + " ".join(f"{key}={item}" for key, item in base.items()) + "\n"
+
+
+def test_aperture_judge_refuses_a_sweep_that_hit_nothing():
+    assert bench.judge_aperture(run_of(aperture_text()), 1000)[0] == []
+    assert bench.judge_aperture(run_of(aperture_text(hits_rise=0, off_nominal=0)), 1000)[0] != []
+    assert bench.judge_aperture(run_of(aperture_text(losses=1, lock_lost=1, state=2)), 1000)[0] != []
+    assert bench.judge_aperture(run_of(aperture_text(whole_min=254)), 1000)[0] != []
+    assert bench.judge_aperture(run_of(aperture_text(windows=999)), 1000)[0] != []
+
+
+def test_reset_judge_counts_unknown_bits():
+    checks = "".join(f"reset_check when=w{k} unknown_bits={bits}\n" for k, bits in enumerate([0, 2, 0, 1, 0]))
+    text = checks + "reset_summary unknown_bits=3 wrong=2 relocked=1\n" + result_line(scenario="reset", state="LOCKED")
+    problems, _, unknown = bench.judge_reset(run_of(text))
+    assert unknown == 3
+    assert problems != []
+    problems, _, unknown = bench.judge_reset(run_of(checks[:2 * len(checks) // 5]))
+    assert problems != [] and unknown is None
+
+
+# ----------------------------------------------------------------------------
+# Synthesis and missing inputs
+# ----------------------------------------------------------------------------
+def test_synthesis_finds_a_latch_and_a_loop(tmp_path):
+    latch = tmp_path / "latch.sv"
+    latch.write_text("module latch (input logic e, d, output logic q);\n  always_latch if (e) q = d;\nendmodule\n")
+    problems, _, latches = bench.synthesise(tmp_path / "latch", [latch], "latch")
+    assert latches == 1 and problems
+    loop = tmp_path / "loop.sv"
+    loop.write_text("module loop (input logic a, output logic y);\n  logic b;\n"
+                    "  assign b = a ^ y;\n  assign y = ~b;\nendmodule\n")
+    problems, _, latches = bench.synthesise(tmp_path / "loop", [loop], "loop")
+    assert latches == 0 and any("problems" in problem for problem in problems)
+
+
+def test_bench_exits_non_zero_without_parameter_files(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--params", str(tmp_path),
+                           "--out", str(tmp_path / "out")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "tt.toml" in done.stderr
+    assert "failures =" not in done.stdout
