@@ -136,7 +136,7 @@ def settled_vctrl(params, band, target_hz, offset_hz=0.0):
             a = middle
         else:
             b = middle
-    return (a + b) / 2
+    return float((a + b) / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -287,3 +287,70 @@ def step_errors(image, plusargs, cycles):
     if len(ref) < cycles or len(div) < cycles:
         raise MeasurementError(f"{len(ref)} reference and {len(div)} divided edges, where {cycles} of each are needed")
     return div[:cycles] - ref[:cycles]
+
+
+# ----------------------------------------------------------------------------
+# Controller around the models
+# ----------------------------------------------------------------------------
+def controller_image(params_toml, folder):
+    params, folder = prepare(params_toml, folder)
+    image = compile_top([*model_sources(), *controller_sources(), BENCHES / "controller_top.sv"], "controller_top",
+                        folder, folder)
+    return params, image
+
+
+def controller_run(image, fref_hz, stop, cycles, phase=0.0):
+    text = run_image(image, [f"fref_hz={float(fref_hz):.17g}", f"stop={stop}", f"cycles={cycles}",
+                             f"vco_phase_init={32.0 * float(phase):.17g}"])
+    found = records(text, ["released", "window", "acquire", "cal_fail", "locked", "band", "done"])
+    if not found["done"] or len(found["released"]) != 1:
+        raise MeasurementError(f"controller run at {fref_hz / 1e6:.3f} MHz ended before its result")
+    return found
+
+
+def search(params_toml, fref_list_hz, phases, folder):
+    """First band choice of the controller from reset, for each reference frequency and each start phase.
+
+    A phase is the VCO's start phase in divided cycles (0 to 1), which sets where div_out lies against the
+    count windows. count is that of the last window of the chosen code, and settled_vctrl_v is where its
+    fitted curve meets 32 fref (NaN outside the fitted span). windows lists every (code, count).
+    """
+    params, image = controller_image(params_toml, folder)
+    results = []
+    for fref in fref_list_hz:
+        for phase in phases:
+            if not 0 <= phase < 1:
+                raise MeasurementError(f"phase {phase} is not within one divided cycle")
+            found = controller_run(image, fref, "search", SEARCH_CYCLES, phase)
+            ends = found["acquire"] + found["cal_fail"]
+            if len(ends) != 1:
+                raise MeasurementError(f"search at {fref / 1e6:.3f} MHz ended {len(ends)} times")
+            band = int(ends[0][1])
+            windows = [(int(code), int(count)) for _, code, count in found["window"]]
+            counted = [count for code, count in windows if code == band]
+            if not counted:
+                raise MeasurementError(f"search at {fref / 1e6:.3f} MHz chose code {band}, which it never counted")
+            results.append({"fref_hz": float(fref), "phase": float(phase), "band": band, "count": counted[-1],
+                            "cal_fail": bool(found["cal_fail"]),
+                            "settled_vctrl_v": float(settled_vctrl(params, band, params["divide_ratio"] * fref)),
+                            "windows": windows})
+    return results
+
+
+def lock_time(params_toml, fref_hz, folder):
+    """Time from reset release to locked, with the controller around the models.
+
+    lock_time_s and final_vctrl_v (vctrl when locked rises) are NaN when the controller sets cal_fail instead.
+    acquire_s is the part spent from the choice of band to locked.
+    """
+    params, image = controller_image(params_toml, folder)
+    found = controller_run(image, fref_hz, "lock", LOCK_CYCLES)
+    released = found["released"][0][0]
+    if found["cal_fail"]:
+        return {"lock_time_s": math.nan, "band": int(found["cal_fail"][0][1]), "cal_fail": True,
+                "final_vctrl_v": math.nan, "acquire_s": math.nan}
+    if len(found["locked"]) != 1 or len(found["band"]) != 1 or not found["acquire"]:
+        raise MeasurementError(f"lock run at {fref_hz / 1e6:.3f} MHz gave no single lock")
+    locked, vctrl = found["locked"][0][0], found["locked"][0][1]
+    return {"lock_time_s": locked - released, "band": int(found["band"][0][1]), "cal_fail": False,
+            "final_vctrl_v": vctrl, "acquire_s": locked - found["acquire"][-1][0]}

@@ -311,3 +311,75 @@ def test_settled_vctrl_inverts_the_curve():
     level = rnm.settled_vctrl(params, 7, float(rnm.curve(params, 7, 0.71)))
     assert level == pytest.approx(0.71, abs=1e-9)
     assert math.isnan(rnm.settled_vctrl(params, 0, 4.5e9))
+
+
+# ----------------------------------------------------------------------------
+# Controller around the models
+# ----------------------------------------------------------------------------
+def write_toml(params, path):
+    """A parameter file from a dict, for variants of the hand-written cases."""
+    lines = ["# Variant of a hand-written test input, written by tests/test_rnm.py."]
+    for key, value in params.items():
+        if isinstance(value, str):
+            lines.append(f'{key} = "{value}"')
+        elif isinstance(value, list):
+            lines.append(f"{key} = [{', '.join(repr(float(x)) for x in value)}]")
+        else:
+            lines.append(f"{key} = {value!r}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def slow_top_band(tmp_path):
+    """The circuit-like case with every band lowered so that band 0 tops out at 4.85 GHz at mid-rail."""
+    params = rnm.load(CIRCUIT)
+    shift = 4.85e9 - params["vco_c0_hz"][0]
+    params["vco_c0_hz"] = [value + shift for value in params["vco_c0_hz"]]
+    return write_toml(params, tmp_path / "slow_top.toml")
+
+
+@pytest.mark.parametrize("fref", [147.5e6, 153.75e6])
+def test_search_chooses_the_nearest_band(tmp_path, fref):
+    params = rnm.load(CIRCUIT)
+    level = params["hold_v_v"]
+    target = 32 * fref
+    misses = [abs(float(rnm.curve(params, code, level)) - target) for code in range(16)]
+    for result in rnm.search(CIRCUIT, [fref], [0.0, 0.5], tmp_path):
+        band = result["band"]
+        exact = 2 * 256 * float(rnm.curve(params, band, level)) / target
+        assert result["count"] == pytest.approx(exact, abs=1)
+        assert misses[band] <= min(misses) + target / 512
+        assert result["windows"][0][0] == 8 and len(result["windows"]) == 4
+        assert not result["cal_fail"]
+        assert result["settled_vctrl_v"] == pytest.approx(rnm.settled_vctrl(params, band, target), abs=1e-9)
+        assert result["fref_hz"] == fref
+
+
+def test_search_sets_cal_fail_where_no_band_reaches(tmp_path):
+    path = slow_top_band(tmp_path)
+    (result,) = rnm.search(path, [153.75e6], [0.0], tmp_path / "run")
+    assert result["cal_fail"] and result["band"] == 0
+    assert result["count"] < 512 - 4
+
+
+def test_lock_time_from_reset(tmp_path):
+    params = rnm.load(CIRCUIT)
+    result = rnm.lock_time(CIRCUIT, 150e6, tmp_path)
+    (search,) = rnm.search(CIRCUIT, [150e6], [0.0], tmp_path / "search")
+    assert not result["cal_fail"] and result["band"] == search["band"]
+    # start, four windows with their settling and the 64 unflagged cycles are the least it can take
+    assert (128 + 4 * (16 + 256) + 64) / 150e6 < result["lock_time_s"] < 15e-6
+    assert result["acquire_s"] >= 64 / 150e6
+    assert result["final_vctrl_v"] == pytest.approx(search["settled_vctrl_v"], abs=0.03)
+    assert params["vco_vmin_v"] < result["final_vctrl_v"] < params["vco_vmax_v"]
+
+
+def test_lock_time_reports_cal_fail(tmp_path):
+    result = rnm.lock_time(slow_top_band(tmp_path), 153.75e6, tmp_path / "run")
+    assert result["cal_fail"] and math.isnan(result["lock_time_s"]) and math.isnan(result["final_vctrl_v"])
+
+
+def test_missing_controller_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(rnm, "RTL", tmp_path / "rtl")
+    with pytest.raises(MeasurementError, match="no controller sources"):
+        rnm.lock_time(CIRCUIT, 150e6, tmp_path)

@@ -64,18 +64,22 @@ module charge_pump_rn (
   // follows vctrl and the availability at that step.
   always @(up or dn or en or vctrl_v or tick) begin
     now = $realtime;
-    volts = vctrl_v;
     up_avail = relax(up_avail, up_on, dn_on, now - last_s);
     dn_avail = relax(dn_avail, dn_on, up_on, now - last_s);
     last_s = now;
     up_on = (en === 1'b1) && (up === 1'b1);
     dn_on = (en === 1'b1) && (dn === 1'b1);
-    if ((up_on || dn_on) && !(volts >= pump_v_v[0] && volts <= pump_v_v[POINTS - 1]))
-      $fatal(1, "charge_pump_rn: output at %.4f V outside the fitted tables %.3f to %.3f V at %.4e s",
-             volts, pump_v_v[0], pump_v_v[POINTS - 1], now);
-    locate(volts);
-    current_a = (up_on ? up_avail * (pump_up_a[low] + fraction * (pump_up_a[low + 1] - pump_up_a[low])) : 0.0)
-              - (dn_on ? dn_avail * (pump_dn_a[low] + fraction * (pump_dn_a[low + 1] - pump_dn_a[low])) : 0.0);
+    if (up_on || dn_on) begin
+      volts = vctrl_v;
+      if (!(volts >= pump_v_v[0] && volts <= pump_v_v[POINTS - 1]))
+        $fatal(1, "charge_pump_rn: output at %.4f V outside the fitted tables %.3f to %.3f V at %.4e s",
+               volts, pump_v_v[0], pump_v_v[POINTS - 1], now);
+      locate(volts);
+      current_a = (up_on ? up_avail * (pump_up_a[low] + fraction * (pump_up_a[low + 1] - pump_up_a[low])) : 0.0)
+                - (dn_on ? dn_avail * (pump_dn_a[low] + fraction * (pump_dn_a[low + 1] - pump_dn_a[low])) : 0.0);
+    end else begin
+      current_a = 0.0;
+    end
     active = up_on || dn_on;
   end
 endmodule
