@@ -399,7 +399,7 @@ def judge_count_loss(run, must_see):
         if window["state"] != "LOCKED" or window["cycle"] <= started["cycle"]:
             continue
         outside = window["whole"] <= 254 or window["whole"] >= 258
-        lost_here = window["cycle"] + 1 in leave
+        lost_here = window["cycle"] in leave
         seen.add((window["whole"], lost_here))
         if outside != lost_here:
             problems.append(f"count {window['whole']} {'kept' if not lost_here else 'lost'} lock")

@@ -154,13 +154,13 @@ def count_loss_text(windows, leave_cycle):
 
 
 def test_count_loss_judge_in_both_directions():
-    lost_at_258 = count_loss_text([(363, 257), (626, 258)], 627)
+    lost_at_258 = count_loss_text([(363, 257), (626, 258)], 626)
     assert bench.judge_count_loss(run_of(lost_at_258), (258, True))[0] == []
-    lost_at_257 = count_loss_text([(363, 257), (626, 258)], 364)
+    lost_at_257 = count_loss_text([(363, 257), (626, 258)], 363)
     assert bench.judge_count_loss(run_of(lost_at_257), (258, True))[0] != []
     kept_258 = count_loss_text([(363, 257), (626, 258)], None)
     assert bench.judge_count_loss(run_of(kept_258), (258, True))[0] != []
-    lost_at_254 = count_loss_text([(363, 255), (626, 254)], 627)
+    lost_at_254 = count_loss_text([(363, 255), (626, 254)], 626)
     assert bench.judge_count_loss(run_of(lost_at_254), (254, True))[0] == []
     assert bench.judge_count_loss(run_of(lost_at_254), (258, True))[0] != []
 

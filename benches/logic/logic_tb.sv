@@ -83,7 +83,9 @@ module logic_tb;
     int cycle = 0;
     int unknown_reports = 0;
 
-    always @(posedge clk_ref)
+    // Counted on the falling edge, so that every record made at a rising edge
+    // sees a settled count.
+    always @(negedge clk_ref)
         if (rst_n) cycle <= cycle + 1;
 
     // every output known at every edge once reset has been applied
@@ -105,7 +107,7 @@ module logic_tb;
             unknown_reports++;
         end
 
-    // hold and pump never on together, and en up whenever either acts
+    // pump never with hold or without en
     always @(negedge clk_ref)
         if (rst_n && (pump_en && hold || pump_en && !en))
             $display("error: control outputs conflict at cycle %0d: en %b pump_en %b hold %b",
