@@ -22,7 +22,8 @@ module phase_step_top;
     if (!$value$plusargs("ref_period_s=%f", period_s)) $fatal(1, "phase_step_top: no +ref_period_s");
     if (!$value$plusargs("ref_first_s=%f", first_s)) $fatal(1, "phase_step_top: no +ref_first_s");
     band = code[3:0];
-    en = 1'b1;
+    // en rises after every model has set its initial state.
+    #0 en = 1'b1;
   end
 
   // ---- reference, half duty, edges from absolute times ------------------------

@@ -28,7 +28,8 @@ module model_top;
     band = code[3:0];
     if ($value$plusargs("hold=%d", value)) hold = value[0];
     if ($value$plusargs("pump_en=%d", value)) pump_en = value[0];
-    if ($value$plusargs("en=%d", value)) en = value[0];
+    // en rises after every model has set its initial state.
+    if ($value$plusargs("en=%d", value)) #0 en = value[0];
   end
 
   initial begin
