@@ -23,7 +23,7 @@ def run_top(params, folder, plusargs, defines=()):
     folder.mkdir(parents=True, exist_ok=True)
     rnm.write_include(params, folder / "fitted.svh")
     text = rnm.simulate([*rnm.model_sources(), TOP], "model_top", folder, folder, plusargs, defines)
-    found = rnm.records(text, ["sample", "ref", "div", "up", "dn", "done"])
+    found = rnm.records(text, ["sample", "ref", "div", "up", "dn", "flag", "done"])
     assert found["done"], "model_top ended before +stop_s"
     return found
 
@@ -132,6 +132,40 @@ def test_hold_ties_vctrl_to_its_level(tmp_path):
     expected = params["hold_v_v"] + (vectors @ (weights[:, None] * np.exp(np.outer(rates, samples[:, 0])))).T
     assert np.max(np.abs(samples[:, 1:] - expected)) < 1e-6
     assert abs(samples[-1, 2] - params["hold_v_v"]) < 0.01
+
+
+# ----------------------------------------------------------------------------
+# Reference buffer, PFD and window detector
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("error, flagged", [(0.7e-9, 1), (0.3e-9, 0), (-0.7e-9, 1), (-0.3e-9, 0)])
+def test_detector_timing_and_flag(tmp_path, error, flagged):
+    # The pump is off and the divided clock runs at the reference rate, so the error holds.
+    params = rnm.load(CIRCUIT)
+    freq = float(rnm.curve(params, 7, params["hold_v_v"]))
+    period, first = 32 / freq, 2e-9
+    crossing = first + params["ref_buffer_delay_s"] + error - params["divider_delay_s"]
+    found = run_top(params, tmp_path, ["en=1", "hold=1", "band=7", "ref_edges=12", f"ref_first_s={first}",
+                                       f"ref_period_s={period!r}", "stop_s=70e-9", "sample_s=10e-9",
+                                       f"vco_phase_init={32 - freq * crossing!r}"])
+    ref = np.array([row[0] for row in found["ref"]])
+    div = np.array([row[0] for row in found["div"]])
+    assert ref[0] == pytest.approx(first + params["ref_buffer_delay_s"], abs=1e-15)
+    assert np.max(np.abs(div[:10] - ref[:10] - error)) < 1e-15
+    up_rise, up_fall = edges(found, "up", 1), edges(found, "up", 0)
+    dn_rise, dn_fall = edges(found, "dn", 1), edges(found, "dn", 0)
+    leader, follower = (ref, div) if error > 0 else (div, ref)
+    wide_rise, narrow_rise = (up_rise, dn_rise) if error > 0 else (dn_rise, up_rise)
+    assert np.max(np.abs(wide_rise[:8] - leader[:8] - params["pfd_delay_s"])) < 1e-15
+    assert np.max(np.abs(narrow_rise[:8] - follower[:8] - params["pfd_delay_s"])) < 1e-15
+    assert np.max(np.abs(up_fall[:8] - dn_fall[:8])) < 1e-15
+    assert np.max(np.abs(dn_fall[:8] - np.maximum(up_rise[:8], dn_rise[:8]) - params["pfd_reset_s"])) < 1e-15
+    # flag shows, from each reference edge, the pair that closed in the period before it
+    flag_rises = [row[0] for row in found["flag"] if row[1] == 1 and row[0] > 0]
+    if flagged:
+        first_pair_end = dn_fall[0]
+        assert flag_rises and flag_rises[0] == pytest.approx(ref[ref > first_pair_end][0], abs=1e-15)
+    else:
+        assert not flag_rises
 
 
 # ----------------------------------------------------------------------------

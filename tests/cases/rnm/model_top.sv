@@ -55,4 +55,5 @@ module model_top;
   always @(posedge div_out) $display("div %.15e", $realtime);
   always @(dut.up) $display("up %.15e %0d", $realtime, dut.up);
   always @(dut.dn) $display("dn %.15e %0d", $realtime, dut.dn);
+  always @(flag) $display("flag %.15e %0d", $realtime, flag);
 endmodule
