@@ -24,8 +24,12 @@ module controller_top;
   int         limit;
   int         cycles = 0;
 
+  // A search run ends a few cycles after the choice of band, once the last
+  // count is read, so the model's pump is kept off to spare the acquisition.
+  logic search_only = 1'b0;
+
   pll_analog_rn analog (
-      .ref_in, .en, .pump_en, .hold, .band, .clk_ref, .div_out, .flag);
+      .ref_in, .en, .pump_en(pump_en && !search_only), .hold, .band, .clk_ref, .div_out, .flag);
 
   pll_controller controller (
       .clk_ref, .rst_n, .div_out, .flag, .en, .pump_en, .hold, .band,
@@ -41,6 +45,7 @@ module controller_top;
     if (!$value$plusargs("stop=%s", stop)) $fatal(1, "controller_top: no +stop");
     if (!$value$plusargs("cycles=%d", limit)) $fatal(1, "controller_top: no +cycles");
     if (stop != "search" && stop != "lock") $fatal(1, "controller_top: +stop=%s is neither search nor lock", stop);
+    search_only = (stop == "search");
     period_s = 1.0 / fref_hz;
   end
 
