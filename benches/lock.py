@@ -29,7 +29,8 @@ PRE_RUN = 24e-9
 FREF = 150e6
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
               "vco", "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
-TOP_LEVEL = ["circuits/pll.sp", "benches/lock.sp", "benches/serializer_load.sp"]
+TOP_LEVEL = ["circuits/pll.sp", "benches/serializer_load.sp"]
+DECKS = ["benches/lock.sp", "benches/vco.sp"]
 PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": "v(xpll.vctrl)",
           "v_vdd": "v(vdd)", "i_vdd": "i(vdd)"}
 
@@ -37,6 +38,19 @@ PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": 
 # ----------------------------------------------------------------------------
 # Set-up and runner
 # ----------------------------------------------------------------------------
+def snapshot(folder, names):
+    """Copy project files into the run folder at the same relative paths.
+
+    Other work can change a circuit while a run lasts, and ngspice reads its includes again for each
+    deck. A run therefore reads its own copies, which ngspice finds before the project's own because
+    it resolves an include from the run folder first.
+    """
+    for name in names:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_bytes((ROOT / name).read_bytes())
+    return [folder / name for name in names]
+
+
 def own_setup(folder, corner, behavioural=()):
     """Header and netlist for a run outside signoff. Cells named in behavioural take their bring-up models."""
     import run_bench
@@ -44,9 +58,9 @@ def own_setup(folder, corner, behavioural=()):
     header = folder / "header.spice"
     header.write_text(run_bench.header(run_bench.corners()[corner]))
     netlist = folder / "cells.spice"
-    sources = [ROOT / "models/behavioural" / cell if cell in behavioural else ROOT / "circuits" / cell for cell in LEAF_CELLS]
-    extra = [ROOT / "models/behavioural/digital"] if behavioural else []
-    netlist.write_text("".join(f".include {source}.sp\n" for source in extra + sources))
+    names = [f"models/behavioural/{cell}.sp" if cell in behavioural else f"circuits/{cell}.sp" for cell in LEAF_CELLS]
+    extra = ["models/behavioural/digital.sp"] if behavioural else []
+    netlist.write_text("".join(f".include {copy}\n" for copy in snapshot(folder, extra + names)))
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
 
 
@@ -68,12 +82,24 @@ def simulate(folder, name, text):
 # Provenance
 # ----------------------------------------------------------------------------
 def commit():
+    """git describe of the checkout, marked when any tracked file differs from it."""
     try:
         done = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=12"], cwd=ROOT,
                               capture_output=True, text=True)
     except OSError:
         return "unknown (no git)"
     return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
+
+
+def changed(names):
+    """Those of names that differ from the commit, or are not in it."""
+    try:
+        done = subprocess.run(["git", "status", "--porcelain", "--", *names], cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return ["unknown (no git)"]
+    if done.returncode:
+        return ["unknown (not a git checkout)"]
+    return sorted(line[3:] for line in done.stdout.splitlines())
 
 
 def digest(path):
@@ -100,11 +126,14 @@ def cell_sources(netlist):
     return [(cell, found[cell], digest(found[cell])) for cell in LEAF_CELLS]
 
 
-def provenance(run, corner, netlist, found):
-    lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}", f"netlist: {netlist}"]
+def provenance(run, corner, folder, netlist):
+    """Lines that say which run made the record and from which sources, taken before the first deck runs."""
+    used = [f"circuits/{cell}.sp" for cell in LEAF_CELLS] + TOP_LEVEL + DECKS
+    lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}",
+             f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {netlist}"]
     lines += [f"cell {cell}: {path} sha256 {code}" for cell, path, code in cell_sources(netlist)]
-    lines += [f"top {name}: sha256 {digest(ROOT / name)}" for name in TOP_LEVEL]
-    lines += [f"operating point: {found}"]
+    lines += [f"top {name}: sha256 {digest(folder / name)}" for name in TOP_LEVEL]
+    lines += [f"deck {name}: sha256 {digest(ROOT / name)}" for name in DECKS]
     return lines
 
 
@@ -136,6 +165,8 @@ def main():
         corner = args.corner
         run = "outside signoff: benches/lock.py " + " ".join(sys.argv[1:])
     (folder / "cycles.csv").unlink(missing_ok=True)
+    snapshot(folder, TOP_LEVEL)
+    record = provenance(run, corner, folder, netlist)
     period = 1 / FREF
     given = dict(entry.split("=", 1) for entry in args.param)
 
@@ -177,7 +208,7 @@ def main():
     with open(folder / "cycles.csv", "w", newline="") as handle:
         handle.write("# cycles.csv  Lock bench record, one row a counted reference cycle\n"
                      "# Generated by benches/lock.py from its lock transient (schematic).\n")
-        handle.writelines(f"# {line}\n" for line in provenance(run, corner, netlist, found))
+        handle.writelines(f"# {line}\n" for line in record + [f"operating point: {found}"])
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_edge_ns", "phase_error_ps", "vctrl_mid_cycle_v", "flag_next"])
         for cycle in range(CYCLES):

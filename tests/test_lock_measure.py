@@ -334,6 +334,18 @@ def test_cell_missing_from_the_netlist_fails(tmp_path):
         bench.cell_sources(netlist)
 
 
+def test_run_reads_its_own_copies_and_records_them(tmp_path):
+    _, netlist, _ = bench.own_setup(tmp_path, "tt")
+    bench.snapshot(tmp_path, bench.TOP_LEVEL)
+    lines = bench.provenance("outside signoff: benches/lock.py --corner tt", "tt", tmp_path, netlist)
+    assert lines[:2] == ["run: outside signoff: benches/lock.py --corner tt", "corner: tt"]
+    assert lines[2].startswith("commit: ") and lines[3].startswith("changed from the commit: ")
+    vco = next(line for line in lines if line.startswith("cell vco:"))
+    assert str(tmp_path / "circuits/vco.sp") in vco
+    assert vco.endswith(bench.digest(ROOT / "circuits/vco.sp")) or "circuits/vco.sp" in lines[3]
+    assert (tmp_path / "circuits/pll.sp").read_bytes() == (ROOT / "circuits/pll.sp").read_bytes()
+
+
 def write_cycles(path, header):
     rows = "cycle,ref_edge_ns,phase_error_ps,vctrl_mid_cycle_v,flag_next\n0,20.1,-730.0,0.64,1\n1,26.8,-650.0,0.64,1\n"
     path.write_text(header + rows)
