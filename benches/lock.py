@@ -107,7 +107,11 @@ def digest(path):
 
 
 def cell_sources(netlist):
-    """(cell, file, hash) of every leaf cell: the file that defines it, read through the netlist's includes."""
+    """(cell, file, hash) of every leaf cell, read through the netlist's includes.
+
+    The hash is that of the cell's own .subckt block, because a signoff netlist holds every cell in
+    one file.
+    """
     pending, seen, found = [Path(netlist)], set(), {}
     while pending:
         path = pending.pop(0).resolve()
@@ -115,23 +119,23 @@ def cell_sources(netlist):
             continue
         seen.add(path)
         text = path.read_text(errors="replace")
-        for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I):
-            found.setdefault(match.group(1).lower(), path)
+        for match in re.finditer(r"^[ \t]*\.subckt\s+(\S+).*?^[ \t]*\.ends\b.*?$", text, re.M | re.I | re.S):
+            found.setdefault(match.group(1).lower(), (path, match.group(0)))
         for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
             target = Path(match.group(1).strip("'\""))
             pending.append(target if target.is_absolute() else path.parent / target)
     absent = [cell for cell in LEAF_CELLS if cell not in found]
     if absent:
         raise MeasurementError(f"{netlist}: no subcircuit {', '.join(absent)}")
-    return [(cell, found[cell], digest(found[cell])) for cell in LEAF_CELLS]
+    return [(cell, found[cell][0], hashlib.sha256(found[cell][1].encode()).hexdigest()[:16]) for cell in LEAF_CELLS]
 
 
 def provenance(run, corner, folder, netlist):
     """Lines that say which run made the record and from which sources, taken before the first deck runs."""
     used = [f"circuits/{cell}.sp" for cell in LEAF_CELLS] + TOP_LEVEL + DECKS
     lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}",
-             f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {netlist}"]
-    lines += [f"cell {cell}: {path} sha256 {code}" for cell, path, code in cell_sources(netlist)]
+             f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {netlist} sha256 {digest(netlist)}"]
+    lines += [f"cell {cell}: {path}, .subckt block sha256 {code}" for cell, path, code in cell_sources(netlist)]
     lines += [f"top {name}: sha256 {digest(folder / name)}" for name in TOP_LEVEL]
     lines += [f"deck {name}: sha256 {digest(ROOT / name)}" for name in DECKS]
     return lines

@@ -317,14 +317,23 @@ def test_bring_up_options_refused_under_signoff(tmp_path, option):
 def test_cell_sources_follow_the_includes(tmp_path):
     (tmp_path / "cells").mkdir()
     for cell in bench.LEAF_CELLS:
-        (tmp_path / "cells" / f"{cell}.sp").write_text(f".subckt {cell} a b\n.ends {cell}\n")
+        (tmp_path / "cells" / f"{cell}.sp").write_text(f"* {cell}\n.subckt {cell} a b\nr1 a b 1k\n.ends {cell}\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text("".join(f".include cells/{cell}.sp\n" for cell in bench.LEAF_CELLS))
     sources = bench.cell_sources(netlist)
     assert [cell for cell, _, _ in sources] == bench.LEAF_CELLS
     assert sources[7][1] == (tmp_path / "cells/vco.sp").resolve()
-    assert sources[7][2] == bench.digest(tmp_path / "cells/vco.sp")
-    assert sources[7][2] != sources[6][2]
+    assert len({code for _, _, code in sources}) == len(bench.LEAF_CELLS)
+
+
+def test_cells_in_one_file_get_a_hash_each(tmp_path):
+    blocks = {cell: f".subckt {cell} a b\nr1 a b {number}k\n.ends {cell}\n" for number, cell in enumerate(bench.LEAF_CELLS)}
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* netlist\n" + "".join(blocks.values()))
+    first = dict((cell, code) for cell, _, code in bench.cell_sources(netlist))
+    netlist.write_text("* netlist\n" + "".join(blocks.values()).replace("r1 a b 7k", "r1 a b 70k"))
+    second = dict((cell, code) for cell, _, code in bench.cell_sources(netlist))
+    assert [cell for cell in bench.LEAF_CELLS if first[cell] != second[cell]] == ["vco"]
 
 
 def test_cell_missing_from_the_netlist_fails(tmp_path):
@@ -342,7 +351,6 @@ def test_run_reads_its_own_copies_and_records_them(tmp_path):
     assert lines[2].startswith("commit: ") and lines[3].startswith("changed from the commit: ")
     vco = next(line for line in lines if line.startswith("cell vco:"))
     assert str(tmp_path / "circuits/vco.sp") in vco
-    assert vco.endswith(bench.digest(ROOT / "circuits/vco.sp")) or "circuits/vco.sp" in lines[3]
     assert (tmp_path / "circuits/pll.sp").read_bytes() == (ROOT / "circuits/pll.sp").read_bytes()
 
 
