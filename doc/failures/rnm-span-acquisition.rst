@@ -14,7 +14,14 @@ tables deliver current. That is past 0.15 V on the way down and past
 1.05 V on the way up, so every acquisition that starts with a large phase
 error leaves a span of 0.15 to vdd - 0.15.
 
+The first fit of the typical corner from the block benches (span 0.15 to
+1.05 V, pump tables that still give 92 uA up at 1.15 V and 100 uA down at
+0.05 V) shows the same. lock_time stopped at 150.625 MHz (0.1494 V) and
+153.75 MHz (0.1470 V) and locked at 147.5 MHz, and phase_step from a 3 ns
+start at band 9 stopped at 1.0529 V, and from -3 ns at 0.1496 V.
+
 The model is kept as it is, without a clip, and the VCO curve must be fitted
-over the whole range that the pump tables can drive vctrl to. The
-hand-written set now spans 0.05 to 1.15 V and locks. A fitted file whose span
-stops short of the pump's compliance fails lock_time with the same assertion.
+over the whole range that the pump tables can drive vctrl to, 0 to vdd with
+these tables. The hand-written set now spans 0.05 to 1.15 V and locks. With
+the typical fit's curves simply extended to 0 and 1.2 V, which is not a fit,
+all three frequencies locked in 8.86 to 8.97 us.
