@@ -2,16 +2,18 @@
 * ----------------------------------------------------------------------------
 * cml_div2.sp  Divider frequency, swing, power and quadrature
 * ----------------------------------------------------------------------------
-* The divider has its own supply, which also feeds its 50 uA bias line, so
-* power_mw is the divider alone. Its outputs drive the four buffers as
-* placed in the PLL, each with its tap and serializer load.
+* The divider has its own supply, so power_mw is the divider alone, without
+* the 50 uA of its bias line, which bias_gen draws from vdd. Its outputs drive
+* the four buffers as placed in the PLL, each with its tap and serializer
+* load. rsource is the drive's resistance a side.
 
-.param fin=4.8g amplitude=0.45 common=0.6 settle=5n
+.param fin=4.8g amplitude=0.45 common=0.6 settle=5n rsource=300
 
 .include cml_div2.sp
 .include cml2cmos.sp
 .include phase_tap.sp
 .include serializer_load.sp
+.include bias_gen.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -19,18 +21,21 @@
 VDIV   vdiv  0 {vdd}
 VDD    vdd   0 {vdd}
 VSER   vser  0 {vdd}
-IDIV   vdiv i_div dc 50u
-RDIV   vdiv i_div 1meg
-IBUF   vdd i_buf dc 50u
-RBUF   vdd i_buf 1meg
+VEN    en_src 0 {vdd}
+REN    en_src en 1k
+IREF   vdd ibias dc 50u
+RREF   vdd ibias 1meg
+XBIAS  ibias en i_cp i_vco i_div i_buf vdd 0 bias_gen
+XMCP   i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMVCO  i_vco i_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ----------------------------------------------------------------------------
 * VCO stand-in
 * ----------------------------------------------------------------------------
 VCLKP  tank_p 0 sin({common} {amplitude} {fin} 0 0 0)
 VCLKN  tank_n 0 sin({common} {amplitude} {fin} 0 0 180)
-RCLKP  tank_p vco_p 300
-RCLKN  tank_n vco_n 300
+RCLKP  tank_p vco_p {rsource}
+RCLKN  tank_n vco_n {rsource}
 XWVP   vco_p 0 cparasitic c=8f
 XWVN   vco_n 0 cparasitic c=8f
 VSENSE vco_p clock_p 0

@@ -1,0 +1,91 @@
+dividers from the VCO to div_out: chain delay
+* ----------------------------------------------------------------------------
+* divider_chain.sp  CML divider, buffers, tap and TSPC chain at fvco
+* ----------------------------------------------------------------------------
+* A sine of the VCO's swing through 300 Ohm a side (about the tank's
+* resistance at resonance) drives the CML divider as placed in the PLL, with
+* the four buffers, the serializer loads, the tap and its dummies, and the
+* four TSPC stages into the PFD's div input.
+.include cml_div2.sp
+.include cml2cmos.sp
+.include phase_tap.sp
+.include tspc_div2.sp
+.include serializer_load.sp
+.include bias_gen.sp
+
+.param fvco      = 4.8g
+.param amplitude = 0.6
+.param common    = 0.6
+.param cycles    = 140
+.csparam tstop_value = {cycles/fvco}
+.csparam tstep_value = {1/(40*fvco)}
+
+* ---- supplies and bias ------------------------------------------------------
+vdd   vdd     0 {vdd}
+vser  vdd_ser 0 {vdd}
+ven   en_src 0     {vdd}
+ren   en_src en    1k
+iref  vdd    ibias 50u
+rref  vdd    ibias 1meg
+xbias ibias  en    i_cp i_vco i_div i_buf vdd 0 bias_gen
+xmcp  i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xmvco i_vco i_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* ---- oscillator -------------------------------------------------------------
+vtankp tank_p 0 sin({common} {amplitude} {fvco} 0 0 0)
+vtankn tank_n 0 sin({common} {amplitude} {fvco} 0 0 180)
+rtankp tank_p vco_p 300
+rtankn tank_n vco_n 300
+xw_vcop vco_p 0 cparasitic c=8f
+xw_vcon vco_n 0 cparasitic c=8f
+
+* ---- quadrature divider and phase buffers -----------------------------------
+xcml    vco_p vco_n i_p i_n q_p q_n i_div vdd 0 cml_div2
+xbuf0   i_p i_n i_buf clk_0 vdd 0   cml2cmos
+xbuf90  q_p q_n i_buf clk_90 vdd 0  cml2cmos
+xbuf180 i_n i_p i_buf clk_180 vdd 0 cml2cmos
+xbuf270 q_n q_p i_buf clk_270 vdd 0 cml2cmos
+xw_ip   i_p 0 cparasitic c=5f
+xw_in   i_n 0 cparasitic c=5f
+xw_qp   q_p 0 cparasitic c=5f
+xw_qn   q_n 0 cparasitic c=5f
+xser0   clk_0   vdd_ser 0 serializer_load
+xser90  clk_90  vdd_ser 0 serializer_load
+xser180 clk_180 vdd_ser 0 serializer_load
+xser270 clk_270 vdd_ser 0 serializer_load
+
+* ---- tap, dummies and chain -------------------------------------------------
+xtap0   clk_0 tap vdd 0        phase_tap
+xtap90  clk_90 dummy90 vdd 0   phase_tap
+xtap180 clk_180 dummy180 vdd 0 phase_tap
+xtap270 clk_270 dummy270 vdd 0 phase_tap
+xw_tap  tap 0 cparasitic c=5f
+xw_d90  dummy90 0 cparasitic c=8f
+xw_d180 dummy180 0 cparasitic c=8f
+xw_d270 dummy270 0 cparasitic c=8f
+xdiv1   tap  div2 div2b  vdd 0 tspc_div2
+xdiv2   div2 div4 div4b  vdd 0 tspc_div2
+xdiv3   div4 div8 div8b  vdd 0 tspc_div2
+xdiv4   div8 div_out div16b vdd 0 tspc_div2
+xw_div  div_out 0 cparasitic c=10f
+xpfd    pfd_q pfd_qb div_out pfd_qb vdd vdd 0 sg13g2_dfrbp_1
+
+* The divider starts from a set state, since the symmetric one is metastable.
+.ic v(i_p)=1.1 v(i_n)=0.8
+
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran $&tstep_value $&tstop_value 0 $&tstep_value
+let vco_v = v(vco_p) - v(vco_n)
+let i_v = v(i_p) - v(i_n)
+let clk_v = v(clk_0)
+let tap_v = v(tap)
+let div2_v = v(div2)
+let div4_v = v(div4)
+let div8_v = v(div8)
+let div16_v = v(div_out)
+wrdata divider_chain.txt vco_v i_v clk_v tap_v div2_v div4_v div8_v div16_v
+.endc
+.end

@@ -1,0 +1,358 @@
+# ----------------------------------------------------------------------------
+# test_fit.py  Known answers for the block fits and the blocks bench figures
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from selvedge import fit, rnm
+from selvedge.waves import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches/blocks.py")
+blocks = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(blocks)
+
+
+# ----------------------------------------------------------------------------
+# VCO curves and bands
+# ----------------------------------------------------------------------------
+def test_cubic_known_answer():
+    levels = [0.0, 0.3, 0.6, 0.9, 1.2]
+    truth = [4.8e9, 2.1e8, -4.0e7, 1.5e7]
+    coefficients, residual = fit.fit_cubic(levels, fit.cubic(truth, levels))
+    assert coefficients == pytest.approx(truth, rel=1e-6)
+    assert residual < 1.0
+    assert fit.cubic_slope(truth, 0.6) == pytest.approx(2.1e8)
+    assert fit.cubic_slope(truth, 0.9) == pytest.approx(2.1e8 - 2 * 4e7 * 0.3 + 3 * 1.5e7 * 0.09)
+
+
+def test_cubic_residual_over_bound_fails():
+    levels = np.array([0.0, 0.3, 0.6, 0.9, 1.2])
+    bent = fit.cubic([4.8e9, 2e8, 0, 0], levels) + np.array([0, 0, 10e6, 0, 0])
+    with pytest.raises(MeasurementError):
+        fit.fit_cubic(levels, bent)
+
+
+def test_cubic_needs_five_levels():
+    with pytest.raises(MeasurementError):
+        fit.fit_cubic([0.3, 0.6, 0.9, 1.2], [4.7e9, 4.8e9, 4.9e9, 5.0e9])
+
+
+def test_band_overlap_known_answer():
+    # Bands tune 100 MHz each and sit 40 MHz apart, so each overlaps the next by 60 %.
+    low = [5.0e9 - 40e6 * band for band in range(4)]
+    high = [value + 100e6 for value in low]
+    assert fit.band_overlap_pct(low, high) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("gap", [1, 2])
+def test_band_overlap_takes_the_least_pair(gap):
+    low = [5.0e9, 4.96e9, 4.92e9, 4.88e9]
+    low[gap + 1] -= 30e6
+    high = [value + 100e6 for value in low]
+    assert fit.band_overlap_pct(low, high) == pytest.approx(30.0)
+
+
+def test_band_overlap_of_the_narrower_band():
+    low, high = [5.0e9, 4.95e9], [5.2e9, 5.05e9]
+    assert fit.band_overlap_pct(low, high) == pytest.approx(50.0)
+    assert fit.band_overlap_pct([4.95e9, 4.90e9], [5.05e9, 5.1e9]) == pytest.approx(150.0)
+
+
+def test_band_that_does_not_tune_fails():
+    with pytest.raises(MeasurementError):
+        fit.band_overlap_pct([5.0e9, 4.95e9], [5.1e9, 4.95e9])
+
+
+def test_vctrl_where_a_band_meets_its_target():
+    line = [4.8e9, 2e8, 0, 0]
+    assert fit.vctrl_at(line, 4.82e9, 0.3, 0.9) == pytest.approx(0.7, abs=1e-6)
+    assert fit.vctrl_at(line, 5.0e9, 0.3, 0.9) is None
+
+
+def test_operating_band_nearest_mid_rail():
+    fits = [[4.8e9 + 30e6 * (7 - band), 2e8, 0, 0] for band in range(16)]
+    band, level = fit.operating_band(fits, 1.2, 4.815e9)
+    assert band == 7 and level == pytest.approx(0.675)
+    band, level = fit.operating_band(fits, 1.2, 4.835e9)
+    assert band == 6 and level == pytest.approx(0.625)
+    with pytest.raises(MeasurementError):
+        fit.operating_band(fits, 1.2, 6e9)
+
+
+# ----------------------------------------------------------------------------
+# Filter and hold
+# ----------------------------------------------------------------------------
+def network(frequency, r, c1, c2):
+    s = 2j * np.pi * frequency
+    branch = r + 1 / (s * c1)
+    vctrl = 1 / (s * c2 + 1 / branch)
+    return vctrl, vctrl / branch / (s * c1)
+
+
+@pytest.mark.parametrize("r, c1, c2", [(16e3, 12.9e-12, 0.22e-12), (32e3, 6.45e-12, 0.44e-12)])
+def test_filter_elements_known_answer(r, c1, c2):
+    frequency = np.geomspace(3e5, 3e7, 21)
+    got = fit.filter_elements(frequency, *network(frequency, r, c1, c2))
+    assert got[:3] == pytest.approx((r, c1, c2), rel=1e-6)
+    assert got[3] < 1e-6
+
+
+def test_filter_elements_spread_of_a_garbled_record():
+    frequency = np.geomspace(3e5, 3e7, 21)
+    vctrl, zero = network(frequency, 16e3, 12.9e-12, 0.22e-12)
+    vctrl[5] *= 1.2
+    assert fit.filter_elements(frequency, vctrl, zero)[3] > 0.1
+
+
+def test_held_source_known_answer():
+    current = np.array([-20e-6, -10e-6, 0, 10e-6, 20e-6])
+    level, resistance = fit.held_source(current, 0.6 + 3.6e3 * current)
+    assert level == pytest.approx(0.6) and resistance == pytest.approx(3.6e3)
+    with pytest.raises(MeasurementError):
+        fit.held_source(current, 0.6 + 3.6e3 * current + np.array([0, 0, 0.01, 0, 0]))
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+def test_pump_levels_span_the_rail():
+    assert fit.pump_levels(1.2)[-1] == pytest.approx(1.2) and len(fit.pump_levels(1.2)) == 25
+    assert fit.pump_levels(1.14)[-1] == pytest.approx(1.15)
+    assert fit.pump_levels(1.26)[-1] == pytest.approx(1.3)
+    assert np.allclose(np.diff(fit.pump_levels(1.26)), 0.05)
+
+
+def idle_record(depth, decay, idle=250e-6, sign=1, start=10e-9):
+    time = np.arange(0, start + fit.PUMP_PROBE + 1e-9, 10e-12)
+    after = np.clip(time - start, 0, None)
+    missing = np.where(time > start, depth * np.exp(-after / decay), 0)
+    return time, -2e-6 + sign * idle * missing
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_idle_tail_known_answer(sign):
+    time, current = idle_record(0.3, 3e-9, sign=sign)
+    charge, decay = fit.idle_tail(time, current, 10e-9, 250e-6, sign)
+    assert decay == pytest.approx(3e-9, rel=0.02)
+    tail = 0.3 * 3e-9 * math.exp(-fit.PUMP_SPIKE / 3e-9)
+    assert charge == pytest.approx(tail, rel=0.02)
+
+
+def test_idle_tail_of_the_wrong_sign_finds_none():
+    time, current = idle_record(0.3, 3e-9, sign=-1)
+    assert fit.idle_tail(time, current, 10e-9, 250e-6, 1)[1] is None
+
+
+def test_collapse_time_known_answer():
+    lengths = [1e-9, 3e-9, 10e-9, 40e-9]
+    charges = [0.8e-9 * (1 - math.exp(-length / 8e-9)) for length in lengths]
+    tau, scale = fit.collapse_time(lengths, charges)
+    assert tau == pytest.approx(8e-9, rel=0.03) and scale == pytest.approx(0.8e-9, rel=0.03)
+
+
+def test_collapse_time_refuses_a_scatter():
+    with pytest.raises(MeasurementError):
+        fit.collapse_time([1e-9, 3e-9, 10e-9, 40e-9], [0.8e-9, 0.0, 0.8e-9, 0.0])
+
+
+# ----------------------------------------------------------------------------
+# Dividers
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("ceiling", [7.3e9, 4.1e9])
+def test_bisection_brackets_a_ceiling(ceiling):
+    calls = []
+
+    def passes(frequency):
+        calls.append(frequency)
+        return frequency <= ceiling
+
+    found, bound = fit.bisect_highest(passes, 5.0e9)
+    assert not bound
+    assert found <= ceiling < found + 2.5 * 5.0e9 / 2 ** fit.BISECTION_STEPS
+    assert len(calls) == fit.BISECTION_STEPS + 2
+
+
+def test_bisection_above_its_span_is_a_bound():
+    found, bound = fit.bisect_highest(lambda frequency: True, 5e9)
+    assert bound and found == pytest.approx(12.5e9)
+
+
+def test_bisection_below_its_span_fails():
+    with pytest.raises(MeasurementError):
+        fit.bisect_highest(lambda frequency: frequency < 1e9, 5e9)
+
+
+def test_divides_by_two():
+    clock = np.arange(40) * 1e-9
+    assert fit.divides_by_two(clock, clock[::2] + 0.05e-9, 10)
+    assert not fit.divides_by_two(clock, clock[::3] + 0.05e-9, 10)
+    assert not fit.divides_by_two(clock, clock + 0.05e-9, 10)
+    assert not fit.divides_by_two(clock, clock[::2][:5] + 0.05e-9, 10)
+
+
+def test_walk_back_known_chain():
+    vco = np.arange(0, 20e-9, 100e-12)
+    first = vco[::2] + 30e-12
+    second = first[::4] + 80e-12
+    assert fit.walk_back([vco, first], second[-1]) == pytest.approx(110e-12)
+    with pytest.raises(MeasurementError):
+        fit.walk_back([vco + 1e-6, first], second[-1])
+
+
+# ----------------------------------------------------------------------------
+# Capacitance on vctrl
+# ----------------------------------------------------------------------------
+def stepped_node(total, r=16e3, c1=12.9e-12, start=3e-9, width=1e-9, current=20e-6, leak=0.2e-6):
+    """vctrl and the C1 plate of the filter's network driven by a current step, with a 4.8 GHz ripple on vctrl."""
+    step = 1e-12
+    time = np.arange(0, 5.5e-9, step)
+    vctrl, zero = np.empty_like(time), np.empty_like(time)
+    v, z = 0.6, 0.6
+    for index, t in enumerate(time):
+        vctrl[index], zero[index] = v, z
+        into = leak + (current if start <= t < start + width else 0.0)
+        through = (v - z) / r
+        v += step * (into - through) / total
+        z += step * through / c1
+    oscillation = np.sin(2 * np.pi * 4.8e9 * time)
+    return time, vctrl + 2e-3 * np.sin(4 * np.pi * 4.8e9 * time), zero, oscillation
+
+
+@pytest.mark.parametrize("total", [0.55e-12, 1.1e-12])
+def test_step_capacitance_known_answer(total):
+    time, vctrl, zero, oscillation = stepped_node(total)
+    assert fit.step_capacitance(time, vctrl, zero, oscillation, 3e-9, 1e-9, 20e-6, 16e3) == pytest.approx(total, rel=0.03)
+
+
+def test_step_capacitance_needs_the_oscillation():
+    time, vctrl, zero, _ = stepped_node(0.55e-12)
+    with pytest.raises(MeasurementError):
+        fit.step_capacitance(time, vctrl, zero, np.zeros_like(time), 3e-9, 1e-9, 20e-6, 16e3)
+
+
+# ----------------------------------------------------------------------------
+# Spur
+# ----------------------------------------------------------------------------
+def test_ripple_known_answer_with_drift():
+    fref = 150e6
+    time = np.arange(0, 80e-9, 5e-12)
+    value = 0.6 + 1e5 * time + 300e-6 * np.cos(2 * np.pi * fref * time + 0.4) + 100e-6 * np.cos(4 * np.pi * fref * time)
+    phasor = fit.ripple_at(time, value, fref, 10e-9, 8)
+    assert abs(phasor) == pytest.approx(300e-6, rel=0.01)
+    with pytest.raises(MeasurementError):
+        fit.ripple_at(time, value, fref, 40e-9, 8)
+
+
+def test_spur_known_answer():
+    # 200 MHz/V and 0.3 mV at 150 MHz: a peak deviation of 60 kHz, index 4e-4, sidebands at -74 dBc.
+    assert fit.spur_dbc(200e6, 0.3e-3, 150e6) == pytest.approx(20 * math.log10(2e-4))
+    assert fit.spur_dbc(400e6, 0.3e-3, 150e6) - fit.spur_dbc(200e6, 0.3e-3, 150e6) == pytest.approx(6.02, abs=0.01)
+    with pytest.raises(MeasurementError):
+        fit.spur_dbc(200e6, 0.0, 150e6)
+
+
+def test_net_charge_known_answer():
+    edges = np.arange(1, 13) / 150e6
+    time = np.linspace(0, 13 / 150e6, 5000)
+    zero = 0.6 + 1e-15 / 13.44e-12 * time * 150e6
+    charge = fit.net_charge(time, zero, zero, edges, 12.9e-12, 0.54e-12, 3)
+    assert charge == pytest.approx(1e-15, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Logs, tables and the parameter file
+# ----------------------------------------------------------------------------
+def test_printed_takes_the_last_and_fails_on_absence():
+    log = "freq_ghz = 4.8\nnoise\nfreq_ghz = 4.81\nswing = 1.2e+00\n"
+    assert fit.printed(log, ["freq_ghz", "swing"]) == {"freq_ghz": 4.81, "swing": 1.2}
+    with pytest.raises(MeasurementError):
+        fit.printed(log, ["vcm"])
+    with pytest.raises(MeasurementError):
+        fit.printed("freq_ghz = none\n", ["freq_ghz"])
+
+
+def test_read_table_refuses_garbled_rows(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" time  a \n 0 1\n 1 2\n")
+    assert list(fit.read_table(good, ["a"])["a"]) == [1, 2]
+    bad = tmp_path / "bad.txt"
+    bad.write_text(" time  a \n 0 1\n 1\n")
+    with pytest.raises(MeasurementError):
+        fit.read_table(bad, ["a"])
+    with pytest.raises(MeasurementError):
+        fit.read_table(good, ["b"])
+    with pytest.raises(MeasurementError):
+        fit.read_table(tmp_path / "absent.txt")
+
+
+def parameter_set():
+    levels = fit.pump_levels(1.2)
+    return {"corner": "tt", "vdd_v": 1.2, "temp_c": 27.0, "divide_ratio": 32, "vco_v0_v": 0.6, "vco_vmin_v": 0.0,
+            "vco_vmax_v": 1.2, "vco_c0_hz": [4.8e9] * 16, "vco_c1_hz_per_v": [2e8] * 16, "vco_c2_hz_per_v2": [0.0] * 16,
+            "vco_c3_hz_per_v3": [0.0] * 16, "filter_r_ohm": 16e3, "filter_c1_f": 12.9e-12, "filter_c2_f": 0.54e-12,
+            "hold_v_v": 0.6, "hold_r_ohm": 3.6e3, "pump_v_v": levels, "pump_up_a": [250e-6] * len(levels),
+            "pump_dn_a": [250e-6] * len(levels), "pump_collapse_s": 20e-9, "pump_recovery_s": 3e-9,
+            "pump_recovery_depth": 0.3, "pfd_reset_s": 200e-12, "pfd_delay_s": 150e-12, "window_threshold_s": 0.5e-9,
+            "ref_buffer_delay_s": 110e-12, "cml_fmax_hz": 12e9, "tspc_fmax_hz": [6e9, 3e9, 1.5e9, 0.75e9],
+            "divider_delay_s": 700e-12, "vctrl_cap_v_v": [0.3, 0.6, 0.9], "vctrl_cap_f": [0.6e-12, 0.55e-12, 0.5e-12]}
+
+
+def test_parameter_file_reads_back(tmp_path):
+    path = fit.write_parameters(parameter_set(), tmp_path / "tt.toml")
+    text = path.read_text()
+    assert text.startswith("# ---") and "Generated by scripts/fit_models.py" in text.split("\n")[3]
+    read = tomllib.loads(text)
+    assert read["tspc_fmax_hz"] == pytest.approx([6e9, 3e9, 1.5e9, 0.75e9])
+    assert read["corner"] == "tt" and read["divide_ratio"] == 32
+    assert rnm.load(path)["filter_c2_f"] == pytest.approx(0.54e-12)
+
+
+def test_parameter_file_refuses_a_missing_key(tmp_path):
+    params = parameter_set()
+    del params["pump_collapse_s"]
+    with pytest.raises(MeasurementError):
+        fit.write_parameters(params, tmp_path / "tt.toml")
+    params = parameter_set() | {"filter_r_ohm": math.nan}
+    with pytest.raises(MeasurementError):
+        fit.write_parameters(params, tmp_path / "tt.toml")
+
+
+# ----------------------------------------------------------------------------
+# Blocks bench figures
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cml, stages, expected", [
+    (12e9, [6e9, 3e9, 1.5e9, 0.75e9], 100 * (6e9 / 2.6e9 - 1)),
+    (5.5e9, [6e9, 3e9, 1.5e9, 0.75e9], 100 * (5.5e9 / 5.2e9 - 1)),
+    (12e9, [6e9, 3e9, 1.5e9, 0.34e9], 100 * (0.34e9 / 0.325e9 - 1)),
+])
+def test_divider_headroom_least_stage(cml, stages, expected):
+    assert blocks.divider_headroom_pct(5.2e9, cml, stages) == pytest.approx(expected)
+
+
+def test_search_margin_both_ends():
+    results = [{"fref_hz": 150e6, "phase": 0.0, "cal_fail": False, "settled_vctrl_v": level} for level in (0.45, 0.8)]
+    assert blocks.search_margin_v(results, 1.2) == pytest.approx(0.1)
+    results = [{"fref_hz": 150e6, "phase": 0.0, "cal_fail": False, "settled_vctrl_v": level} for level in (0.7, 0.25)]
+    assert blocks.search_margin_v(results, 1.2) == pytest.approx(-0.05)
+    results.append({"fref_hz": 150e6, "phase": 0.0, "cal_fail": False, "settled_vctrl_v": math.nan})
+    assert blocks.search_margin_v(results, 1.2) == -math.inf
+    results.append({"fref_hz": 150e6, "phase": 0.0, "cal_fail": True, "settled_vctrl_v": 0.6})
+    with pytest.raises(MeasurementError):
+        blocks.search_margin_v(results, 1.2)
+
+
+def test_pump_figures_mismatch_and_compliance():
+    params = parameter_set()
+    levels = np.array(params["pump_v_v"])
+    params["pump_up_a"] = list(np.where(levels > 1.0, 100e-6, 255e-6))
+    params["pump_dn_a"] = list(np.where(levels < 0.15, 50e-6, 245e-6))
+    got = blocks.pump_figures(params, 1.2)
+    assert got["pump_mismatch_max_pct"] == pytest.approx(200 * 10 / 500)
+    assert got["pump_compliance_low_v"] == pytest.approx(0.15)
+    assert got["pump_compliance_high_v"] == pytest.approx(1.0)
