@@ -20,8 +20,8 @@ The first fit of the typical corner from the block benches (span 0.15 to
 153.75 MHz (0.1470 V) and locked at 147.5 MHz, and phase_step from a 3 ns
 start at band 9 stopped at 1.0529 V, and from -3 ns at 0.1496 V.
 
-The model is kept as it is, without a clip, and the VCO curve must be fitted
-over the whole range that the pump tables can drive vctrl to, 0 to vdd with
-these tables. The hand-written set now spans 0.05 to 1.15 V and locks. With
-the typical fit's curves simply extended to 0 and 1.2 V, which is not a fit,
-all three frequencies locked in 8.86 to 8.97 us.
+The model is kept as it is, without a clip, and the VCO curve is fitted over
+the whole range that the pump tables can drive vctrl to, 0 to vdd. The
+hand-written set now spans 0.05 to 1.15 V, and the committed typical fit
+spans 0 to 1.2 V. With it, lock_time locks at all three frequencies (8.85 to
+8.96 us) and phase_step runs from 3 ns and -3 ns starts.
