@@ -49,7 +49,7 @@ def main(source, target):
     bottom.set_xlabel("reference cycle")
     title = f"Lock transient, whole PLL on transistors, {facts['corner']} (schematic)"
     if "operating point" in facts:
-        title += f"\n{facts['operating point']}"
+        title += f"\npreset {facts['operating point']}"
     top.set_title(title, fontsize=9)
     figure.text(0.01, 0.035, f"run: {facts['run']}", fontsize=6, color="grey")
     figure.text(0.01, 0.01, f"commit {facts['commit']}; drawn by scripts/plot_lock.py from the run's cycles.csv",

@@ -12,3 +12,6 @@ Band 7 runs at 4.800 GHz at 0.594 V in the VCO testbench, but the loop puts
 3 fF more wire on each tank node. A whole-loop run preset to 0.618 V ended
 with vctrl near 0.65 V between the pump's pulses and still drifting up. The
 bench now presets band 7 and 0.65 V on both vctrl and the C1 plate.
+
+That preset held at tt only. The bench has since found its own band and
+vctrl at each corner (lock-corner-preset.rst).

@@ -15,3 +15,8 @@ The bench now starts with the pump off, finds a divided edge one whole period
 after the one before it, starts the reference after the first divided edge,
 and enables the pump one cycle before the first counted reference edge. The
 start error is measured at that edge.
+
+The lock measurement itself now fails such a run. div must lead at the first
+counted edge, as the bench sets it up, and the second cycle must still lead
+by at least half as much, because the loop removes well under a quarter of a
+phase step in one cycle.
