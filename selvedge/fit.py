@@ -277,19 +277,24 @@ def operating_band(fits, vdd, frequency_hz):
 def filter_elements(frequency, vctrl, zero):
     """(R, C1, C2, spread) from the node voltages for 1 A into vctrl at each frequency.
 
-    With H = V(zero)/V(vctrl), 1/H - 1 = j w R C1. Kirchhoff at vctrl gives
-    j w (C1 V(zero) + C2 V(vctrl)) = 1, two real equations in C1 and C2."""
+    With H = V(zero)/V(vctrl), 1/H - 1 = j w R C1 at each frequency. Kirchhoff
+    at vctrl, G V(vctrl) + j w (C1 V(zero) + C2 V(vctrl)) = 1, is solved for G,
+    C1 and C2 by least squares over the frequencies; G holds the leakage of
+    the hold switch and the junctions, which grows with temperature. spread
+    is the larger of the relative spread of R C1 and the relative rms misfit."""
     frequency, vctrl, zero = np.asarray(frequency), np.asarray(vctrl), np.asarray(zero)
     omega = 2 * np.pi * frequency
     tau = ((1 / (zero / vctrl) - 1) / (1j * omega)).real
-    rows = []
-    for w, v, z in zip(omega, vctrl, zero):
-        matrix = np.array([[-w * z.imag, -w * v.imag], [w * z.real, w * v.real]])
-        rows.append(np.linalg.solve(matrix, np.array([1.0, 0.0])))
-    c1, c2 = np.array(rows).T
-    r = tau / c1
-    spread = max(float(np.ptp(values) / abs(np.median(values))) for values in (r, c1, c2))
-    return float(np.median(r)), float(np.median(c1)), float(np.median(c2)), spread
+    real_rows = np.column_stack([vctrl.real, -omega * zero.imag, -omega * vctrl.imag])
+    imag_rows = np.column_stack([vctrl.imag, omega * zero.real, omega * vctrl.real])
+    matrix = np.vstack([real_rows, imag_rows])
+    target = np.concatenate([np.ones(len(omega)), np.zeros(len(omega))])
+    scale = np.array([1e-6, 1e-12, 1e-12])
+    solution = np.linalg.lstsq(matrix * scale, target, rcond=None)[0] * scale
+    _, c1, c2 = solution
+    misfit = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
+    spread = max(float(np.ptp(tau) / abs(np.median(tau))), misfit)
+    return float(np.median(tau) / c1), float(c1), float(c2), spread
 
 
 def measure_filter(setup):

@@ -88,10 +88,10 @@ def test_operating_band_nearest_mid_rail():
 # ----------------------------------------------------------------------------
 # Filter and hold
 # ----------------------------------------------------------------------------
-def network(frequency, r, c1, c2):
+def network(frequency, r, c1, c2, leakage=0.0):
     s = 2j * np.pi * frequency
     branch = r + 1 / (s * c1)
-    vctrl = 1 / (s * c2 + 1 / branch)
+    vctrl = 1 / (leakage + s * c2 + 1 / branch)
     return vctrl, vctrl / branch / (s * c1)
 
 
@@ -101,6 +101,12 @@ def test_filter_elements_known_answer(r, c1, c2):
     got = fit.filter_elements(frequency, *network(frequency, r, c1, c2))
     assert got[:3] == pytest.approx((r, c1, c2), rel=1e-6)
     assert got[3] < 1e-6
+
+
+def test_filter_elements_with_leakage():
+    frequency = np.geomspace(3e5, 3e7, 21)
+    got = fit.filter_elements(frequency, *network(frequency, 17.9e3, 14.2e-12, 0.24e-12, leakage=1e-7))
+    assert got[:3] == pytest.approx((17.9e3, 14.2e-12, 0.24e-12), rel=1e-6)
 
 
 def test_filter_elements_spread_of_a_garbled_record():
