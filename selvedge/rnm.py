@@ -234,8 +234,8 @@ def phase_step(params_toml, band, vctrl_v, zero_v, start_error_s, cycles, fref_h
     """Phase error (div minus ref at the PFD, s) at each of cycles reference edges, from a start error.
 
     Band fixed, pump on, hold off, C2 node at vctrl_v and C1 plate at zero_v at time 0. The VCO's start
-    phase puts the first divided edge start_error_s from the first reference edge at the frequency of
-    vctrl_v, so the first error differs from start_error_s only by what vctrl moves before the edges.
+    phase is set by one-cycle runs so that the first error is start_error_s within 0.01 ps. defines go to
+    iverilog (RNM_FILTER_STEP_S sets the filter's fixed step).
     """
     params, folder = prepare(params_toml, folder)
     if not 0 <= band <= 15 or int(band) != band:
@@ -264,7 +264,7 @@ def phase_step(params_toml, band, vctrl_v, zero_v, start_error_s, cycles, fref_h
 
     # vctrl moves before the first edges (C1 and C2 sharing charge, the first
     # pump pulse), so the start phase is corrected on one-cycle runs.
-    for attempt in range(STEP_ATTEMPTS):
+    for _ in range(STEP_ATTEMPTS):
         errors = step_errors(image, fixed + [f"vco_phase_init={start_phase:.17g}", "cycles=1"], 1)
         miss = start_error_s - errors[0]
         if abs(miss) < STEP_START_TOLERANCE:
