@@ -139,9 +139,9 @@ def main():
     figures = {}
 
     # ---- block simulations and the fit ----
-    parameters, measured = fit.characterise(setup, stress=True)
-    path = fit.write_parameters(parameters, setup.folder / "fitted.toml", "benches/blocks.py")
-    parameters = rnm.load(path) | {key: value for key, value in parameters.items() if key in fit.EXTRA_KEYS}
+    raw, measured = fit.characterise(setup, stress=True)
+    path = fit.write_parameters(raw, setup.folder / "fitted.toml", "benches/blocks.py")
+    parameters = rnm.load(path) | {key: value for key, value in raw.items() if key in fit.EXTRA_KEYS}
 
     figures |= vco_figures(measured, vdd)
     figures["divider_headroom_pct"] = divider_headroom_pct(measured["highest_vco_hz"], parameters["cml_fmax_hz"],
@@ -156,7 +156,9 @@ def main():
                 "pfd_reset_ps": parameters["pfd_reset_s"] * 1e12,
                 "window_threshold_ns": parameters["window_threshold_s"] * 1e9,
                 "ref_buffer_delay_ps": parameters["ref_buffer_delay_s"] * 1e12,
-                "pump_recovery_depth": parameters["pump_recovery_depth"]}
+                "pump_recovery_depth": parameters["pump_recovery_depth"],
+                "pump_return_charge_up_pc": abs(raw["pump_return_charge_up_c"]) * 1e12,
+                "pump_return_charge_dn_pc": abs(raw["pump_return_charge_dn_c"]) * 1e12}
 
     # ---- reference spur at the operating point ----
     setup.part = "spur"

@@ -36,7 +36,7 @@ wrdata filter_ac.txt vctrl_re vctrl_im zero_re zero_im
 * held level against a forced current
 alterparam hold_level = {vdd}
 reset
-dc iforce -20u 20u 10u
+dc iforce -6u 6u 3u
 let held_v = v(vctrl)
 wrdata filter_hold.txt held_v
 .endc
