@@ -188,7 +188,7 @@ def parse(text):
 
 class Icarus:
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.tools = {name: shutil.which(name) for name in ("iverilog", "vvp")}
         absent = [name for name, where in self.tools.items() if where is None]
         if absent:
@@ -639,7 +639,7 @@ def main():
             print("error: --params is refused under signoff", file=sys.stderr)
             return 2
     else:
-        folder = Path(args.out)
+        folder = Path(args.out).resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
