@@ -298,8 +298,8 @@ module pll_sequencer #(
         end
 
         // After the pump has run, C1 still holds the old control voltage and
-        // follows the hold through R in about 0.5 us, so the first window of
-        // such a search waits as long as START.
+        // follows the hold through R with a time constant near 0.25 us, so the
+        // first window of such a search waits as long as START.
         if (enter_search) begin
             state_next         = SEARCH;
             timer_next         = '0;
