@@ -104,6 +104,25 @@ def cycle_charges(time, current, ref_edges, period):
     return np.array(charges)
 
 
+def filter_charges(time, vctrl, zero, vco_edges, bounds, c1, c2, periods=8):
+    """Charge taken in by C1 and the capacitance on vctrl between consecutive bounds.
+
+    Each node is averaged over whole VCO periods around each bound, which removes the ripple that the
+    varactors put on vctrl.
+    """
+    levels = []
+    for bound in bounds:
+        index = int(np.searchsorted(vco_edges, bound))
+        if index < periods // 2 or index + periods // 2 >= len(vco_edges):
+            raise MeasurementError(f"too few VCO periods around {bound * 1e9:.3f} ns")
+        start, stop = vco_edges[index - periods // 2], vco_edges[index + periods // 2]
+        inside = (time >= start) & (time <= stop)
+        points = np.r_[start, time[inside], stop]
+        levels.append([np.trapezoid(np.interp(points, time, node), points) / (stop - start) for node in (vctrl, zero)])
+    levels = np.array(levels)
+    return c2 * np.diff(levels[:, 0]) + c1 * np.diff(levels[:, 1])
+
+
 def sign_guard(pump_offset_s, floor=GUARD_FLOOR, factor=GUARD_FACTOR):
     """Error below which a cycle's sign is not judged."""
     if not math.isfinite(pump_offset_s):
@@ -133,6 +152,48 @@ def wrong_sign_cycles(errors, charges, guard, pump_current, least=LEAST_JUDGED, 
     judged = lagging | leading
     right = (np.sign(charges) == np.sign(errors)) & (np.abs(charges) >= share * pump_current * np.abs(errors))
     return int(np.sum(judged & ~right)), int(lagging.sum()), int(leading.sum())
+
+
+# ----------------------------------------------------------------------------
+# PFD pulses and window detector
+# ----------------------------------------------------------------------------
+def pulse_width(rises, falls, start, stop):
+    """Width of the one pulse that rises in [start, stop); none or more than one fails."""
+    inside = rises[(rises >= start) & (rises < stop)]
+    if len(inside) != 1:
+        raise MeasurementError(f"{len(inside)} pulses rise between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, not 1")
+    after = falls[falls > inside[0]]
+    if not len(after):
+        raise MeasurementError(f"the pulse rising at {inside[0] * 1e9:.3f} ns does not fall")
+    return float(after[0] - inside[0]), float(inside[0])
+
+
+def pfd_timing(ref_edges, errors, up, dn, period):
+    """(reset width, delay) of the PFD in a loop run: the narrower of UP and DN in each reference cycle,
+    and the reference edge to UP in the cycles where the reference leads. up and dn are (rises, falls)."""
+    narrower, delays = [], []
+    for edge, error in zip(ref_edges, errors):
+        start, stop = edge - period / 2, edge + period / 2
+        up_width, up_rise = pulse_width(*up, start, stop)
+        dn_width, _ = pulse_width(*dn, start, stop)
+        narrower.append(min(up_width, dn_width))
+        if error > 0:
+            delays.append(up_rise - edge)
+    if not delays:
+        raise MeasurementError("no cycle where the reference leads, so no PFD delay")
+    return float(np.mean(narrower)), float(np.mean(delays))
+
+
+def threshold_bracket(errors, flags):
+    """(largest unflagged, smallest flagged) absolute error; the detector's threshold lies between."""
+    errors, flags = np.abs(np.asarray(errors, float)), np.asarray(flags).astype(bool)
+    if len(errors) != len(flags) or not np.any(flags) or np.all(flags):
+        raise MeasurementError("a threshold needs both flagged and unflagged cycles")
+    below, above = float(np.max(errors[~flags])), float(np.min(errors[flags]))
+    if below >= above:
+        raise MeasurementError(f"an unflagged cycle of {below * 1e12:.0f} ps is wider than a flagged one of "
+                               f"{above * 1e12:.0f} ps")
+    return below, above
 
 
 # ----------------------------------------------------------------------------

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from selvedge.loop import (agreement_pct, compile_model, count_errors, cycle_charges, settle_figures, sign_guard,
-                           start_phase, worst, wrong_sign_cycles)
+from selvedge.loop import (agreement_pct, compile_model, count_errors, cycle_charges, filter_charges, pfd_timing,
+                           settle_figures, sign_guard, start_phase, threshold_bracket, worst, wrong_sign_cycles)
 from selvedge.waves import MeasurementError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,6 +216,48 @@ def test_too_few_judged_cycles_fail():
 def test_cycle_outside_record_fails():
     with pytest.raises(MeasurementError):
         cycle_charges(np.linspace(0, 10e-9, 100), np.zeros(100), [9e-9], PERIOD)
+
+
+def test_filter_charge_from_plates():
+    time = np.linspace(0, 40e-9, 40001)
+    vco = np.arange(0.1e-9, 40e-9, 1 / VCO)
+    # 100 fC lands at 10 ns and settles between the plates; vctrl carries a 2f ripple
+    vctrl = 0.6 + 100e-15 / 13.5e-12 * (time > 10e-9) + 0.02 * np.sin(2 * np.pi * 2 * VCO * time)
+    zero = 0.6 + 100e-15 / 13.5e-12 * (time > 10e-9)
+    taken = filter_charges(time, vctrl, zero, vco, [5e-9, 15e-9, 25e-9], 12.9e-12, 0.6e-12)
+    assert taken == pytest.approx([100e-15, 0.0], abs=1e-15)
+    with pytest.raises(MeasurementError):
+        filter_charges(time, vctrl, zero, vco, [0.2e-9, 15e-9], 12.9e-12, 0.6e-12)
+
+
+# ----------------------------------------------------------------------------
+# PFD pulses and threshold
+# ----------------------------------------------------------------------------
+def pfd_pulses(errors, reset=0.2e-9, delay=0.4e-9):
+    """Rises and falls of UP and DN for reference edges every period, div offset by errors."""
+    ref = 10e-9 + PERIOD * np.arange(len(errors))
+    up_rise, dn_rise = ref + delay, ref + np.asarray(errors) + delay
+    fall = np.maximum(up_rise, dn_rise) + reset
+    return ref, (up_rise, fall), (dn_rise, fall)
+
+
+def test_known_pfd_timing():
+    errors = np.array([0.3e-9, 0.1e-9, -0.2e-9, -0.05e-9])
+    ref, up, dn = pfd_pulses(errors)
+    assert pfd_timing(ref, errors, up, dn, PERIOD) == pytest.approx((0.2e-9, 0.4e-9))
+    with pytest.raises(MeasurementError):
+        pfd_timing(ref, errors, (up[0][1:], up[1][1:]), dn, PERIOD)
+    with pytest.raises(MeasurementError):
+        pfd_timing(ref, -np.abs(errors), up, dn, PERIOD)
+
+
+def test_threshold_bracket():
+    errors = np.array([-0.72, -0.63, -0.52, -0.42, -0.33, -0.2]) * 1e-9
+    assert threshold_bracket(errors, [1, 1, 1, 0, 0, 0]) == pytest.approx((0.42e-9, 0.52e-9))
+    with pytest.raises(MeasurementError):
+        threshold_bracket(errors, [1, 1, 0, 1, 0, 0])
+    with pytest.raises(MeasurementError):
+        threshold_bracket(errors, [0] * 6)
 
 
 # ----------------------------------------------------------------------------

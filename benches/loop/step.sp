@@ -1,0 +1,78 @@
+* loop step: whole PLL on transistors in lock, then a step of the reference phase
+* ----------------------------------------------------------------------------
+* step.sp  Whole-loop cycles in lock with div lagging, then leading
+* ----------------------------------------------------------------------------
+* Every block is on transistors. The controller's outputs are driven from
+* the bench as static levels (band, en, hold low), and pump_en is raised once
+* before the first counted reference edge. The reference runs nfirst pulses
+* from tfirst, then continues tstep later, which makes div lead. The pump
+* current is read from its two output switches, so nothing is placed in
+* series with the macro. benches/loop.py first runs the deck with the pump
+* off to find the divided edges, as the lock bench does.
+
+.include circuits/pll.sp
+.include benches/serializer_load.sp
+
+.param fref    = 150e6
+.param tref    = {1/fref}
+.param tedge   = 150p
+.param tfirst  = 1
+.param nfirst  = 1000
+.param tstep   = 0
+.param tenable = 1
+.param tstop   = 14n
+.param band    = 7
+.param vstart  = {vdd/2}
+.param vzero   = {vstart}
+
+* ---- supplies and bias ----------------------------------------------------
+vdd     vdd 0 {vdd}
+vser    vdd_ser 0 {vdd}
+vss     vss 0 0
+iibias  vdd ibias 50u
+ribias  vdd ibias 1meg
+
+* ---- reference: 50 ohm source, 150 ps edges, one phase step ---------------
+* Two pulse trains in series, the first stopping after nfirst pulses.
+vrefa   ref_a 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tref/2-tedge} {tref} {nfirst})
+vrefb   ref_src ref_a pulse(0 {vdd} {tfirst+nfirst*tref+tstep} {tedge} {tedge} {tref/2-tedge} {tref})
+rref    ref_src ref_in 50
+cpad    ref_in 0 150f
+
+* ---- controller levels through 1 kOhm -------------------------------------
+vb0     b0 0 {vdd*(band-2*floor(band/2))}
+vb1     b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2     b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3     b3 0 {vdd*floor(band/8)}
+rb0     b0 band0 1k
+rb1     b1 band1 1k
+rb2     b2 band2 1k
+rb3     b3 band3 1k
+ven     en_src 0 {vdd}
+ren     en_src en 1k
+vpump   pump_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
+rpump   pump_src pump_en 1k
+vhold   hold_src 0 0
+rhold   hold_src hold 1k
+
+* ---- macro and serializer loads -------------------------------------------
+xpll    vdd vss ref_in ibias clk_0 clk_90 clk_180 clk_270
++       clk_ref div_out flag band0 band1 band2 band3 en pump_en hold pll
+xser0   clk_0 vdd_ser vss   serializer_load
+xser90  clk_90 vdd_ser vss  serializer_load
+xser180 clk_180 vdd_ser vss serializer_load
+xser270 clk_270 vdd_ser vss serializer_load
+cdiv    div_out 0 5f
+cflag   flag 0 5f
+
+* ---- preset loop state and oscillator kick --------------------------------
+.ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vzero}
+.ic v(xpll.vco_p)={vdd/2+0.1} v(xpll.vco_n)={vdd/2-0.1}
+
+.option method=trap
+.tran 2p {tstop} 0 4p
+.save v(ref_in) v(clk_ref) v(div_out) v(flag) v(xpll.vctrl) v(xpll.xfilter.zero)
++ v(xpll.vco_p) v(xpll.vco_n) v(xpll.i_p) v(xpll.i_n) v(clk_0) v(xpll.tap)
++ v(xpll.div2) v(xpll.div4) v(xpll.div8) v(xpll.up) v(xpll.dn)
++ @n.xpll.xpump.xmup.nsg13_lv_pmos[ids] @n.xpll.xpump.xmdn.nsg13_lv_nmos[ids]
+.end
