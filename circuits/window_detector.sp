@@ -11,27 +11,28 @@
 
 * ---- first edge, held and delayed -------------------------------------------
 * The first rising edge of the pair sets a flip-flop, whose output is delayed
-* by an rppd and cap_cmim stage. The RC node must be driven from a held level,
-* since an RC stage would swallow a UP or DN pulse shorter than its delay.
+* by an rppd into a MOS gate capacitor. The RC node must be driven from a held
+* level, since an RC stage would swallow a UP or DN pulse shorter than its
+* delay. A MOS gate is used instead of a cap_cmim because its capacitance and
+* threshold move against the rppd over the corners, where a cap_cmim moves
+* with it.
 xeither   either up dn vdd vss                sg13g2_or2_1
 xstart    start start_n either vdd clear_b vdd vss sg13g2_dfrbp_1
 xrc_drive rc_in start vdd vss                 sg13g2_inv_1
-xr1       rc_in rc vss rppd w=0.5u l=33u b=0  $ about 17 kOhm, RC near 1.3 ns
-xc1       rc vss cap_cmim w=7u l=7u           $ about 75 fF
+xr1       rc_in rc vss rppd w=0.5u l=33u b=0  $ about 17 kOhm, sets the threshold with xmcap
+xmcap     vss rc vss vss sg13_lv_nmos w=2.8u l=1u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u  $ about 33 fF in inversion
 xmrc      rc start vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u $ fast recharge between cycles
 xrc_sense late rc vdd vss                     sg13g2_inv_1
 
 * ---- last edge, delayed -----------------------------------------------------
-* The threshold is the RC delay less this gate chain, so the MOS share of the
-* RC path is cancelled and the threshold moves over corners less than R times
-* C alone would.
+* The threshold is the RC delay less this gate chain. The chain cancels the
+* gate delay in the RC path (start clock to Q, drive and sense inverters and
+* the compare register's setup time), so the threshold moves over the corners
+* less than either path does.
 xboth     both up dn vdd vss                  sg13g2_and2_1
 xchain1   both1 both vdd vss                  sg13g2_dlygate4sd2_1
 xchain2   both2 both1 vdd vss                 sg13g2_dlygate4sd2_1
-xchain3   both3 both2 vdd vss                 sg13g2_dlygate4sd2_1
-xchain4   both4 both3 vdd vss                 sg13g2_dlygate4sd2_1
-xchain5   both5 both4 vdd vss                 sg13g2_dlygate4sd2_1
-xchain6   sample both5 vdd vss                sg13g2_dlygate4sd2_1
+xchain3   sample both2 vdd vss                sg13g2_dlygate4sd2_1
 
 * ---- compare, clear and flag ------------------------------------------------
 * The start flip-flop is cleared after the compare register has sampled, by a
