@@ -114,7 +114,7 @@ end
 * Gate stress over the measured cycles. The varactor channels sit on vctrl.
 * A core device sees the whole differential swing from gate to drain.
 let stress_varactor_v = -1
-foreach gate gate1p gate1n gate2p gate2n gate3p gate3n
+foreach gate gate1p gate1n gate2p gate2n
   let stress = abs(v(xvco.$gate) - v(vctrl))
   let peak = -1
   meas tran peak max stress from=$&t1 to=$&t2

@@ -25,7 +25,7 @@ Rsubn subn  vss   150
 
 * tank
 Xcoil outp outn vss coil_2n
-XCfix outp outn cap_cmim w=10.2u l=10.2u   $ 158 fF, puts band 7 at 4.80 GHz at mid-rail
+XCfix outp outn cap_cmim w=9.25u l=9.25u   $ 131 fF, sets the top of band 0
 
 * cross-coupled pairs
 * Wide pairs are needed because the lv thresholds leave the tail only 60 to
@@ -36,86 +36,79 @@ XMp1 outp outn vdd  vdd sg13_lv_pmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=
 XMp2 outn outp vdd  vdd sg13_lv_pmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.8u pd=138.2u
 
 * tail
-* The tank is voltage-limited, so the tail runs in triode. Its width, 120
-* times the bias diode, sets 2.2 mA near 4.8 GHz rather than the mirror ratio.
-XMtail tail tail_gate vss vss sg13_lv_nmos w=240u l=0.5u ng=120 as=46.2p ad=45.6p ps=290.2u pd=285.6u
+* The tail node rests near 0.1 V, so the reference in vco_bias is held at a
+* similar drain voltage and the 46:1 ratio sets the current where headroom allows.
+XMtail tail tail_gate vss vss sg13_lv_nmos w=368u l=0.5u ng=184 as=70.52p ad=69.92p ps=442.5u pd=437.9u $ 46 x the reference, 2.3 mA
 
 * ----------------------------------------------------------------------------
 * Varactor slices
 * ----------------------------------------------------------------------------
 * Each gate is AC-coupled to the tank and held at its own DC level, while the
 * source and drain sit on vctrl, so the slices invert at staggered vctrl and
-* the gain stays flat. Frequency rises with vctrl. The gates of slice 1 peak
-* near 1.7 V, 1.4 V above vctrl at the bottom of the window, which is more
-* than the 1.2 V rating of the lv devices.
+* the gain stays flat. Frequency rises with vctrl. The gate peak is the level
+* plus the coupled swing and must stay within 1.26 V of vctrl at 0.3 V, so the
+* slice at vdd takes a weak coupling capacitor and the larger slice sits lower.
 
-* gate levels, 10 uA string, vbias2 1.05 V and vbias3 0.85 V
-XRd1 vdd    vbias2 vss rppd w=0.5u l=28.5u b=0
-XRd2 vbias2 vbias3 vss rppd w=0.5u l=38u   b=0
-XRd3 vbias3 vss    vss rppd w=0.5u l=161.5u b=0
+* gate levels, 10 uA string, vbias 0.8 vdd, vbank 0.45 vdd
+XRd1 vdd   vbias vss rppd w=0.5u l=45.6u  b=0
+XRd2 vbias vbank vss rppd w=0.5u l=79.8u  b=0
+XRd3 vbank vss   vss rppd w=0.5u l=102.6u b=0
 
 * slice 1, gates at vdd
-XCc1p    outp   gate1p cap_cmim w=18u l=18u            $ 490 fF, 6 x the varactor
-XCc1n    outn   gate1n cap_cmim w=18u l=18u
-XRgate1p gate1p vdd    vss rppd w=0.5u l=60u b=0       $ 31 kOhm, all six 3 % of the tank loss
+XCc1p    outp   gate1p cap_cmim w=6.4u l=6.4u          $ 63 fF, 0.7 x the varactor, 0.3 V of gate swing
+XCc1n    outn   gate1n cap_cmim w=6.4u l=6.4u
+XRgate1p gate1p vdd    vss rppd w=0.5u l=60u b=0       $ 31 kOhm
 XRgate1n gate1n vdd    vss rppd w=0.5u l=60u b=0
-XMv1p vctrl gate1p vctrl vss sg13_lv_nmos w=24u l=0.25u ng=4 rfmode=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ largest, the top of the window tunes least
+XMv1p vctrl gate1p vctrl vss sg13_lv_nmos w=24u l=0.25u ng=4 rfmode=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ tunes the top of the window
 XMv1n vctrl gate1n vctrl vss sg13_lv_nmos w=24u l=0.25u ng=4 rfmode=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
-* slice 2, gates at vbias2
-XCc2p    outp   gate2p cap_cmim w=15u l=15u            $ 340 fF
-XCc2n    outn   gate2n cap_cmim w=15u l=15u
-XRgate2p gate2p vbias2 vss rppd w=0.5u l=60u b=0
-XRgate2n gate2n vbias2 vss rppd w=0.5u l=60u b=0
-XMv2p vctrl gate2p vctrl vss sg13_lv_nmos w=16u l=0.25u ng=4 rfmode=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=16u l=0.25u ng=4 rfmode=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-* slice 3, gates at vbias3
-XCc3p    outp   gate3p cap_cmim w=12u l=12u            $ 220 fF
-XCc3n    outn   gate3n cap_cmim w=12u l=12u
-XRgate3p gate3p vbias3 vss rppd w=0.5u l=60u b=0
-XRgate3n gate3n vbias3 vss rppd w=0.5u l=60u b=0
-XMv3p vctrl gate3p vctrl vss sg13_lv_nmos w=10u l=0.25u ng=2 rfmode=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMv3n vctrl gate3n vctrl vss sg13_lv_nmos w=10u l=0.25u ng=2 rfmode=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* slice 2, gates at vbias
+XCc2p    outp   gate2p cap_cmim w=18.9u l=18.9u        $ 540 fF, 3.4 x the varactor
+XCc2n    outn   gate2n cap_cmim w=18.9u l=18.9u
+XRgate2p gate2p vbias  vss rppd w=0.5u l=60u b=0
+XRgate2n gate2n vbias  vss rppd w=0.5u l=60u b=0
+XMv2p vctrl gate2p vctrl vss sg13_lv_nmos w=48u l=0.25u ng=8 rfmode=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ tunes the lower two thirds
+XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=48u l=0.25u ng=8 rfmode=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * ----------------------------------------------------------------------------
 * Band bank
 * ----------------------------------------------------------------------------
-* One switch sits between the two capacitors of a bit. The switch nodes are
-* pulled to the inverted bit, so an open switch is reverse-biased at vdd and
-* the tank swing cannot turn it on. The lower bits are a few percent larger
-* than binary because the switch parasitic takes a larger share of them.
+* One switch sits between the two capacitors of a bit. The bit inverters run
+* from vbank, so an open switch has its nodes at 0.45 vdd and the tank swing
+* keeps its gate within 1.26 V of them while never turning it on. The lower
+* bits are a few percent larger than binary because the switch parasitic
+* takes a larger share of them.
 
-* bit 0, about 30 MHz
-Xinv0    bandb0 band0  vdd vss sg13g2_inv_1
-XCb0p    outp   bank0p cap_cmim w=3.25u l=3.44u        $ 17 fF
-XCb0n    outn   bank0n cap_cmim w=3.25u l=3.44u
+* bit 0, about 36 MHz
+Xinv0    bandb0 band0  vbank vss sg13g2_inv_1
+XCb0p    outp   bank0p cap_cmim w=3.25u l=4.2u         $ 21 fF
+XCb0n    outn   bank0n cap_cmim w=3.25u l=4.2u
 XRpull0p bank0p bandb0 vss rppd w=0.5u l=38u b=0       $ 20 kOhm
 XRpull0n bank0n bandb0 vss rppd w=0.5u l=38u b=0
-XMs0 bank0p band0 bank0n vss sg13_lv_nmos w=2.45u l=0.13u ng=2 as=0.833p ad=0.4655p ps=6.26u pd=3.21u $ on-resistance against off capacitance
+XMs0 bank0p band0 bank0n vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ on-resistance against off capacitance
 
 * bit 1
-Xinv1    bandb1 band1  vdd vss sg13g2_inv_1
-XCb1p    outp   bank1p cap_cmim w=3.25u l=6.78u
-XCb1n    outn   bank1n cap_cmim w=3.25u l=6.78u
+Xinv1    bandb1 band1  vbank vss sg13g2_inv_1
+XCb1p    outp   bank1p cap_cmim w=3.25u l=8.27u
+XCb1n    outn   bank1n cap_cmim w=3.25u l=8.27u
 XRpull1p bank1p bandb1 vss rppd w=0.5u l=38u b=0
 XRpull1n bank1n bandb1 vss rppd w=0.5u l=38u b=0
-XMs1 bank1p band1 bank1n vss sg13_lv_nmos w=4.9u l=0.13u ng=4 as=1.299p ad=0.931p ps=9.47u pd=6.42u
+XMs1 bank1p band1 bank1n vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
 * bit 2
-Xinv2    bandb2 band2  vdd vss sg13g2_inv_1
-XCb2p    outp   bank2p cap_cmim w=6.5u l=6.64u
-XCb2n    outn   bank2n cap_cmim w=6.5u l=6.64u
+Xinv2    bandb2 band2  vbank vss sg13g2_inv_1
+XCb2p    outp   bank2p cap_cmim w=6.5u l=8.1u
+XCb2n    outn   bank2n cap_cmim w=6.5u l=8.1u
 XRpull2p bank2p bandb2 vss rppd w=0.5u l=38u b=0
 XRpull2n bank2n bandb2 vss rppd w=0.5u l=38u b=0
-XMs2 bank2p band2 bank2n vss sg13_lv_nmos w=9.8u l=0.13u ng=8 as=2.23p ad=1.862p ps=15.89u pd=12.84u
+XMs2 bank2p band2 bank2n vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
 
 * bit 3
-Xinv3    bandb3 band3  vdd vss sg13g2_inv_1
-XCb3p    outp   bank3p cap_cmim w=6.5u l=13u
-XCb3n    outn   bank3n cap_cmim w=6.5u l=13u
+Xinv3    bandb3 band3  vbank vss sg13g2_inv_1
+XCb3p    outp   bank3p cap_cmim w=6.5u l=15.86u
+XCb3n    outn   bank3n cap_cmim w=6.5u l=15.86u
 XRpull3p bank3p bandb3 vss rppd w=0.5u l=38u b=0
 XRpull3n bank3n bandb3 vss rppd w=0.5u l=38u b=0
-XMs3 bank3p band3 bank3n vss sg13_lv_nmos w=19.6u l=0.13u ng=16 as=4.092p ad=3.724p ps=28.73u pd=25.68u
+XMs3 bank3p band3 bank3n vss sg13_lv_nmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u
 
 .ends vco
