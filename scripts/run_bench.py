@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run_bench.py  Run one ngspice bench deck at one corner
 # ----------------------------------------------------------------------------
-"""Usage: run_bench.py DECK [--corner tt] [--out FOLDER] [--param NAME=VALUE ...]"""
+"""Usage: run_bench.py DECK [--corner tt|ss|ff|CROSSING] [--out FOLDER] [--param NAME=VALUE ...]"""
 
 import argparse
 import os
@@ -25,6 +25,25 @@ ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulati
 def corners():
     table = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
     return {entry["name"]: entry for entry in table["corner"]}
+
+
+# Crossings of the specification's ranges, run outside sign-off. Each takes the
+# supply and passives that make its own end of the VCO range worst: the top
+# falls with low supply and wcs passives, the bottom rises with high supply and
+# bcs passives.
+CROSSINGS = {
+    "ss_cold_high": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_hot_low":   {"process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "tt_wcs_low":   {"process": "tt", "vdd": 1.14, "temp": 27,  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "tt_bcs_high":  {"process": "tt", "vdd": 1.26, "temp": 27,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
+def setting(name):
+    table = corners() | {key: {"name": key, **value} for key, value in CROSSINGS.items()}
+    if name not in table:
+        raise SystemExit(f"run_bench: unknown corner {name}, expected one of {', '.join(table)}")
+    return table[name]
 
 
 def header(corner, seed=1):
@@ -50,7 +69,7 @@ def spiceinit():
 # Run
 # ----------------------------------------------------------------------------
 def run(deck, corner_name="tt", out=None, params=()):
-    corner = corners()[corner_name]
+    corner = setting(corner_name)
     folder = Path(out or ROOT / "build/benches" / f"{Path(deck).stem}-{corner_name}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
