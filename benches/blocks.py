@@ -95,7 +95,12 @@ def loop_at(parameters, band, level, fref_hz, current):
 def loop_figures(parameters, settled):
     """Bandwidth and margin at every channel's settled point, with the up and the dn current there."""
     bandwidths, margins, gains = [], [], []
-    for fref, band, level in settled:
+    outside = [(fref, band) for fref, band, level in settled if not math.isfinite(level)]
+    if outside:
+        # search_window fails on these; the loop has no settled point to judge there.
+        print(f"blocks: {len(outside)} channel choices settle outside the fitted span and are left out of the loop figures",
+              file=sys.stderr)
+    for fref, band, level in [point for point in settled if math.isfinite(point[2])]:
         gains.append(float(fit.cubic_slope([parameters[key][band] for key in ("vco_c0_hz", "vco_c1_hz_per_v",
                                             "vco_c2_hz_per_v2", "vco_c3_hz_per_v3")], level, parameters["vco_v0_v"])))
         for table in ("pump_up_a", "pump_dn_a"):
