@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock vco-sweep plots bench op clean
+.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op clean
 
 all: signoff
 
@@ -36,13 +36,35 @@ signoff: setup
 lock: setup
 	$(PYTHON) benches/lock.py --corner $(CORNER) --out build/lock-$(CORNER)
 
+blocks: setup
+	$(PYTHON) benches/blocks.py --corner $(CORNER) --out build/blocks-$(CORNER)
+
+loop: setup
+	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop-$(CORNER)
+
+logic: setup
+	$(PYTHON) benches/logic.py --out build/logic
+
+# Writes the committed parameter sets that the logic bench uses.
+fits: setup
+	for corner in tt ss ff; do \
+	    $(PYTHON) scripts/fit_models.py --corner $$corner --out models/fitted/$$corner.toml || exit 1; \
+	done
+
 vco-sweep: setup
 	$(PYTHON) scripts/sweep_vco.py --corner $(CORNER) --out build/vco-sweep-$(CORNER)
 
-# Redraws the committed plots from the last make lock and make vco-sweep at tt.
+vco-crossings: setup
+	for crossing in ff_hot_low ss_cold_high tt_wcs_low tt_bcs_high; do \
+	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
+	done
+
+# Redraws the committed plots: the lock transient from the sign-off run's tt
+# record, the tuning curves from make vco-sweep at tt, ss and ff.
 plots: setup
-	$(PYTHON) scripts/plot_lock.py build/lock-tt/cycles.csv plots/lock_transient.png
-	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv plots/vco_tuning.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/cycles.csv plots/lock_transient.png
+	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
+	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
 
 # make bench B=vco CORNER=ss runs benches/vco.sp at the slow corner
 bench: setup
