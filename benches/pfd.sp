@@ -19,11 +19,11 @@ vdiv div_source 0 pulse(0 {vdd} {2n+skew} 60p 60p {period/2-60p} {period})
 rref ref_source ref 100
 rdiv div_source div 100
 
-* ---- detector and window detector ------------------------------------------
+* ---- device under test ------------------------------------------------------
 xpfd    ref div up dn upb dnb vdd 0 pfd
 xwindow up dn ref flag vdd 0 window_detector
 
-* ---- charge pump load -------------------------------------------------------
+* charge pump load
 * The pump's 32 um switch gates are the load on up, upb, dn and dnb. It is
 * biased from bias_gen and drives the loop filter held at vdd/2.
 .include charge_pump.sp
@@ -46,6 +46,7 @@ xw_upb  upb 0 cparasitic c=5f
 xw_dn   dn  0 cparasitic c=5f
 xw_dnb  dnb 0 cparasitic c=5f
 
+* ---- analysis ---------------------------------------------------------------
 .option method=trap
 
 .control
@@ -75,18 +76,26 @@ set gap_dn_fall = 1
 * ---- one run a skew, third cycle measured ----------------------------------
 * Results are kept in variables, because every reset opens a new plot. A
 * failed measurement keeps its preset value, which no real figure can take.
+* Edges are searched from 13 ns, and up and dn must also fall within one
+* period of it. Otherwise a pulse missing from the third cycle would be read
+* from the fourth.
 foreach label $labels
   let skew_value = skews[$position]
   alterparam skew = $&skew_value
   reset
   tran 5p 24n 0 10p
   let half = 0.5*v(vdd)[0]
+  let cycle_end = 13e-9 + 6.6667e-9
 
   let w_up = -1
   let w_dn = -1
+  let up_end = 1
+  let dn_end = 1
   meas tran w_up trig v(up) val=$&half rise=1 td=13n targ v(up) val=$&half fall=1 td=13n
   meas tran w_dn trig v(dn) val=$&half rise=1 td=13n targ v(dn) val=$&half fall=1 td=13n
-  if w_up < 0 or w_dn < 0
+  meas tran up_end when v(up)=$&half fall=1 td=13n
+  meas tran dn_end when v(dn)=$&half fall=1 td=13n
+  if w_up < 0 or w_dn < 0 or up_end > cycle_end or dn_end > cycle_end
     echo "Error: pfd width measurement failed at skew $label"
     let count = $failures + 1
     set failures = "$&count"

@@ -112,12 +112,14 @@ if (vmax < -9) | (vmin > 9) | (vavgp < -9) | (vavgn < -9) | (dmax < -9) | (icore
 end
 
 * Gate stress over the measured cycles. The varactor channels sit on vctrl.
-* A core device sees the whole differential swing from gate to drain.
+* A core device sees the whole differential swing from gate to drain. Each
+* node gets a vector of its own name, so a node missing from the circuit
+* fails its measurement instead of measuring the node before it again.
 let stress_varactor_v = -1
 foreach gate gate1p gate1n gate2p gate2n
-  let stress = abs(v(xvco.$gate) - v(vctrl))
+  let stress_$gate = abs(v(xvco.$gate) - v(vctrl))
   let peak = -1
-  meas tran peak max stress from=$&t1 to=$&t2
+  meas tran peak max stress_$gate from=$&t1 to=$&t2
   if peak < 0
     echo Error: varactor stress at $gate not measured
     quit 1
@@ -148,9 +150,9 @@ end
 
 foreach bit 0 1 2 3
   foreach side p n
-    let stress = abs(v(xvco.bank$bit$side) - v(band$bit))
+    let stress_bank$bit$side = abs(v(xvco.bank$bit$side) - v(band$bit))
     let peak = -1
-    meas tran peak max stress from=$&t1 to=$&t2
+    meas tran peak max stress_bank$bit$side from=$&t1 to=$&t2
     if peak < 0
       echo Error: switch stress at bank$bit$side not measured
       quit 1

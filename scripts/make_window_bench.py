@@ -4,32 +4,43 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
-T = 20.0 / 3.0          # ns
-t0 = 2.0
-warm = [0.0, 0.0]
-tests = [0, 0.3, 0.45, 0.55, 0.7, 1.0, 3.0]
-tests = tests + [-x for x in tests]
-stair = [round(0.30 + 0.02 * i, 3) for i in range(26)]
-stair = stair + [-x for x in stair]
-skews = warm + tests + stair
-n = len(skews)
-points = []
-for k, s in enumerate(skews):
-    t = t0 + k * T + s
-    points += [(t, 0), (t + 0.06, 1), (t + T / 2, 1), (t + T / 2 + 0.06, 0)]
-stop = t0 + n * T + 3.0
-lines = []
-row = []
-for t, v in points:
-    row.append(f"{t:.4f}n {'{vdd}' if v else '0'}")
-    if len(row) == 4:
-        lines.append("+ " + "  ".join(row))
-        row = []
-if row:
-    lines.append("+ " + "  ".join(row))
-pwl = "\n".join(lines)
+OUT = Path(__file__).resolve().parent.parent / "benches/window_detector.sp"
 
-deck = f"""window detector testbench
+PERIOD_NS = 20.0 / 3.0
+FIRST_EDGE_NS = 2.0
+EDGE_NS = 0.06
+
+# ---- skew of each cycle ----------------------------------------------------
+WARM = [0.0, 0.0]
+LISTED = [0, 0.3, 0.45, 0.55, 0.7, 1.0, 3.0]
+LISTED = LISTED + [-x for x in LISTED]
+STAIR = [round(0.30 + 0.02 * i, 3) for i in range(26)]
+STAIR = STAIR + [-x for x in STAIR]
+SKEWS_NS = WARM + LISTED + STAIR
+STOP_NS = FIRST_EDGE_NS + len(SKEWS_NS) * PERIOD_NS + 3.0
+
+
+def div_pwl():
+    points = []
+    for k, skew in enumerate(SKEWS_NS):
+        t = FIRST_EDGE_NS + k * PERIOD_NS + skew
+        points += [(t, 0), (t + EDGE_NS, 1), (t + PERIOD_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS, 0)]
+    lines = []
+    row = []
+    for t, v in points:
+        row.append(f"{t:.4f}n {'{vdd}' if v else '0'}")
+        if len(row) == 4:
+            lines.append("+ " + "  ".join(row))
+            row = []
+    if row:
+        lines.append("+ " + "  ".join(row))
+    return "\n".join(lines)
+
+
+def deck():
+    pwl = div_pwl()
+    stop = STOP_NS
+    return f"""window detector testbench
 * ----------------------------------------------------------------------------
 * window_detector.sp  Window detector flags over a skew sequence
 * ----------------------------------------------------------------------------
@@ -54,11 +65,11 @@ vdiv div_source 0 pwl(0 0
 {pwl})
 rdiv div_source div 100
 
-* ---- detector pair ----------------------------------------------------------
+* ---- device under test ------------------------------------------------------
 xpfd    ref div up dn upb dnb vdd 0 pfd
 xwindow up dn ref flag vdd 0 window_detector
 
-* ---- charge pump load -------------------------------------------------------
+* charge pump load
 * The pump's 32 um switch gates are the load on up, upb, dn and dnb. It is
 * biased from bias_gen and drives the loop filter held at vdd/2.
 .include charge_pump.sp
@@ -81,10 +92,11 @@ xw_upb  upb 0 cparasitic c=5f
 xw_dn   dn  0 cparasitic c=5f
 xw_dnb  dnb 0 cparasitic c=5f
 
-* ---- controller flag input --------------------------------------------------
+* controller flag input
 xflag_load flag_b flag vdd 0 sg13g2_inv_1
 xw_flag    flag 0 cparasitic c=5f
 
+* ---- analysis ---------------------------------------------------------------
 .option method=trap
 
 .control
@@ -123,7 +135,9 @@ end
 
 * ---- threshold staircases ---------------------------------------------------
 * The threshold is the mean UP-DN width difference of the last unflagged and
-* the first flagged cycle of each staircase.
+* the first flagged cycle of each staircase. Each pulse must end before the
+* search for the next cycle's begins, or a pulse missing from one cycle would
+* be read from the next.
 let start = 16
 foreach direction ref_leads div_leads
   let threshold = -1
@@ -149,15 +163,26 @@ foreach direction ref_leads div_leads
       let from_time = first_edge + (edge - 1)*period - 3.2n
       let w_up = -1
       let w_dn = -1
+      let up_end = 1
+      let dn_end = 1
       meas tran w_up trig v(up) val=$&half rise=1 td=$&from_time targ v(up) val=$&half fall=1 td=$&from_time
       meas tran w_dn trig v(dn) val=$&half rise=1 td=$&from_time targ v(dn) val=$&half fall=1 td=$&from_time
+      meas tran up_end when v(up)=$&half fall=1 td=$&from_time
+      meas tran dn_end when v(dn)=$&half fall=1 td=$&from_time
       let last_clear = abs(w_up - w_dn)
       let from_time = from_time + period
       let w_up2 = -1
       let w_dn2 = -1
+      let up_end2 = 1
+      let dn_end2 = 1
       meas tran w_up2 trig v(up) val=$&half rise=1 td=$&from_time targ v(up) val=$&half fall=1 td=$&from_time
       meas tran w_dn2 trig v(dn) val=$&half rise=1 td=$&from_time targ v(dn) val=$&half fall=1 td=$&from_time
+      meas tran up_end2 when v(up)=$&half fall=1 td=$&from_time
+      meas tran dn_end2 when v(dn)=$&half fall=1 td=$&from_time
       if w_up < 0 or w_dn < 0 or w_up2 < 0 or w_dn2 < 0
+        let failures = failures + 1
+      end
+      if up_end > from_time or dn_end > from_time or up_end2 > from_time + period or dn_end2 > from_time + period
         let failures = failures + 1
       end
       let first_flagged = abs(w_up2 - w_dn2)
@@ -193,4 +218,7 @@ echo "window_measure_failures = $&failures"
 .endc
 .end
 """
-(Path(__file__).resolve().parent.parent / "benches/window_detector.sp").write_text(deck)
+
+
+if __name__ == "__main__":
+    OUT.write_text(deck())
