@@ -649,16 +649,19 @@ def net_charge(time, vctrl, zero, edges, c1, c2, first):
     return float(np.mean(np.diff(charge)))
 
 
-def measure_ripple(setup, level, total_capacitance, c1, current, fref=OPERATING_FREF_HZ):
-    """vctrl ripple at fref in lock, from two runs with div skewed and the ripple taken where no charge is left.
+def measure_ripple(setup, level, total_capacitance, c1, current, fref=OPERATING_FREF_HZ, attempts=3):
+    """vctrl ripple at fref in lock, from runs with div skewed, taken where the pump leaves no charge a cycle.
 
-    A skew s adds about I s of charge a cycle, so the second run's skew is the
-    first run's charge over the pump current. The ripple phasor and the charge
-    are both linear in the skew near lock, so the ripple of lock is found on
-    the line through the two runs, where the charge is zero."""
+    The charge a cycle and the ripple phasor are both taken as linear in the
+    skew between two runs. The first run has no skew and the second the
+    skew that its charge over the pump current asks for. When the two do not
+    bracket zero charge, a third run is placed by the secant through them.
+    The ripple of lock is interpolated between the two runs nearest zero
+    charge, which must bracket it or leave the nearer under a third of the
+    other."""
     runs = []
     skew = 0.0
-    for attempt in range(2):
+    for attempt in range(attempts):
         params = {"fref": f"{fref:.6e}", "vstart": f"{level:.4f}", "ctotal": f"{total_capacitance:.4e}", "skew": f"{skew:.4e}"}
         name = f"spur_{attempt}"
         log = simulate(setup, name, deck(setup, DECKS / "spur.sp", params))
@@ -670,15 +673,23 @@ def measure_ripple(setup, level, total_capacitance, c1, current, fref=OPERATING_
         left = net_charge(table["scale"], table["vctrl_v"], table["zero_v"], edges[:12], c1, total_capacitance, 3)
         phasor = ripple_at(table["scale"], table["vctrl_v"], fref, edges[3] - 0.5e-9, 8)
         runs.append((skew, left, phasor))
-        skew = -left / current
-    (s0, q0, p0), (s1, q1, p1) = runs
-    if abs(q1) > 0.3 * abs(q0) + 0.3e-15:
-        raise MeasurementError(f"the charge a cycle is not linear in the skew: {q0 * 1e15:.2f} fC at {s0 * 1e12:.1f} ps, "
-                               f"{q1 * 1e15:.2f} fC at {s1 * 1e12:.1f} ps")
-    locked = s1 - q1 * (s1 - s0) / (q1 - q0)
+        if len(runs) == 1:
+            skew = -left / current
+            continue
+        (s0, q0, _), (s1, q1, _) = sorted(runs, key=lambda run: abs(run[1]))[:2]
+        if q0 * q1 <= 0 or abs(q0) < abs(q1) / 3:
+            break
+        if q1 == q0:
+            raise MeasurementError("the charge a cycle does not move with the skew")
+        skew = s1 - q1 * (s1 - s0) / (q1 - q0)
+    (s0, q0, p0), (s1, q1, p1) = sorted(runs, key=lambda run: abs(run[1]))[:2]
+    if not (q0 * q1 <= 0 or abs(q0) < abs(q1) / 3) or q1 == q0:
+        raise MeasurementError("no two skews bracket the lock: " +
+                               ", ".join(f"{s * 1e12:.1f} ps gave {q * 1e15:.2f} fC" for s, q, _ in runs))
+    locked = s0 - q0 * (s1 - s0) / (q1 - q0)
     phasor = p0 + (p1 - p0) * (locked - s0) / (s1 - s0)
     return {"ripple_v": abs(phasor), "node_capacitance_f": node, "lock_skew_s": locked,
-            "ripple_runs_v": [abs(p0), abs(p1)], "net_charge_c": [q0, q1]}
+            "net_charge_c": [run[1] for run in runs], "spur_runs": len(runs)}
 
 
 # ----------------------------------------------------------------------------
