@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # loop.py  Loop bench: Verilog-A settling, transistor step, model agreement
 # ----------------------------------------------------------------------------
-"""Usage: loop.py [--corner tt] [--out FOLDER] [--band B --vctrl V], or as a signoff command bench"""
+"""Usage: loop.py [--corner tt] [--out FOLDER] [--band B --vctrl V] [--step-cycles N], or as a signoff command bench"""
 
 import argparse
 import csv
@@ -152,7 +152,7 @@ STEP_PROBES = {"ref_in": "v(ref_in)", "ref": "v(clk_ref)", "div": "v(div_out)", 
                "i_up": "@n.xpll.xpump.xmup.nsg13_lv_pmos[ids]", "i_dn": "@n.xpll.xpump.xmdn.nsg13_lv_nmos[ids]"}
 
 
-def transistor_step(context, band, vctrl):
+def transistor_step(context, band, vctrl, cycles):
     """Pre-run with the pump off, then the step run; the waves of the step run and its reference timing."""
     preset = {"band": band, "vstart": f"{vctrl:.4f}", "vzero": f"{vctrl:.4f}"}
     simulate(context.folder, "prerun", deck(context, DECKS / "step.sp", preset | {"tstop": PRE_RUN},
@@ -180,7 +180,7 @@ def transistor_step(context, band, vctrl):
         enable = first + 1.5e-9
         if counted - enable >= PUMP_SETTLING * PERIOD:
             break
-    stop = counted + (STEP_CYCLES - 0.5) * PERIOD + REF_STEP + 1.5e-9
+    stop = counted + (cycles - 0.5) * PERIOD + REF_STEP + 1.5e-9
     timing = {"tfirst": f"{first:.6e}", "nfirst": before + LAG_CYCLES, "tstep": f"{REF_STEP:.4e}",
               "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}"}
     simulate(context.folder, "step", deck(context, DECKS / "step.sp", preset | timing, "step.txt",
@@ -189,7 +189,7 @@ def transistor_step(context, band, vctrl):
     return {"time": table["time"], **{key: table[name] for key, name in STEP_PROBES.items()}}, counted
 
 
-def step_edges(waves, vdd, counted):
+def step_edges(waves, vdd, counted, cycles):
     """Counted reference edges at the PFD (one period apart but for the step) and the divided edges.
 
     counted is the time at which the first counted edge leaves the reference source.
@@ -197,10 +197,10 @@ def step_edges(waves, vdd, counted):
     time = waves["time"]
     ref = crossings(time, waves["ref"], vdd / 2)
     ref = ref[ref > counted - PERIOD / 2]
-    if len(ref) < STEP_CYCLES:
-        raise MeasurementError(f"{len(ref)} reference edges in the step run, where {STEP_CYCLES} are needed")
-    ref = ref[:STEP_CYCLES]
-    expected = np.full(STEP_CYCLES - 1, PERIOD)
+    if len(ref) < cycles:
+        raise MeasurementError(f"{len(ref)} reference edges in the step run, where {cycles} are needed")
+    ref = ref[:cycles]
+    expected = np.full(cycles - 1, PERIOD)
     expected[LAG_CYCLES - 1] += REF_STEP
     if np.any(np.abs(np.diff(ref) - expected) > 0.01 * PERIOD):
         raise MeasurementError("the reference edges of the step run are not where the bench placed them")
@@ -371,13 +371,20 @@ def main():
     parser.add_argument("--out", help="run folder outside signoff, default build/loop-CORNER")
     parser.add_argument("--band", type=int, help="band code, with --vctrl, in place of the search, outside signoff")
     parser.add_argument("--vctrl", type=float, help="preset vctrl in V, with --band, outside signoff")
+    parser.add_argument("--step-cycles", type=int, help=f"transistor cycles, default {STEP_CYCLES}; a long step "
+                        "outside signoff")
     args = parser.parse_args()
     started = time.monotonic()
     ledger = Ledger()
+    given = [name for name in ("band", "vctrl", "step_cycles") if getattr(args, name) is not None]
+    if args.step_cycles is None:
+        args.step_cycles = STEP_CYCLES
+    if args.step_cycles < COUNTED_CYCLES + 1 or args.step_cycles < LAG_CYCLES + 8:
+        raise MeasurementError(f"--step-cycles must be at least {max(COUNTED_CYCLES + 1, LAG_CYCLES + 8)}")
 
     if "SIGNOFF_DIR" in os.environ:
-        if args.band is not None or args.vctrl is not None:
-            raise MeasurementError("--band and --vctrl are for bring-up runs and are refused under signoff")
+        if given:
+            raise MeasurementError("--band, --vctrl and --step-cycles are for runs outside signoff")
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
@@ -407,9 +414,9 @@ def main():
 
     # ---- whole-transistor step ----------------------------------------------
     with ledger.part("transistor_step"):
-        waves, counted = transistor_step(context, band, vctrl)
+        waves, counted = transistor_step(context, band, vctrl, args.step_cycles)
         time_s = waves["time"]
-        ref_edges, div_edges = step_edges(waves, vdd, counted)
+        ref_edges, div_edges = step_edges(waves, vdd, counted, args.step_cycles)
         errors = pair_edges(ref_edges, div_edges, PERIOD)
         rises = vco_rises(time_s, waves["vco_p"], waves["vco_n"])
         counted_errors = count_errors(ref_edges[:COUNTED_CYCLES + 1], div_edges, rises, PERIOD, COUNTED_CYCLES)
@@ -478,7 +485,7 @@ def main():
     # ---- SystemVerilog loop against both --------------------------------------
     with ledger.part("systemverilog"):
         from_step = rnm.phase_step(fitted, band, state["vctrl"], state["zero"], float(errors[LAG_CYCLES]),
-                                   STEP_CYCLES - LAG_CYCLES, FREF, folder / "rnm_step",
+                                   args.step_cycles - LAG_CYCLES, FREF, folder / "rnm_step",
                                    vco_offset_hz=state["vco_hz"] - curve(parameters, band, state["vctrl_quiet"]))
         from_large = rnm.phase_step(fitted, band, *large_state, float(large.phase_error[0]), LARGE_CYCLES, FREF,
                                     folder / "rnm_large", vco_offset_hz=shift)
@@ -492,7 +499,7 @@ def main():
                  ["cycle", "ref_edge_ns", "phase_error_ps", "pump_charge_fc", "filter_charge_fc", "model_error_ps"],
                  [[k, f"{ref_edges[k] * 1e9:.4f}", f"{errors[k] * 1e12:.2f}", f"{charges[k] * 1e15:.2f}",
                    f"{taken[k] * 1e15:.2f}",
-                   f"{from_step[k - LAG_CYCLES] * 1e12:.2f}" if k >= LAG_CYCLES else ""] for k in range(STEP_CYCLES)],
+                   f"{from_step[k - LAG_CYCLES] * 1e12:.2f}" if k >= LAG_CYCLES else ""] for k in range(args.step_cycles)],
                  provenance)
     for name, result, model in (("settle", settle, None), ("large", large, from_large)):
         write_record(folder / f"{name}_cycles.csv", "Verilog-A settling run, one row a counted reference cycle",
