@@ -4,13 +4,17 @@ pfd testbench
 * ----------------------------------------------------------------------------
 * div is ref delayed by skew, so a positive skew lets ref lead and widens up.
 * The window detector and the charge pump are the real loads, and the power
-* printed is the whole supply, pump current and bias included.
+* printed is the whole supply, pump current and bias included. skew_count
+* runs the middle 1, 3 or 5 of the skews; the pair gaps, which are the worst
+* over every skew, are printed only when all five ran.
 
 .include pfd.sp
 .include window_detector.sp
 
 .param skew=0
 .param period=6.6667n
+.param skew_count=5
+.csparam skew_count={skew_count}
 
 * ---- supply and clocks ------------------------------------------------------
 vdd vdd 0 {vdd}
@@ -59,6 +63,12 @@ let skews[4] = 1e-9
 set labels = ( m1000 m200 0 p200 p1000 )
 set failures = 0
 set position = 0
+if skew_count <> 1 and skew_count <> 3 and skew_count <> 5
+  echo "Error: skew_count must be 1, 3 or 5"
+  quit 1
+end
+let first_run = (5 - skew_count)/2
+let last_run = 4 - first_run
 set reset_width = none
 set delay = none
 set power_uw = none
@@ -81,6 +91,11 @@ set gap_dn_fall = 1
 * from the fourth.
 foreach label $labels
   let skew_value = skews[$position]
+  if $position < first_run or $position > last_run
+    let next = $position + 1
+    set position = "$&next"
+    continue
+  end
   alterparam skew = $&skew_value
   reset
   tran 5p 24n 0 10p
@@ -211,14 +226,16 @@ end
 * A figure whose measurement failed is left out, so a parser cannot take a
 * preset for a result.
 if $failures = 0
-  let value = $gap_up_rise*1e12
-  echo "up_pair_gap_rise_ps = $&value"
-  let value = $gap_up_fall*1e12
-  echo "up_pair_gap_fall_ps = $&value"
-  let value = $gap_dn_rise*1e12
-  echo "dn_pair_gap_rise_ps = $&value"
-  let value = $gap_dn_fall*1e12
-  echo "dn_pair_gap_fall_ps = $&value"
+  if skew_count = 5
+    let value = $gap_up_rise*1e12
+    echo "up_pair_gap_rise_ps = $&value"
+    let value = $gap_up_fall*1e12
+    echo "up_pair_gap_fall_ps = $&value"
+    let value = $gap_dn_rise*1e12
+    echo "dn_pair_gap_rise_ps = $&value"
+    let value = $gap_dn_fall*1e12
+    echo "dn_pair_gap_fall_ps = $&value"
+  end
   echo "reset_width_ps = $reset_width"
   echo "delay_ps = $delay"
   echo "supply_power_uw = $power_uw"

@@ -8,8 +8,12 @@
 
 .param band  = 7
 .param vctrl = 0.6
-.param tstop = 16n
-.csparam tstop = {tstop}
+.param tstop   = 16n
+.param tsettle = 6n
+.param cycles  = 20
+.csparam tstop   = {tstop}
+.csparam tsettle = {tsettle}
+.csparam cycles  = {cycles}
 
 .options method=trap
 
@@ -80,14 +84,15 @@ echo coil_q = $&coil_q
 
 tran 4p $&tstop 0 4p
 
-* frequency over 20 cycles after 6 ns
+* frequency over the cycles after tsettle
 let vdiff = v(outp) - v(outn)
 let t1 = -1
 let t2 = -1
-meas tran t1 when vdiff=0 rise=1 td=6n
-meas tran t2 when vdiff=0 rise=21 td=6n
+let last_rise = cycles + 1
+meas tran t1 when vdiff=0 rise=1 td=$&tsettle
+meas tran t2 when vdiff=0 rise=$&last_rise td=$&tsettle
 if t2 <= t1
-  echo Error: fewer than 20 cycles after settling
+  echo Error: fewer than $&cycles cycles after settling
   quit 1
 end
 
@@ -172,7 +177,7 @@ if tstart < 0
   quit 1
 end
 
-let freq_ghz = 20 / (t2 - t1) / 1e9
+let freq_ghz = cycles / (t2 - t1) / 1e9
 let swing = vmax - vmin
 let vcm = (vavgp + vavgn) / 2
 let tail_ma = -icore * 1e3

@@ -28,7 +28,12 @@ WINDOW_MARGIN_V = 0.3
 VCO_CENTRE_V = 0.6
 PUMP_STEP_V = 0.05
 OPERATING_FREF_HZ = 150e6
-VCO_STOP = "11.2n"
+VCO_SETTLE = "3n"
+VCO_CYCLES = 10
+VCO_STOP = "6n"
+VCO_VECTORS = ["v(outp)", "v(outn)", "v(vctrl)", "v(vdd_core)", "v(xvco.tail)", "i(vcore)", "i(vbias)",
+               *(f"v(xvco.gate{slice}{side})" for slice in (1, 2) for side in "pn"),
+               *(f"v(band{bit})" for bit in range(4)), *(f"v(xvco.bank{bit}{side})" for bit in range(4) for side in "pn")]
 
 # Fit bounds
 VCO_RESIDUAL_HZ = 4e6
@@ -194,14 +199,51 @@ def pump_levels(vdd):
 # ----------------------------------------------------------------------------
 def vco_point(setup, band, vctrl, stress=False):
     """Frequency, swing and common level of one band at one control level, from benches/vco.sp."""
-    name = f"vco_b{band}_{vctrl:.3f}"
-    # The bench measures 20 cycles from 6 ns, which 11.2 ns holds down to 4.2 GHz.
-    log = simulate(setup, name, deck(setup, BENCHES / "vco.sp", {"band": band, "vctrl": f"{vctrl:.4f}", "tstop": VCO_STOP}))
+    return vco_sweep(setup, [band], [vctrl], stress, f"vco_b{band}_{vctrl:.3f}")[band, vctrl]
+
+
+def vco_sweep(setup, bands, levels, stress=False, name="vco", source=BENCHES / "vco.sp"):
+    """{(band, level): figures} of benches/vco.sp at every band and level, from one ngspice run.
+
+    The bench's own measurement lines run once a point after alterparam and
+    reset, so the kit's models are read once. A marker line before each point
+    splits the log, and each point must print every figure. Only the vectors
+    that the measurement reads are saved, which saves a tenth of the time; a
+    vector it needs and does not find fails its measurement."""
+    # Ten cycles from 3 ns, which 6 ns holds down to 3.7 GHz, give the frequency of the bench's default
+    # window to within 0.1 MHz; the varactor gate levels still drift by that much up to 20 ns.
+    text = deck(setup, source, {"tstop": VCO_STOP, "tsettle": VCO_SETTLE, "cycles": VCO_CYCLES})
+    lines = text.rstrip().split("\n")
+    words = [line.split()[0].lower() if line.split() else "" for line in lines]
+    if ".control" not in words or ".endc" not in words or "tran" not in words:
+        raise MeasurementError("benches/vco.sp has no .control section with a tran line")
+    start, stop = words.index(".control"), words.index(".endc")
+    measure = lines[words.index("tran"):stop]
+    bands, levels = [int(band) for band in bands], list(levels)
+    control = [".control", f"foreach band_value {' '.join(str(band) for band in bands)}",
+               f"foreach vctrl_value {' '.join(f'{level:.4f}' for level in levels)}",
+               "alterparam band = $band_value", "alterparam vctrl = $vctrl_value", "reset", f"save {' '.join(VCO_VECTORS)}",
+               'echo "vco_point_band = $band_value"', 'echo "vco_point_vctrl = $vctrl_value"',
+               *measure, "destroy all", "end", "end", ".endc"]
+    log = simulate(setup, name, "\n".join([*lines[:start], *lines[stop + 1:-1], *control, ".end", ""]))
+
     wanted = ["freq_ghz", "swing", "vcm"] + (["stress_varactor_v", "stress_core_v"] if stress else [])
-    got = printed(log, wanted, f"benches/vco.sp at band {band}, vctrl {vctrl:.3f} V")
-    if not 1.0 < got["freq_ghz"] < 20.0:
-        raise MeasurementError(f"{name}: {got['freq_ghz']} GHz is no oscillation of this VCO")
-    return {"frequency_hz": got["freq_ghz"] * 1e9, **{key: got[key] for key in wanted if key != "freq_ghz"}}
+    segments = re.split(r"(?m)^vco_point_band = ", log)[1:]
+    expected = [(band, level) for band in bands for level in levels]
+    if len(segments) != len(expected):
+        raise MeasurementError(f"benches/vco.sp ran {len(segments)} of {len(expected)} points")
+    points = {}
+    for segment, (band, level) in zip(segments, expected):
+        where = f"benches/vco.sp at band {band}, vctrl {level:.4f} V"
+        marker = re.match(rf"{band}\s*\nvco_point_vctrl = {level:.4f}\s*\n", segment)
+        if not marker:
+            raise MeasurementError(f"{where}: the log's point marker reads {segment[:40]!r}")
+        got = printed(segment, wanted, where)
+        if not 1.0 < got["freq_ghz"] < 20.0:
+            raise MeasurementError(f"{where}: {got['freq_ghz']} GHz is no oscillation of this VCO")
+        points[band, level] = {"frequency_hz": got["freq_ghz"] * 1e9,
+                               **{key: got[key] for key in wanted if key != "freq_ghz"}}
+    return points
 
 
 def fit_cubic(levels, frequencies, centre=VCO_CENTRE_V, bound=VCO_RESIDUAL_HZ):
@@ -427,7 +469,8 @@ def measure_pump_dynamics(setup, tables):
 # PFD, window detector and reference buffer
 # ----------------------------------------------------------------------------
 def measure_pfd(setup):
-    log = simulate(setup, "pfd", deck(setup, BENCHES / "pfd.sp"))
+    # The fit takes only the zero-skew pulse.
+    log = simulate(setup, "pfd", deck(setup, BENCHES / "pfd.sp", {"skew_count": 1}))
     got = printed(log, ["reset_width_ps", "delay_ps"], "benches/pfd.sp")
     if not 20 < got["reset_width_ps"] < 2000 or not 0 < got["delay_ps"] < 2000:
         raise MeasurementError(f"benches/pfd.sp printed a reset width of {got['reset_width_ps']} ps and a delay of {got['delay_ps']} ps")
@@ -460,21 +503,31 @@ def bisect_highest(passes, known, steps=BISECTION_STEPS, span=(0.5, 2.5)):
     """(highest passing frequency found, whether it is only a lower bound) by a bisection of a fixed count.
 
     known is the frequency that must be reached; the search brackets it
-    between span[0] and span[1] times known."""
-    if passes(known):
-        low, high = known, span[1] * known
-        if passes(high):
-            return high, True
-    else:
-        low, high = span[0] * known, known
-        if not passes(low):
-            raise MeasurementError(f"the divider fails even at {low / 1e9:.3f} GHz")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
+    between span[0] and span[1] times known. The bisection above known runs
+    first, and known and the span's end are run only when every step failed
+    or every step passed, which gives the same answer with two runs fewer."""
+    def bisect(low, high):
+        outcomes = []
+        for _ in range(steps):
+            middle = 0.5 * (low + high)
+            outcomes.append(passes(middle))
+            if outcomes[-1]:
+                low = middle
+            else:
+                high = middle
+        return low, outcomes
+
+    top = span[1] * known
+    low, outcomes = bisect(known, top)
+    if all(outcomes):
+        return (top, True) if passes(top) else (low, False)
+    if any(outcomes) or passes(known):
+        return low, False
+
+    # below known
+    low, outcomes = bisect(span[0] * known, known)
+    if not any(outcomes) and not passes(low):
+        raise MeasurementError(f"the divider fails even at {low / 1e9:.3f} GHz")
     return low, False
 
 
@@ -658,11 +711,15 @@ def measure_ripple(setup, level, total_capacitance, c1, current, fref=OPERATING_
     bracket zero charge, a third run is placed by the secant through them.
     The ripple of lock is interpolated between the two runs nearest zero
     charge, which must bracket it or leave the nearer under a third of the
-    other."""
+    other. The node capacitance from the first run's AC analysis is passed
+    to the later runs, which skip it."""
     runs = []
     skew = 0.0
+    node = None
     for attempt in range(attempts):
         params = {"fref": f"{fref:.6e}", "vstart": f"{level:.4f}", "ctotal": f"{total_capacitance:.4e}", "skew": f"{skew:.4e}"}
+        if node:
+            params["cnode"] = f"{node:.6e}"
         name = f"spur_{attempt}"
         log = simulate(setup, name, deck(setup, DECKS / "spur.sp", params))
         node = printed(log, ["node_capacitance_f"], "benches/blocks/spur.sp")["node_capacitance_f"]
@@ -746,11 +803,9 @@ def characterise(setup, stress=False, report=print):
 
     setup.part = "vco"
     levels = window_points(vdd)
-    points = {}
+    points = vco_sweep(setup, range(BANDS), levels, stress)
     fits = []
     for band in range(BANDS):
-        for level in levels:
-            points[band, level] = vco_point(setup, band, level, stress)
         coefficients, residual = fit_cubic(levels, [points[band, level]["frequency_hz"] for level in levels])
         fits.append(coefficients)
         measured.setdefault("vco_residual_hz", []).append(residual)

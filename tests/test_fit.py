@@ -13,9 +13,17 @@ from selvedge import fit, rnm
 from selvedge.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches/blocks.py")
-blocks = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(blocks)
+
+
+def module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded
+
+
+blocks = module("blocks_bench", ROOT / "benches/blocks.py")
+measures = module("bench_measures", ROOT / "tests/test_bench_measures.py")
 
 
 # ----------------------------------------------------------------------------
@@ -83,6 +91,103 @@ def test_operating_band_nearest_mid_rail():
     assert band == 6 and level == pytest.approx(0.625)
     with pytest.raises(MeasurementError):
         fit.operating_band(fits, 1.2, 6e9)
+
+
+# ----------------------------------------------------------------------------
+# VCO sweep in one run
+# ----------------------------------------------------------------------------
+# A sine whose frequency and varactor gate level follow band and vctrl stands
+# in for the VCO, its bias and the divider load, so a point that kept the
+# parameters of the one before it shows in every figure.
+SWEEP_STUB = """Rbias_load i_vco 0 10k
+Xvco vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco_known
+.subckt vco_known vctrl band0 band1 band2 band3 tail_gate outp outn vdd vss
+rtail_gate tail_gate vss 1meg
+rcore      vdd vss 600
+vtail      tail vss 0.1
+bp         outp vss v={0.6 + 0.4*sin(2*pi*(4.4e9 + 40e6*band + 200e6*vctrl)*time)}
+bn         outn vss v={0.6 - 0.4*sin(2*pi*(4.4e9 + 40e6*band + 200e6*vctrl)*time)}
+vgate1p    gate1p vctrl 0.1
+vgate1n    gate1n vctrl 0.1
+vgate2p    gate2p vctrl 0.1
+vgate2n    gate2n vctrl {0.2 + 0.5*vctrl + 0.01*band}
+""" + "\n".join(f"vbank{bit}{side} bank{bit}{side} band{bit} 0.2" for bit in range(4) for side in "pn") + """
+.ends
+"""
+
+
+def sweep_bench(tmp_path):
+    bench = tmp_path / "vco.sp"
+    bench.write_text(measures.substitute(ROOT / "benches/vco.sp", SWEEP_STUB))
+    return bench
+
+
+def test_vco_sweep_known_points(tmp_path):
+    setup = fit.own_setup("tt", tmp_path / "run")
+    bands, levels = [0, 9, 15], [0.0, 0.6, 1.2]
+    points = fit.vco_sweep(setup, bands, levels, stress=True, source=sweep_bench(tmp_path))
+    assert sorted(points) == sorted((band, level) for band in bands for level in levels)
+    for (band, level), point in points.items():
+        assert point["frequency_hz"] == pytest.approx(4.4e9 + 40e6 * band + 200e6 * level, abs=0.1e6)
+        assert point["stress_varactor_v"] == pytest.approx(0.2 + 0.5 * level + 0.01 * band, abs=1e-3)
+        assert point["stress_core_v"] == pytest.approx(max(1.0, setup.vdd - 0.2), abs=2e-3)
+        assert point["swing"] == pytest.approx(0.8, abs=2e-3)
+        assert point["vcm"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_vco_sweep_without_a_vector_it_reads_fails(tmp_path, monkeypatch):
+    setup = fit.own_setup("tt", tmp_path / "run")
+    monkeypatch.setattr(fit, "VCO_VECTORS", [name for name in fit.VCO_VECTORS if name != "v(xvco.gate2n)"])
+    with pytest.raises(MeasurementError):
+        fit.vco_sweep(setup, [3], [0.6], stress=True, source=sweep_bench(tmp_path))
+
+
+def sweep_log(points, skip=None):
+    lines = []
+    for number, (band, level) in enumerate(points):
+        lines += [f"vco_point_band = {band}", f"vco_point_vctrl = {level:.4f}"]
+        if number != skip:
+            lines += [f"freq_ghz = {4.8 + 0.01 * number}", "swing = 1.1", "vcm = 0.66"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("change", ["skip_first", "drop_last", "swap"])
+def test_vco_sweep_refuses_a_garbled_log(tmp_path, monkeypatch, change):
+    """A point without its figures must not borrow the next point's, and every point must be there in order."""
+    setup = fit.own_setup("tt", tmp_path / "run")
+    points = [(0, 0.0), (0, 0.6), (1, 0.0), (1, 0.6)]
+    log = {"skip_first": sweep_log(points, skip=0), "drop_last": sweep_log(points[:-1]),
+           "swap": sweep_log([points[1], points[0], *points[2:]])}[change]
+    monkeypatch.setattr(fit, "simulate", lambda *args: log)
+    with pytest.raises(MeasurementError):
+        fit.vco_sweep(setup, [0, 1], [0.0, 0.6])
+    monkeypatch.setattr(fit, "simulate", lambda *args: sweep_log(points))
+    assert fit.vco_sweep(setup, [0, 1], [0.0, 0.6])[1, 0.0]["frequency_hz"] == pytest.approx(4.82e9)
+
+
+# ----------------------------------------------------------------------------
+# PFD bench at fewer skews
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("count, labels", [(1, ["0"]), (3, ["m200", "0", "p200"])])
+@pytest.mark.parametrize("case", [measures.PFD_FIRST, measures.PFD_SECOND], ids=["first_order", "second_order"])
+def test_pfd_middle_skews_known_pulses(tmp_path, case, count, labels):
+    """The skews run give the figures of the five-skew run; the others and the pair gaps are not printed."""
+    log, failed, figures = measures.simulate(tmp_path, measures.PFD, case.stub(), [f"skew_count={count}"])
+    assert not failed, log[-2000:]
+    expected = case.expected()
+    gaps = ["up_pair_gap_rise_ps", "up_pair_gap_fall_ps", "dn_pair_gap_rise_ps", "dn_pair_gap_fall_ps"]
+    for name, value in expected.items():
+        skipped = name.rsplit("_", 1)[-1] not in labels and "_skew_" in name
+        if skipped or name in gaps:
+            assert name not in figures, f"{name} printed at {count} skews"
+        else:
+            assert figures[name] == pytest.approx(value, abs=0.1 if name == "supply_power_uw" else 0.5), name
+
+
+def test_pfd_even_skew_count_fails(tmp_path):
+    log, failed, figures = measures.simulate(tmp_path, measures.PFD, measures.PFD_FIRST.stub(), ["skew_count=2"])
+    assert failed
+    assert "reset_width_ps" not in figures
 
 
 # ----------------------------------------------------------------------------
@@ -170,8 +275,8 @@ def test_collapse_time_refuses_a_scatter():
 # ----------------------------------------------------------------------------
 # Dividers
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("ceiling", [7.3e9, 4.1e9])
-def test_bisection_brackets_a_ceiling(ceiling):
+@pytest.mark.parametrize("ceiling, runs", [(7.3e9, fit.BISECTION_STEPS), (4.1e9, 2 * fit.BISECTION_STEPS + 1)])
+def test_bisection_brackets_a_ceiling(ceiling, runs):
     calls = []
 
     def passes(frequency):
@@ -181,12 +286,38 @@ def test_bisection_brackets_a_ceiling(ceiling):
     found, bound = fit.bisect_highest(passes, 5.0e9)
     assert not bound
     assert found <= ceiling < found + 2.5 * 5.0e9 / 2 ** fit.BISECTION_STEPS
-    assert len(calls) == fit.BISECTION_STEPS + 2
+    assert len(calls) == runs
+
+
+@pytest.mark.parametrize("ceiling", [5.0e9, 5.2e9, 2.5e9, 12.2e9, 12.6e9, 3.3e9, 9.9e9])
+def test_bisection_answers_as_the_plain_search(ceiling):
+    """The same answer as running known, then the span's end, then the bisection of the half that holds the ceiling."""
+    def passes(frequency):
+        return frequency <= ceiling
+
+    known, steps = 5.0e9, fit.BISECTION_STEPS
+    low, high = (known, 2.5 * known) if passes(known) else (0.5 * known, known)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if passes(middle) else (low, middle)
+    expected = (12.5e9, True) if passes(12.5e9) else (low, False)
+    assert fit.bisect_highest(passes, known) == (pytest.approx(expected[0]), expected[1])
 
 
 def test_bisection_above_its_span_is_a_bound():
     found, bound = fit.bisect_highest(lambda frequency: True, 5e9)
     assert bound and found == pytest.approx(12.5e9)
+
+
+def test_bisection_just_below_its_span_end():
+    """Every step passes but the span's end fails: the last step found is the ceiling, not a bound."""
+    found, bound = fit.bisect_highest(lambda frequency: frequency < 12.4e9, 5e9)
+    assert not bound and found == pytest.approx(12.5e9 - 7.5e9 / 2 ** fit.BISECTION_STEPS)
+
+
+def test_bisection_just_above_its_span_start():
+    found, bound = fit.bisect_highest(lambda frequency: frequency < 2.55e9, 5e9)
+    assert not bound and found == pytest.approx(2.5e9)
 
 
 def test_bisection_below_its_span_fails():
@@ -261,6 +392,23 @@ def test_spur_known_answer():
     assert fit.spur_dbc(400e6, 0.3e-3, 150e6) - fit.spur_dbc(200e6, 0.3e-3, 150e6) == pytest.approx(6.02, abs=0.01)
     with pytest.raises(MeasurementError):
         fit.spur_dbc(200e6, 0.0, 150e6)
+
+
+def test_spur_takes_a_given_node_capacitance(tmp_path):
+    """A given node capacitance replaces the AC run's, which would find about 0.31 pF, and sets the VCO's share."""
+    setup = fit.own_setup("tt", tmp_path)
+    params = {"cycles": 0, "ctotal": "5.4e-13", "cnode": "1.5e-13"}
+    log = fit.simulate(setup, "given", fit.deck(setup, fit.DECKS / "spur.sp", params))
+    got = fit.printed(log, ["node_capacitance_f", "vco_share_f"])
+    assert got["node_capacitance_f"] == pytest.approx(1.5e-13, rel=1e-6)
+    assert got["vco_share_f"] == pytest.approx(3.9e-13, rel=1e-6)
+
+
+def test_spur_node_over_the_total_fails(tmp_path):
+    setup = fit.own_setup("tt", tmp_path)
+    with pytest.raises(MeasurementError):
+        fit.simulate(setup, "over", fit.deck(setup, fit.DECKS / "spur.sp", {"cycles": 0, "ctotal": "5.4e-13",
+                                                                             "cnode": "6e-13"}))
 
 
 def test_net_charge_known_answer():

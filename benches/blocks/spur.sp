@@ -8,7 +8,8 @@ pfd, pump and filter in lock: vctrl ripple at the reference
 * dn, and the pump, biased from bias_gen, drives the filter from vctrl. The
 * VCO's share of the capacitance on vctrl, cvaractor, is the capacitance
 * measured on the running VCO less what this deck already has on the node,
-* which the AC run finds first.
+* which the AC run finds first. A later run at the same point passes that
+* node capacitance as cnode and skips the AC run.
 .include pfd.sp
 .include window_detector.sp
 .include bias_gen.sp
@@ -21,7 +22,9 @@ pfd, pump and filter in lock: vctrl ripple at the reference
 .param cvaractor = 0
 .param cycles    = 12
 .param skew      = 0
+.param cnode     = 0
 .csparam ctotal_value = {ctotal}
+.csparam cnode_value  = {cnode}
 .csparam tstop_value  = {2n+cycles/fref}
 
 * ---- supply, bias and enable ------------------------------------------------
@@ -72,11 +75,15 @@ set wr_singlescale
 set wr_vecnames
 
 * node capacitance without the VCO, at 1 GHz where R and C1 carry little
-op
-ac lin 1 1g 1g
-let node_f = imag(1/v(vctrl))/(2*pi*1e9)
+if cnode_value > 0
+  let node_f = cnode_value
+else
+  ac lin 1 1g 1g
+  let node_f = imag(1/v(vctrl))/(2*pi*1e9)
+end
 let share = ctotal_value - node_f
 echo "node_capacitance_f = $&node_f"
+echo "vco_share_f = $&share"
 if share < 0
   echo "Error: the node already carries more than the measured total"
   quit 1
