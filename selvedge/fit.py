@@ -503,9 +503,9 @@ def bisect_highest(passes, known, steps=BISECTION_STEPS, span=(0.5, 2.5)):
     """(highest passing frequency found, whether it is only a lower bound) by a bisection of a fixed count.
 
     known is the frequency that must be reached; the search brackets it
-    between span[0] and span[1] times known. The bisection above known runs
-    first, and known and the span's end are run only when every step failed
-    or every step passed, which gives the same answer with two runs fewer."""
+    between span[0] and span[1] times known. The span's end is run first,
+    since a divider that passes there needs no bisection, and known itself
+    only when no step above it passed."""
     def bisect(low, high):
         outcomes = []
         for _ in range(steps):
@@ -518,9 +518,9 @@ def bisect_highest(passes, known, steps=BISECTION_STEPS, span=(0.5, 2.5)):
         return low, outcomes
 
     top = span[1] * known
+    if passes(top):
+        return top, True
     low, outcomes = bisect(known, top)
-    if all(outcomes):
-        return (top, True) if passes(top) else (low, False)
     if any(outcomes) or passes(known):
         return low, False
 

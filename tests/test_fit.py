@@ -275,7 +275,8 @@ def test_collapse_time_refuses_a_scatter():
 # ----------------------------------------------------------------------------
 # Dividers
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("ceiling, runs", [(7.3e9, fit.BISECTION_STEPS), (4.1e9, 2 * fit.BISECTION_STEPS + 1)])
+@pytest.mark.parametrize("ceiling, runs", [(7.3e9, fit.BISECTION_STEPS + 1), (4.1e9, 2 * fit.BISECTION_STEPS + 2),
+                                            (13e9, 1)])
 def test_bisection_brackets_a_ceiling(ceiling, runs):
     calls = []
 
@@ -284,8 +285,8 @@ def test_bisection_brackets_a_ceiling(ceiling, runs):
         return frequency <= ceiling
 
     found, bound = fit.bisect_highest(passes, 5.0e9)
-    assert not bound
-    assert found <= ceiling < found + 2.5 * 5.0e9 / 2 ** fit.BISECTION_STEPS
+    assert bound == (ceiling >= 12.5e9)
+    assert found <= ceiling < found + 2.5 * 5.0e9 / 2 ** fit.BISECTION_STEPS or bound
     assert len(calls) == runs
 
 
