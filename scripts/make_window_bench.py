@@ -16,39 +16,148 @@ LISTED = [0, 0.3, 0.45, 0.55, 0.7, 1.0, 3.0]
 LISTED = LISTED + [-x for x in LISTED]
 STAIR = [round(0.30 + 0.02 * i, 3) for i in range(26)]
 STAIR = STAIR + [-x for x in STAIR]
-SKEWS_NS = WARM + LISTED + STAIR
+SETTLE = [3.0, 2.1, 1.4, 0.95, 0.68, 0.58, 0.47, 0.37, 0.27, 0.18, 0.1, 0.03, -0.02, 0.0]
+SETTLE = SETTLE + [-x for x in SETTLE]
+SKEWS_NS = WARM + LISTED + STAIR + SETTLE
 STOP_NS = FIRST_EDGE_NS + len(SKEWS_NS) * PERIOD_NS + 3.0
+
+# ---- driven pairs ------------------------------------------------------------
+# (UP width less DN width, overlap at the sources) of each cycle, in ns. The
+# first cycles follow the loop bench's settling run at ss, whose PFD gave
+# overlaps of 138 to 156 ps before the first counted cycle. The drivers take
+# about 30 ps off a narrow pair at ss.
+DRIVEN_DELAY_NS = 0.7
+OVERLAP_NS = 0.115
+DRIVEN = [0.0, 0.0, -0.06, -0.03, -0.7, -0.6, -0.48, -0.38, -0.28, -0.18, -0.1, -0.02, 0.03, 0.0,
+          3.0, 1.5, 0.7, 0.6, 0.48, 0.38, 0.28, 0.18, 0.1, 0.02, -0.03, 0.0,
+          1.0, -1.0, -3.0, 0.3, -0.3, 0.0]
+DRIVEN = [(difference, OVERLAP_NS) for difference in DRIVEN]
+
+# ---- guard band --------------------------------------------------------------
+# Every cycle from the second on is judged against the lock measurement's
+# guard band. The first cycle's flag depends on the registers' power-up state.
+GUARD_LOW_NS = 0.4
+GUARD_HIGH_NS = 0.65
+GUARD_FIRST = 1
+SEARCH_LEAD_NS = 1.0
+
+
+def reference_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def search_starts(skews):
+    """Time from which each cycle's pulses are searched: before the earlier of its two edges."""
+    return [reference_ns(cycle) + min(skew, 0.0) - SEARCH_LEAD_NS for cycle, skew in enumerate(skews)]
+
+
+def pwl_rows(points):
+    words = [f"{t:.4f}n {'{vdd}' if v else '0'}" for t, v in points]
+    return "\n".join("+ " + "  ".join(words[index:index + 4]) for index in range(0, len(words), 4))
 
 
 def div_pwl():
     points = []
     for k, skew in enumerate(SKEWS_NS):
-        t = FIRST_EDGE_NS + k * PERIOD_NS + skew
+        t = reference_ns(k) + skew
         points += [(t, 0), (t + EDGE_NS, 1), (t + PERIOD_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS, 0)]
-    lines = []
-    row = []
-    for t, v in points:
-        row.append(f"{t:.4f}n {'{vdd}' if v else '0'}")
-        if len(row) == 4:
-            lines.append("+ " + "  ".join(row))
-            row = []
-    if row:
-        lines.append("+ " + "  ".join(row))
-    return "\n".join(lines)
+    return pwl_rows(points)
+
+
+def driven_edges(cycle):
+    """Rise of UP, rise of DN and the common fall at the sources of one driven cycle, in ns."""
+    difference, overlap = DRIVEN[cycle]
+    up_on = reference_ns(cycle) + DRIVEN_DELAY_NS
+    dn_on = up_on + difference
+    return up_on, dn_on, max(up_on, dn_on) + overlap
+
+
+def driven_pwl(side):
+    points = [(0.0, 0)]
+    for cycle in range(len(DRIVEN)):
+        up_on, dn_on, off = driven_edges(cycle)
+        on = up_on if side == "up" else dn_on
+        points += [(on, 0), (on + EDGE_NS, 1), (off, 1), (off + EDGE_NS, 0)]
+    return pwl_rows(points)
+
+
+def values(numbers, scale=1.0):
+    return " ".join(f"{number * scale:.7g}" for number in numbers)
+
+
+def guard_section(title, up, dn, flag, skews):
+    """Control lines that judge every cycle of one detector against the guard band."""
+    cycles = list(range(GUARD_FIRST, len(skews)))
+    starts = search_starts(skews)
+    ends = starts[1:] + [STOP_NS]
+    return f"""* ---- guard band, {title} {'-' * (59 - len(title))}
+compose guard_cycles values {values(cycles)}
+compose guard_starts values {values([starts[c] for c in cycles], 1e-9)}
+compose guard_ends values {values([ends[c] for c in cycles], 1e-9)}
+let overlap_least = 1
+let index = 0
+while index < length(guard_cycles)
+  let cycle = guard_cycles[index]
+  let from_time = guard_starts[index]
+  let end_limit = guard_ends[index]
+  let up_on = -1
+  let dn_on = -1
+  let up_off = 1
+  let dn_off = 1
+  meas tran up_on when v({up})=$&half rise=1 td=$&from_time
+  meas tran dn_on when v({dn})=$&half rise=1 td=$&from_time
+  meas tran up_off when v({up})=$&half fall=1 td=$&from_time
+  meas tran dn_off when v({dn})=$&half fall=1 td=$&from_time
+  let sample_time = first_edge + (cycle + 1)*period + 2n
+  let flag_level = -10
+  meas tran flag_level find v({flag}) at=$&sample_time
+  if up_on < 0 or dn_on < 0 or up_off > end_limit or dn_off > end_limit or up_off < up_on or dn_off < dn_on or flag_level < -5
+    echo "Error: {title} cycle $&cycle has no whole pulse pair or flag"
+    let failures = failures + 1
+  else
+    let difference = abs((up_off - up_on) - (dn_off - dn_on))
+    let overlap = up_off - up_on
+    if dn_off < up_off
+      let overlap = dn_off - up_on
+    end
+    if dn_on > up_on
+      let overlap = overlap - (dn_on - up_on)
+    end
+    if overlap < overlap_least
+      let overlap_least = overlap
+    end
+    if flag_level > half and difference < {GUARD_LOW_NS}n
+      echo "Error: {title} cycle $&cycle flagged at $&difference s"
+      let guard_flag_errors = guard_flag_errors + 1
+    end
+    if flag_level < half and difference > {GUARD_HIGH_NS}n
+      echo "Error: {title} cycle $&cycle not flagged at $&difference s"
+      let guard_flag_errors = guard_flag_errors + 1
+    end
+  end
+  let index = index + 1
+end
+"""
 
 
 def deck():
-    pwl = div_pwl()
     stop = STOP_NS
+    stair_start = len(WARM) + len(LISTED)
     return f"""window detector testbench
 * ----------------------------------------------------------------------------
 * window_detector.sp  Window detector flags over a skew sequence
 * ----------------------------------------------------------------------------
 * Generated by scripts/make_window_bench.py; edit that script, not this deck.
 * Every reference cycle has its own div skew (positive when ref leads). Two
-* settling cycles are followed by the listed sequence, cycles 1 to 14, and
-* then by two staircases of 20 ps steps from 0.30 to 0.80 ns, first with ref
-* leading and then with div leading, which locate the threshold.
+* settling cycles are followed by the listed sequence, cycles 1 to 14, by two
+* staircases of 20 ps steps from 0.30 to 0.80 ns, first with ref leading and
+* then with div leading, which locate the threshold, and by two settling
+* sequences from 3 ns, one of each sign.
+*
+* A second detector, on the same reference, sees UP and DN pairs from kit
+* drivers that overlap by {OVERLAP_NS * 1e3:.0f} ps at their sources and by less at its
+* inputs, narrower than the PFD's pairs in the first cycles of a settling
+* loop at ss. Its cycles start with the sequence of that loop.
 
 .include pfd.sp
 .include window_detector.sp
@@ -62,7 +171,7 @@ rref ref_source ref 100
 
 * div edges, 60 ps, generated from the skew list
 vdiv div_source 0 pwl(0 0
-{pwl})
+{div_pwl()})
 rdiv div_source div 100
 
 * ---- device under test ------------------------------------------------------
@@ -95,6 +204,27 @@ xw_dnb  dnb 0 cparasitic c=5f
 * controller flag input
 xflag_load flag_b flag vdd 0 sg13g2_inv_1
 xw_flag    flag 0 cparasitic c=5f
+
+* driven pairs
+* An inv_2 and an inv_8, about the size of the PFD's output stage, drive MOS
+* gates of the pump's switch size. The pairs come from the driven list.
+vup_driven   up_driven_source 0 pwl(0 0
+{driven_pwl("up")})
+vdn_driven   dn_driven_source 0 pwl(0 0
+{driven_pwl("dn")})
+rup_driven   up_driven_source up_driven_in 100
+rdn_driven   dn_driven_source dn_driven_in 100
+xup_first    up_driven_b up_driven_in vdd 0 sg13g2_inv_2
+xup_driver   up_narrow up_driven_b vdd 0    sg13g2_inv_8
+xdn_first    dn_driven_b dn_driven_in vdd 0 sg13g2_inv_2
+xdn_driver   dn_narrow dn_driven_b vdd 0    sg13g2_inv_8
+xmup_load    vdd up_narrow vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmdn_load    0   dn_narrow 0   0   sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xw_up_narrow up_narrow 0 cparasitic c=5f
+xw_dn_narrow dn_narrow 0 cparasitic c=5f
+xnarrow      up_narrow dn_narrow ref flag_narrow vdd 0 window_detector
+xnarrow_load flag_narrow_b flag_narrow vdd 0 sg13g2_inv_1
+xw_narrow    flag_narrow 0 cparasitic c=5f
 
 * ---- analysis ---------------------------------------------------------------
 .option method=trap
@@ -138,7 +268,7 @@ end
 * the first flagged cycle of each staircase. Each pulse must end before the
 * search for the next cycle's begins, or a pulse missing from one cycle would
 * be read from the next.
-let start = 16
+let start = {stair_start}
 foreach direction ref_leads div_leads
   let threshold = -1
   let order_errors = 0
@@ -196,7 +326,7 @@ foreach direction ref_leads div_leads
     echo "Error: no single flag step in the $direction staircase"
     let failures = failures + 1
   end
-  if start = 16
+  if start = {stair_start}
     let threshold_ref = threshold
   else
     let threshold_div = threshold
@@ -204,16 +334,30 @@ foreach direction ref_leads div_leads
   let start = start + 26
 end
 
+* Every cycle's flag must agree with its measured width difference outside
+* the band from {GUARD_LOW_NS} to {GUARD_HIGH_NS} ns, in which either is right.
+let guard_flag_errors = 0
+{guard_section("pfd", "up", "dn", "flag", SKEWS_NS)}let pfd_overlap = overlap_least
+{guard_section("driven", "up_narrow", "dn_narrow", "flag_narrow", [difference for difference, _ in DRIVEN])}let driven_overlap = overlap_least
+
 * ---- summary ----------------------------------------------------------------
 * A threshold is left out when any measurement failed, so a parser cannot
 * take a preset for a result.
 if failures = 0
   echo "threshold_ref_lead_ns = $&threshold_ref"
   echo "threshold_div_lead_ns = $&threshold_div"
+  let pfd_overlap_ps = 1e12*pfd_overlap
+  let driven_overlap_ps = 1e12*driven_overlap
+  echo "pfd_overlap_ps = $&pfd_overlap_ps"
+  echo "driven_overlap_ps = $&driven_overlap_ps"
 else
   echo "Error: window detector measurements failed"
 end
 echo "flag_errors = $&flag_errors"
+echo "guard_flag_errors = $&guard_flag_errors"
+if guard_flag_errors > 0
+  echo "Error: window detector flags disagree with the guard band"
+end
 echo "window_measure_failures = $&failures"
 .endc
 .end

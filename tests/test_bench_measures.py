@@ -386,20 +386,39 @@ REF_STAIR = range(16, 42)
 DIV_STAIR = range(42, 68)
 PFD_DELAY = 120e-12
 PFD_RESET = 150e-12
+DRIVEN = [(difference * 1e-9, overlap * 1e-9) for difference, overlap in make_window_bench.DRIVEN]
 
 # The stand-in PFD turns a skew into 0.96 of it in width difference, so the
 # thresholds differ from the skews the bench steps through.
 PFD_GAIN = 0.96
 
 
+def pulse_pair(points_up, points_dn, up_on, dn_on, off):
+    for points, on in [(points_up, up_on), (points_dn, dn_on)]:
+        points += [(on - 10e-12, 0), (on + 10e-12, 1), (off - 10e-12, 1), (off + 10e-12, 0)]
+
+
+def flag_step(points, cycle, level):
+    change = 2e-9 + cycle * WINDOW_PERIOD + 25e-12 + WINDOW_PERIOD + 0.5e-9
+    points += [(change, points[-1][1]), (change + 50e-12, level)]
+
+
 @dataclasses.dataclass
 class WindowCase:
-    """Flags raised above a threshold of skew, one for ref leading and one for div leading, in ns."""
+    """Flags raised above a threshold of skew, one for ref leading and one for div leading, in ns.
+
+    The driven detector flags on the same thresholds applied to its width difference. resets and
+    overlaps narrow the pair of one PFD or driven cycle to a given width in s.
+    """
 
     ref_threshold: float
     div_threshold: float
     flag_changes: dict = dataclasses.field(default_factory=dict)
+    driven_flag_changes: dict = dataclasses.field(default_factory=dict)
     skipped: tuple = ()
+    driven_skipped: tuple = ()
+    resets: dict = dataclasses.field(default_factory=dict)
+    overlaps: dict = dataclasses.field(default_factory=dict)
 
     def flagged(self, cycle):
         if cycle in self.flag_changes:
@@ -407,27 +426,45 @@ class WindowCase:
         skew = WINDOW_SKEWS[cycle] * 1e9
         return int(skew > self.ref_threshold or -skew > self.div_threshold)
 
+    def driven_flagged(self, cycle):
+        if cycle in self.driven_flag_changes:
+            return self.driven_flag_changes[cycle]
+        difference = DRIVEN[cycle][0] * 1e9
+        return int(difference > self.ref_threshold or -difference > self.div_threshold)
+
+    def pfd_pair(self, cycle):
+        up_on = 2e-9 + cycle * WINDOW_PERIOD + 25e-12 + PFD_DELAY
+        dn_on = up_on + PFD_GAIN * WINDOW_SKEWS[cycle]
+        return up_on, dn_on, max(up_on, dn_on) + self.resets.get(cycle, PFD_RESET)
+
+    def driven_pair(self, cycle):
+        up_on, dn_on, _ = (edge * 1e-9 for edge in make_window_bench.driven_edges(cycle))
+        return up_on, dn_on, max(up_on, dn_on) + self.overlaps.get(cycle, DRIVEN[cycle][1])
+
     def stub(self):
-        up, dn, flag = [(0, 0)], [(0, 0)], [(0, 0)]
-        for cycle, skew in enumerate(WINDOW_SKEWS):
-            ref = 2e-9 + cycle * WINDOW_PERIOD + 25e-12
-            up_on = ref + PFD_DELAY
-            dn_on = up_on + PFD_GAIN * skew
-            off = max(up_on, dn_on) + PFD_RESET
+        nets = {name: [(0, 0)] for name in ["up", "dn", "flag", "up_narrow", "dn_narrow", "flag_narrow"]}
+        for cycle in range(len(WINDOW_SKEWS)):
             if cycle not in self.skipped:
-                for points, on in [(up, up_on), (dn, dn_on)]:
-                    points += [(on - 10e-12, 0), (on + 10e-12, 1), (off - 10e-12, 1), (off + 10e-12, 0)]
-            change = ref + WINDOW_PERIOD + 0.5e-9
-            level = self.flagged(cycle)
-            flag += [(change, flag[-1][1]), (change + 50e-12, level)]
+                pulse_pair(nets["up"], nets["dn"], *self.pfd_pair(cycle))
+            flag_step(nets["flag"], cycle, self.flagged(cycle))
+        for cycle in range(len(DRIVEN)):
+            if cycle not in self.driven_skipped:
+                pulse_pair(nets["up_narrow"], nets["dn_narrow"], *self.driven_pair(cycle))
+            flag_step(nets["flag_narrow"], cycle, self.driven_flagged(cycle))
         return "\n".join(pwl(net, net, [(seconds(time), "{vdd}" if level else "0") for time, level in points])
-                         for net, points in [("up", up), ("dn", dn), ("flag", flag)])
+                         for net, points in nets.items())
 
     def threshold(self, cycles):
         for cycle in cycles[1:]:
             if self.flagged(cycle) and not self.flagged(cycle - 1):
                 return PFD_GAIN * 0.5e9 * (abs(WINDOW_SKEWS[cycle - 1]) + abs(WINDOW_SKEWS[cycle]))
         raise AssertionError("no flag step")
+
+    def guard_errors(self):
+        """Cycles from the second on whose flag disagrees with their width difference outside 0.4 to 0.65 ns."""
+        judged = [(PFD_GAIN * abs(WINDOW_SKEWS[cycle]), self.flagged(cycle)) for cycle in range(1, len(WINDOW_SKEWS))]
+        judged += [(abs(DRIVEN[cycle][0]), self.driven_flagged(cycle)) for cycle in range(1, len(DRIVEN))]
+        return sum((flag and difference < 0.4e-9) or (not flag and difference > 0.65e-9) for difference, flag in judged)
 
     def expected(self):
         figures = {f"flag_cycle{cycle - 1}": self.flagged(cycle) for cycle in LISTED}
@@ -436,14 +473,21 @@ class WindowCase:
         figures["threshold_div_lead_ns"] = self.threshold(DIV_STAIR)
         figures["order_errors_ref_leads"] = 0
         figures["order_errors_div_leads"] = 0
+        figures["pfd_overlap_ps"] = 1e12 * min(self.resets.get(cycle, PFD_RESET) for cycle in range(1, len(WINDOW_SKEWS)))
+        figures["driven_overlap_ps"] = 1e12 * min(self.overlaps.get(cycle, DRIVEN[cycle][1])
+                                                  for cycle in range(1, len(DRIVEN)))
+        figures["guard_flag_errors"] = self.guard_errors()
         figures["window_measure_failures"] = 0
         return figures
 
 
 # The two cases swap which direction flags first, and each misses some of
-# the listed cycles.
-WINDOW_FIRST = WindowCase(ref_threshold=0.49, div_threshold=0.57)
-WINDOW_SECOND = WindowCase(ref_threshold=0.61, div_threshold=0.43)
+# the listed cycles. The narrowest PFD and driven pairs are early in the
+# first case and late in the second.
+WINDOW_FIRST = WindowCase(ref_threshold=0.49, div_threshold=0.57, resets={20: 130e-12, 90: 140e-12},
+                          overlaps={4: 80e-12, 27: 95e-12})
+WINDOW_SECOND = WindowCase(ref_threshold=0.61, div_threshold=0.43, resets={20: 140e-12, 90: 120e-12},
+                           overlaps={4: 95e-12, 27: 70e-12})
 
 
 def test_window_bench_matches_generator():
@@ -463,6 +507,7 @@ def window_fault(tmp_path, case):
     log, failed, figures = simulate(tmp_path, WINDOW, case.stub())
     assert failed
     assert "threshold_ref_lead_ns" not in figures and "threshold_div_lead_ns" not in figures
+    assert "pfd_overlap_ps" not in figures and "driven_overlap_ps" not in figures
     assert figures.get("window_measure_failures", 0) >= 1
     return log, figures
 
@@ -482,3 +527,36 @@ def test_window_flat_flag_fails(tmp_path):
 def test_window_missing_pulses_at_step_fail(tmp_path):
     """The PFD skips the first flagged cycle of the ref staircase, so no width can be read there."""
     window_fault(tmp_path, dataclasses.replace(WINDOW_FIRST, skipped=(26,)))
+
+
+def test_window_missing_driven_pair_fails(tmp_path):
+    log, _ = window_fault(tmp_path, dataclasses.replace(WINDOW_FIRST, driven_skipped=(12,)))
+    assert "Error: driven cycle 12 has no whole pulse pair or flag" in log
+
+
+def guard_fault(tmp_path, case, errors):
+    """A flag outside the guard band fails the run but leaves the measurements printed."""
+    log, failed, figures = simulate(tmp_path, WINDOW, case.stub())
+    assert failed
+    assert "Error: window detector flags disagree with the guard band" in log
+    for name, value in case.expected().items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+    assert figures["guard_flag_errors"] == errors
+    return log
+
+
+def test_window_stale_flag_fails(tmp_path):
+    """A settling cycle 30 ps off is flagged, as after a stale first edge."""
+    cycle = 68 + 11
+    assert abs(WINDOW_SKEWS[cycle] - 0.03e-9) < 1e-15
+    log = guard_fault(tmp_path, dataclasses.replace(WINDOW_FIRST, flag_changes={cycle: 1}), 1)
+    assert f"Error: pfd cycle {cycle} flagged" in log
+
+
+def test_window_missed_narrow_flags_fail(tmp_path):
+    """The driven detector misses both 0.7 ns cycles, one of each sign, as with a sample clock too narrow."""
+    missed = {cycle: 0 for cycle, (difference, _) in enumerate(DRIVEN) if abs(abs(difference) - 0.7e-9) < 1e-15}
+    assert len(missed) == 2
+    log = guard_fault(tmp_path, dataclasses.replace(WINDOW_SECOND, driven_flag_changes=missed), 2)
+    for cycle in missed:
+        assert f"Error: driven cycle {cycle} not flagged" in log
