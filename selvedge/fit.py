@@ -42,6 +42,11 @@ HOLD_RESIDUAL_V = 2e-3
 PUMP_TAIL_RESIDUAL = 0.35
 BISECTION_STEPS = 5
 
+# Window detector staircases
+THRESHOLD_SPAN_NS = (0.30, 0.80)
+THRESHOLD_COARSE_NS = 0.10
+THRESHOLD_STEP_NS = 0.02
+
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open|"
                     r"^Too (few|many) parameters|Can't evaluate|RHS .* invalid", re.M)
@@ -478,10 +483,26 @@ def measure_pfd(setup):
 
 
 def measure_window(setup):
-    log = simulate(setup, "window_detector", deck(setup, BENCHES / "window_detector.sp"))
-    got = printed(log, ["threshold_ref_lead_ns", "threshold_div_lead_ns"], "benches/window_detector.sp")
+    """Both thresholds from benches/window_threshold.sp, at the skews of the staircases of benches/window_detector.sp.
+
+    A run at 0.1 ns steps over 0.30 to 0.80 ns finds each flag step, and a
+    run at 20 ps steps from the last unflagged skew measures the threshold
+    there."""
+    bench, where = BENCHES / "window_threshold.sp", "benches/window_threshold.sp"
+    low, high = THRESHOLD_SPAN_NS
+    log = simulate(setup, "window_coarse", deck(setup, bench, {"ref_start": low, "div_start": low,
+                                                                "step": THRESHOLD_COARSE_NS}))
+    steps = printed(log, ["first_flag_ref_leads", "first_flag_div_leads"], where)
+    params = {"step": THRESHOLD_STEP_NS}
+    for direction in ("ref", "div"):
+        index = steps[f"first_flag_{direction}_leads"]
+        if index != round(index) or not 1 <= index <= round((high - low) / THRESHOLD_COARSE_NS):
+            raise MeasurementError(f"{where}: the {direction}-leading flag step is at staircase index {index}")
+        params[f"{direction}_start"] = round(low + (index - 1) * THRESHOLD_COARSE_NS, 4)
+    log = simulate(setup, "window_detector", deck(setup, bench, params))
+    got = printed(log, ["threshold_ref_lead_ns", "threshold_div_lead_ns"], where)
     if min(got.values()) <= 0:
-        raise MeasurementError(f"benches/window_detector.sp found no threshold: {got}")
+        raise MeasurementError(f"{where} found no threshold: {got}")
     # The smaller threshold flags more cycles, which delays lock detection.
     return {"window_threshold_s": min(got.values()) * 1e-9,
             "window_threshold_ref_lead_s": got["threshold_ref_lead_ns"] * 1e-9,

@@ -24,6 +24,7 @@ def module(name, path):
 
 blocks = module("blocks_bench", ROOT / "benches/blocks.py")
 measures = module("bench_measures", ROOT / "tests/test_bench_measures.py")
+make_window_bench = module("make_window_bench", ROOT / "scripts/make_window_bench.py")
 
 
 # ----------------------------------------------------------------------------
@@ -188,6 +189,99 @@ def test_pfd_even_skew_count_fails(tmp_path):
     log, failed, figures = measures.simulate(tmp_path, measures.PFD, measures.PFD_FIRST.stub(), ["skew_count=2"])
     assert failed
     assert "reset_width_ps" not in figures
+
+
+# ----------------------------------------------------------------------------
+# Window detector thresholds from the short staircases
+# ----------------------------------------------------------------------------
+THRESHOLD_BENCH = ROOT / "benches/window_threshold.sp"
+WINDOW_PERIOD = 20e-9 / 3
+WINDOW_DELAY, WINDOW_RESET, WINDOW_GAIN = 120e-12, 150e-12, 0.96
+
+
+def short_skews(ref_start, div_start, step):
+    """Skew of every cycle of the short deck in ns, positive when ref leads."""
+    steps = make_window_bench.SHORT_STEPS
+    return ([0.0] * len(make_window_bench.WARM) + [ref_start + index * step for index in range(steps)]
+            + [-(div_start + index * step) for index in range(steps)])
+
+
+def threshold_stub(skews, ref_threshold, div_threshold, missing=None):
+    """UP, DN and flag of a stand-in PFD and detector: width difference 0.96 of the skew, flag above a threshold."""
+    up, dn, flag = [(0, 0)], [(0, 0)], [(0, 0)]
+    for cycle, skew in enumerate(skews):
+        ref = 2e-9 + cycle * WINDOW_PERIOD + 25e-12
+        up_on = ref + WINDOW_DELAY
+        dn_on = up_on + WINDOW_GAIN * skew * 1e-9
+        off = max(up_on, dn_on) + WINDOW_RESET
+        if cycle != missing:
+            for points, on in [(up, up_on), (dn, dn_on)]:
+                points += [(on - 10e-12, 0), (on + 10e-12, 1), (off - 10e-12, 1), (off + 10e-12, 0)]
+        change = ref + WINDOW_PERIOD + 0.5e-9
+        flag += [(change, flag[-1][1]), (change + 50e-12, int(skew > ref_threshold or -skew > div_threshold))]
+    return "\n".join(measures.pwl(net, net, [(measures.seconds(time), "{vdd}" if level else "0") for time, level in points])
+                     for net, points in [("up", up), ("dn", dn), ("flag", flag)])
+
+
+def expected_step(skews, threshold, sign):
+    """(staircase index of the first flagged cycle, threshold the deck reports) of one staircase."""
+    stair = [sign * skew for skew in skews if sign * skew > 0]
+    first = next(index for index, skew in enumerate(stair) if skew > threshold)
+    return first, WINDOW_GAIN * 0.5 * (stair[first - 1] + stair[first])
+
+
+def test_threshold_bench_matches_generator():
+    assert THRESHOLD_BENCH.read_text() == make_window_bench.threshold_deck()
+
+
+@pytest.mark.parametrize("ref_threshold, div_threshold, starts, step", [
+    (0.47, 0.55, (0.3, 0.3), 0.1), (0.57, 0.43, (0.3, 0.3), 0.1), (0.47, 0.55, (0.4, 0.5), 0.02),
+    (0.57, 0.43, (0.5, 0.4), 0.02)], ids=["coarse", "coarse_swapped", "fine", "fine_swapped"])
+def test_threshold_bench_reads_known_flags(tmp_path, ref_threshold, div_threshold, starts, step):
+    skews = short_skews(*starts, step)
+    params = [f"ref_start={starts[0]}", f"div_start={starts[1]}", f"step={step}"]
+    log, failed, figures = measures.simulate(tmp_path, THRESHOLD_BENCH, threshold_stub(skews, ref_threshold, div_threshold),
+                                             params)
+    assert not failed, log[-2000:]
+    for direction, threshold, sign in [("ref", ref_threshold, 1), ("div", div_threshold, -1)]:
+        first, value = expected_step(skews, threshold, sign)
+        assert figures[f"first_flag_{direction}_leads"] == first
+        assert figures[f"threshold_{direction}_lead_ns"] == pytest.approx(value, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["flag_at_once", "never_flags", "missing_pulse"])
+def test_threshold_bench_without_a_flag_step_fails(tmp_path, change):
+    skews = short_skews(0.3, 0.3, 0.1)
+    thresholds = {"flag_at_once": (0.2, 0.55), "never_flags": (0.47, 0.95)}.get(change, (0.47, 0.55))
+    missing = len(make_window_bench.WARM) + 2 if change == "missing_pulse" else None
+    log, failed, figures = measures.simulate(tmp_path, THRESHOLD_BENCH, threshold_stub(skews, *thresholds, missing),
+                                             ["ref_start=0.3", "div_start=0.3", "step=0.1"])
+    assert failed
+    assert "threshold_ref_lead_ns" not in figures and "threshold_div_lead_ns" not in figures
+
+
+def window_logs(coarse, fine):
+    return [f"first_flag_ref_leads = {coarse[0]}\nfirst_flag_div_leads = {coarse[1]}\n",
+            f"threshold_ref_lead_ns = {fine[0]}\nthreshold_div_lead_ns = {fine[1]}\n"]
+
+
+@pytest.mark.parametrize("coarse, starts", [((2, 3), (0.4, 0.5)), ((5, 1), (0.7, 0.3))])
+def test_window_fine_run_starts_at_the_last_unflagged_skew(tmp_path, monkeypatch, coarse, starts):
+    logs, decks = window_logs(coarse, (0.47, 0.45)), []
+    monkeypatch.setattr(fit, "simulate", lambda setup, name, text: decks.append(text) or logs[len(decks) - 1])
+    got = fit.measure_window(fit.own_setup("tt", tmp_path))
+    assert got["window_threshold_s"] == pytest.approx(0.45e-9)
+    assert got["window_threshold_ref_lead_s"] == pytest.approx(0.47e-9)
+    assert f".param ref_start={starts[0]}" in decks[1] and f".param div_start={starts[1]}" in decks[1]
+    assert ".param step=0.02" in decks[1] and ".param step=0.1" in decks[0]
+
+
+@pytest.mark.parametrize("coarse", [(0, 2), (2, 6), (2.5, 2)])
+def test_window_coarse_step_outside_the_span_fails(tmp_path, monkeypatch, coarse):
+    logs = window_logs(coarse, (0.47, 0.45))
+    monkeypatch.setattr(fit, "simulate", lambda setup, name, text: logs.pop(0))
+    with pytest.raises(MeasurementError):
+        fit.measure_window(fit.own_setup("tt", tmp_path))
 
 
 # ----------------------------------------------------------------------------
