@@ -17,7 +17,10 @@ cycles the overlap was 96 to 118 ps, and the dlygate4sd2 chain passed no
 sample at all, so the start flip-flop was not cleared for 14 ns and a later
 compare read a stale first edge.
 
-Not fixed yet. The sample clock needs a pulse wider than the compare
-register's least clock width at ss, for example a stretched copy such as the
-one that already clears the start flip-flop, and the chain must pass the
-narrowest overlap the PFD makes.
+Fixed in the window detector: UP and DN together now set a latch that holds
+the last edge until the first delay cell rearms it, so the compare register's
+clock is one cell wide whatever the overlap. The note
+window_detector-narrow-overlap gives the steps and the thresholds. With that
+detector the loop bench's settling run at ss (``benches/loop.py --corner ss``,
+schematic) flagged its first three counted cycles (0.667, 0.592 and 0.488 ns)
+and no later one, and passed.
