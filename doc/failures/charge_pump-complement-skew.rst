@@ -12,3 +12,9 @@ The testbench now drives each of the four inputs from its own source and
 inverter, and the net charge fell to -0.6 fC a cycle. The PFD must give the
 pump complements with no such gap, in particular dnb must not fall before dn
 rises.
+
+The PFD first met this rule on one edge only: its dn rising edge still came
+3.5 ps (tt) and 9 ps (ss) after dnb fell, and its up falling edge 14.8 ps
+after upb rose. Its drivers now make before they break on all four edges,
+each by at least 7.5 ps at tt, ss and ff over the PFD bench's skews
+(pfd-complement-gap, ``make bench B=pfd``, schematic).
