@@ -66,9 +66,12 @@ plots: setup
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
 
-# make bench B=vco CORNER=ss runs benches/vco.sp at the slow corner
+# make bench B=vco CORNER=ss runs benches/vco.sp at the slow corner, and
+# PARAMS="vstep=0.05 tstop=150n" sets the deck's parameters (here the VCO's
+# tuning step)
 bench: setup
-	$(PYTHON) scripts/run_bench.py benches/$(B).sp --corner $(CORNER) --out build/benches/$(B)-$(CORNER)
+	$(PYTHON) scripts/run_bench.py benches/$(B).sp --corner $(CORNER) --out build/benches/$(B)-$(CORNER) \
+	    $(foreach param,$(PARAMS),--param $(param))
 
 op: setup
 	$(PYTHON) scripts/run_bench.py benches/op.sp --corner $(CORNER) --out build/benches/op-$(CORNER)

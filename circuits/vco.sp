@@ -40,6 +40,11 @@ XMp2 outn outp vdd  vdd sg13_lv_pmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=
 * similar drain voltage and the 46:1 ratio sets the current where headroom allows.
 XMtail tail tail_gate vss vss sg13_lv_nmos w=368u l=0.5u ng=184 as=70.52p ad=69.92p ps=442.5u pd=437.9u $ 46 x the reference, 2.3 mA
 
+* The tail's gate draws a DC current that follows the 2f0 swing on its drain,
+* and its filter turned every change of amplitude after a vctrl step into a
+* drift of the tail current over some 100 ns. The capacitor shorts that swing.
+XCtail tail vss cap_cmim w=36.5u l=36.5u   $ 2 pF, 8 Ohm at 9.6 GHz against the tail's 65 Ohm
+
 * ----------------------------------------------------------------------------
 * Varactor slices
 * ----------------------------------------------------------------------------
@@ -49,24 +54,30 @@ XMtail tail tail_gate vss vss sg13_lv_nmos w=368u l=0.5u ng=184 as=70.52p ad=69.
 * plus the coupled swing and must stay within 1.26 V of vctrl at 0.3 V, so the
 * slice at vdd takes a weak coupling capacitor and the larger slice sits lower.
 
-* gate levels, 10 uA string, vbias 0.8 vdd, vbank 0.45 vdd
-XRd1 vdd   vbias vss rppd w=0.5u l=45.6u  b=0
-XRd2 vbias vbank vss rppd w=0.5u l=79.8u  b=0
-XRd3 vbank vss   vss rppd w=0.5u l=102.6u b=0
+* The gate resistors and the string set how fast a gate returns to its level
+* after vctrl moves, because the varactor carries part of each vctrl step onto
+* its gate. Slice 2 returns in about 5 ns and slice 1 in about 1.5 ns, well
+* above the 2.5 to 6 MHz loop bandwidth. Lower resistors would load the tank
+* further (4 kOhm costs about 5 % of its Q).
+
+* gate levels, 80 uA string, vbias 0.8 vdd from 2.4 kOhm, vbank 0.45 vdd
+XRd1 vdd   vbias vss rppd w=4u l=45.6u  b=0
+XRd2 vbias vbank vss rppd w=4u l=79.8u  b=0
+XRd3 vbank vss   vss rppd w=4u l=102.6u b=0
 
 * slice 1, gates at vdd
 XCc1p    outp   gate1p cap_cmim w=6.4u l=6.4u          $ 63 fF, 0.7 x the varactor, 0.3 V of gate swing
 XCc1n    outn   gate1n cap_cmim w=6.4u l=6.4u
-XRgate1p gate1p vdd    vss rppd w=0.5u l=60u b=0       $ 31 kOhm
-XRgate1n gate1n vdd    vss rppd w=0.5u l=60u b=0
+XRgate1p gate1p vdd    vss rppd w=0.5u l=19.2u b=0     $ 10 kOhm
+XRgate1n gate1n vdd    vss rppd w=0.5u l=19.2u b=0
 XMv1p vctrl gate1p vctrl vss sg13_lv_nmos w=24u l=0.25u ng=4 rfmode=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ tunes the top of the window
 XMv1n vctrl gate1n vctrl vss sg13_lv_nmos w=24u l=0.25u ng=4 rfmode=1 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * slice 2, gates at vbias
 XCc2p    outp   gate2p cap_cmim w=18.9u l=18.9u        $ 540 fF, 3.4 x the varactor
 XCc2n    outn   gate2n cap_cmim w=18.9u l=18.9u
-XRgate2p gate2p vbias  vss rppd w=0.5u l=60u b=0
-XRgate2n gate2n vbias  vss rppd w=0.5u l=60u b=0
+XRgate2p gate2p vbias  vss rppd w=0.5u l=7.5u b=0      $ 4 kOhm
+XRgate2n gate2n vbias  vss rppd w=0.5u l=7.5u b=0
 XMv2p vctrl gate2p vctrl vss sg13_lv_nmos w=48u l=0.25u ng=8 rfmode=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u $ tunes the lower two thirds
 XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=48u l=0.25u ng=8 rfmode=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 

@@ -10,10 +10,12 @@ XMd dref  i_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12
 XRd i_vco dref  vss rppd w=1u l=21.5u b=0   $ 5.6 kOhm
 
 * gate filter
-* The filter resistor sets the close-in noise of the tank, so R is kept near
-* 15 kOhm and C made large. Time constant about 115 ns with the tail gate.
-XRf i_vco tail_gate vss rppd w=1u l=57u b=0   $ 14.8 kOhm
-XCf tail_gate vss cap_cmim w=60u l=60u        $ 5.4 pF
+* The filter resistor sets the close-in noise of the tank, so R is kept low
+* and C made large. R also turns any change of the tail's gate current into a
+* slow change of tail current, which the VCO shows as a lag after vctrl moves.
+* Time constant about 90 ns with the tail gate.
+XRf i_vco tail_gate vss rppd w=4u l=57u b=0     $ 3.7 kOhm
+XCf tail_gate vss cap_cmim w=120u l=120u        $ 21.6 pF
 
 * enable
 * With en low the reference gate is pulled to vss, and the tail gate follows

@@ -207,6 +207,26 @@ def vco_point(setup, band, vctrl, stress=False):
     return vco_sweep(setup, [band], [vctrl], stress, f"vco_b{band}_{vctrl:.3f}")[band, vctrl]
 
 
+def point_measurement(lines):
+    """Control lines from the first tran to the end of the block that holds it.
+
+    The bench measures its tuning step in the else branch of the point
+    measurement, which a sweep must leave out."""
+    opening = {"if", "while", "foreach", "repeat", "dowhile"}
+    depth = 0
+    for number, line in enumerate(lines):
+        word = line.split()[0].lower() if line.split() else ""
+        if word in opening:
+            depth += 1
+        elif word == "end":
+            depth -= 1
+        elif word == "else" and depth == 0:
+            return lines[:number]
+        if depth < 0:
+            return lines[:number]
+    return lines
+
+
 def vco_sweep(setup, bands, levels, stress=False, name="vco", source=BENCHES / "vco.sp"):
     """{(band, level): figures} of benches/vco.sp at every band and level, from one ngspice run.
 
@@ -223,7 +243,7 @@ def vco_sweep(setup, bands, levels, stress=False, name="vco", source=BENCHES / "
     if ".control" not in words or ".endc" not in words or "tran" not in words:
         raise MeasurementError("benches/vco.sp has no .control section with a tran line")
     start, stop = words.index(".control"), words.index(".endc")
-    measure = lines[words.index("tran"):stop]
+    measure = point_measurement(lines[words.index("tran"):stop])
     bands, levels = [int(band) for band in bands], list(levels)
     control = [".control", f"foreach band_value {' '.join(str(band) for band in bands)}",
                f"foreach vctrl_value {' '.join(f'{level:.4f}' for level in levels)}",

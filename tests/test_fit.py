@@ -123,6 +123,15 @@ def sweep_bench(tmp_path):
     return bench
 
 
+@pytest.mark.parametrize("lines,kept", [
+    (["tran 4p 16n", "if t2 <= t1", "quit 1", "end", "echo freq_ghz = 4.8"], 5),
+    (["tran 4p 16n", "if t2 <= t1", "quit 1", "end", "else", "tran 4p 60n", "end"], 4),
+    (["tran 4p 16n", "foreach gate a b", "if x", "end", "end", "end", "echo after"], 5)],
+    ids=["top_level", "then_branch", "closing_end"])
+def test_point_measurement_stops_at_its_own_block(lines, kept):
+    assert fit.point_measurement(lines) == lines[:kept]
+
+
 def test_vco_sweep_known_points(tmp_path):
     setup = fit.own_setup("tt", tmp_path / "run")
     bands, levels = [0, 9, 15], [0.0, 0.6, 1.2]

@@ -32,6 +32,34 @@ Attempts, each a whole ff run of benches/loop.py:
    by 7.4 MHz during the run: 23.7 %. The drift was not the cause, and the
    preset was dropped to keep the bench's time.
 
-Open. The fitted VCO models (SystemVerilog and Verilog-A) need the tuning
-lag, as a fraction of vctrl's change that reaches the frequency at once and
-a time constant for the rest, fitted from a vctrl step in the VCO testbench.
+3. The VCO's lag removed in the circuit, as below: 15.3 %.
+
+A vctrl step of 50 mV in the VCO testbench (``make bench B=vco CORNER=ff
+PARAMS="vstep=0.05 tstop=150n"``, schematic) measures the lag: the share of the settled change
+that reaches the frequency at once, and the time constant of the rest. As
+built, 75 % came at once at ff and 88 % at tt and ss, and the rest followed
+over 16 to 32 ns. Two paths were found. The varactor gates follow a step of
+vctrl through their coupling capacitors and return through their 31 kOhm
+bias resistors, and the tail's gate filter (14.8 kOhm, 5.4 pF) turns the
+change of gate current that a new swing draws into a slow change of tail
+current.
+
+The slice-2 gate resistors are now 4 kOhm and the slice-1 ones 10 kOhm, fed
+from a bias string of eight times the current, a 2 pF capacitor holds the
+tail node against the swing at twice the frequency, and the gate filter is
+3.7 kOhm with 21.6 pF. The rest of a step now settles in 2.8 to 5.1 ns, and
+97 to 98 % of it is reached 10 ns after the step (tt, ss and ff at 0.6 V,
+ff also at 0.45 V). The whole ff run of benches/loop.py then gave 15.3 %
+against the transistors and 2.0 % against the Verilog-A settling run.
+
+The lower resistors load the tank a little, and the VCO sweeps were rerun at
+the three corners and the four crossings (``make vco-sweep``, ``make
+vco-crossings``, schematic). Coverage, overlap and the varactor stress inside
+the control window still meet their budgets, and a closed bank switch still
+sees up to 1.30 V, as before. The largest settled KVCO of the ss sweep, the
+slope between the sweep points either side of the settled vctrl, rose from
+240 to 253 MHz/V, above the plan's 250 MHz/V. The blocks bench's slope of the
+fitted curve at the settled points gives 206 to 248 MHz/V at ss
+(``benches/blocks.py --corner ss``, schematic), with a bandwidth of 4.22 to
+5.04 MHz and a phase margin of 56.8 deg. The tail power at ff rose from 3.12
+to 3.29 mW.
