@@ -85,15 +85,28 @@ behavioural divider put no load on the tank, so vctrl settled near 0.47 V,
 well below its preset, and that step's small final error is not comparable
 with the others. Step 6 settled
 near 0.65 V on vctrl rather than at 0.618 V, so the committed bench presets
-0.65 V (doc/failures/lock-preset.rst). Step 7 is the sign-off run of the lock
-bench.
+0.65 V (doc/failures/lock-preset.rst). Step 7 was the sign-off run of the lock
+bench at the time. The bench now finds its own band and vctrl at each corner
+(section 3).
 
 3 Lock bench start
 ==================
 
 The pump is held off while the VCO and dividers start, as it is in the
 controller's search, and vctrl and the C1 plate are preset by initial
-condition. A first run of 24 ns with the pump off finds a divided edge that
+condition to the operating point of the corner. The bench finds that point
+itself (selvedge/operating_point.py). The band is chosen as the
+controller's search chooses it, from benches/vco.sp with vctrl at vdd/2.
+The whole loop is then run with the pump off at that band, once with hold
+high, which ties vctrl to vdd/2, and once with vctrl preset 0.15 V toward
+the target, and the vctrl at which div_out meets the reference is
+interpolated between the two. When it falls outside the control window, the
+neighbouring band is measured the same way. The loop bench uses the same
+search. With the tt preset of the first bench (band 7, 0.65 V) the ff
+pre-run found no two divided edges one period apart, because the divided
+period was 1.6 % long (doc/failures/lock-corner-preset.rst).
+
+A first run of 24 ns with the pump off finds a divided edge that
 follows a whole reference period. The lock run then starts the reference
 after the first divided edge, so that the PFD pairs each reference edge with
 the divided edge before it, and places the reference so that div leads the

@@ -30,8 +30,10 @@ does not exist yet has its open item in signoff/pending.
        when the search ends there uncounted, and hold KVCO to 160 to
        250 MHz/V.
      - Row search_window (blocks bench, every corner), and logic bench cases
-       at every band boundary +-1 MHz at both reference ends.
-     - no
+       CORNER.boundary.bandNN.minus1mhz and .plus1mhz at every band boundary
+       inside the reference range, and CORNER.reference_end at 147.5 and
+       153.75 MHz, with the tt, ss and ff models.
+     - yes
    * - 2
      - Both div_out counters shared one window synchroniser, so the count was
        always even and its step 18.8 MHz. In LOCKED a one-cycle slip read as
@@ -40,10 +42,12 @@ does not exist yet has its open item in signoff/pending.
      - A window synchroniser for each edge, the enable launched on the falling
        reference edge, and LOCKED compares whole-cycle counts (254 or less,
        258 or more).
-     - Logic bench: a 1 MHz sweep across a band boundary gives odd counts, and
-       a locked div_out swept over one period in 50 ps steps with a random
-       aperture gives no lock_lost over 1000 windows.
-     - no
+     - Logic bench: CORNER.odd_counts.bandNN, a 1 MHz sweep over +-10 MHz
+       about a band boundary that must give odd and even counts on both sides
+       of the target, and aperture_sweep, a locked div_out swept over one
+       period in 50 ps steps with a random aperture (seed 1) that must give
+       no lock_lost over 1000 windows.
+     - yes
    * - 3
      - At ss from 152.5 MHz, only band 0 reaches 4.92 GHz, the search ends at
        code 0 having counted only code 1, and every such channel raised
@@ -51,9 +55,11 @@ does not exist yet has its open item in signoff/pending.
      - medium
      - Count code 0 when the search ends there uncounted, and raise cal_fail
        only for a miss of more than 4 counts (37.5 MHz).
-     - Logic bench with the ss model at 153.75 MHz and a model whose band 0
-       tops out at 4.85 GHz, and the same at code 15 with the ff model.
-     - no
+     - Logic bench cases ss.band0_top_4g85.153.75mhz (the ss model with band
+       0 topping out at 4.85 GHz) and ff.band15_bottom_4g79.147.50mhz (the ff
+       model with band 15 bottoming out at 4.79 GHz), which must end in
+       FAILED with cal_fail, and CORNER.lock at both reference ends.
+     - yes
    * - 4
      - A MOS varactor's large-signal KVCO spans 2.65:1 over its range, against
        a 2.4:1 allowance for KVCO, R and Icp together. At ss a 62 MHz/V point
@@ -61,18 +67,22 @@ does not exist yet has its open item in signoff/pending.
      - high
      - Varactor slices biased at staggered levels, holding KVCO at the settled
        point to 160 to 250 MHz/V.
-     - Blocks bench: large-signal KVCO at the settled point of every channel
-       and corner, into the bandwidth and phase-margin rows.
-     - no
+     - Blocks bench: the VCO fit of every band at each corner gives the
+       large-signal KVCO at the settled point of every channel, which feeds
+       the rows bandwidth_low, bandwidth_high and phase_margin.
+     - yes
    * - 5
      - About 250 fF of varactor and drain capacitance on vctrl was left out of
        C2, so C1/C2 fell from 24 to 15 and the ss phase margin to 52.3 deg.
      - medium
      - C2 is budgeted as the total capacitance on vctrl, 0.54 pF, and the
        drawn capacitor is the rest.
-     - Blocks bench: vctrl capacitance on the running VCO (C = I dt/dV) per
-       band and corner, into the loop model.
-     - no
+     - Blocks bench: vctrl capacitance on the running VCO (C = I dt/dV) at
+       the operating band, at 0.3 V, the operating level and vdd - 0.3 V, at
+       each corner, into the loop model. It measures 0.56 to 0.59 pF at the
+       operating level against the 0.54 pF budget; the loop rows use the
+       measured value.
+     - yes, at the operating band only
    * - 6
      - One 50 uA input fed three blocks that each mirrored all of it, so each
        got 17 uA: Icp 83 uA and a 1.2 to 1.7 MHz crossover. Each block bench
@@ -81,8 +91,9 @@ does not exist yet has its open item in signoff/pending.
      - bias_gen mirrors the one input into a current for each consumer, and
        the block benches are fed from its outputs.
      - Top-level operating point (benches/op.sp) printing the pump, VCO tail,
-       divider and buffer currents.
-     - tt only
+       divider and buffer currents, judged by tests/test_operating_point.py
+       at tt, ss and ff against windows of +-20 %.
+     - yes
    * - 7
      - With Icp R of 4 V a large start error drives vctrl to a rail. At the ss
        top channel the first TSPC stage then sees 2.48 to 2.53 GHz against a
@@ -90,9 +101,11 @@ does not exist yet has its open item in signoff/pending.
      - high
      - Every divider stage divides the highest frequency it can receive, vctrl
        at either rail, with 10 % to spare, and watchdogs end every wait.
-     - Row divider_headroom (blocks bench), a TSPC chain bench at ss swept to
-       3 GHz, and logic cases with div_out stuck or stopping.
-     - no
+     - Row divider_headroom (blocks bench: each TSPC stage's highest input
+       found by bisection at each corner against the highest VCO frequency
+       with vctrl at either rail), and logic cases tt.div_stuck_from_reset,
+       tt.div_stops_in_lock, tt.override_unreachable and tt.acquire_timeout.
+     - yes
    * - 8
      - Loop rows counted bad cycles, so a run with no divided edge printed
        zero errors, and a run that started settled passed the corner rows.
@@ -102,8 +115,10 @@ does not exist yet has its open item in signoff/pending.
        row.
      - Lock bench: tests/test_lock_measure.py (stuck div_out, a missing edge,
        a short run, swapped sign and edges), and the row lock_typical_start.
-       The loop bench's own tests come with that bench.
-     - lock only
+       Loop bench: tests/test_loop_measure.py (stuck and missing VCO and
+       divided edges, a runt edge, a short run, swapped UP and DN, too few
+       judged cycles), and the rows lock_corners_count and lock_corners_sign.
+     - yes
    * - 9
      - The full blocks sweep plus a 90-cycle transistor step at ss came to an
        estimated 18 to 35 minutes a corner on CI's critical path.
@@ -111,8 +126,9 @@ does not exist yet has its open item in signoff/pending.
      - The loop bench characterises only what the models need, one 40-cycle
        transistor run carries the in-lock cycles and the step, and the long
        step is a make target.
-     - Wall time of each bench in the CI log.
-     - lock only
+     - Wall time of each bench and corner in the CI log, and the CPU ledger
+       of the datasheet.
+     - yes
 
 2 Findings of the second review
 ===============================
@@ -153,8 +169,11 @@ kept as a rule for the part it concerns and as an open item.
      - model_agreement runs the fitted real-number SystemVerilog loop on the
        same phase step as the transistors at each corner. Where the Python
        model is compared too, the worse error is reported.
-     - Loop bench, row model_agreement.
-     - no
+     - Loop bench, row model_agreement at tt, ss and ff: the fitted
+       SystemVerilog loop (models/systemverilog) in Icarus on the
+       transistors' 0.6 ns reference step and on the Verilog-A settling run,
+       the worse error reported.
+     - yes
    * - 12
      - The register port was timed to clk_ref, which was no macro port. A
        host that launches from ref_in can change data within the internal
@@ -196,4 +215,199 @@ plan is listed below. Block failures are in doc/failures/.
        when a larger start drives vctrl out of the window, which lengthens
        the tail (doc/failures/lock-start-error.rst).
      - Lock bench, rows lock_typical_start and lock_typical_error.
+     - yes
+
+4 Review of the first loop and of the plan for the corners
+==========================================================
+
+The first loop (every block on transistors, locked at tt) was read as a
+designer reads netlists and waveforms, and its measurement code was tried
+with synthetic waveforms. The plan for the controller, the fitted models and
+the corners was then read by a reviewer with no part in it. L1 to L6 are the
+first loop's findings, P1 to P5 the plan's. Each row names the test or run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - L1
+     - A dead window detector passed the flag row: a synthetic run from a
+       0.73 ns start with flag held low printed 0 flagged cycles.
+     - high
+     - The lock measurement fails when flag disagrees with the measured error
+       outside a guard band: a flag for every cycle above 0.65 ns, none below
+       0.4 ns.
+     - tests/test_lock_measure.py: test_dead_detector_fails,
+       test_detector_stuck_high_fails, test_one_missed_flag_fails,
+       test_flag_inside_the_guard_band_is_either. The loop bench applies the
+       same check to its settling runs.
+     - yes
+   * - L2
+     - The start figure accepted a run that started settled: -0.78 ns and then
+       -0.18 ns reported a 0.78 ns start.
+     - medium
+     - The signed start must have the sign the bench sets up (div leading),
+       and the second cycle must keep it.
+     - test_lagging_start_fails, test_second_cycle_of_the_other_sign_fails,
+       test_run_that_started_settled_fails,
+       test_leading_start_that_decays_passes.
+     - yes
+   * - L3
+     - Extra divided edges were never rejected: div_out at twice the rate, or
+       a runt edge each cycle, printed good figures.
+     - medium
+     - Exactly one divided rising edge between consecutive counted reference
+       edges.
+     - test_double_rate_div_fails, test_runt_edge_each_cycle_fails,
+       test_missing_div_edge_fails.
+     - yes
+   * - L4
+     - Figures and the plot could not be traced to a run: the README's lock
+       plot was drawn from ``make lock``, cycles.csv recorded no corner,
+       commit or sources, and ``--param`` was applied under signoff.
+     - medium
+     - cycles.csv records its corner, commit and each cell's source hash; the
+       bench copies the circuits into its run folder and reads only those;
+       ``--param`` and ``--behavioural`` are refused under signoff; the plot
+       names its run, and every figure in the README and datasheet names its
+       run and whether it is from the model or the schematic.
+     - test_bring_up_options_refused_under_signoff,
+       test_run_reads_its_own_copies_and_records_them,
+       test_plot_reads_its_run_from_the_record,
+       test_plot_of_a_record_without_its_run_fails.
+     - yes
+   * - L5
+     - The README claimed more than was run: every block on kit devices (the
+       coil is the specification's pi model) and "locks" (the run settles
+       from a preset band and vctrl after a phase step).
+     - low
+     - The README says both plainly: the coil is the specification's pi model
+       with estimated values, and the transistor runs settle from a band and
+       vctrl found at their corner after a phase step; frequency acquisition
+       is shown by the controller on the fitted models.
+     - README, read in full for this table.
+     - yes
+   * - L6
+     - The VCO's top end had 0.1 % to spare at one crossing: band 0 at
+       vctrl 0.9 V reached 4.924 GHz with ff devices at 105 C, 1.14 V and wcs
+       passives.
+     - medium
+     - The bank was widened by 1.22 times and the fixed capacitance cut (P4).
+     - ``make vco-crossings`` (ff_hot_low, ss_cold_high, tt_wcs_low,
+       tt_bcs_high), outside CI, and rows vco_range_low, vco_range_high and
+       band_overlap at every corner.
+     - yes
+   * - P1
+     - Two 40-cycle transistor runs at every corner overran the CI budget.
+     - medium
+     - The loop bench's transistor run is 18 cycles (ten in lock and a step);
+       a CPU ledger per bench and corner, checked for 2 cores; ``minutes``
+       set from times measured with every core busy.
+     - The ledger in the datasheet and each bench's wall time in the CI log.
+     - yes
+   * - P2
+     - ss and ff started from the tt preset: at ff the pre-run found no edge
+       pair and the bench failed.
+     - high
+     - Each transistor bench finds its own band (the controller's search on
+       benches/vco.sp) and vctrl (the whole loop held at two levels with the
+       pump off) at its corner, and the SystemVerilog loop starts from the
+       transistor run's measured frequency and vctrl.
+     - tests/test_operating_point_search.py, and the lock and loop benches at
+       ss and ff in the sign-off run.
+     - yes
+   * - P3
+     - Model agreement was tested only where the loop is linear; the pump
+       model clipped vctrl and put about three times the charge of the
+       circuit on C1 after the search.
+     - high
+     - The pump model carries its fitted current against output voltage and
+       the idle side's collapse and recovery, with no clip; agreement is also
+       judged from a 3 ns start against the Verilog-A settling run, and the
+       worse error is reported.
+     - tests/test_rnm.py (test_one_sided_pulse_follows_compliance_and_collapse,
+       test_pump_outside_its_tables_fires), and row model_agreement at every
+       corner.
+     - yes
+   * - P4
+     - Re-centring the bank could not clear both ends.
+     - high
+     - The bank was widened; the search residual, the sweep and the cal_fail
+       bracket were recomputed before the logic bench's boundary cases.
+     - Rows vco_range_*, band_overlap, search_window; the logic bench's
+       boundary cases and its cal_fail_bracket case.
+     - yes
+   * - P5
+     - The sign check failed a correct loop at ff, where the step response
+       crosses zero near cycle 11.
+     - medium
+     - Sign is judged only in cycles whose error exceeds a guard (the larger
+       of 50 ps and several times the measured pump offset), with a least
+       count each way, and the lead step comes after five cycles.
+     - Row lock_corners_sign at every corner; tests/test_loop_measure.py
+       (test_guard_is_the_larger_of_floor_and_offset,
+       test_too_few_judged_cycles_fail, test_worst_in_both_orders).
+     - yes
+
+5 Findings of the corner work
+=============================
+
+Building the benches at ss and ff showed the cases below. Each block failure
+has its note in doc/failures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - 14
+     - The pump's complement rule held on one PFD edge only: dn rose 3.5 ps
+       (tt) and 9 ps (ss) after dnb fell, and up fell 14.8 ps after upb rose.
+     - medium
+     - Drivers skewed to make before they break on all four edges.
+     - PFD bench (``make bench B=pfd``) at tt, ss and ff: every gap at least
+       7.5 ps (note pfd-complement-gap).
+     - yes
+   * - 15
+     - The plan's 150 to 250 ps reset-width budget did not say which pulse it
+       applies to; with the inputs skewed, the wider pulse grows by the skew.
+     - low
+     - The budget is read as the narrower pulse at zero skew, the PFD's
+       minimum pulse; 207 ps (tt), 185 ps (ss), 195 ps (ff).
+     - PFD bench at tt, ss and ff (note pfd-reset-spread).
+     - yes
+   * - 16
+     - The window detector's compare register was clocked only as wide as the
+       UP and DN overlap, so at ss the first cycles of settling (overlap 96 to
+       150 ps) were not flagged, and a stale first edge later was.
+     - high
+     - A latch holds the last edge until the first delay cell rearms it.
+     - Window bench's driven narrow-overlap pairs and settling sequences
+       (guard_flag_errors), and the loop bench's settling run at ss (notes
+       window_detector-narrow-overlap, loop-window-detector-ss).
+     - yes
+   * - 17
+     - The VCO lagged a change of vctrl: 75 to 88 % of a step reached the
+       frequency at once and the rest over 16 to 32 ns, through the 31 kOhm
+       bias of the varactor gates and the tail's gate filter, and the fitted
+       models, which follow vctrl at once, were 23 % off the transistors at
+       ff.
+     - medium
+     - Varactor gate resistors of 4 and 10 kOhm on a stiffer bias string, a
+       tail capacitor and a lower gate-filter resistor: the rest now settles
+       in 3 to 5 ns.
+     - VCO bench's vctrl step (vstep), row model_agreement at ff (note
+       loop-model-agreement-ff).
      - yes
