@@ -8,22 +8,29 @@ selvedge-clock datasheet
 selvedge-clock is a 4.8 GHz integer-N charge-pump PLL for the transmitter of a
 9.6 Gb/s quarter-rate serial link in IHP SG13G2 at 1.2 V. A 147.5 to
 153.75 MHz reference is multiplied by 32. A complementary cross-coupled LC VCO
-with a 4-bit capacitor bank and MOS varactor slices drives a CML
+with a 4-bit capacitor bank and two MOS varactor slices drives a CML
 divide-by-two, whose I and Q outputs are squared by four CML-to-CMOS buffers
 into the serializer's clk_0, clk_90, clk_180 and clk_270 at 2.4 GHz. The 0
 degree phase is tapped by one inverter into four TSPC divide-by-two stages,
 which return div_out to a tri-state PFD and a current-steering charge pump.
 A window detector flags reference cycles whose UP and DN pulses differ by
-more than 0.5 ns, for the lock detector of the controller.
+more than about 0.5 ns. A SystemVerilog controller, clocked by the buffered
+reference, runs start-up, the band search and the lock detector.
 
-Every figure in this datasheet comes from the schematic at the typical corner
-(tt, 1.2 V, 27 C) unless a row says otherwise. No block is drawn yet.
+The coil is the specification's pi model of a 2 nH inductor of Q 11 with
+estimated values. No block is drawn yet. Every figure below names the run
+that made it. Unless a table says otherwise, the figures come from the
+sign-off run (``signoff run signoff/pll.toml``) on commit b787b71, whose
+working tree differed from it in documentation only. The corners are tt
+(1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
+passives).
 
-2 Top-level ports
-=================
+2 Ports
+=======
 
 The top level (circuits/pll.sp) has the ports below. The controller is not
-built yet, so the signals that it will drive or read are ports of this level.
+yet instantiated in it, so the signals between the two are ports of this
+level, and the controller's own ports are listed in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +64,10 @@ built yet, so the signals that it will drive or read are ports of this level.
      - VCO band code, band0 the LSB; a higher code gives a lower frequency
    * - en
      - input
-     - bias, pump and VCO tail enable, active high
+     - bias and VCO tail enable, active high
+   * - pump_en
+     - input
+     - charge pump enable, active high
    * - hold
      - input
      - ties vctrl to vdd/2 while high
@@ -65,72 +75,115 @@ built yet, so the signals that it will drive or read are ports of this level.
 3 Blocks
 ========
 
-The blocks are listed below with their main figures at tt, each from the
-testbench named beside it.
+Each block has its own testbench, and the blocks bench (benches/blocks.py)
+measures at every corner what the models need. The table gives each block's
+main figures from the blocks bench of the sign-off run unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Circuit
-     - Figures at tt
-     - Testbench
+     - tt
+     - ss
+     - ff
    * - bias_gen
      - cascoded NMOS input, four 20/2 um PMOS outputs
-     - 50.5 to 50.6 uA on each output
-     - benches/bias_gen.sp
-   * - charge_pump
+     - 50.5 to 50.6 uA an output
+     - 49.7 to 50.2 uA
+     - 51.0 to 51.4 uA
+   * - charge_pump (current, 0.3 V to vdd - 0.3 V)
      - current steering, cascoded mirrors, dummy node held by two OTAs
-     - 248 to 254 uA, UP/DN mismatch within 2.5 % over 0.3 to 0.9 V
-     - benches/charge_pump.sp
+     - 248 to 254 uA, mismatch 2.4 %
+     - 241 to 250 uA, 3.1 %
+     - 254 to 258 uA, 1.3 %
+   * - charge_pump compliance (both sides within 5 % of mid-rail)
+     -
+     - 0.25 to 0.95 V
+     - 0.30 to 0.85 V
+     - 0.20 to 1.00 V
    * - loop_filter
-     - R 16 kOhm rppd, C1 12.9 pF, C2 0.21 pF drawn, hold switch to vdd/2
-     - 0.54 pF in total on vctrl with the varactor, pump and switch
-     - benches/loop_filter.sp
-   * - vco_bias
-     - NMOS diode, 14.8 kOhm and 5.4 pF gate filter
-     - time constant 102 ns
-     - benches/vco.sp
+     - R of rppd, C1 and C2 of cap_cmim, hold switch to vdd/2
+     - 16.0 kOhm, 12.9 pF
+     - 17.9 kOhm, 14.2 pF
+     - 14.3 kOhm, 11.6 pF
+   * - capacitance on vctrl at the operating level (running VCO, pump, filter)
+     -
+     - 0.58 pF
+     - 0.59 pF
+     - 0.53 pF
    * - vco
-     - 40 um NMOS and 120 um PMOS pairs, 2 nH coil of Q 11, three varactor
-       slices, 4-bit bank
-     - 4.512 to 5.100 GHz over 16 bands, 27 to 37 MHz apart, KVCO 210 MHz/V
-       at 4.8 GHz, tail 2.25 mA, 2.77 mW
-     - benches/vco.sp
-   * - cml_div2
+     - 40 um NMOS and 120 um PMOS pairs, two varactor slices, 4-bit bank, 2 pF on the tail
+     - 4.539 to 5.256 GHz
+     - 4.541 to 5.333 GHz
+     - 4.519 to 5.139 GHz
+   * - vco band spacing, largest
+     -
+     - 45.2 MHz
+     - 51.8 MHz
+     - 37.8 MHz
+   * - vco KVCO at the settled points of the channels
+     -
+     - 199 to 234 MHz/V
+     - 206 to 248 MHz/V
+     - 193 to 214 MHz/V
+   * - vco tail current and power (``make vco-sweep``)
+     - 46:1 mirror from vco_bias, 3.7 kOhm and 21.6 pF gate filter
+     - 2.09 to 2.30 mA, 2.82 mW
+     - 1.67 to 1.96 mA, 2.29 mW
+     - 2.46 to 2.56 mA, 3.29 mW
+   * - cml_div2, highest input
      - two AC-coupled CML latches, 800 Ohm loads
-     - 498 mV swing, divides up to 9.5 GHz, 1.2 mW
-     - benches/cml_div2.sp
-   * - cml2cmos
-     - CML pre-stage, AC coupling, self-biased inverter, two drivers
-     - duty cycle 50.5 %, 41 ps and 32 ps edges
-     - benches/phases.sp
-   * - phase_tap
-     - one inverter, loaded alike on all four phases
-     - equal phase loads
-     - benches/phases.sp
-   * - tspc_div2
+     - 11.7 GHz
+     - 8.88 GHz
+     - 12.9 GHz
+   * - tspc_div2, highest input of the first stage
      - nine-transistor TSPC toggle stage and two inverters
-     - first stage divides up to 6.2 GHz, chain 87 uW
-     - benches/tspc_div2.sp
-   * - ref_buffer
+     - 6.11 GHz
+     - 4.32 GHz
+     - 6.46 GHz
+   * - dividers, VCO edge to div_out
+     -
+     - 717 ps
+     - 989 ps
+     - 540 ps
+   * - ref_buffer, delay
      - two inverters
-     - 29 ps and 28 ps edges at the PFD
-     - benches/ref_buffer.sp
-   * - pfd
-     - two kit flip-flops, C-element reset, blanked and aligned outputs
-     - narrower pulse 195 to 211 ps, no dead zone
-     - benches/pfd.sp
-   * - window_detector
-     - RC-delayed first edge against a gate-delayed last edge, flag register
-     - threshold 0.515 ns (ref leading), 0.531 ns (div leading)
-     - benches/window_detector.sp
+     - 110 ps
+     - 137 ps
+     - 90 ps
+   * - pfd, narrower pulse at zero skew
+     - two kit flip-flops, C-element reset, blanked make-before-break outputs
+     - 207 ps
+     - 185 ps
+     - 195 ps
+   * - window_detector, threshold (ref leading, div leading)
+     - RC-delayed first edge against a latched, gate-delayed last edge
+     - 0.484, 0.525 ns
+     - 0.498, 0.556 ns
+     - 0.479, 0.504 ns
+   * - cml2cmos, duty cycle (benches/phases.sp, matched)
+     - CML pre-stage, AC coupling, self-biased inverter, two drivers
+     - 50.5 %
+     - about 62 %
+     - 50.9 %
+
+The bias_gen figures come from benches/op.sp on the schematic, as recorded
+in tests/test_operating_point.py. The varactor sees at most 1.22 V from gate to channel inside
+the control window at the corners and crossings, and a closed bank switch up
+to 1.30 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
+at the rail, outside the window, the blocks bench measures up to 1.50 V
+across a varactor. A step of vctrl reaches 97 to 98 % of its settled
+frequency change within 10 ns (note loop-model-agreement-ff). The cml2cmos
+duty cycle at ss misses the 47 to 53 % window (note cml2cmos-slow-corner).
 
 4 Loop
 ======
 
-The loop is designed from the measured VCO gain. The values below give a
-crossover near 4 MHz.
+The loop is designed for a crossover near 4 MHz with the values below, from
+the blocks bench at tt. The bandwidth and phase margin at each corner are
+those of the linear model at the settled point of each of 126 channels.
 
 .. list-table::
    :header-rows: 1
@@ -143,53 +196,496 @@ crossover near 4 MHz.
      - 250 uA
    * - R, C1
      - 16 kOhm, 12.9 pF
-   * - C2, total on vctrl
-     - 0.54 pF
-   * - KVCO at 4.8 GHz, band 7
-     - 210 MHz/V
+   * - total capacitance on vctrl (drawn C2, varactors, pump, switch)
+     - 0.58 pF, against a budget of 0.54 pF
    * - control window
      - 0.3 V to vdd - 0.3 V
+   * - bandwidth, phase margin at tt
+     - 3.83 to 4.45 MHz, 59.8 deg or more
 
-5 Lock and power
-================
+At ss the bandwidth is 4.22 to 5.04 MHz with at least 56.8 deg of margin,
+and at ff 3.43 to 3.80 MHz with 60.3 deg. The reference spur is judged at ss
+only, where it is -103.7 dBc. The blocks bench estimates it from the vctrl
+ripple at the reference frequency, interpolated to the skew at which the
+pump leaves no charge a cycle between two runs of the pump and filter with
+the reference and div skewed, and from the narrow-band FM sideband
+20 log10(KVCO A / (2 fref)). At tt the same estimate gives -74.6 dBc and at
+ff -106.6 dBc. The tt figure is much larger because the ripple of its two
+runs is far from opposite in phase, which leaves 252 uV at the interpolated
+skew against 7 to 9 uV at ss and ff. The cause has not been found.
 
-The whole PLL, every block on transistors, locks at tt in one ngspice run of
-the lock bench (benches/lock.sp and benches/lock.py, run by `signoff run` and
-by `make lock`). The bench presets band 7 and vctrl 0.65 V, holds the pump
-off while the VCO and dividers start, and enables it one reference cycle
-before the first counted edge, at which div leads the reference. The figures
-of the sign-off run are given below.
+5 Controller
+============
+
+The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
+by clk_ref. It starts the macro, chooses the band, closes the loop and
+watches lock. Its reset is asserted at once and released on clk_ref.
+
+The controller's ports are given below. They are not yet ports of the
+macro's top level (section 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_ref
+     - input
+     - buffered reference, the controller's only clock
+   * - rst_n
+     - input
+     - reset, active low, asserted at once and released on clk_ref
+   * - div_out, flag
+     - input
+     - divided VCO clock and window-detector flag from the macro
+   * - en, pump_en, hold, band[3:0]
+     - output
+     - to the macro's ports of the same names
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - input
+     - register port
+   * - reg_rdata[7:0]
+     - output
+     - register read data
+   * - locked, lock_lost, cal_fail
+     - output
+     - status, also in the STATUS register
+
+5.1 Sequence
+------------
+
+The states below are read from the STATE register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves when
+   * - 0
+     - RESET
+     - en, pump_en low, hold high, band 8
+     - the first clk_ref after reset
+   * - 1
+     - START
+     - en high, hold high, pump off
+     - 128 reference cycles have passed, for the VCO and the hold to settle
+   * - 2
+     - SEARCH
+     - hold high, pump off, band under trial
+     - a band is chosen (to ACQUIRE), or the search misses by more than 4
+       counts, div_out stops or a window times out (to FAILED)
+   * - 3
+     - ACQUIRE
+     - hold low, pump on
+     - 64 consecutive cycles without flag (to LOCKED); after 512 cycles the
+       search runs once more, and a second timeout goes to FAILED
+   * - 4
+     - LOCKED
+     - pump on, locked high
+     - 8 consecutive flagged cycles, a whole-cycle count of 254 or less or
+       258 or more, or a stopped div_out, each of which sets lock_lost and
+       restarts the search
+   * - 5
+     - FAILED
+     - cal_fail high, hold high, pump off
+     - a restart through the CONTROL register
+
+The search counts the rising and the falling edges of div_out, each on its
+own counter, over a window of 256 reference cycles, so the target sum is 512
+and one count is 9.375 MHz at the VCO. The window is opened on the falling
+edge of clk_ref. Codes are tried from the MSB down, and a code is kept while
+its sum is above the target, because a higher code runs slower. The chosen
+band is the nearer of the last kept and the last rejected code, ties going
+to the slower band. When every bit is rejected, code 0 is counted on its
+own. The first window waits 128 cycles after a restart from ACQUIRE or
+LOCKED, because C1 follows the hold through R with a time constant near
+0.25 us, and later windows wait 16 cycles. A band override replaces the
+search by one window at the given code.
+
+Without a retry, the sequence from reset to LOCKED is at most 128 cycles of
+START, five windows of 256 cycles each after 16 cycles of settling, and 512
+cycles of ACQUIRE, with a few cycles of handshake a window: about 2030
+reference cycles, or 13.8 us at 147.5 MHz, against the 15 us of the
+lock_time row. The logic
+bench (benches/logic.py) runs the controller in Icarus around the
+real-number models of tt, ss and ff: the search at every band boundary and
+both reference ends, odd and even counts across a boundary, a locked div_out
+swept over one period with a random sampling aperture over 1000 windows,
+bands that cannot reach the target, div_out stuck and stopping, an
+unreachable override, a calibration that cannot succeed, loss of lock by
+flags and by count on both sides of each bound, the registers and reset. In
+the sign-off run its 67 cases passed, the longest lock took 9.47 us, and no
+output was unknown after reset. Yosys synthesises the controller to 1099
+cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
+of 3.31 to 5.55 counts that the fitted bands allow.
+
+5.2 Registers
+-------------
+
+The register port is synchronous to clk_ref. A write takes effect at the
+rising edge where reg_we is high, and reg_rdata gives the addressed register
+one cycle after the address.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0x0
+     - STATE
+     - [2:0] state code
+     - read
+     - 0
+   * - 0x1
+     - STATUS
+     - [0] locked, [1] lock_lost (write 1 to clear), [2] cal_fail
+     - read, [1] write 1 to clear
+     - 0
+   * - 0x2
+     - BAND
+     - [3:0] band in use
+     - read
+     - 8
+   * - 0x3
+     - OVERRIDE
+     - [3:0] band code, [7] enable
+     - read and write
+     - 0
+   * - 0x4
+     - CONTROL
+     - [0] restart
+     - write
+     - 0
+   * - 0x5, 0x6
+     - COUNT
+     - last window's sum, [7:0] at 0x5, [9:8] at 0x6
+     - read
+     - 0
+
+The register port is to be timed against the clk_ref port with the values
+below, which the flow will take as its I/O constraints. The flow run is not
+built yet, so they are not yet timed (rows logic_setup and logic_hold are
+open).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - reg_addr, reg_wdata, reg_we setup to clk_ref rising
+     - 2.0 ns
+   * - hold after clk_ref rising
+     - 0.5 ns
+   * - reg_rdata, locked, lock_lost, cal_fail valid after clk_ref rising
+     - 2.5 ns at most
+   * - output held after clk_ref rising
+     - 0 ns
+
+6 Models
+========
+
+Three models stand beside the transistors. Each takes its parameters from
+the block simulations of one corner, which scripts/fit_models.py writes to a
+parameter file (models/fitted/CORNER.toml, written by ``make fits`` and
+committed with its generator). The blocks bench writes its own copy at each
+corner of the sign-off run, so the rows are judged on the circuits of the
+run and not on the committed files.
+
+6.1 Fitted parameters
+---------------------
+
+The table gives the fitted values at each corner, from ``make fits`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - band 7 at 0.6 V (c0), slope there (c1)
+     - 4.880 GHz, 229 MHz/V
+     - 4.924 GHz, 244 MHz/V
+     - 4.808 GHz, 203 MHz/V
+   * - R, C1
+     - 16.0 kOhm, 12.9 pF
+     - 17.9 kOhm, 14.2 pF
+     - 14.3 kOhm, 11.6 pF
+   * - C2, the total on vctrl at the operating level
+     - 0.581 pF
+     - 0.595 pF
+     - 0.534 pF
+   * - hold level, hold resistance
+     - 0.600 V, 3.7 kOhm
+     - 0.571 V, 4.9 kOhm
+     - 0.630 V, 2.9 kOhm
+   * - pump idle side: depth, collapse and recovery time constants
+     - 0.34, 39.6 ns, 2.6 ns
+     - 0.23, 41.1 ns, 3.1 ns
+     - 0.31, 27.6 ns, 2.3 ns
+   * - PFD reset, PFD delay
+     - 207 ps, 490 ps
+     - 185 ps, 684 ps
+     - 195 ps, 357 ps
+   * - window threshold (ref leading)
+     - 484 ps
+     - 498 ps
+     - 479 ps
+   * - reference buffer delay
+     - 110 ps
+     - 137 ps
+     - 90 ps
+   * - CML highest input, TSPC first stage highest input
+     - 11.7 GHz, 6.11 GHz
+     - 8.88 GHz, 4.32 GHz
+     - 12.9 GHz, 6.46 GHz
+   * - divider delay, VCO edge to div_out
+     - 717 ps
+     - 989 ps
+     - 540 ps
+
+The pump's current against vctrl is a table in 0.05 V steps from 0 V to
+vdd. The VCO of each band is a cubic fitted through its frequency at 0 V,
+0.3 V, vdd/2, vdd - 0.3 V and vdd, because the pump can drive vctrl to
+either rail during acquisition.
+
+6.2 Real-number models
+----------------------
+
+The SystemVerilog models (models/systemverilog/) carry the analog blocks
+around the controller in Icarus. Each reads the parameter file through a
+generated include, and each stops the simulation with $fatal outside its
+fitted range. Their equations are given below, with x = vctrl - v0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Behaviour
+   * - vco_rn
+     - f = c0 + c1 x + c2 x^2 + c3 x^3 for the band in use, the phase
+       integrated exactly between changes of vctrl, band or en; fatal outside
+       the fitted span of vctrl
+   * - charge_pump_rn
+     - I = a_up I_up(vctrl) - a_dn I_dn(vctrl), linear in the fitted tables;
+       while only one side is on, the idle side's availability a falls toward
+       1 - depth with the collapse time constant, and returns toward 1 with
+       the recovery time constant; fatal outside the tables
+   * - loop_filter_rn
+     - two-node network of R, C1 and C2 (the total on vctrl), with the hold
+       tie (hold_v_v through hold_r_ohm), advanced exactly by its two modes
+       between steps; a fixed 10 ps step while a pump side is on
+   * - pfd_rn
+     - tri-state detector; both sides set clears both after pfd_reset_s, and
+       each output follows its side after pfd_delay_s
+   * - window_detector_rn
+     - flag at the next clk_ref edge when the UP and DN rising edges differ by
+       more than window_threshold_s
+   * - ref_buffer_rn
+     - transport delay ref_buffer_delay_s
+   * - cml_div2_rn, tspc_div2_rn, divider_out_rn
+     - phase of each stage followed as frequency, fatal above the stage's
+       fitted highest input (cml_fmax_hz, tspc_fmax_hz), div_out after
+       divider_delay_s
+   * - pll_analog_rn
+     - the blocks connected as in circuits/pll.sp
+
+6.3 Verilog-A VCO and divider
+-----------------------------
+
+models/veriloga/vco_divider.va, compiled by OpenVAF, is the phase-domain VCO
+and divide-by-32 of one band for the loop bench's settling runs. It takes
+the same cubic, holds the frequency at its end value outside the fitted
+span, loads vctrl with the varactor's fitted capacitance, and drives div_out
+with 50 ps edges through 1.2 kOhm, about the last TSPC stage's inverter. The
+PFD, window detector, pump and filter of those runs are transistors.
+
+6.4 Linear loop model
+---------------------
+
+selvedge/loop_model.py gives the open-loop gain
+
+  L(s) = Icp Z(s) KVCO / (N s) exp(-s (T/2 + t_div)),
+
+  Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))),
+
+with KVCO in Hz/V, T the reference period and t_div the dividers' delay. The
+bandwidth is the unity-gain frequency of L and the phase margin its phase
+there plus 180 deg. The model also gives the step response and the transfer
+of reference, pump, resistor and VCO noise to the output. The blocks bench
+evaluates it at the settled point of each of 126 channels over the
+reference range (147.5 to 153.75 MHz in 50 kHz steps), with the KVCO of the fitted
+curve there and the measured capacitance on vctrl.
+
+7 Lock at the corners
+=====================
+
+Two benches run the whole loop at every corner. Each first finds its own
+band and vctrl at the corner (selvedge/operating_point.py): the band from the
+controller's search on the VCO testbench, and the vctrl at which div_out
+meets 150 MHz from two runs of the whole loop with the pump off.
+
+The lock bench (benches/lock.py) runs every block on transistors for 40
+reference cycles from that point, with div leading the first counted
+reference edge by 0.6 ns at the sources. The pump is enabled one reference
+cycle before the first counted edge. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
      - Limit
+     - tt
+     - ss
+     - ff
+   * - band, preset vctrl
+     -
+     - 9, 0.605 V
+     - 10, 0.652 V
+     - 8, 0.722 V
    * - phase error at the first counted reference edge
-     - 0.731 ns
      - at least 0.6 ns
+     - 0.730 ns
+     - 0.747 ns
+     - 0.711 ns
    * - window-detector flags in the last 16 of 40 cycles
      - 0
      - 0
+     - 0
+     - 0
    * - mean absolute phase error over the last 4 of 40 cycles
-     - 42.8 ps
      - at most 100 ps
-   * - supply power of the whole IP in lock, buffers and serializer drive
-       included
-     - 8.98 mW
-     - at most 36 mW
+     - 47.7 ps
+     - 7.8 ps
+     - 68.9 ps
+   * - supply power of the whole IP in lock
+     - at most 36 mW at tt
+     - 8.85 mW
+     - 7.11 mW
+     - 10.33 mW
 
-The serializer loads (40 fF of gate and 30 fF of wire on each phase) run from
-their own supply in the bench, so their own switching is not counted, while
-the buffers' charging of them is. The lock bench took 972 s of its 30-minute
-limit in the last clean-clone CI run, alone on the machine.
+The loop bench (benches/loop.py) runs the settling run with the Verilog-A
+VCO and dividers fitted at the corner, around the transistor PFD, window
+detector, pump and filter, for 72 cycles from 0.85 ns and for 40 cycles from
+3 ns. It then runs 18 cycles of the whole transistor loop, ten started in
+lock with div lagging by 0.3 ns and then a 0.6 ns reference step that makes
+div lead. The correction's sign is judged only in cycles whose error exceeds
+the larger of 50 ps and several times the measured pump offset. The
+real-number SystemVerilog loop, started from the transistor run's measured
+vctrl, C1 plate, frequency and error, takes the same step, and the largest
+difference of their phase errors is given in percent of the step. The worse
+of that and the same comparison against the 3 ns Verilog-A run is the
+model_agreement figure.
 
-6 Verification status
-=====================
+.. list-table::
+   :header-rows: 1
 
-Only the lock bench, the top-level operating point at tt (benches/op.sp, run
-by tests/test_operating_point.py) and each block's own testbench at tt have
-been run on the final circuits. The slow and fast corners, the mismatch run,
-the noise budget, the models, the controller and the layout are not built or
-not run yet, and signoff/pending lists each of them with its reason.
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - settling run: error at the first counted edge
+     - at least 0.6 ns
+     - 0.720 ns
+     - 0.676 ns
+     - 0.758 ns
+   * - settling run: flags in the last 64 cycles
+     - 0
+     - 0
+     - 0
+     - 0
+   * - settling run: mean error over the last 16 cycles
+     - at most 100 ps
+     - 5.97 ps
+     - 5.36 ps
+     - 8.75 ps
+   * - transistor cycles without exactly 32 VCO periods
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cycles corrected with the wrong sign (judged lagging, leading)
+     - 0
+     - 0 (5, 11)
+     - 0 (5, 8)
+     - 0 (5, 13)
+   * - model against transistors, against Verilog-A
+     - at most 20 % of step
+     - 9.20 %, 0.25 %
+     - 11.14 %, 2.02 %
+     - 15.28 %, 1.98 %
+
+8 Power
+=======
+
+The lock bench measures the supply power of the whole IP in lock, averaged
+over the last 16 of its 40 cycles, with the buffers driving the serializer's
+inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
+run from their own supply, so their own switching is not counted, while the
+buffers' charging of them is. The figure is 8.85 mW at tt against 36 mW,
+7.11 mW at ss and 10.33 mW at ff.
+
+9 Run time
+==========
+
+The sign-off run executes its benches side by side, one ngspice thread each.
+The table gives the wall time of each bench in the sign-off run named in
+section 1, with all eight cores of that machine busy. Each bench runs single
+threaded, so its CPU time is close to its wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (s)
+     - ss (s)
+     - ff (s)
+   * - lock
+     - 1169
+     - 1056
+     - 1235
+   * - loop
+     - 918
+     - 880
+     - 939
+   * - blocks
+     - 444
+     - 453
+     - 399
+   * - logic (no corner)
+     - 39
+     -
+     -
+
+The benches add up to 7532 s, about 126 CPU minutes. The two planted faults
+took 440 s of wall time, and the whole sign-off run 144.7 minutes of user
+CPU time and 29.7 minutes of wall time. The unit tests took 2.4 minutes.
+On a machine of two cores, running two benches at a time, the sign-off run
+would need at least half its CPU time, about 73 minutes, against the
+120-minute limit of a CI run. This is an estimate; the project has not been
+run on two cores. The longest single bench, the lock bench at ff, sets the
+least wall time on any number of cores. Each bench's ``minutes`` in
+signoff/pll.toml is at least 1.4 times its longest time here.
+
+10 Verification status
+======================
+
+The rows of the specification met at every corner in the sign-off run are
+those of the table in the README. Still open are jitter (the noise bench and
+budget are not built), quadrature and its stretch row and the four duty rows
+(the phases bench and the drawn divider and buffers are not built), and the
+controller's flow rows logic_routed, logic_setup and logic_hold (the flow
+script is not built). Two planted faults run with every sign-off:
+a filter resistor at half its length, which the bandwidth_low row catches at
+every corner, and a controller that accepts a whole-cycle count of 258 in
+LOCKED, which the logic bench catches. signoff/pending lists every open row,
+part and fault with its reason, and the budgets of the plan that the
+schematic still misses.

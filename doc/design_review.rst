@@ -407,7 +407,7 @@ has its note in doc/failures/.
      - medium
      - Varactor gate resistors of 4 and 10 kOhm on a stiffer bias string, a
        tail capacitor and a lower gate-filter resistor: the rest now settles
-       in 3 to 5 ns.
+       in 2.8 to 5.1 ns, and model_agreement at ff is 15.3 %.
      - VCO bench's vctrl step (vstep), row model_agreement at ff (note
        loop-model-agreement-ff).
      - yes
