@@ -532,6 +532,10 @@ band and vctrl at the corner (selvedge/operating_point.py): the band from the
 controller's search on the VCO testbench, and the vctrl at which div_out
 meets 150 MHz from two runs of the whole loop with the pump off.
 
+The controller is not part of these runs. They start near lock, where its
+outputs are static, so the benches drive en, pump_en, hold and the band code
+themselves.
+
 The lock bench (benches/lock.py) runs every block on transistors for 40
 reference cycles from that point, with div leading the first counted
 reference edge by 0.6 ns at the sources. The pump is enabled one reference
@@ -636,43 +640,62 @@ buffers' charging of them is. The figure is 8.85 mW at tt against 36 mW,
 9 Run time
 ==========
 
-The sign-off run executes its benches side by side, one ngspice thread each.
-The table gives the wall time of each bench in the sign-off run named in
-section 1, with all eight cores of that machine busy. Each bench runs single
+The sign-off run executes its benches side by side, one ngspice thread each,
+and then the planted faults, each of which reruns the bench of its row at
+every corner. The table gives the wall time of each in the sign-off run named
+in section 1, with all eight cores of that machine busy. Each runs single
 threaded, so its CPU time is close to its wall time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench or fault
      - tt (s)
      - ss (s)
      - ff (s)
+     - Sum (s)
    * - lock
      - 1169
      - 1056
      - 1235
+     - 3460
    * - loop
      - 918
      - 880
      - 939
+     - 2737
    * - blocks
      - 444
      - 453
      - 399
+     - 1296
    * - logic (no corner)
      - 39
      -
      -
+     - 39
+   * - fault circuit_row_filter_resistor (blocks)
+     - 430
+     - 422
+     - 371
+     - 1223
+   * - fault logic_whole_count_high (logic)
+     - 36
+     -
+     -
+     - 36
 
-The benches add up to 7532 s, about 126 CPU minutes. The two planted faults
-took 440 s of wall time, and the whole sign-off run 144.7 minutes of user
-CPU time and 29.7 minutes of wall time. The unit tests took 2.4 minutes.
-On a machine of two cores, running two benches at a time, the sign-off run
-would need at least half its CPU time, about 73 minutes, against the
-120-minute limit of a CI run. This is an estimate; the project has not been
-run on two cores. The longest single bench, the lock bench at ff, sets the
-least wall time on any number of cores. Each bench's ``minutes`` in
+The benches and faults add up to 8791 s, about 147 CPU minutes, and the unit
+tests took 2.4 minutes more. The whole sign-off run took 29.7 minutes of wall
+time on eight cores and 144.7 minutes of user CPU time. On two cores the
+three corners of a bench take two rounds, so the ten bench runs need at
+least half their 7532 s, about 63 minutes, and the faults about 10 minutes
+more; with the unit tests and the set-up a CI run would take about 78
+minutes against its 120-minute limit. This is an estimate; the project has
+not been run on two cores. It leaves about 40 minutes of two-core wall time,
+and about 50 of the 200 CPU minutes, for the noise, phases, layout and flow
+benches still to come. The longest single bench, the lock bench at ff, sets
+the least wall time on any number of cores. Each bench's ``minutes`` in
 signoff/pll.toml is at least 1.4 times its longest time here.
 
 10 Verification status
