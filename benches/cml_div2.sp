@@ -2,16 +2,14 @@
 * ----------------------------------------------------------------------------
 * cml_div2.sp  Divider frequency, swing, power and quadrature
 * ----------------------------------------------------------------------------
-* The divider has its own supply, so power_mw is the divider alone, without
-* the 50 uA of its bias line, which bias_gen draws from vdd. Its outputs drive
-* the four buffers as placed in the PLL, each with its tap and serializer
-* load. rsource is the drive's resistance a side.
+* The phase generator has its own supply, so power_mw is the divider, the
+* four buffers and the taps, without the two 50 uA bias lines, which bias_gen
+* draws from vdd. The clock outputs carry the serializer loads and the tap a
+* TSPC clock input and its wire. rsource is the drive's resistance a side.
 
 .param fin=4.8g amplitude=0.45 common=0.6 settle=5n rsource=300
 
-.include cml_div2.sp
-.include cml2cmos.sp
-.include phase_tap.sp
+.include phase_gen.sp
 .include serializer_load.sp
 .include bias_gen.sp
 
@@ -43,31 +41,15 @@ VSENSE vco_p clock_p 0
 * ----------------------------------------------------------------------------
 * Divider and its loads
 * ----------------------------------------------------------------------------
-XCML    clock_p vco_n i_p i_n q_p q_n i_div vdiv 0 cml_div2
-XWIP    i_p 0 cparasitic c=5f
-XWIN    i_n 0 cparasitic c=5f
-XWQP    q_p 0 cparasitic c=5f
-XWQN    q_n 0 cparasitic c=5f
-
-XBUF0   i_p i_n i_buf clk_0   vdd 0 cml2cmos
-XBUF90  q_p q_n i_buf clk_90  vdd 0 cml2cmos
-XBUF180 i_n i_p i_buf clk_180 vdd 0 cml2cmos
-XBUF270 q_n q_p i_buf clk_270 vdd 0 cml2cmos
-XTAP0   clk_0   tap_0   vdd 0 phase_tap
-XTAP90  clk_90  tap_90  vdd 0 phase_tap
-XTAP180 clk_180 tap_180 vdd 0 phase_tap
-XTAP270 clk_270 tap_270 vdd 0 phase_tap
-XCT0    tap_0   0 cparasitic c=13f
-XCT90   tap_90  0 cparasitic c=13f
-XCT180  tap_180 0 cparasitic c=13f
-XCT270  tap_270 0 cparasitic c=13f
+XPHASE  clock_p vco_n i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdiv 0 phase_gen
+XCT     tap 0 cparasitic c=13f
 XSER0   clk_0   vser 0 serializer_load
 XSER90  clk_90  vser 0 serializer_load
 XSER180 clk_180 vser 0 serializer_load
 XSER270 clk_270 vser 0 serializer_load
 
 * The divider starts from a set state, since the symmetric one is metastable.
-.ic v(i_p)=1.1 v(i_n)=0.8
+.ic v(xphase.i_p)=1.1 v(xphase.i_n)=0.8
 
 .option method=trap
 .tran {1/(50*fin)} {settle+24/fin}
@@ -88,15 +70,15 @@ let q_rise = -1
 let i_fall = -1
 let q_fall = -1
 let i_next = -1
-meas tran first  when v(i_p)=v(i_n) rise=1 td=$&start
-meas tran last   when v(i_p)=v(i_n) rise=9 td=$&start
-meas tran q_rise when v(q_p)=v(q_n) rise=1 td=$&first
+meas tran first  when v(xphase.i_p)=v(xphase.i_n) rise=1 td=$&start
+meas tran last   when v(xphase.i_p)=v(xphase.i_n) rise=9 td=$&start
+meas tran q_rise when v(xphase.q_p)=v(xphase.q_n) rise=1 td=$&first
 let from = q_rise
-meas tran i_fall when v(i_p)=v(i_n) fall=1 td=$&from
+meas tran i_fall when v(xphase.i_p)=v(xphase.i_n) fall=1 td=$&from
 let from = i_fall
-meas tran q_fall when v(q_p)=v(q_n) fall=1 td=$&from
+meas tran q_fall when v(xphase.q_p)=v(xphase.q_n) fall=1 td=$&from
 let from = q_fall
-meas tran i_next when v(i_p)=v(i_n) rise=1 td=$&from
+meas tran i_next when v(xphase.i_p)=v(xphase.i_n) rise=1 td=$&from
 let failures = (first lt 0) + (last lt 0) + (q_rise lt 0) + (i_fall lt 0) + (q_fall lt 0) + (i_next lt 0)
 
 * swing and supply
@@ -105,10 +87,10 @@ let i_low = -1
 let q_high = -1
 let q_low = -1
 let supply = 1
-meas tran i_high max v(i_p) from=$&start to=$&tend
-meas tran i_low  min v(i_p) from=$&start to=$&tend
-meas tran q_high max v(q_p) from=$&start to=$&tend
-meas tran q_low  min v(q_p) from=$&start to=$&tend
+meas tran i_high max v(xphase.i_p) from=$&start to=$&tend
+meas tran i_low  min v(xphase.i_p) from=$&start to=$&tend
+meas tran q_high max v(xphase.q_p) from=$&start to=$&tend
+meas tran q_low  min v(xphase.q_p) from=$&start to=$&tend
 meas tran supply avg i(vdiv) from=$&first to=$&last
 let failures = failures + (i_high lt 0) + (i_low lt 0) + (q_high lt 0) + (q_low lt 0) + (supply gt 0)
 echo "measurement_failures = $&failures"

@@ -28,7 +28,8 @@ START_ERROR = 0.6e-9
 PRE_RUN = 24e-9
 FREF = 150e6
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
-              "vco", "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
+              "vco", "phase_gen", "tspc_div2"]
+PARTS = ["circuits/cml_div2.sp", "circuits/cml2cmos.sp", "circuits/phase_tap.sp"]
 TOP_LEVEL = ["circuits/pll.sp", "benches/serializer_load.sp"]
 DECKS = ["benches/lock.sp", "benches/vco.sp"]
 PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": "v(xpll.vctrl)",
@@ -60,6 +61,7 @@ def own_setup(folder, corner, behavioural=()):
     netlist = folder / "cells.spice"
     names = [f"models/behavioural/{cell}.sp" if cell in behavioural else f"circuits/{cell}.sp" for cell in LEAF_CELLS]
     extra = ["models/behavioural/digital.sp"] if behavioural else []
+    snapshot(folder, PARTS)
     netlist.write_text("".join(f".include {copy}\n" for copy in snapshot(folder, extra + names)))
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
 
@@ -132,7 +134,7 @@ def cell_sources(netlist):
 
 def provenance(run, corner, folder, netlist):
     """Lines that say which run made the record and from which sources, taken before the first deck runs."""
-    used = [f"circuits/{cell}.sp" for cell in LEAF_CELLS] + TOP_LEVEL + DECKS
+    used = [f"circuits/{cell}.sp" for cell in LEAF_CELLS] + PARTS + TOP_LEVEL + DECKS
     lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}",
              f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {netlist} sha256 {digest(netlist)}"]
     lines += [f"cell {cell}: {path}, .subckt block sha256 {code}" for cell, path, code in cell_sources(netlist)]

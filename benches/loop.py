@@ -34,7 +34,7 @@ FREF = 150e6
 PERIOD = 1 / FREF
 DIVIDE = 32
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
-              "vco", "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
+              "vco", "phase_gen", "tspc_div2"]
 DECKS = ROOT / "benches/loop"
 VERILOG_A = ROOT / "models/veriloga/vco_divider.va"
 
@@ -146,7 +146,7 @@ class Ledger:
 # ----------------------------------------------------------------------------
 STEP_PROBES = {"ref_in": "v(ref_in)", "ref": "v(clk_ref)", "div": "v(div_out)", "vctrl": "v(xpll.vctrl)",
                "zero": "v(xpll.xfilter.zero)", "vco_p": "v(xpll.vco_p)", "vco_n": "v(xpll.vco_n)",
-               "i_p": "v(xpll.i_p)", "i_n": "v(xpll.i_n)", "clk_0": "v(clk_0)", "tap": "v(xpll.tap)",
+               "i_p": "v(xpll.xphase.i_p)", "i_n": "v(xpll.xphase.i_n)", "clk_0": "v(clk_0)", "tap": "v(xpll.tap)",
                "div2": "v(xpll.div2)", "div4": "v(xpll.div4)", "div8": "v(xpll.div8)",
                "up": "v(xpll.up)", "dn": "v(xpll.dn)",
                "i_up": "@n.xpll.xpump.xmup.nsg13_lv_pmos[ids]", "i_dn": "@n.xpll.xpump.xmdn.nsg13_lv_nmos[ids]"}

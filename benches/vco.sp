@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 .include vco_bias.sp
 .include vco.sp
-.include cml_div2.sp
+.include phase_gen.sp
+.include serializer_load.sp
 
 .param band  = 7
 .param vctrl = 0.6
@@ -64,10 +65,17 @@ XC2   vctrl 0 cap_cmim w=14u l=14u
 Xbias i_vco en tail_gate vdd_bias 0 vco_bias
 Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
 
-* divider load and wire
+* phase generator load and wire
 Idiv  vdd_div i_div 50u
 Ridiv vdd_div i_div 1meg
-Xdiv  outp outn ip in qp qn i_div vdd_div 0 cml_div2
+Ibuf  vdd_div i_buf 50u
+Rbuf  vdd_div i_buf 1meg
+Xdiv  outp outn i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd_div 0 phase_gen
+XCtap tap 0 cparasitic c=13f
+Xser0   clk_0   vdd_div 0 serializer_load
+Xser90  clk_90  vdd_div 0 serializer_load
+Xser180 clk_180 vdd_div 0 serializer_load
+Xser270 clk_270 vdd_div 0 serializer_load
 XCwp  outp 0 cparasitic c=5f
 XCwn  outn 0 cparasitic c=5f
 

@@ -21,18 +21,8 @@ xfilter vctrl hold vdd vss                       loop_filter
 xvbias  i_vco en tail_gate vdd vss               vco_bias
 xvco    vctrl band0 band1 band2 band3 tail_gate vco_p vco_n vdd vss vco
 
-* ---- quadrature divider and phase buffers ---------------------------------
-xcml    vco_p vco_n i_p i_n q_p q_n i_div vdd vss cml_div2
-xbuf0   i_p i_n i_buf clk_0 vdd vss              cml2cmos
-xbuf90  q_p q_n i_buf clk_90 vdd vss             cml2cmos
-xbuf180 i_n i_p i_buf clk_180 vdd vss            cml2cmos
-xbuf270 q_n q_p i_buf clk_270 vdd vss            cml2cmos
-
-* ---- TSPC tap, dummies and chain ------------------------------------------
-xtap0   clk_0 tap vdd vss                        phase_tap
-xtap90  clk_90 dummy90 vdd vss                   phase_tap
-xtap180 clk_180 dummy180 vdd vss                 phase_tap
-xtap270 clk_270 dummy270 vdd vss                 phase_tap
+* ---- phase generator and divider chain ------------------------------------
+xphase  vco_p vco_n i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd vss phase_gen
 xdiv1   tap div2 div2b vdd vss                   tspc_div2
 xdiv2   div2 div4 div4b vdd vss                  tspc_div2
 xdiv3   div4 div8 div8b vdd vss                  tspc_div2
@@ -42,14 +32,7 @@ xdiv4   div8 div_out div16b vdd vss              tspc_div2
 xw_vctrl  vctrl vss     cparasitic c=10f  $ pump to filter and varactors, 100 um
 xw_vcop   vco_p vss     cparasitic c=8f   $ tank to divider, 60 um
 xw_vcon   vco_n vss     cparasitic c=8f
-xw_ip     i_p vss       cparasitic c=5f   $ divider to two buffers, 40 um
-xw_in     i_n vss       cparasitic c=5f
-xw_qp     q_p vss       cparasitic c=5f
-xw_qn     q_n vss       cparasitic c=5f
 xw_tap    tap vss       cparasitic c=5f   $ tap to first TSPC stage
-xw_d90    dummy90 vss   cparasitic c=8f   $ dummies carry the tap's 5 fF of wire
-xw_d180   dummy180 vss  cparasitic c=8f   $ and 3 fF of first-stage clock gate
-xw_d270   dummy270 vss  cparasitic c=8f
 xw_div    div_out vss   cparasitic c=10f  $ chain end to PFD, 80 um
 xw_ref    clk_ref vss   cparasitic c=20f  $ buffer to PFD, detector and controller
 xw_up     up vss        cparasitic c=3f

@@ -20,7 +20,7 @@ DECKS = BENCHES / "blocks"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias", "vco",
-              "cml_div2", "cml2cmos", "phase_tap", "tspc_div2"]
+              "phase_gen", "tspc_div2"]
 
 DIVIDE_RATIO = 32
 BANDS = 16

@@ -3,12 +3,9 @@ dividers from the VCO to div_out: chain delay
 * divider_chain.sp  CML divider, buffers, tap and TSPC chain at fvco
 * ----------------------------------------------------------------------------
 * A sine of the VCO's swing through 300 Ohm a side (about the tank's
-* resistance at resonance) drives the CML divider as placed in the PLL, with
-* the four buffers, the serializer loads, the tap and its dummies, and the
-* four TSPC stages into the PFD's div input.
-.include cml_div2.sp
-.include cml2cmos.sp
-.include phase_tap.sp
+* resistance at resonance) drives the phase generator as placed in the PLL,
+* with the serializer loads and the four TSPC stages into the PFD's div input.
+.include phase_gen.sp
 .include tspc_div2.sp
 .include serializer_load.sp
 .include bias_gen.sp
@@ -39,30 +36,13 @@ rtankn tank_n vco_n 300
 xw_vcop vco_p 0 cparasitic c=8f
 xw_vcon vco_n 0 cparasitic c=8f
 
-* ---- quadrature divider and phase buffers -----------------------------------
-xcml    vco_p vco_n i_p i_n q_p q_n i_div vdd 0 cml_div2
-xbuf0   i_p i_n i_buf clk_0 vdd 0   cml2cmos
-xbuf90  q_p q_n i_buf clk_90 vdd 0  cml2cmos
-xbuf180 i_n i_p i_buf clk_180 vdd 0 cml2cmos
-xbuf270 q_n q_p i_buf clk_270 vdd 0 cml2cmos
-xw_ip   i_p 0 cparasitic c=5f
-xw_in   i_n 0 cparasitic c=5f
-xw_qp   q_p 0 cparasitic c=5f
-xw_qn   q_n 0 cparasitic c=5f
+* ---- phase generator, loads and chain ---------------------------------------
+xphase  vco_p vco_n i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd 0 phase_gen
 xser0   clk_0   vdd_ser 0 serializer_load
 xser90  clk_90  vdd_ser 0 serializer_load
 xser180 clk_180 vdd_ser 0 serializer_load
 xser270 clk_270 vdd_ser 0 serializer_load
-
-* ---- tap, dummies and chain -------------------------------------------------
-xtap0   clk_0 tap vdd 0        phase_tap
-xtap90  clk_90 dummy90 vdd 0   phase_tap
-xtap180 clk_180 dummy180 vdd 0 phase_tap
-xtap270 clk_270 dummy270 vdd 0 phase_tap
 xw_tap  tap 0 cparasitic c=5f
-xw_d90  dummy90 0 cparasitic c=8f
-xw_d180 dummy180 0 cparasitic c=8f
-xw_d270 dummy270 0 cparasitic c=8f
 xdiv1   tap  div2 div2b  vdd 0 tspc_div2
 xdiv2   div2 div4 div4b  vdd 0 tspc_div2
 xdiv3   div4 div8 div8b  vdd 0 tspc_div2
@@ -71,7 +51,7 @@ xw_div  div_out 0 cparasitic c=10f
 xpfd    pfd_q pfd_qb div_out pfd_qb vdd vdd 0 sg13g2_dfrbp_1
 
 * The divider starts from a set state, since the symmetric one is metastable.
-.ic v(i_p)=1.1 v(i_n)=0.8
+.ic v(xphase.i_p)=1.1 v(xphase.i_n)=0.8
 
 .option method=trap
 .control
@@ -79,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 tran $&tstep_value $&tstop_value 0 $&tstep_value
 let vco_v = v(vco_p) - v(vco_n)
-let i_v = v(i_p) - v(i_n)
+let i_v = v(xphase.i_p) - v(xphase.i_n)
 let clk_v = v(clk_0)
 let tap_v = v(tap)
 let div2_v = v(div2)

@@ -12,7 +12,8 @@ vco running with filter and pump: capacitance on vctrl from a current step
 .include loop_filter.sp
 .include vco_bias.sp
 .include vco.sp
-.include cml_div2.sp
+.include phase_gen.sp
+.include serializer_load.sp
 
 .param band   = 7
 .param vstart = 0.6
@@ -28,8 +29,7 @@ ven   en_src 0     {vdd}
 ren   en_src en    1k
 iref  vdd    ibias 50u
 rref  vdd    ibias 1meg
-xbias ibias  en    i_cp i_vco i_div ibuf vdd 0 bias_gen
-xmbuf ibuf ibuf 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xbias ibias  en    i_cp i_vco i_div i_buf vdd 0 bias_gen
 
 * ---- controller levels through 1 kOhm ---------------------------------------
 vband0 bit0 0 {vdd*(band-2*floor(band/2))}
@@ -48,12 +48,17 @@ vupb  up_low  0 0
 vdnb  dn_high 0 {vdd}
 xpump up_low dn_high up_low dn_high en i_cp vctrl vdd 0 charge_pump
 
-* ---- filter, oscillator and divider load ------------------------------------
+* ---- filter, oscillator and phase generator ---------------------------------
 xfilter vctrl hold vdd 0 loop_filter
 xw_vctrl vctrl 0 cparasitic c=10f
 xvbias  i_vco en tail_gate vdd 0 vco_bias
 xvco    vctrl band0 band1 band2 band3 tail_gate outp outn vdd 0 vco
-xdiv    outp outn ip in qp qn i_div vdd 0 cml_div2
+xphase  outp outn i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd 0 phase_gen
+xser0   clk_0   vdd 0 serializer_load
+xser90  clk_90  vdd 0 serializer_load
+xser180 clk_180 vdd 0 serializer_load
+xser270 clk_270 vdd 0 serializer_load
+xw_tap  tap 0 cparasitic c=13f
 xw_outp outp 0 cparasitic c=8f
 xw_outn outn 0 cparasitic c=8f
 

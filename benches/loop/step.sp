@@ -72,7 +72,7 @@ cflag   flag 0 5f
 .option method=trap
 .tran 2p {tstop} 0 4p
 .save v(ref_in) v(clk_ref) v(div_out) v(flag) v(xpll.vctrl) v(xpll.xfilter.zero)
-+ v(xpll.vco_p) v(xpll.vco_n) v(xpll.i_p) v(xpll.i_n) v(clk_0) v(xpll.tap)
++ v(xpll.vco_p) v(xpll.vco_n) v(xpll.xphase.i_p) v(xpll.xphase.i_n) v(clk_0) v(xpll.tap)
 + v(xpll.div2) v(xpll.div4) v(xpll.div8) v(xpll.up) v(xpll.dn)
 + @n.xpll.xpump.xmup.nsg13_lv_pmos[ids] @n.xpll.xpump.xmdn.nsg13_lv_nmos[ids]
 .end
