@@ -129,14 +129,20 @@ def loop_level(path, vdd, start, stop):
 # Decks
 # ----------------------------------------------------------------------------
 def vco_deck(header, netlist, band, waves):
-    """The VCO testbench (VCO, bias and divider load) at one band with vctrl driven to vdd/2."""
+    """The VCO testbench (VCO, bias and phase generator load) at one band with vctrl driven to vdd/2.
+
+    Cells come from the netlist. Only the bench's own loads (benches/serializer_load.sp) are included.
+    """
     lines = (ROOT / "benches/vco.sp").read_text().rstrip().split("\n")
     body, skipping = [], False
     for line in lines[1:]:
         word = line.strip().lower()
         if word.startswith(".control"):
             skipping = True
-        if not skipping and not word.startswith((".include", ".end")):
+        if (not skipping and word.startswith(".include") and (ROOT / "benches" / word.split()[1]).exists()
+                and not (ROOT / "circuits" / word.split()[1]).exists()):
+            body.append(f".include {ROOT / 'benches' / word.split()[1]}")
+        elif not skipping and not word.startswith((".include", ".end")):
             body.append(line)
         if word.startswith(".endc"):
             skipping = False

@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# phases.py  Quadrature and duty bench of the four clocks
+# ----------------------------------------------------------------------------
+"""Usage: phases.py [--corner tt] [--out FOLDER], or as a signoff command bench"""
+
+import argparse
+import csv
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from run_bench import ERRORS  # noqa: E402
+from selvedge.phases import (BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, read_netlist,  # noqa: E402
+                             settled_level)
+from selvedge.waves import MeasurementError, mean_over, read_wrdata  # noqa: E402
+
+TEMPLATE = ROOT / "benches/phases/phases.sp"
+PARTS = ["circuits/cml_div2.sp", "circuits/cml2cmos.sp", "circuits/phase_tap.sp"]
+
+# Ends of the tuning range: band 15 at the bottom of the control window gives
+# the lowest frequency and band 0 at its top the highest.
+WINDOW_MARGIN_V = 0.3
+
+
+def ends(vdd):
+    return {"bottom": {"band": 15, "vctrl": WINDOW_MARGIN_V},
+            "top":    {"band": 0,  "vctrl": round(vdd - WINDOW_MARGIN_V, 4)}}
+
+# The VCO starts within about 1 ns. The skew left by the start then decays
+# with about 2 ns, the time constant of the buffers' self-biased inputs, and
+# is below 0.06 degrees by 10 ns at every corner. A divider that cannot be set
+# (an extracted cell without the nets i_p and i_n) leaves its balanced state
+# about 1.5 ns later, so it gets 2 ns more. The stop time leaves room for the
+# window at 2 GHz, below the slowest end at any corner.
+SETTLE = 10e-9
+SETTLE_UNSET = 12e-9
+CYCLES = 4
+SLOWEST_HZ = 2.0e9
+TIME_STEP = 2e-12
+THRESHOLD_SPREAD = 2e-3
+
+PROBES = {"clk_0": "v(clk_0)", "clk_90": "v(clk_90)", "clk_180": "v(clk_180)", "clk_270": "v(clk_270)",
+          "threshold": "v(threshold)", "v_phase": "v(vdd_phase)", "i_phase": "i(vphase)"}
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
+
+
+# ----------------------------------------------------------------------------
+# Set-up and runner
+# ----------------------------------------------------------------------------
+def snapshot(folder, names):
+    """Copies of project files in the run folder, so that a circuit edited during the run is read once."""
+    for name in names:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        (folder / name).write_bytes((ROOT / name).read_bytes())
+    return [folder / name for name in names]
+
+
+def own_setup(folder, corner):
+    """Header and netlist for a run outside signoff, from scripts/run_bench.py."""
+    import run_bench
+    (folder / ".spiceinit").write_text(run_bench.spiceinit())
+    header = folder / "header.spice"
+    header.write_text(run_bench.header(run_bench.corners()[corner]))
+    netlist = folder / "cells.spice"
+    snapshot(folder, PARTS)
+    copies = snapshot(folder, [f"circuits/{cell}.sp" for cell in BENCH_CELLS])
+    netlist.write_text("".join(f".include {copy}\n" for copy in copies))
+    return header, netlist, float(run_bench.corners()[corner]["vdd"])
+
+
+def simulate(folder, name, text):
+    """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
+    for old in folder.glob(f"{name}.*"):
+        old.unlink()
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = ERRORS.search(text)
+    if done.returncode or trouble:
+        found = f"exit code {done.returncode}"
+        if trouble:
+            start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
+            found = text[start:end if end >= 0 else None].strip()[:160]
+        raise MeasurementError(f"ngspice failed in {folder / name}.log: {found}")
+
+
+# ----------------------------------------------------------------------------
+# One end of the range
+# ----------------------------------------------------------------------------
+def run_end(folder, header, netlist, name, setting, settle):
+    """Threshold, phase figures and phase generator power at one end."""
+    stop = settle + (CYCLES + 2) / SLOWEST_HZ
+    text = deck(TEMPLATE, header, netlist, setting, f"{name}.txt", list(PROBES.values()), stop, TIME_STEP)
+    simulate(folder, name, text)
+    table = read_wrdata(folder / f"{name}.txt", list(PROBES.values()))
+    time_axis = table["time"]
+    waves = {key: table[probe] for key, probe in PROBES.items()}
+
+    threshold = settled_level(time_axis, waves["threshold"], settle, time_axis[-1], THRESHOLD_SPREAD,
+                              "the serializer threshold")
+    result = measure(time_axis, {phase: waves[phase] for phase in PHASES}, threshold, settle, CYCLES)
+    power = mean_over(time_axis, -waves["i_phase"] * waves["v_phase"], result.anchors_s[0], result.anchors_s[-1])
+    if power <= 0:
+        raise MeasurementError(f"the phase generator draws no power at the {name} end")
+    return threshold, result, power
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description="quadrature and duty bench of the four clocks")
+    parser.add_argument("--corner", default="tt", help="corner, for a run outside signoff")
+    parser.add_argument("--out", default=str(ROOT / "build/phases"), help="run folder, outside signoff")
+    args = parser.parse_args()
+
+    started = time.monotonic()
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner, seed = os.environ.get("SIGNOFF_CORNER", "unknown"), os.environ.get("SIGNOFF_SEED", "") or "none"
+        run = f"signoff, folder {folder}"
+    else:
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist, vdd = own_setup(folder, args.corner)
+        os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+        corner, seed = args.corner, "none"
+        run = "outside signoff: benches/phases.py " + " ".join(sys.argv[1:])
+    (folder / "phases.csv").unlink(missing_ok=True)
+    settle = SETTLE
+    if not has_divider_nets(read_netlist(header) | read_netlist(netlist)):
+        print("phases: phase_gen has no nets i_p and i_n, so the divider starts from its own asymmetry",
+              file=sys.stderr)
+        settle = SETTLE_UNSET
+
+    # ---- both ends of the range ----
+    points = ends(vdd)
+    results = {name: run_end(folder, header, netlist, name, setting, settle) for name, setting in points.items()}
+    thresholds = [threshold for threshold, _, _ in results.values()]
+    if max(thresholds) - min(thresholds) > THRESHOLD_SPREAD:
+        raise MeasurementError("the serializer threshold differs between the two runs")
+
+    with open(folder / "phases.csv", "w", newline="") as handle:
+        handle.write("# phases.csv  Phase bench record, one row a clk_0 cycle at one end of the range\n")
+        handle.write(f"# run: {run}\n# corner: {corner}, mismatch seed: {seed}\n# netlist: {netlist}\n")
+        for name, (threshold, _, power) in results.items():
+            handle.write(f"# {name}: band {points[name]['band']}, vctrl {points[name]['vctrl']} V, "
+                         f"threshold {threshold:.4f} V, power {power * 1e3:.3f} mW\n")
+        writer = csv.writer(handle)
+        writer.writerow(["end", "cycle", "period_ps", *(f"step_{step}_deg" for step in STEPS),
+                         *(f"duty_{phase}_pct" for phase in PHASES)])
+        for name, (_, result, _) in results.items():
+            for cycle, period in enumerate(result.periods_s):
+                writer.writerow([name, cycle, f"{period * 1e12:.3f}",
+                                 *(f"{step:.4f}" for step in result.steps_deg[cycle]),
+                                 *(f"{result.duty_pct[phase][cycle]:.4f}" for phase in PHASES)])
+
+    # ---- figures ----
+    figures = {}
+    for name, (_, result, power) in results.items():
+        figures |= {f"quadrature_error_{name}_deg": result.quadrature_error_deg,
+                    f"duty_min_{name}_pct": result.duty_min_pct, f"duty_max_{name}_pct": result.duty_max_pct,
+                    f"fout_{name}_ghz": result.frequency_hz / 1e9, f"power_{name}_mw": power * 1e3}
+    measured = [result for _, result, _ in results.values()]
+    figures |= {"quadrature_error_deg": max(result.quadrature_error_deg for result in measured),
+                "duty_min_pct": min(result.duty_min_pct for result in measured),
+                "duty_max_pct": max(result.duty_max_pct for result in measured),
+                "power_mw": max(power for _, _, power in results.values()) * 1e3,
+                "serializer_threshold_v": float(np.mean(thresholds))}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# phases.py  Quadrature and duty cycle of the four clock phases
+# ----------------------------------------------------------------------------
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .waves import MeasurementError, crossings
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
+STEPS = ("0_90", "90_180", "180_270", "270_360")
+
+# A clk_0 cycle further than this from the median period means a lost or
+# extra edge, not jitter.
+PERIOD_SPREAD = 0.05
+
+# Cells that the bench instantiates, and the standard cell that two of them use
+BENCH_CELLS = ("bias_gen", "vco_bias", "vco", "phase_gen", "tspc_div2")
+LIBRARY_CELL = "sg13g2_inv_1"
+LOADS = ("benches/serializer_load.sp",)
+
+
+@dataclasses.dataclass
+class Phases:
+    """Per-cycle figures of the four phases over a window of whole clk_0 periods."""
+
+    anchors_s: np.ndarray
+    periods_s: np.ndarray
+    duty_pct: dict
+    steps_deg: np.ndarray
+    quadrature_error_deg: float
+    duty_min_pct: float
+    duty_max_pct: float
+
+    @property
+    def frequency_hz(self):
+        return 1 / float(np.mean(self.periods_s))
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+def phase_edges(time, value, threshold, name):
+    """Rising and falling crossings of threshold."""
+    if len(value) != len(time) or not np.all(np.isfinite(value)):
+        raise MeasurementError(f"{name} is not one finite sample for each time point")
+    rises = crossings(time, value, threshold, rising=True)
+    falls = crossings(time, value, threshold, rising=False)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasurementError(f"{name} never crosses {threshold:.4f} V in both directions")
+    return rises, falls
+
+
+def cycle_anchors(rises, start, cycles):
+    """The first cycles + 1 rising edges of clk_0 from start, each period checked against the median."""
+    anchors = rises[rises >= start]
+    if len(anchors) < cycles + 1:
+        raise MeasurementError(f"clk_0 has {len(anchors)} rising edges after {start * 1e9:.3f} ns, "
+                               f"where {cycles + 1} are needed")
+    anchors = anchors[:cycles + 1]
+    periods = np.diff(anchors)
+    median = float(np.median(periods))
+    if median <= 0 or np.any(np.abs(periods / median - 1) > PERIOD_SPREAD):
+        raise MeasurementError("clk_0's periods differ by more than "
+                               f"{PERIOD_SPREAD * 100:g} %, so an edge is lost or added")
+    return anchors, periods
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def measure(time, clocks, threshold, start, cycles):
+    """Quadrature and duty of clk_0 to clk_270 over cycles whole clk_0 periods from the first rise after start.
+
+    clocks maps each name of PHASES to its samples on time. Each cycle runs from one rising edge of
+    clk_0 to the next and must hold exactly one rising edge of every other phase. Its four steps
+    (clk_0 to clk_90 and so on round to the next clk_0) are taken in degrees of that cycle's period,
+    so a phase that comes out of turn gives a negative step and reads about 180 degrees off. The duty
+    of a phase in a cycle is the time from its rising edge there to its next falling edge, over the
+    cycle's period.
+    """
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("the time axis is too short or runs backwards")
+    if not math.isfinite(threshold):
+        raise MeasurementError("the threshold is not finite")
+    absent = [name for name in PHASES if name not in clocks]
+    if absent:
+        raise MeasurementError(f"no waveform for {', '.join(absent)}")
+    if cycles < 1:
+        raise MeasurementError("the window holds no cycle")
+
+    edges = {name: phase_edges(time, np.asarray(clocks[name], dtype=float), threshold, name) for name in PHASES}
+    anchors, periods = cycle_anchors(edges["clk_0"][0], start, cycles)
+
+    rises = np.empty((cycles, len(PHASES)))
+    duty = {name: np.empty(cycles) for name in PHASES}
+    for cycle in range(cycles):
+        begin, end = anchors[cycle], anchors[cycle + 1]
+        for column, name in enumerate(PHASES):
+            phase_rises, phase_falls = edges[name]
+            inside = phase_rises[(phase_rises >= begin) & (phase_rises < end)]
+            if len(inside) != 1:
+                raise MeasurementError(f"{name} has {len(inside)} rising edges in cycle {cycle} "
+                                       f"({begin * 1e9:.4f} to {end * 1e9:.4f} ns), not 1")
+            later = phase_falls[phase_falls > inside[0]]
+            if len(later) == 0:
+                raise MeasurementError(f"{name} does not fall after its rise at {inside[0] * 1e9:.4f} ns")
+            rises[cycle, column] = inside[0]
+            duty[name][cycle] = 100 * (later[0] - inside[0]) / periods[cycle]
+
+    bounds = np.column_stack([rises, anchors[1:]])
+    steps = np.diff(bounds, axis=1) / periods[:, None] * 360
+    error = float(np.max(np.abs(steps - 90)))
+    every = np.concatenate(list(duty.values()))
+    return Phases(anchors_s=anchors, periods_s=periods, duty_pct=duty, steps_deg=steps, quadrature_error_deg=error,
+                  duty_min_pct=float(np.min(every)), duty_max_pct=float(np.max(every)))
+
+
+def settled_level(time, value, start, stop, spread, name):
+    """Mean of a DC node over a window, refused when it moves by more than spread."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"{name} has no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    window = value[inside]
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    if np.ptp(window) > spread:
+        raise MeasurementError(f"{name} moves by {np.ptp(window) * 1e3:.1f} mV, more than {spread * 1e3:g} mV")
+    return float(np.mean(window))
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)", re.M | re.I)
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b", re.M | re.I | re.S)
+
+
+def read_netlist(path):
+    """{cell: .subckt text} of a file and of what it includes; a relative include is looked for beside its file."""
+    pending, seen, cells = [Path(path)], set(), {}
+    while pending:
+        file = pending.pop(0).resolve()
+        if file in seen or not file.exists():
+            continue
+        seen.add(file)
+        text = file.read_text(errors="replace")
+        for match in SUBCKT.finditer(text):
+            cells.setdefault(match.group(1).lower(), match.group(0))
+        for match in INCLUDE.finditer(text):
+            name = Path(match.group(1).strip("'\""))
+            pending.append(name if name.is_absolute() else file.parent / name)
+    return cells
+
+
+def has_nodes(block, names):
+    """Whether every one of names appears on an element line of a .subckt block, continuations joined."""
+    text = re.sub(r"\n[ \t]*\+", " ", block)
+    words = {word.lower() for line in text.split("\n")[1:] if line.strip() and line.strip()[0] not in "*.$"
+             for word in line.split("$")[0].split()[1:]}
+    return all(name.lower() in words for name in names)
+
+
+def deck(template, header, netlist, params, waves, probes, tstop, tmax):
+    """The bench's deck: template with the corner's header and cells, missing cells from circuits/.
+
+    Cells of BENCH_CELLS that neither the header nor the netlist defines come from circuits/NAME.sp,
+    and the kit's standard cells when neither defines LIBRARY_CELL. The divider starts from a set
+    state when phase_gen has the nets i_p and i_n; an extracted cell without them starts from its own
+    asymmetry.
+    """
+    cells = read_netlist(header) | read_netlist(netlist)
+    title, *body = Path(template).read_text().rstrip().split("\n")
+    body = [line for line in body if line.strip().lower() != ".end"]
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {ROOT / 'circuits' / cell}.sp" for cell in BENCH_CELLS if cell not in cells]
+    if LIBRARY_CELL not in cells:
+        lines.append(f".include {STDCELLS}")
+    lines += [f".include {ROOT / name}" for name in LOADS]
+    lines += body
+    if has_divider_nets(cells):
+        lines.append(".ic v(xphase.i_p)={divider_rest+divider_kick/2} v(xphase.i_n)={divider_rest-divider_kick/2}")
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [".control", "save " + " ".join(probes), f"tran {tmax:g} {tstop:g} 0 {tmax:g}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(probes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def has_divider_nets(cells):
+    """Whether the phase_gen that the deck will use, from cells or else from circuits/, has the nets i_p and i_n."""
+    block = cells.get("phase_gen") or read_netlist(ROOT / "circuits/phase_gen.sp").get("phase_gen", "")
+    return has_nodes(block, ["i_p", "i_n"])
