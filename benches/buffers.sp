@@ -1,74 +1,58 @@
-* phases: CML divider, four buffers, taps and serializer loads
+* buffers: phase generator duty, edges, quadrature and power
 * ----------------------------------------------------------------------------
-* phases.sp  Quadrature, duty and edges of the four clocks
+* buffers.sp  Duty, edges and quadrature of the four clocks
 * ----------------------------------------------------------------------------
-* The VCO is two antiphase sines behind 300 Ohm. Serializer loads run from
-* their own supply, so power_mw covers the divider, buffers and taps with
-* the two 50 uA bias lines. The first tap drives the first TSPC stage and
-* 5 fF of wire. Each dummy tap carries 13 fF, an estimate of the same load.
+* Crossings are read at the switching threshold of the serializer's input
+* inverter, taken from a replica with its input tied to its output, because
+* its 1.5 ratio puts it below half the supply. Rise and fall times are from
+* 20 % to 80 % of the supply.
 
-.param fin=4.8g amplitude=0.45 common=0.6 settle=10n
+.param fin=4.8g amplitude=0.45 common=0.6 settle=10n rsource=300
 
-.include cml_div2.sp
-.include cml2cmos.sp
-.include phase_tap.sp
+.include phase_gen.sp
 .include serializer_load.sp
-.include tspc_div2.sp
+.include bias_gen.sp
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
+VDIV   vdiv  0 {vdd}
 VDD    vdd   0 {vdd}
 VSER   vser  0 {vdd}
-IDIV   vdd i_div dc 50u
-RDIV   vdd i_div 1meg
-IBUF   vdd i_buf dc 50u
-RBUF   vdd i_buf 1meg
+VEN    en_src 0 {vdd}
+REN    en_src en 1k
+IREF   vdd ibias dc 50u
+RREF   vdd ibias 1meg
+XBIAS  ibias en i_cp i_vco i_div i_buf vdd 0 bias_gen
+XMCP   i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMVCO  i_vco i_vco 0 0 sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * ----------------------------------------------------------------------------
 * VCO stand-in
 * ----------------------------------------------------------------------------
 VCLKP  tank_p 0 sin({common} {amplitude} {fin} 0 0 0)
 VCLKN  tank_n 0 sin({common} {amplitude} {fin} 0 0 180)
-RCLKP  tank_p vco_p 300
-RCLKN  tank_n vco_n 300
+RCLKP  tank_p vco_p {rsource}
+RCLKN  tank_n vco_n {rsource}
 XWVP   vco_p 0 cparasitic c=8f
 XWVN   vco_n 0 cparasitic c=8f
 
 * ----------------------------------------------------------------------------
-* Divider and buffers
+* Phase generator and loads
 * ----------------------------------------------------------------------------
-XCML    vco_p vco_n i_p i_n q_p q_n i_div vdd 0 cml_div2
-XWIP    i_p 0 cparasitic c=5f
-XWIN    i_n 0 cparasitic c=5f
-XWQP    q_p 0 cparasitic c=5f
-XWQN    q_n 0 cparasitic c=5f
-
-XBUF0   i_p i_n i_buf clk_0   vdd 0 cml2cmos
-XBUF90  q_p q_n i_buf clk_90  vdd 0 cml2cmos
-XBUF180 i_n i_p i_buf clk_180 vdd 0 cml2cmos
-XBUF270 q_n q_p i_buf clk_270 vdd 0 cml2cmos
-
-* ----------------------------------------------------------------------------
-* Taps and loads
-* ----------------------------------------------------------------------------
-XTAP0   clk_0   tap_0   vdd 0 phase_tap
-XTAP90  clk_90  tap_90  vdd 0 phase_tap
-XTAP180 clk_180 tap_180 vdd 0 phase_tap
-XTAP270 clk_270 tap_270 vdd 0 phase_tap
-XTSPC   tap_0 divided divided_b vdd 0 tspc_div2
-XCT0    tap_0   0 cparasitic c=5f
-XCT90   tap_90  0 cparasitic c=13f
-XCT180  tap_180 0 cparasitic c=13f
-XCT270  tap_270 0 cparasitic c=13f
-
+XPHASE  vco_p vco_n i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdiv 0 phase_gen
+XCT     tap 0 cparasitic c=13f
 XSER0   clk_0   vser 0 serializer_load
 XSER90  clk_90  vser 0 serializer_load
 XSER180 clk_180 vser 0 serializer_load
 XSER270 clk_270 vser 0 serializer_load
 
+* threshold replica of the serializer input
+XMRN   threshold threshold 0    0    sg13_lv_nmos w=9.6u l=0.13u ng=8 as=2.18p ad=1.82p ps=15.6u pd=12.6u
+XMRP   threshold threshold vser vser sg13_lv_pmos w=14.4u l=0.13u ng=8 as=3.28p ad=2.74p ps=21.6u pd=17.4u
+
 * The divider starts from a set state, since the symmetric one is metastable.
-.ic v(i_p)=1.1 v(i_n)=0.8
+.ic v(xphase.i_p)=1.1 v(xphase.i_n)=0.8
 
 .option method=trap
 .tran {1/(50*fin)} {settle+24/fin}
@@ -81,16 +65,16 @@ run
 let fin     = @vclkp[sin][2]
 let tend    = time[length(time)-1]
 let start   = tend - 20/fin
-let half    = v(vdd)[0]/2
+let level   = v(threshold)[length(time)-1]
 let low     = 0.2*v(vdd)[0]
 let high    = 0.8*v(vdd)[0]
 
 let first = -1
 let next = -1
 let last = -1
-meas tran first when v(clk_0)=$&half rise=1 td=$&start
-meas tran next  when v(clk_0)=$&half rise=2 td=$&start
-meas tran last  when v(clk_0)=$&half rise=9 td=$&start
+meas tran first when v(clk_0)=$&level rise=1 td=$&start
+meas tran next  when v(clk_0)=$&level rise=2 td=$&start
+meas tran last  when v(clk_0)=$&level rise=9 td=$&start
 let failures = (first lt 0) + (next lt 0) + (last lt 0)
 let period = (last - first)/8
 let anchor = first - period/8
@@ -104,9 +88,9 @@ foreach phase 0 90 180 270
   let rise_high_$phase = -1
   let fall_high_$phase = -1
   let fall_low_$phase = -1
-  meas tran rise_$phase when v(clk_$phase)=$&half rise=1 td=$&anchor
+  meas tran rise_$phase when v(clk_$phase)=$&level rise=1 td=$&anchor
   let from = rise_$phase
-  meas tran fall_$phase when v(clk_$phase)=$&half fall=1 td=$&from
+  meas tran fall_$phase when v(clk_$phase)=$&level fall=1 td=$&from
   meas tran rise_low_$phase when v(clk_$phase)=$&low rise=1 td=$&start
   let from = rise_low_$phase
   meas tran rise_high_$phase when v(clk_$phase)=$&high rise=1 td=$&from
@@ -121,7 +105,7 @@ foreach phase 0 90 180 270
 end
 
 let supply = 1
-meas tran supply avg i(vdd) from=$&first to=$&last
+meas tran supply avg i(vdiv) from=$&first to=$&last
 let failures = failures + (supply gt 0)
 echo "measurement_failures = $&failures"
 
@@ -161,7 +145,8 @@ if failures = 0
   end
 
   let fout_ghz = 1e-9/period
-  let power_mw = -supply*v(vdd)[0]*1e3
+  let power_mw = -supply*v(vdiv)[0]*1e3
+  echo "serializer_threshold_v = $&level"
   echo "fout_ghz = $&fout_ghz"
   echo "duty_min_pct = $&duty_min"
   echo "duty_max_pct = $&duty_max"
