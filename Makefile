@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op clean
+.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -27,9 +27,11 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# The drawn phase generator is judged alone first, then in the whole PLL.
+signoff: setup layout
 	@echo "---- open items (signoff/pending) ----"
 	@cat signoff/pending
+	signoff run signoff/phase_gen.toml
 	signoff run signoff/pll.toml
 
 # ---- benches ---------------------------------------------------------------
@@ -41,6 +43,9 @@ blocks: setup
 
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --out build/loop-$(CORNER)
+
+phases: setup
+	$(PYTHON) benches/phases.py --corner $(CORNER) --out build/phases-$(CORNER)
 
 logic: setup
 	$(PYTHON) benches/logic.py --out build/logic
@@ -60,11 +65,14 @@ vco-crossings: setup
 	done
 
 # Redraws the committed plots: the lock transient from the sign-off run's tt
-# record, the tuning curves from make vco-sweep at tt, ss and ff.
-plots: setup
+# record, the tuning curves from make vco-sweep at tt, ss and ff, and the
+# phase generator's layout from make layout.
+plots: setup layout
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/cycles.csv plots/lock_transient.png
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd gds=build/gds/phase_gen.gds \
+	    -rd png=plots/phase_gen_layout.png -r scripts/plot_layout.py
 
 # make bench B=vco CORNER=ss runs benches/vco.sp at the slow corner, and
 # PARAMS="vstep=0.05 tstop=150n" sets the deck's parameters (here the VCO's
@@ -75,6 +83,13 @@ bench: setup
 
 op: setup
 	$(PYTHON) scripts/run_bench.py benches/op.sp --corner $(CORNER) --out build/benches/op-$(CORNER)
+
+# ---- layout ----------------------------------------------------------------
+# The kit's PCells load in KLayout's own Python, so the scripts run there.
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd out=build/gds/phase_gen.gds \
+	    -r layout/phase_gen.py
 
 clean:
 	rm -rf build

@@ -74,6 +74,57 @@ and loads, the same testbench and seeds), the quadrature error was 2.98,
 2.21, 4.38, 5.80 and 5.29 degrees, while the duty cycle stayed within
 49.4 % to 51.6 %.
 
-The case is open. The buffers' share of the quadrature budget is not met by
-the circuit in use, and a circuit that meets it needs far less delay on
-partial-swing edges or a per-phase trim.
+Attempts on the delay spread
+----------------------------
+
+Each attempt changed the buffer only. It was run through the phases bench
+(transistor VCO at both ends of its range, serializer loads) on the
+schematic at tt with every device mismatched, each sample as the sign-off
+run makes it (mismatch model sections and one fixed seed). The divider alone
+mismatched gives 0.05 to 1.50 degrees on seeds 1 to 10, so the buffers must
+come near 1.5 degrees by themselves.
+
+One device at a time was offset by 5 mV in buffer 0. In the circuit in use
+the pre-stage tail (sigma about 1.3 ps) and the self-biased NMOS (about
+1.5 ps) dominate, because the tail current sets how fast x crosses the
+threshold and that NMOS turns on during the slow rise. Setting the kit's
+length and width mismatch to zero left a median of 3.8 degrees against 4.8,
+so threshold and mobility mismatch dominate.
+
+The following table lists the attempts. Power is the phase generator's at tt
+with the serializer loads, and delay runs from the divider's crossing to
+clk_0 at tt without mismatch.
+
+======  ====================================================  =====  ===========  ============  ==========  ==========
+Name    Change from the circuit in use                        Seeds  Worst (deg)  Median (deg)  Power (mW)  Delay (ps)
+======  ====================================================  =====  ===========  ============  ==========  ==========
+v0      none                                                  1-10   8.26         5.84          5.6         202
+a1      tail 500 uA, loads 1.6 kOhm                           1-10   8.00         5.17          6.5         187
+a2      tail 750 uA, pair 3 um, loads 1.35 kOhm               1-10   7.22         4.71          7.5         172
+b1      tail and diode 0.5 um long, 10 um2 tail               1-6    6.63         4.53          5.7         not run
+d1      a2 with b1's tail, wider inverters, 121 fF coupling   1-6    4.88         3.60          7.8         169
+d4      d1 with the 96 fF coupling kept                       1-6    4.63         3.65          7.8         not run
+e1      d1's pre-stage, pren coupled, one inverter fewer      1-6    4.08         2.50          7.5         not run
+e2      e1 with a 12 um driver PMOS                           1-30   6.21         3.17          7.4         145
+e3      d1's pre-stage, self-biased inverter into the driver  1-6    4.81         2.42          7.2         not run
+e4      e2 with larger inverters                              1-9    4.82         2.89          7.7         not run
+======  ====================================================  =====  ===========  ============  ==========  ==========
+
+A faster pre-stage alone (a1, a2) shortened the delay but left the spread,
+because the stages behind it still read slow edges. Larger coupling
+capacitors slowed the self-bias of x past the bench's 10 ns of settling.
+Removing one restoring inverter (e1, e2) took 24 ps off the delay and gave
+the lowest median. The e2 circuit was run on all 30 seeds: worst 6.21
+degrees, median 3.17, 13 of 30 samples within 3 degrees. It keeps the duty
+cycle at 49.4 % to 51.8 % over the corners and crossings, but it draws
+7.43 mW at tt against 5.1 mW and needs a new buffer layout, while its worst
+sample is no better than the circuit in use (6.14 degrees over the 30
+samples of signoff sim on the extracted layout). The circuit in use was kept.
+
+The case is open, and the quadrature row stays on the list of open items
+with its best figure. What remains is threshold offset read on edges of 30
+to 50 ps in every stage. A buffer that meets 3 degrees in the worst of 30
+samples needs a delay sigma near 0.6 ps, about a fifth of the present value,
+which calls for averaging (a pseudo-differential converter with its two
+chains cross-coupled) or a per-phase trim, the quadrature-trim loop that
+the plan names as the next step. Neither is built.
