@@ -41,12 +41,14 @@ def ends(vdd):
 # is below 0.06 degrees by 10 ns at every corner. A divider that cannot be set
 # (an extracted cell without the nets i_p and i_n) leaves its balanced state
 # about 1.5 ns later, so it gets 2 ns more. The stop time leaves room for the
-# window at 2 GHz, below the slowest end at any corner.
+# window at 2 GHz, below the slowest end at any corner. A 4 ps step moved the
+# extracted cell's matched error at tt by 0.002 degrees against 2 ps and took
+# 29 s of CPU against 47 s.
 SETTLE = 10e-9
 SETTLE_UNSET = 12e-9
 CYCLES = 4
 SLOWEST_HZ = 2.0e9
-TIME_STEP = 2e-12
+TIME_STEP = 4e-12
 THRESHOLD_SPREAD = 2e-3
 
 PROBES = {"clk_0": "v(clk_0)", "clk_90": "v(clk_90)", "clk_180": "v(clk_180)", "clk_270": "v(clk_270)",
