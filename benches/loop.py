@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from run_bench import ERRORS  # noqa: E402
 from selvedge import fit, rnm  # noqa: E402
-from selvedge.lock import lock_run, pair_edges  # noqa: E402
+from selvedge.lock import lock_run, netlist_source, pair_edges  # noqa: E402
 from selvedge.loop import (agreement_pct, compile_model, count_errors, cycle_charges, filter_charges,  # noqa: E402
                            mean_frequency, pfd_timing, settle_figures, sign_guard, start_phase, threshold_bracket,
                            vco_rises, worst, wrong_sign_cycles)
@@ -495,7 +495,8 @@ def main():
         _, model_error = worst(agreement)
 
     # ---- records ----------------------------------------------------------------
-    write_record(folder / "step_cycles.csv", "Transistor step, one row a counted reference cycle (schematic)",
+    source = netlist_source(context.netlist)
+    write_record(folder / "step_cycles.csv", f"Transistor step, one row a counted reference cycle ({source})",
                  ["cycle", "ref_edge_ns", "phase_error_ps", "pump_charge_fc", "filter_charge_fc", "model_error_ps"],
                  [[k, f"{ref_edges[k] * 1e9:.4f}", f"{errors[k] * 1e12:.2f}", f"{charges[k] * 1e15:.2f}",
                    f"{taken[k] * 1e15:.2f}",

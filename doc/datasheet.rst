@@ -18,10 +18,13 @@ more than about 0.5 ns. A SystemVerilog controller, clocked by the buffered
 reference, runs start-up, the band search and the lock detector.
 
 The coil is the specification's pi model of a 2 nH inductor of Q 11 with
-estimated values. No block is drawn yet. Every figure below names the run
-that made it. Unless a table says otherwise, the figures come from the
-sign-off run (``signoff run signoff/pll.toml``) on commit b787b71, whose
-working tree differed from it in documentation only. The corners are tt
+estimated values. The phase generator (divider, buffers and taps) is drawn,
+and every bench of the sign-off runs simulates its extracted netlist. The
+other blocks are simulated from their schematics. Every figure below names
+the run that made it. Unless a table says otherwise, the figures come from
+the sign-off runs (``make signoff``: signoff/phase_gen.toml, then
+signoff/pll.toml) on commit 4fe5351, after which only documentation
+changed. The corners are tt
 (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
 passives).
 
@@ -30,7 +33,7 @@ passives).
 
 The top level (circuits/pll.sp) has the ports below. The controller is not
 yet instantiated in it, so the signals between the two are ports of this
-level, and the controller's own ports are listed in section 5.
+level, and the controller's own ports are listed in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -110,44 +113,44 @@ another run.
      - 14.3 kOhm, 11.6 pF
    * - capacitance on vctrl at the operating level (running VCO, pump, filter)
      -
-     - 0.58 pF
+     - 0.57 pF
      - 0.59 pF
-     - 0.53 pF
+     - 0.54 pF
    * - vco
      - 40 um NMOS and 120 um PMOS pairs, two varactor slices, 4-bit bank, 2 pF on the tail
-     - 4.539 to 5.256 GHz
-     - 4.541 to 5.333 GHz
-     - 4.519 to 5.139 GHz
+     - 4.530 to 5.242 GHz
+     - 4.532 to 5.318 GHz
+     - 4.511 to 5.127 GHz
    * - vco band spacing, largest
      -
-     - 45.2 MHz
-     - 51.8 MHz
-     - 37.8 MHz
+     - 44.8 MHz
+     - 51.4 MHz
+     - 37.4 MHz
    * - vco KVCO at the settled points of the channels
      -
-     - 199 to 234 MHz/V
-     - 206 to 248 MHz/V
-     - 193 to 214 MHz/V
+     - 204 to 232 MHz/V
+     - 206 to 247 MHz/V
+     - 192 to 214 MHz/V
    * - vco tail current and power (``make vco-sweep``)
      - 46:1 mirror from vco_bias, 3.7 kOhm and 21.6 pF gate filter
      - 2.09 to 2.30 mA, 2.82 mW
      - 1.67 to 1.96 mA, 2.29 mW
      - 2.46 to 2.56 mA, 3.29 mW
-   * - cml_div2, highest input
+   * - cml_div2, highest input (extracted, with the buffers)
      - two AC-coupled CML latches, 800 Ohm loads
-     - 11.7 GHz
-     - 8.88 GHz
-     - 12.9 GHz
+     - 8.49 GHz
+     - 6.35 GHz
+     - 10.2 GHz
    * - tspc_div2, highest input of the first stage
      - nine-transistor TSPC toggle stage and two inverters
-     - 6.11 GHz
-     - 4.32 GHz
-     - 6.46 GHz
+     - 6.10 GHz
+     - 4.30 GHz
+     - 6.45 GHz
    * - dividers, VCO edge to div_out
      -
-     - 717 ps
-     - 989 ps
-     - 540 ps
+     - 754 ps
+     - 1054 ps
+     - 561 ps
    * - ref_buffer, delay
      - two inverters
      - 110 ps
@@ -163,11 +166,11 @@ another run.
      - 0.484, 0.525 ns
      - 0.498, 0.556 ns
      - 0.479, 0.504 ns
-   * - cml2cmos, duty cycle (benches/phases.sp, matched)
-     - CML pre-stage, AC coupling, self-biased inverter, two drivers
-     - 50.5 %
-     - about 62 %
-     - 50.9 %
+   * - cml2cmos, duty cycle (phases bench, extracted, matched)
+     - CML pre-stage, AC coupling from prep, self-biased inverter, two inverters, driver
+     - 50.1 to 50.5 %
+     - 48.3 to 50.8 %
+     - 49.7 to 49.9 %
 
 The bias_gen figures come from benches/op.sp on the schematic, as recorded
 in tests/test_operating_point.py. The varactor sees at most 1.22 V from gate to channel inside
@@ -176,9 +179,117 @@ to 1.30 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
 at the rail, outside the window, the blocks bench measures up to 1.50 V
 across a varactor. A step of vctrl reaches 97 to 98 % of its settled
 frequency change within 10 ns (note loop-model-agreement-ff). The cml2cmos
-duty cycle at ss misses the 47 to 53 % window (note cml2cmos-slow-corner).
+duty cycle comes from the sign-off run of signoff/phase_gen.toml (section 4).
 
-4 Loop
+4 Phase generator
+=================
+
+The phase generator (circuits/phase_gen.sp) is the drawn block. It contains
+the CML divide-by-two, the four CML-to-CMOS buffers, the inverter that taps
+clk_0 for the TSPC chain and three dummy taps. Each dummy drives a copy of
+the first TSPC stage's clock gates, so the four phases see one load. Each
+buffer amplifies one divider output pair in a CML pre-stage, couples prep
+through 96 fF into a self-biased inverter and restores full swing in two
+inverters and a driver sized for the serializer input (40 fF of gate and
+30 fF of wire).
+
+The layout is written by layout/phase_gen.py with klayout.db from the kit's
+PCells (``make layout``). The divider lies in the middle, with its master
+latch on the I side and the slave latch mirrored on the Q side. The buffers
+of clk_0 and clk_180 lie on the I side and those of clk_90 and clk_270 on
+the Q side, each pair mirrored about the horizontal axis. vss shields run
+beside the links between the latches and beside the buffers' bias line. The
+configuration signoff/phase_gen.toml judges the drawn cell alone with DRC,
+LVS and the matched quadrature error at every corner. The planted fault
+that leaves the dummies' gate loads unconnected is caught by LVS (55 nets in
+the layout against 52 in the schematic).
+
+.. image:: ../plots/phase_gen_layout.png
+
+The following table gives the cell's layout figures from the sign-off run of
+signoff/phase_gen.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 126.6 um by 31.8 um
+   * - area (phase_gen.area_um2)
+     - 4056 um2
+   * - wiring capacitance (phase_gen.wiring_fF)
+     - 279.6 fF
+   * - DRC (kit deck), LVS (Magic and netgen)
+     - no errors, match
+
+The phases bench (benches/phases.py) runs the phase generator behind the
+transistor VCO at both ends of its range, band 15 at vctrl 0.3 V and band 0
+at vdd - 0.3 V, with bias_gen, the serializer loads and the first TSPC
+stage. After 10 ns of settling it reads four clk_0 cycles. Duty cycle and
+edges are taken at the serializer input's switching threshold, found in the
+same run from a copy of its inverter with input and output tied. The
+quadrature error is the worst deviation from 90 degrees of the four steps
+between adjacent rising edges in any cycle. Mismatch samples use the kit's
+mismatch models with fixed seeds 1 to 30.
+
+The following table gives quadrature and duty cycle, each the worse of the
+two ends of the range. The schematic figures come from ``signoff sim
+signoff/pll.toml phases --schematic`` on the same commit, and the extracted
+ones from the sign-off runs of signoff/phase_gen.toml (matched) and
+signoff/pll.toml (30 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Quadrature error, schematic (deg)
+     - Quadrature error, extracted (deg)
+     - Duty cycle, schematic (%)
+     - Duty cycle, extracted (%)
+   * - tt, matched
+     - 0.08
+     - 0.06
+     - 50.2 to 50.4
+     - 50.1 to 50.5
+   * - ss, matched
+     - 0.05
+     - 0.18
+     - 51.6 to 51.8
+     - 48.3 to 50.8
+   * - ff, matched
+     - 0.09
+     - 0.08
+     - 49.9 to 50.2
+     - 49.7 to 49.9
+   * - tt, 30 samples
+     - 1.81 to 8.35
+     - 1.30 to 6.18
+     - 48.8 to 52.4
+     - 48.7 to 51.8
+   * - limit
+     - 3 (0.5 matched, extracted)
+     -
+     - 47 to 53
+     -
+
+With matched devices the extracted cell's error is at most 0.18 degree,
+within the 0.5 degree that the plan leaves to wiring. The duty cycle holds at every
+corner and over the samples. The quadrature error over the samples misses
+the 3 degree row. Each buffer's delay spreads by about 2.8 degrees sigma,
+mostly from threshold offsets read on slow partial-swing edges, against the
+plan's 1.0 degree share. The divider alone gives 0.05 to 1.50 degrees over
+ten samples against its 1.0 degree share. Ten buffer variants were run on
+mismatch samples without meeting the row (note cml2cmos-mismatch). The two
+netlists give different samples for the same seed, so the two columns are
+not comparable sample by sample.
+
+The phase generator draws 5.6 mW at tt at the top of the range, from the
+phases bench's own supply (5.1 mW at the bottom), against the plan's 8.5 mW
+for the divider, buffers and serializer loads. It draws 4.4 mW at ss and
+6.4 mW at ff. The whole IP draws 9.08 mW at tt in the lock bench (section 9).
+
+5 Loop
 ======
 
 The loop is designed for a crossover near 4 MHz with the values below, from
@@ -197,24 +308,26 @@ those of the linear model at the settled point of each of 126 channels.
    * - R, C1
      - 16 kOhm, 12.9 pF
    * - total capacitance on vctrl (drawn C2, varactors, pump, switch)
-     - 0.58 pF, against a budget of 0.54 pF
+     - 0.57 pF, against a budget of 0.54 pF
    * - control window
      - 0.3 V to vdd - 0.3 V
    * - bandwidth, phase margin at tt
-     - 3.83 to 4.45 MHz, 59.8 deg or more
+     - 3.91 to 4.42 MHz, 59.8 deg or more
 
-At ss the bandwidth is 4.22 to 5.04 MHz with at least 56.8 deg of margin,
-and at ff 3.43 to 3.80 MHz with 60.3 deg. The reference spur is judged at ss
-only, where it is -103.7 dBc. The blocks bench estimates it from the vctrl
+At ss the bandwidth is 4.22 to 5.01 MHz with at least 56.8 deg of margin,
+and at ff 3.43 to 3.79 MHz with 60.3 deg. The reference spur is judged at ss
+only, where it is -84.6 dBc. The blocks bench estimates it from the vctrl
 ripple at the reference frequency, interpolated to the skew at which the
 pump leaves no charge a cycle between two runs of the pump and filter with
 the reference and div skewed, and from the narrow-band FM sideband
-20 log10(KVCO A / (2 fref)). At tt the same estimate gives -74.6 dBc and at
-ff -106.6 dBc. The tt figure is much larger because the ripple of its two
-runs is far from opposite in phase, which leaves 252 uV at the interpolated
-skew against 7 to 9 uV at ss and ff. The cause has not been found.
+20 log10(KVCO A / (2 fref)). At tt the same estimate gives -79.7 dBc and at
+ff -75.4 dBc, from 141 uV (tt), 80 uV (ss) and 252 uV (ff) of ripple at the
+interpolated skew. The earlier run on the schematic phase generator gave
+252 uV at tt against 7 to 9 uV at ss and ff. The estimate is sensitive to
+the phase of the ripple between its two runs, and that spread has not been
+explained.
 
-5 Controller
+6 Controller
 ============
 
 The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
@@ -252,7 +365,7 @@ macro's top level (section 2).
      - output
      - status, also in the STATUS register
 
-5.1 Sequence
+6.1 Sequence
 ------------
 
 The states below are read from the STATE register.
@@ -322,7 +435,7 @@ output was unknown after reset. Yosys synthesises the controller to 1099
 cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
 of 3.31 to 5.55 counts that the fitted bands allow.
 
-5.2 Registers
+6.2 Registers
 -------------
 
 The register port is synchronous to clk_ref. A write takes effect at the
@@ -387,7 +500,7 @@ open).
    * - output held after clk_ref rising
      - 0 ns
 
-6 Models
+7 Models
 ========
 
 Three models stand beside the transistors. Each takes its parameters from
@@ -397,7 +510,7 @@ committed with its generator). The blocks bench writes its own copy at each
 corner of the sign-off run, so the rows are judged on the circuits of the
 run and not on the committed files.
 
-6.1 Fitted parameters
+7.1 Fitted parameters
 ---------------------
 
 The table gives the fitted values at each corner, from ``make fits`` on the
@@ -443,20 +556,20 @@ schematic.
      - 137 ps
      - 90 ps
    * - CML highest input, TSPC first stage highest input
-     - 11.7 GHz, 6.11 GHz
-     - 8.88 GHz, 4.32 GHz
-     - 12.9 GHz, 6.46 GHz
+     - 8.49 GHz, 6.10 GHz
+     - 6.35 GHz, 4.30 GHz
+     - 10.2 GHz, 6.45 GHz
    * - divider delay, VCO edge to div_out
-     - 717 ps
-     - 989 ps
-     - 540 ps
+     - 754 ps
+     - 1054 ps
+     - 561 ps
 
 The pump's current against vctrl is a table in 0.05 V steps from 0 V to
 vdd. The VCO of each band is a cubic fitted through its frequency at 0 V,
 0.3 V, vdd/2, vdd - 0.3 V and vdd, because the pump can drive vctrl to
 either rail during acquisition.
 
-6.2 Real-number models
+7.2 Real-number models
 ----------------------
 
 The SystemVerilog models (models/systemverilog/) carry the analog blocks
@@ -497,7 +610,7 @@ fitted range. Their equations are given below, with x = vctrl - v0.
    * - pll_analog_rn
      - the blocks connected as in circuits/pll.sp
 
-6.3 Verilog-A VCO and divider
+7.3 Verilog-A VCO and divider
 -----------------------------
 
 models/veriloga/vco_divider.va, compiled by OpenVAF, is the phase-domain VCO
@@ -507,7 +620,7 @@ span, loads vctrl with the varactor's fitted capacitance, and drives div_out
 with 50 ps edges through 1.2 kOhm, about the last TSPC stage's inverter. The
 PFD, window detector, pump and filter of those runs are transistors.
 
-6.4 Linear loop model
+7.4 Linear loop model
 ---------------------
 
 selvedge/loop_model.py gives the open-loop gain
@@ -524,7 +637,7 @@ evaluates it at the settled point of each of 126 channels over the
 reference range (147.5 to 153.75 MHz in 50 kHz steps), with the KVCO of the fitted
 curve there and the measured capacitance on vctrl.
 
-7 Lock at the corners
+8 Lock at the corners
 =====================
 
 Two benches run the whole loop at every corner. Each first finds its own
@@ -551,14 +664,14 @@ cycle before the first counted edge. The table gives its figures.
      - ff
    * - band, preset vctrl
      -
-     - 9, 0.605 V
-     - 10, 0.652 V
-     - 8, 0.722 V
+     - 9, 0.651 V
+     - 10, 0.698 V
+     - 7, 0.636 V
    * - phase error at the first counted reference edge
      - at least 0.6 ns
-     - 0.730 ns
-     - 0.747 ns
-     - 0.711 ns
+     - 0.725 ns
+     - 0.745 ns
+     - 0.724 ns
    * - window-detector flags in the last 16 of 40 cycles
      - 0
      - 0
@@ -566,14 +679,14 @@ cycle before the first counted edge. The table gives its figures.
      - 0
    * - mean absolute phase error over the last 4 of 40 cycles
      - at most 100 ps
-     - 47.7 ps
-     - 7.8 ps
-     - 68.9 ps
+     - 39.0 ps
+     - 13.1 ps
+     - 80.7 ps
    * - supply power of the whole IP in lock
      - at most 36 mW at tt
-     - 8.85 mW
-     - 7.11 mW
-     - 10.33 mW
+     - 9.08 mW
+     - 7.43 mW
+     - 10.58 mW
 
 The loop bench (benches/loop.py) runs the settling run with the Verilog-A
 VCO and dividers fitted at the corner, around the transistor PFD, window
@@ -598,9 +711,9 @@ model_agreement figure.
      - ff
    * - settling run: error at the first counted edge
      - at least 0.6 ns
-     - 0.720 ns
-     - 0.676 ns
-     - 0.758 ns
+     - 0.710 ns
+     - 0.671 ns
+     - 0.777 ns
    * - settling run: flags in the last 64 cycles
      - 0
      - 0
@@ -608,9 +721,9 @@ model_agreement figure.
      - 0
    * - settling run: mean error over the last 16 cycles
      - at most 100 ps
-     - 5.97 ps
-     - 5.36 ps
-     - 8.75 ps
+     - 5.69 ps
+     - 2.73 ps
+     - 8.93 ps
    * - transistor cycles without exactly 32 VCO periods
      - 0
      - 0
@@ -618,33 +731,34 @@ model_agreement figure.
      - 0
    * - cycles corrected with the wrong sign (judged lagging, leading)
      - 0
-     - 0 (5, 11)
-     - 0 (5, 8)
+     - 0 (5, 10)
+     - 0 (7, 7)
      - 0 (5, 13)
    * - model against transistors, against Verilog-A
      - at most 20 % of step
-     - 9.20 %, 0.25 %
-     - 11.14 %, 2.02 %
-     - 15.28 %, 1.98 %
+     - 9.17 %, 0.44 %
+     - 13.46 %, 1.61 %
+     - 19.21 %, 1.24 %
 
-8 Power
+9 Power
 =======
 
 The lock bench measures the supply power of the whole IP in lock, averaged
 over the last 16 of its 40 cycles, with the buffers driving the serializer's
 inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
 run from their own supply, so their own switching is not counted, while the
-buffers' charging of them is. The figure is 8.85 mW at tt against 36 mW,
-7.11 mW at ss and 10.33 mW at ff.
+buffers' charging of them is. The figure is 9.08 mW at tt against 36 mW,
+7.43 mW at ss and 10.58 mW at ff. The phase generator's own share at tt is
+5.1 to 5.6 mW over the tuning range (section 4).
 
-9 Run time
-==========
+10 Run time
+===========
 
-The sign-off run executes its benches side by side, one ngspice thread each,
-and then the planted faults, each of which reruns the bench of its row at
-every corner. The table gives the wall time of each in the sign-off run named
-in section 1, with all eight cores of that machine busy. Each runs single
-threaded, so its CPU time is close to its wall time.
+The sign-off runs execute their benches side by side, one ngspice thread
+each, and then the planted faults, each of which reruns the bench of its row
+at every corner. The table gives the wall time of each in the sign-off runs
+named in section 1 (CI on a clean clone, 8 cores, all busy). Each runs
+single threaded, so its CPU time is close to its wall time.
 
 .. list-table::
    :header-rows: 1
@@ -655,60 +769,80 @@ threaded, so its CPU time is close to its wall time.
      - ff (s)
      - Sum (s)
    * - lock
-     - 1169
-     - 1056
-     - 1235
-     - 3460
+     - 1404
+     - 1293
+     - 1413
+     - 4110
    * - loop
-     - 918
-     - 880
-     - 939
-     - 2737
+     - 1127
+     - 1059
+     - 1102
+     - 3288
    * - blocks
-     - 444
-     - 453
-     - 399
-     - 1296
+     - 903
+     - 834
+     - 886
+     - 2623
+   * - phases, matched
+     - 41
+     - 38
+     - 39
+     - 118
+   * - phases, 30 samples at tt (29 to 50 s each)
+     - 1237
+     -
+     -
+     - 1237
    * - logic (no corner)
-     - 39
+     - 35
      -
      -
-     - 39
+     - 35
    * - fault circuit_row_filter_resistor (blocks)
-     - 430
-     - 422
-     - 371
-     - 1223
+     - 790
+     - 726
+     - 758
+     - 2274
    * - fault logic_whole_count_high (logic)
-     - 36
+     - 32
      -
      -
-     - 36
+     - 32
+   * - signoff/phase_gen.toml: phases, DRC, LVS, extraction, fault (LVS)
+     - 34
+     - 29
+     - 32
+     - 108
 
-The benches and faults add up to 8791 s, about 147 CPU minutes, and the unit
-tests took 2.4 minutes more. The whole sign-off run took 29.7 minutes of wall
-time on eight cores and 144.7 minutes of user CPU time. On two cores the
-three corners of a bench take two rounds, so the ten bench runs need at
-least half their 7532 s, about 63 minutes, and the faults about 10 minutes
-more; with the unit tests and the set-up a CI run would take about 78
-minutes against its 120-minute limit. This is an estimate; the project has
-not been run on two cores. It leaves about 40 minutes of two-core wall time,
-and about 50 of the 200 CPU minutes, for the noise, phases, layout and flow
-benches still to come. The longest single bench, the lock bench at ff, sets
-the least wall time on any number of cores. Each bench's ``minutes`` in
-signoff/pll.toml is at least 1.4 times its longest time here.
+The benches and faults add up to 13825 s, about 230 CPU minutes, against the
+budget of about 200, and the unit tests took 1.7 minutes more. The whole CI
+run took 48.2 minutes of wall time on eight cores against the 30 minutes
+aimed at. The extracted phase generator is in every transistor run, and the
+VCO testbench now carries it with the serializer loads, so the blocks bench
+spends 487 s at tt in VCO runs, against 283 s in ``make blocks`` at tt on
+the schematic cell with the machine lightly loaded. On two cores the sum halved gives
+about 115 minutes, and with the unit tests and the set-up a CI run would
+take 118 minutes or more against its 120-minute limit. This is an estimate,
+and the project has not been run on two cores. The run-time budget is
+therefore missed and stays open (signoff/pending), with the VCO testbench's
+load and the blocks bench's fault as the first places to cut. The longest
+single bench, the lock bench at ff, sets the least wall time on any number
+of cores. Each bench's ``minutes`` in signoff/pll.toml is at least 1.4 times
+its longest time here.
 
-10 Verification status
+11 Verification status
 ======================
 
 The rows of the specification met at every corner in the sign-off run are
-those of the table in the README. Still open are jitter (the noise bench and
-budget are not built), quadrature and its stretch row and the four duty rows
-(the phases bench and the drawn divider and buffers are not built), and the
-controller's flow rows logic_routed, logic_setup and logic_hold (the flow
-script is not built). Two planted faults run with every sign-off:
-a filter resistor at half its length, which the bandwidth_low row catches at
-every corner, and a controller that accepts a whole-cycle count of 258 in
-LOCKED, which the logic bench catches. signoff/pending lists every open row,
-part and fault with its reason, and the budgets of the plan that the
-schematic still misses.
+those of the table in the README. The quadrature row is missed on the
+extracted phase generator after ten recorded buffer variants, and stays on
+the open list with its best figure (section 4). Still open besides are
+jitter (the noise bench and budget are not built) and the controller's flow
+rows logic_routed, logic_setup and logic_hold (the flow script is not
+built). signoff/phase_gen.toml ends SIGNOFF PASS. Three planted faults run
+with every sign-off: a filter resistor at half its length, which the
+bandwidth_low row catches at every corner, a controller that accepts a
+whole-cycle count of 258 in LOCKED, which the logic bench catches, and
+dummy taps whose gate loads are left unconnected in the layout, which LVS
+catches. signoff/pending lists every open row, part and fault with its
+reason, and the budgets of the plan that the design still misses.

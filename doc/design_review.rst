@@ -158,9 +158,12 @@ kept as a rule for the part it concerns and as an open item.
        configuration of kind analog with DRC and LVS. The phases bench and the
        transistor loop run on the extracted netlist, and the quadrature row
        stays open until then.
-     - Configuration of kind analog for the divider and buffers, and the
-       phases bench on its extracted netlist.
-     - no
+     - signoff/phase_gen.toml (DRC, LVS and row quadrature_matched at every
+       corner on the extracted cell, planted open gate load caught by LVS),
+       and the phases, lock, loop and blocks benches of signoff/pll.toml on
+       the extracted phase generator. Row quadrature is judged there and is
+       missed (finding 19).
+     - yes
    * - 11
      - model_agreement could compare the transistors with the Python model
        while the SystemVerilog loop that decides lock time, loss of lock and
@@ -411,3 +414,64 @@ has its note in doc/failures/.
      - VCO bench's vctrl step (vstep), row model_agreement at ff (note
        loop-model-agreement-ff).
      - yes
+
+6 Findings of the drawn phase generator
+=======================================
+
+Drawing the divider, buffers and taps as one cell and measuring them behind
+the transistor VCO showed the cases below. Each has its note in
+doc/failures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - 18
+     - The buffer's duty cycle was about 60 % at ss. The self-biased inverter
+       passed a 0.47 V swing at 51 %, and the stage after it, fed that partial
+       swing, pulled down fully but up only to 0.86 V.
+     - high
+     - Coupling from prep and four inversions, the first of them sized to
+       bring the swing to full before the driver. Every phase holds 49.8 to
+       51.6 % at the three corners and four crossings, from 4.5 to 5.4 GHz.
+     - Rows duty_corners_low and duty_corners_high (phases bench, every
+       corner); buffer bench at the crossings (note cml2cmos-slow-corner).
+     - yes
+   * - 19
+     - With the kit's mismatch models each buffer's delay spreads by 2.8 deg
+       sigma, mostly threshold offsets read on slow partial-swing edges, so
+       the worst of 30 samples reaches about 6 deg against 3 deg. The plan's
+       1.0 deg share for the buffers assumed the AC coupling removes their
+       offset, which it does only for the pre-stage's DC offset.
+     - high
+     - Not fixed. Ten buffer variants were run (best worst-of-30 6.21 deg). A
+       cross-coupled pseudo-differential converter or a per-phase trim is
+       needed; the row stays open with its best figure.
+     - Row quadrature (phases bench, 30 samples, extracted cell); note
+       cml2cmos-mismatch.
+     - yes
+   * - 20
+     - The drawn links between the divider's latches coupled I to Q outputs,
+       0.23 deg of matched quadrature error in the divider alone.
+     - medium
+     - vss shields around each riser and trimmed stubs on the I links: 0.04
+       deg.
+     - Row quadrature_matched (signoff/phase_gen.toml); note
+       cml_div2-link-balance.
+     - yes
+   * - 21
+     - The buffers' shared bias line ran beside one complement-output trunk
+       and picked up 0.55 fF more from in than from ip, 0.93 deg of matched
+       quadrature error at tt in the first complete layout.
+     - medium
+     - The line runs behind a vss shield with a matching guard on the other
+       trunk, and on Metal2 under the divider.
+     - Row quadrature_matched at every corner; note phase_gen-bias-coupling.
+     - yes
+

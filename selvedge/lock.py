@@ -2,6 +2,7 @@
 # lock.py  Figures of the whole-loop lock transient
 # ----------------------------------------------------------------------------
 import dataclasses
+import re
 from pathlib import Path
 
 import numpy as np
@@ -136,3 +137,14 @@ def deck(header, netlist, params, waves, probes):
     control = [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(probes), ".endc"]
     return "\n".join([title, f".include {header}", f".include {netlist}", *body,
                       *(f".param {name}={value}" for name, value in params.items()), *control, ".end", ""])
+
+
+def netlist_source(netlist):
+    """What the cells of a netlist were simulated from: the schematic, or it with the named cells extracted.
+
+    signoff's extracted netlists set pre_layout=0 on the kit's devices, and the schematics never do.
+    """
+    from .phases import read_netlist
+    extracted = sorted(cell for cell, block in read_netlist(netlist).items()
+                       if re.search(r"\bpre_layout\s*=\s*0\b", block, re.I))
+    return f"schematic, {', '.join(extracted)} extracted" if extracted else "schematic"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from selvedge.lock import lock_run
+from selvedge.lock import lock_run, netlist_source
 from selvedge.waves import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -397,3 +397,12 @@ def test_wrdata_garbled_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["v(b)"])
+
+
+def test_netlist_source_names_extracted_cells(tmp_path):
+    (tmp_path / "drawn.spice").write_text(".subckt cell_a a b\nX0 a b b b sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".include drawn.spice\n.subckt cell_b a b\nXM1 a b b b sg13_lv_nmos w=1u l=0.13u\n"
+                                          ".ends cell_b\n")
+    assert netlist_source(tmp_path / "cells.spice") == "schematic, cell_a extracted"
+    (tmp_path / "drawn.spice").write_text("* nothing drawn\n")
+    assert netlist_source(tmp_path / "cells.spice") == "schematic"
