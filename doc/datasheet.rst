@@ -23,8 +23,9 @@ and every bench of the sign-off runs simulates its extracted netlist. The
 other blocks are simulated from their schematics. Every figure below names
 the run that made it. Unless a table says otherwise, the figures come from
 the sign-off runs (``make signoff``: signoff/phase_gen.toml, then
-signoff/pll.toml) on commit 4fe5351, after which only documentation
-changed. The corners are tt
+signoff/pll.toml) in CI on a clean clone of commit 4fe5351. The next
+commit, 437b344, changed record labels, the lock bench's time-out and the
+documents, and CI on it gave every row the same figure. The corners are tt
 (1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
 passives).
 

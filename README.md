@@ -26,8 +26,10 @@ searches the band and watches lock.
 ## Results
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
-signoff/phase_gen.toml and signoff/pll.toml) on commit 4fe5351, after which
-only documentation changed. The phase generator (divider, buffers, tap and
+signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
+commit 4fe5351. The next commit, 437b344, changed record labels, the lock
+bench's time-out and the documents, and CI on it gave every row the same
+figure. The phase generator (divider, buffers, tap and
 dummies) is drawn, and every bench simulates its extracted netlist (C only);
 the other blocks are simulated from their schematics. The source column says
 what each figure was computed on: the schematic (transistors in ngspice),
@@ -89,7 +91,7 @@ sign-off runs, each with its reason.
 
 ![Phase generator layout](plots/phase_gen_layout.png)
 
-The lock transient is the tt record of the sign-off run above, drawn by
+The lock transient is the tt record of the CI run on commit 437b344, drawn by
 scripts/plot_lock.py, which prints the run's folder and commit under the
 plot. The tuning curves come from `make vco-sweep` at tt, ss and ff on the
 schematic of an earlier commit (the VCO testbench then loaded the VCO with
