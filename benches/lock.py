@@ -8,7 +8,6 @@ import argparse
 import csv
 import hashlib
 import os
-import re
 import subprocess
 import sys
 import time
@@ -18,9 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from run_bench import ERRORS  # noqa: E402
 from selvedge.lock import deck, lock_run, netlist_source  # noqa: E402
 from selvedge.operating_point import find_operating_point  # noqa: E402
+from selvedge.spice import netlist_cells, simulate, snapshot  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CYCLES = 40
@@ -39,19 +38,6 @@ PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": 
 # ----------------------------------------------------------------------------
 # Set-up and runner
 # ----------------------------------------------------------------------------
-def snapshot(folder, names):
-    """Copy project files into the run folder at the same relative paths.
-
-    Other work can change a circuit while a run lasts, and ngspice reads its includes again for each
-    deck. A run therefore reads its own copies, which ngspice finds before the project's own because
-    it resolves an include from the run folder first.
-    """
-    for name in names:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_bytes((ROOT / name).read_bytes())
-    return [folder / name for name in names]
-
-
 def own_setup(folder, corner, behavioural=()):
     """Header and netlist for a run outside signoff. Cells named in behavioural take their bring-up models."""
     import run_bench
@@ -64,20 +50,6 @@ def own_setup(folder, corner, behavioural=()):
     snapshot(folder, PARTS)
     netlist.write_text("".join(f".include {copy}\n" for copy in snapshot(folder, extra + names)))
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
-    folder = Path(folder)
-    for old in folder.glob(f"{name}.*"):
-        old.unlink()
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    trouble = ERRORS.search((folder / f"{name}.log").read_text(errors="replace"))
-    if done.returncode or trouble:
-        found = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
-        raise MeasurementError(f"ngspice failed in {name}: {found}")
 
 
 # ----------------------------------------------------------------------------
@@ -114,18 +86,7 @@ def cell_sources(netlist):
     The hash is that of the cell's own .subckt block, because a signoff netlist holds every cell in
     one file.
     """
-    pending, seen, found = [Path(netlist)], set(), {}
-    while pending:
-        path = pending.pop(0).resolve()
-        if path in seen:
-            continue
-        seen.add(path)
-        text = path.read_text(errors="replace")
-        for match in re.finditer(r"^[ \t]*\.subckt\s+(\S+).*?^[ \t]*\.ends\b.*?$", text, re.M | re.I | re.S):
-            found.setdefault(match.group(1).lower(), (path, match.group(0)))
-        for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
-            target = Path(match.group(1).strip("'\""))
-            pending.append(target if target.is_absolute() else path.parent / target)
+    found = netlist_cells(netlist)
     absent = [cell for cell in LEAF_CELLS if cell not in found]
     if absent:
         raise MeasurementError(f"{netlist}: no subcircuit {', '.join(absent)}")

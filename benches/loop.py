@@ -21,13 +21,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from run_bench import ERRORS  # noqa: E402
 from selvedge import fit, rnm  # noqa: E402
 from selvedge.lock import lock_run, netlist_source, pair_edges  # noqa: E402
 from selvedge.loop import (agreement_pct, compile_model, count_errors, cycle_charges, filter_charges,  # noqa: E402
                            mean_frequency, pfd_timing, settle_figures, sign_guard, start_phase, threshold_bracket,
                            vco_rises, worst, wrong_sign_cycles)
 from selvedge.operating_point import find_operating_point  # noqa: E402
+from selvedge.spice import simulate  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata, value_at  # noqa: E402
 
 FREF = 150e6
@@ -87,20 +87,6 @@ def own_setup(folder, corner):
     netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in LEAF_CELLS))
     os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
-    folder = Path(folder)
-    for old in folder.glob(f"{name}.*"):
-        old.unlink()
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    trouble = ERRORS.search((folder / f"{name}.log").read_text(errors="replace"))
-    if done.returncode or trouble:
-        found = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
-        raise MeasurementError(f"ngspice failed in {name}: {found}")
 
 
 def deck(context, source, params, waves, probes, cards=()):

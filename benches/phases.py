@@ -8,7 +8,6 @@ import argparse
 import csv
 import os
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -19,9 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from run_bench import ERRORS  # noqa: E402
-from selvedge.phases import (BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, read_netlist,  # noqa: E402
-                             settled_level)
+from selvedge.phases import BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, settled_level  # noqa: E402
+from selvedge.spice import read_netlist, simulate, snapshot  # noqa: E402
 from selvedge.waves import MeasurementError, mean_over, read_wrdata  # noqa: E402
 
 TEMPLATE = ROOT / "benches/phases/phases.sp"
@@ -63,14 +61,6 @@ def cpu_seconds():
 # ----------------------------------------------------------------------------
 # Set-up and runner
 # ----------------------------------------------------------------------------
-def snapshot(folder, names):
-    """Copies of project files in the run folder, so that a circuit edited during the run is read once."""
-    for name in names:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_bytes((ROOT / name).read_bytes())
-    return [folder / name for name in names]
-
-
 def own_setup(folder, corner):
     """Header and netlist for a run outside signoff, from scripts/run_bench.py."""
     import run_bench
@@ -82,24 +72,6 @@ def own_setup(folder, corner):
     copies = snapshot(folder, [f"circuits/{cell}.sp" for cell in BENCH_CELLS])
     netlist.write_text("".join(f".include {copy}\n" for copy in copies))
     return header, netlist, float(run_bench.corners()[corner]["vdd"])
-
-
-def simulate(folder, name, text):
-    """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
-    for old in folder.glob(f"{name}.*"):
-        old.unlink()
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    trouble = ERRORS.search(text)
-    if done.returncode or trouble:
-        found = f"exit code {done.returncode}"
-        if trouble:
-            start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
-            found = text[start:end if end >= 0 else None].strip()[:160]
-        raise MeasurementError(f"ngspice failed in {folder / name}.log: {found}")
 
 
 # ----------------------------------------------------------------------------

@@ -6,17 +6,18 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from selvedge.spice import ERRORS  # noqa: E402
+
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech/ngspice/models"
-ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
-                    r"Unable to open|no such command|Too (few|many) parameters", re.M)
 
 
 # ----------------------------------------------------------------------------

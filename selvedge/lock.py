@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import read_netlist
 from .waves import MeasurementError, crossings, mean_over, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,7 +145,6 @@ def netlist_source(netlist):
 
     signoff's extracted netlists set pre_layout=0 on the kit's devices, and the schematics never do.
     """
-    from .phases import read_netlist
     extracted = sorted(cell for cell, block in read_netlist(netlist).items()
                        if re.search(r"\bpre_layout\s*=\s*0\b", block, re.I))
     return f"schematic, {', '.join(extracted)} extracted" if extracted else "schematic"

@@ -139,9 +139,9 @@ def vco_deck(header, netlist, band, waves):
         word = line.strip().lower()
         if word.startswith(".control"):
             skipping = True
-        if (not skipping and word.startswith(".include") and (ROOT / "benches" / word.split()[1]).exists()
-                and not (ROOT / "circuits" / word.split()[1]).exists()):
-            body.append(f".include {ROOT / 'benches' / word.split()[1]}")
+        included = word.split()[1] if word.startswith(".include") else None
+        if not skipping and included and (ROOT / "benches" / included).exists() and not (ROOT / "circuits" / included).exists():
+            body.append(f".include {ROOT / 'benches' / included}")
         elif not skipping and not word.startswith((".include", ".end")):
             body.append(line)
         if word.startswith(".endc"):

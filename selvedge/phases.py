@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .spice import read_netlist
 from .waves import MeasurementError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,27 +142,6 @@ def settled_level(time, value, start, stop, spread, name):
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)", re.M | re.I)
-SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+).*?^[ \t]*\.ends\b", re.M | re.I | re.S)
-
-
-def read_netlist(path):
-    """{cell: .subckt text} of a file and of what it includes; a relative include is looked for beside its file."""
-    pending, seen, cells = [Path(path)], set(), {}
-    while pending:
-        file = pending.pop(0).resolve()
-        if file in seen or not file.exists():
-            continue
-        seen.add(file)
-        text = file.read_text(errors="replace")
-        for match in SUBCKT.finditer(text):
-            cells.setdefault(match.group(1).lower(), match.group(0))
-        for match in INCLUDE.finditer(text):
-            name = Path(match.group(1).strip("'\""))
-            pending.append(name if name.is_absolute() else file.parent / name)
-    return cells
-
-
 def has_nodes(block, names):
     """Whether every one of names appears on an element line of a .subckt block, continuations joined."""
     text = re.sub(r"\n[ \t]*\+", " ", block)
