@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * pll.sp  Top level: blocks wired with estimated wire loads
 * ----------------------------------------------------------------------------
-* The controller is not part of this level yet, so its signals (clk_ref,
-* div_out, flag, band0..band3, en, pump_en, hold) are ports.
+* The controller joins this level in the macro's top, rtl/selvedge_clock.sv,
+* so its signals (clk_ref, div_out, flag, band0..band3, en, pump_en, hold)
+* are ports here.
 
 .subckt pll vdd vss ref_in ibias clk_0 clk_90 clk_180 clk_270
 + clk_ref div_out flag band0 band1 band2 band3 en pump_en hold
