@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic flow fits vco-sweep vco-crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -49,6 +49,9 @@ phases: setup
 
 logic: setup
 	$(PYTHON) benches/logic.py --out build/logic
+
+flow: setup
+	$(PYTHON) benches/flow.py --out build/flow
 
 # Writes the committed parameter sets that the logic bench uses.
 fits: setup
