@@ -32,9 +32,9 @@ passives).
 2 Ports
 =======
 
-The top level (circuits/pll.sp) has the ports below. The controller is not
-yet instantiated in it, so the signals between the two are ports of this
-level, and the controller's own ports are listed in section 6.
+The macro's top level is rtl/selvedge_clock.sv. It places the analog core
+(circuits/pll.sp, a black box in rtl/pll.sv) beside the controller, so the
+chip sees the ports below. Logic ports are 1.2 V CMOS.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +54,29 @@ level, and the controller's own ports are listed in section 6.
    * - clk_0, clk_90, clk_180, clk_270
      - output
      - 2.4 GHz phases to the serializer
+   * - rst_n
+     - input
+     - controller reset, active low, asserted at once and released on clk_ref
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - input
+     - register port, synchronous to clk_ref (section 8.2)
+   * - reg_rdata[7:0]
+     - output
+     - register read data
+   * - locked, lock_lost, cal_fail
+     - output
+     - status, also in the STATUS register
+
+The analog core's own level has the ports below besides the supplies,
+ref_in, ibias and the four phases. They connect the core to the controller
+inside the macro, and the transistor benches drive them directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
    * - clk_ref
      - output
      - buffered reference, the controller's clock
@@ -335,8 +358,9 @@ The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
 by clk_ref. It starts the macro, chooses the band, closes the loop and
 watches lock. Its reset is asserted at once and released on clk_ref.
 
-The controller's ports are given below. They are not yet ports of the
-macro's top level (section 2).
+The controller's ports are given below. The register port and the status
+outputs are ports of the macro (section 2), and the others connect to the
+analog core inside it.
 
 .. list-table::
    :header-rows: 1
@@ -482,10 +506,8 @@ one cycle after the address.
      - read
      - 0
 
-The register port is to be timed against the clk_ref port with the values
-below, which the flow will take as its I/O constraints. The flow run is not
-built yet, so they are not yet timed (rows logic_setup and logic_hold are
-open).
+The register port is timed against the clk_ref port with the values below,
+which the flow takes as its I/O constraints (section 6.3).
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +522,62 @@ open).
      - 2.5 ns at most
    * - output held after clk_ref rising
      - 0 ns
+
+6.3 Implementation
+------------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow
+(benches/flow.py with flow/config.mk and flow/constraint.sdc, ``make flow``).
+Yosys reads the SystemVerilog through slang. The flow repairs the slow and
+the fast corner together, and the bench then extracts the routed layout
+with OpenRCX and times it one corner at a time with OpenSTA, slow Liberty
+(1.08 V, 125 C) and fast Liberty (1.32 V, -40 C), with a 5 % derate (0.95
+early, 1.05 late) on cells and nets. One nominal RCX rule set serves both
+corners.
+
+clk_ref is constrained at 6.504 ns, the period at 153.75 MHz. div_out is a
+clock of its own at 6.0 ns, because during the search it follows the band
+under trial, up to 5.318 GHz at ss, or 166 MHz after the divider. The two
+clocks are asynchronous. Each crossing ends on a synchroniser's first stage,
+on the count bus that the handshake holds steady, or on the div_out flops'
+reset, and is bounded by a 6.0 ns maximum delay. Inputs are driven by
+sg13g2_buf_4 and outputs carry 10 fF. The analog core's outputs into the
+controller (flag) and the controller's outputs to it (en, pump_en, hold and
+band) get half a period and the status outputs' budget, because the core's
+own clock-to-output delays are not characterised. rst_n is timed for
+recovery.
+
+The following table gives the flow's figures from ``signoff sim
+signoff/pll.toml flow`` on the branch that added it, repeated with ``make
+flow`` on the commit that merged it, with the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - detailed route violations (row logic_routed)
+     - 0
+   * - worst setup slack, slow and fast (row logic_setup)
+     - 0.394 ns and 1.412 ns
+   * - worst hold slack, slow and fast (row logic_hold)
+     - 0.133 ns and 0.065 ns
+   * - register port setup and hold slack, worst corner
+     - 0.806 ns and 0.133 ns
+   * - register and status output slack, valid and held, worst corner
+     - 1.231 ns and 0.327 ns
+   * - core and die area
+     - 41062 um2 and 57831 um2
+   * - cells (flip-flops), cell area
+     - 1379 (176), 21207 um2
+
+The worst setup path runs at the slow corner from window.valid to
+count_sum[9] of the window block, in clk_ref, arriving at 6.253 ns against
+6.646 ns. The worst hold path is at the fast corner between the two stages
+of the synchroniser of the falling-edge counter's window, in div_out. The
+flow's own estimate after global routing ended 0.013 ns short of setup, and
+the extracted layout gives the 0.394 ns above, so the difference comes from
+the global-route RC estimate.
 
 7 Models
 ========
