@@ -47,6 +47,7 @@ AFTER_GAP_S = 1.5e-9
 BEFORE_GAP_S = 0.05e-9
 MIN_CROSSINGS = 8
 RESIDUAL_SHARE = 0.05
+INJECTION_A = 20e-6
 
 # frozen points
 POINTS = 32
@@ -169,7 +170,7 @@ def printed_densities(log, names, where):
 
 
 def device_lines(cells, names):
-    """{name: (instance line with its continuations joined, terminal nets)} of the VCO's devices."""
+    """{name: words of its instance line, continuations joined} of the VCO's devices."""
     block = cells.get("vco")
     if block is None:
         raise MeasurementError("the netlist has no subcircuit vco")
@@ -325,7 +326,7 @@ def frozen_deck(setup, devices, voltages, carrier_hz):
     lines = []
     for name in CORE_DEVICES:
         words = devices[name]
-        drain, *others = words[1:5]
+        drain, *others = (net.lower() for net in words[1:5])
         if drain not in TANK_NODES or any(net not in held for net in others):
             raise MeasurementError(f"{name} sits on {' '.join(words[1:5])}, not between a tank node and held nets")
         lines += [placed(words, f"X{name}", [f"d_{name}", *(held[net] for net in others)]),
@@ -335,7 +336,7 @@ def frozen_deck(setup, devices, voltages, carrier_hz):
         lines += [f"alter vg_outp = {voltages['outp'][point]:.6f}", f"alter vg_outn = {voltages['outn'][point]:.6f}",
                   f"alter vtail = {voltages['tail'][point]:.6f}"]
         for name in CORE_DEVICES:
-            drain = devices[name][1]
+            drain = devices[name][1].lower()
             lines += [f"alter vd_{name} = {voltages[drain][point]:.6f}",
                       f"noise v(o_{name}) vd_{name} lin 2 {FLICKER_HZ:g} {carrier_hz:.6e}", "setplot noise1",
                       "let low = onoise_spectrum[0]^2", "let high = onoise_spectrum[1]^2",
@@ -353,7 +354,7 @@ def read_frozen(log, devices, phases, carrier_hz):
     for name in CORE_DEVICES:
         split = [split_noise(FLICKER_HZ, values[f"frozen_{point}_{name}_low"], carrier_hz,
                              values[f"frozen_{point}_{name}_high"]) for point in range(len(phases))]
-        result.append(DeviceNoise(name=name, node=devices[name][1], phase_rad=phases,
+        result.append(DeviceNoise(name=name, node=devices[name][1].lower(), phase_rad=phases,
                                   white_a2_per_hz=np.array([white for white, _ in split]),
                                   flicker_a2=np.array([flicker for _, flicker in split])))
     return result
@@ -386,9 +387,82 @@ def read_bias(log, gain_hz_per_v):
     return result, pole
 
 
+def without_control(text):
+    lines = text.split("\n")
+    words = [line.split()[0].lower() if line.split() else "" for line in lines]
+    if ".control" not in words or ".endc" not in words:
+        raise MeasurementError("the kick deck has no .control section")
+    return "\n".join(lines[:words.index(".control")] + lines[words.index(".endc") + 1:])
+
+
+def vco_variant(cells, name, drop=(), tail_port=False):
+    """The vco subcircuit renamed, without the devices in drop, and with its tail node on an extra last port."""
+    block = re.sub(r"\n[ \t]*\+", " ", cells["vco"]).split("\n")
+    kept = [line for line in block if not (line.split() and line.split()[0].lower() in drop)]
+    if len(block) - len(kept) != len(drop):
+        raise MeasurementError("the vco subcircuit does not hold each device to be left out once")
+    kept[0] = re.sub(r"(?i)^(\s*\.subckt\s+)vco\b", rf"\g<1>{name}", kept[0])
+    if tail_port:
+        kept[0] += " tail_port"
+        kept.insert(1, "Vtail_port tail tail_port 0")
+    return kept
+
+
+def placed_vco(text, name, extra_node=None):
+    """The deck with its Xvco instance moved to another subcircuit."""
+    instance = re.compile(r"(?im)^(Xvco\s.*\s)vco\s*$")
+    if len(instance.findall(text)) != 1:
+        raise MeasurementError("the kick deck does not place the VCO once as Xvco")
+    return instance.sub(rf"\g<1>{extra_node + ' ' if extra_node else ''}{name}", text)
+
+
+def tank_deck(setup, cells, common, carrier_hz):
+    """The kick deck with the core pairs taken out and a .noise of the tank across outp and outn."""
+    text = placed_vco(without_control(fit.deck(setup, DECKS / "kick.sp", common)), "vco_tank")
+    lines = [*vco_variant(cells, "vco_tank", drop=CORE_DEVICES),
+             "* The tank has no DC path to ground without its pairs, so 1 GOhm holds each node.",
+             "Vhold hold 0 {vdd/2}", "Rholdp outp hold 1g", "Rholdn outn hold 1g",
+             "Itank outn outp dc 0 ac 1", ".options sparse", ".control",
+             f"noise v(outp,outn) itank lin 2 {carrier_hz:.6e} {carrier_hz * 1.001:.6e}", "setplot noise1",
+             "let tank = inoise_spectrum[0]^2", 'echo "tank_a2_per_hz = $&tank"', ".endc"]
+    return extended(text, lines)
+
+
+def read_tank(log, phases):
+    """Tank loss as Rp / 2 from each node to ground, so each node carries twice the differential density."""
+    differential = printed_densities(log, ["tank_a2_per_hz"], "the tank noise run")["tank_a2_per_hz"]
+    return differential, [DeviceNoise(name=f"tank {node}", node=node, phase_rad=phases,
+                                      white_a2_per_hz=np.full(len(phases), 2 * differential),
+                                      flicker_a2=np.zeros(len(phases))) for node in TANK_NODES]
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
+def injection_jobs(setup, cells, common, node, current_a=INJECTION_A):
+    """Two runs with a steady current of either sign into node.
+
+    The tail is reached through a copy of the vco subcircuit with the tail on an extra port."""
+    kick = fit.deck(setup, DECKS / "kick.sp", common)
+    words = [line.split()[0].lower() if line.split() else "" for line in kick.split("\n")]
+    control = kick.split("\n")[words.index(".control"):words.index(".endc") + 1]
+    jobs = []
+    for sign, label in ((1, "up"), (-1, "down")):
+        text = without_control(kick)
+        lines = [f"Iinject 0 {node} dc {sign * current_a:g}"]
+        if node == "tail":
+            text = placed_vco(text, "vco_probe", "tail")
+            lines = [*vco_variant(cells, "vco_probe", tail_port=True), *lines]
+        jobs.append((setup, f"inject_{node}_{label}", extended(text, [*lines, *control])))
+    return jobs
+
+
+def injected_gamma(setup, jobs, q_max_c, current_a=INJECTION_A):
+    """DC part of a node's ISF from the frequency shift between the two injection runs."""
+    up, down = (oscillation(read_waves(setup.folder / job[1] / "waves.txt"), setup.vdd).carrier_hz for job in jobs)
+    return 2 * math.pi * q_max_c * (up - down) / (2 * current_a)
+
+
 def make_setup(folder, header, netlist, vdd):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -399,7 +473,7 @@ def make_setup(folder, header, netlist, vdd):
     return setup, cells
 
 
-def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, linearity=False):
+def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, linearity=False, dc_check=False):
     """Node ISFs, frozen-point core device noise and bias noise of the free-running VCO."""
     setup, cells = make_setup(folder, header, netlist, vdd)
     devices = device_lines(cells, [*CORE_DEVICES, TAIL_DEVICE])
@@ -408,11 +482,15 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
 
     # reference and tail gate steps
     offsets = {"reference": 0.0, "gate_up": GATE_STEP_V, "gate_down": -GATE_STEP_V}
-    parallel([(setup, name, fit.deck(setup, DECKS / "kick.sp", common | {"gate_offset": offset}))
-              for name, offset in offsets.items()])
+    injected = {node: injection_jobs(setup, cells, common, node)
+                for node in (("tail", *TANK_NODES) if dc_check else ("tail",))}
+    parallel([*((setup, name, fit.deck(setup, DECKS / "kick.sp", common | {"gate_offset": offset}))
+                for name, offset in offsets.items()), *(job for jobs in injected.values() for job in jobs)])
     runs = {name: oscillation(read_waves(setup.folder / name / "waves.txt"), setup.vdd) for name in offsets}
     reference = runs["reference"]
     gain = (runs["gate_up"].carrier_hz - runs["gate_down"].carrier_hz) / (2 * GATE_STEP_V)
+    tank_q_max = node_q_max(reference.carrier_hz, reference.amplitude_v["outp"])
+    injected = {node: injected_gamma(setup, jobs, tank_q_max) for node, jobs in injected.items()}
 
     # kicks, one transient a node
     kicked = {}
@@ -433,6 +511,9 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
         isf, residuals[node], settling[node] = read_isf(setup, reference, node, KICK_CHARGE_C, f"kick_{node}",
                                                         times, spacing)
         nodes.append(isf)
+    # The tail capacitor shorts the tail's cycle-rate sensitivity, so its ISF is taken as flat at its DC part.
+    phases = 2 * math.pi * np.arange(KICKS) / KICKS
+    nodes.append(NodeIsf(node="tail", phase_rad=phases, gamma=np.full(KICKS, injected["tail"]), q_max_c=tank_q_max))
     if linearity and report is not None:
         times, spacing, _ = kicked["outp"]
         double = read_isf(setup, reference, "outp", 2 * KICK_CHARGE_C, "kick_outp_double", times, spacing)[0]
@@ -457,6 +538,8 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
                        "kick_spacing_s": float(kicked["outp"][1]),
                        "gate_steps_hz": {name: run.carrier_hz - reference.carrier_hz for name, run in runs.items()},
                        "tank_differential_a2_per_hz": tank_density, "bias_pole_hz": pole,
+                       "injected_gamma_dc": injected,
+                       "device_sources": {name: devices[name][3].lower() for name in CORE_DEVICES},
                        "tank_parallel_ohm": 4 * BOLTZMANN * (temperature(log=logs[1]) + 273.15) / tank_density})
     return VcoNoiseData(carrier_hz=reference.carrier_hz, power_w=reference.power_w, nodes=nodes,
                         devices=core + tank, bias=bias)
@@ -494,15 +577,21 @@ def sensitivity(data, node, phases):
     return np.interp(phases, isf.phase_rad, isf.gamma, period=2 * math.pi) / isf.q_max_c
 
 
-def rough_phase_noise(data, offset_hz):
+def rough_phase_noise(data, offset_hz, sources=None):
     """{source: L(offset) in dBc/Hz} of each device, each bias source and their total.
 
     White noise adds as mean(h^2 S_w) and flicker as mean(h sqrt(K / f))^2 over
-    the cycle. A bias source moves the frequency by its gain."""
+    the cycle. A device whose source sits on a measured node (the NMOS on the
+    tail) takes the difference of its drain's and its source's h. A bias source
+    moves the frequency by its gain."""
     omega = 2 * math.pi * offset_hz
+    measured = {isf.node for isf in data.nodes}
     shares = {}
     for device in data.devices:
         h = sensitivity(data, device.node, device.phase_rad)
+        source = (sources or {}).get(device.name)
+        if source in measured:
+            h = h - sensitivity(data, source, device.phase_rad)
         white = np.mean(h ** 2 * device.white_a2_per_hz)
         flicker = np.mean(h * np.sqrt(device.flicker_a2 / offset_hz)) ** 2
         shares[device.name] = (white + flicker) / omega ** 2 / 2
@@ -541,6 +630,8 @@ def summary(data, report, cpu_s):
         lines.append(f"fit_residual_{node}_fs = {value * 1e15:.2f}")
     lines += [f"kick_charge_fc = {report['kick_charge_c'] * 1e15:.2f}",
               f"kick_spacing_ns = {report['kick_spacing_s'] * 1e9:.3f}"]
+    for node, value in report.get("injected_gamma_dc", {}).items():
+        lines.append(f"gamma_dc_injected_{node} = {value:.4f}")
     if "linearity" in report:
         lines += [f"linearity_{key} = {value:.4f}" for key, value in report["linearity"].items()]
     for device in data.devices:
@@ -554,7 +645,7 @@ def summary(data, report, cpu_s):
                   f"white_{key}_nv2_per_hz = {source.white_v2_per_hz * 1e18:.4f}",
                   f"flicker_{key}_v2 = {source.flicker_v2:.4e}"]
     for offset, label in ((100e3, "100khz"), (1e6, "1mhz")):
-        for name, value in rough_phase_noise(data, offset).items():
+        for name, value in rough_phase_noise(data, offset, report.get("device_sources")).items():
             lines.append(f"phase_noise_{label}_{name.replace(' ', '_')}_dbc = {value:.2f}")
     lines.append(f"cpu_s = {cpu_s:.1f}")
     return "\n".join(lines)
@@ -573,6 +664,7 @@ def main():
     parser.add_argument("--vctrl", type=float, help="control level in V, the corner's operating level when left out")
     parser.add_argument("--json", help="record file, OUT/vco_noise.json when left out")
     parser.add_argument("--linearity", action="store_true", help="also kick outp with twice the charge")
+    parser.add_argument("--dc-check", action="store_true", help="also read each node's DC sensitivity by injection")
     args = parser.parse_args()
 
     started = cpu_seconds()
@@ -582,7 +674,7 @@ def main():
     setup = fit.own_setup(args.corner, args.out)
     report = {}
     data = measure_vco_noise(setup.folder, setup.header, setup.netlist, setup.vdd, band, vctrl, report,
-                             linearity=args.linearity)
+                             linearity=args.linearity, dc_check=args.dc_check)
     report |= {"corner": args.corner, "band": band, "vctrl_v": vctrl}
     write_json(data, args.json or Path(args.out) / "vco_noise.json", report)
     print(summary(data, report, cpu_seconds() - started))

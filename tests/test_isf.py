@@ -272,3 +272,16 @@ def test_bias_log_read():
 def test_bias_log_faults(case):
     with pytest.raises(MeasurementError):
         isf.read_bias((CASES / case).read_text(), -1e9)
+
+
+def test_rough_phase_noise_takes_the_source_node():
+    data = cosine_data(1e-21)
+    phases = data.nodes[0].phase_rad
+    data.nodes.append(NodeIsf("tail", phases, np.full(len(phases), 1.0), 600e-15))
+    data.devices[0].flicker_a2 = np.full(len(phases), 1e-15)
+    alone = isf.rough_phase_noise(data, 1e5)["xmn1"]
+    with_tail = isf.rough_phase_noise(data, 1e5, {"xmn1": "tail"})["xmn1"]
+    white = np.mean((np.cos(phases) - 1) ** 2) * 1e-21 + (np.mean(np.cos(phases) - 1) ** 2) * 1e-15 / 1e5
+    expected = 10 * math.log10(white / (600e-15 * 2 * math.pi * 1e5) ** 2 / 2)
+    assert with_tail == pytest.approx(expected, abs=0.01)
+    assert with_tail > alone + 10
