@@ -35,8 +35,11 @@ REFERENCE_STOP_S = 12e-9
 GATE_STEP_V = 5e-3
 
 # kicks
-# Doubling the kick to 20 fC doubled every shift within the fits' scatter at
-# tt (linearity run of python3 -m selvedge.isf --linearity).
+# At tt the amplitude returns with 0.28 ns after a kick, so the fits start
+# 1.5 ns after one and the kicks lie 16 cycles (3.3 ns) apart. A 5 fC kick is
+# 0.8 % of q_max. Doubling it moved the normalised ISF by 1.9 % rms
+# (python3 -m selvedge.isf --linearity), a second-order part of the response
+# that a larger kick would grow.
 KICKS = 20
 KICK_CHARGE_C = 5e-15
 KICK_EDGE_S = 1e-12
@@ -635,10 +638,10 @@ def summary(data, report, cpu_s):
     if "linearity" in report:
         lines += [f"linearity_{key} = {value:.4f}" for key, value in report["linearity"].items()]
     for device in data.devices:
-        lines += [f"white_{device.name}_pa2_per_hz = {np.mean(device.white_a2_per_hz) * 1e24:.2f}",
-                  f"flicker_{device.name}_a2 = {np.mean(device.flicker_a2):.4e}",
-                  f"flicker_corner_{device.name}_mhz = "
-                  f"{np.mean(device.flicker_a2) / np.mean(device.white_a2_per_hz) / 1e6:.3f}"]
+        key = device.name.replace(" ", "_")
+        lines += [f"white_{key}_pa2_per_hz = {np.mean(device.white_a2_per_hz) * 1e24:.2f}",
+                  f"flicker_{key}_a2 = {np.mean(device.flicker_a2):.4e}",
+                  f"flicker_corner_{key}_mhz = {np.mean(device.flicker_a2) / np.mean(device.white_a2_per_hz) / 1e6:.3f}"]
     for source in data.bias:
         key = source.name.replace(" ", "_")
         lines += [f"gain_{key}_mhz_per_v = {source.gain_hz_per_v / 1e6:.3f}",

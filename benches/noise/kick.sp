@@ -56,8 +56,8 @@ Vgate tail_gate bias_gate {gate_offset}
 Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
 
 * phase generator input and wire
-* The serializer loads behind the phase buffers are left out, because the
-* buffers isolate them from the tank and they cost a third of the run time.
+* The serializer loads behind the phase buffers are left out. They add 40 %
+* to the run time and move the carrier by less than 1 kHz at tt.
 Idiv  vdd_div i_div 50u
 Ridiv vdd_div i_div 1meg
 Ibuf  vdd_div i_buf 50u
