@@ -28,7 +28,8 @@ BOLTZMANN = 1.380649e-23
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-# The VCO reaches its amplitude within 2 ns of the .ic kick at tt.
+# The VCO reaches its amplitude within 2 ns of the .ic kick at tt, but its
+# frequency still moves by 1 MHz up to 10 ns at ss, so the kicks start there.
 TIME_STEP_S = 1e-12
 SETTLE_S = 6e-9
 REFERENCE_STOP_S = 12e-9
@@ -45,7 +46,7 @@ KICK_CHARGE_C = 5e-15
 KICK_EDGE_S = 1e-12
 KICK_FLAT_S = 1e-12
 KICK_SPACING_CYCLES = 16
-FIRST_KICK_S = 6e-9
+FIRST_KICK_S = 10e-9
 AFTER_GAP_S = 1.5e-9
 BEFORE_GAP_S = 0.05e-9
 MIN_CROSSINGS = 8
@@ -277,30 +278,37 @@ def read_isf(setup, reference, node, charge_c, name, times, spacing):
     return isf, float(np.max(residuals)), settling
 
 
-def amplitude_time_constant(rises, falls, difference_peaks, kick_times_s, period_s):
+def amplitude_time_constant(rises, falls, difference_peaks, kick_times_s, period_s, span_s=2e-9):
     """Median time constant in s of the amplitude's return after the kicks, from half-cycle peaks.
 
     difference_peaks holds the largest |v(outp) - v(outn)| between each pair of
-    successive crossings, in the order of the merged crossing times."""
+    successive crossings, in the order of the merged crossing times. Successive
+    peaks are averaged in pairs, because the two halves of a cycle differ by
+    about as much as a small kick moves them. Each kick's peaks are fitted as
+    A exp(-t / tau) + B on a grid of tau, so that a slow drift goes into B."""
     edges = np.sort(np.concatenate([rises, falls]))
     middles = (edges[:-1] + edges[1:]) / 2
+    cycles = len(difference_peaks) // 2
+    middles = (middles[:2 * cycles:2] + middles[1:2 * cycles:2]) / 2
+    peaks = (difference_peaks[:2 * cycles:2] + difference_peaks[1:2 * cycles:2]) / 2
+    grid = np.geomspace(period_s / 4, span_s, 60)
     constants = []
     for centre in kick_times_s:
-        settled = difference_peaks[(middles > centre - 1e-9) & (middles < centre)]
-        following = (middles > centre + period_s / 2) & (middles < centre + 3e-9)
-        if len(settled) < 4 or following.sum() < 6:
+        settled = peaks[(middles > centre - 1e-9) & (middles < centre - period_s)]
+        following = (middles > centre + period_s) & (middles < centre + span_s)
+        if len(settled) < 3 or following.sum() < 6:
             continue
-        scatter = max(float(np.std(settled)), 1e-6)
-        deviation = np.abs(difference_peaks[following] - np.median(settled))
-        if deviation[0] < 20 * scatter:
-            continue
-        usable = np.nonzero(deviation < 3 * scatter)[0]
-        count = usable[0] if len(usable) else len(deviation)
-        if count < 3:
-            continue
-        slope = np.polyfit(middles[following][:count], np.log(deviation[:count]), 1)[0]
-        if slope < 0:
-            constants.append(-1 / slope)
+        scatter = max(float(np.std(settled)), 1e-7)
+        later, deviation = middles[following] - centre, peaks[following] - np.median(settled)
+        best = None
+        for tau in grid:
+            matrix = np.vstack([np.exp(-later / tau), np.ones_like(later)]).T
+            solution, residual = np.linalg.lstsq(matrix, deviation, rcond=None)[:2]
+            error = float(residual[0]) if len(residual) else 0.0
+            if best is None or error < best[0]:
+                best = (error, tau, solution[0])
+        if abs(best[2]) > 5 * scatter and grid[0] < best[1] < grid[-1]:
+            constants.append(best[1])
     if not constants:
         raise MeasurementError("no kick moved the amplitude clearly enough to time its return")
     return float(np.median(constants))
@@ -483,17 +491,17 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
     common = {"band": int(band), "vctrl": f"{float(vctrl):.6f}", "tstop": f"{REFERENCE_STOP_S:g}",
               "tstep": f"{TIME_STEP_S:g}"}
 
-    # reference and tail gate steps
+    # reference, tail gate steps and steady injection
     offsets = {"reference": 0.0, "gate_up": GATE_STEP_V, "gate_down": -GATE_STEP_V}
-    injected = {node: injection_jobs(setup, cells, common, node)
-                for node in (("tail", *TANK_NODES) if dc_check else ("tail",))}
+    injections = {node: injection_jobs(setup, cells, common, node)
+                  for node in (("tail", *TANK_NODES) if dc_check else ("tail",))}
     parallel([*((setup, name, fit.deck(setup, DECKS / "kick.sp", common | {"gate_offset": offset}))
-                for name, offset in offsets.items()), *(job for jobs in injected.values() for job in jobs)])
+                for name, offset in offsets.items()), *(job for jobs in injections.values() for job in jobs)])
     runs = {name: oscillation(read_waves(setup.folder / name / "waves.txt"), setup.vdd) for name in offsets}
     reference = runs["reference"]
     gain = (runs["gate_up"].carrier_hz - runs["gate_down"].carrier_hz) / (2 * GATE_STEP_V)
     tank_q_max = node_q_max(reference.carrier_hz, reference.amplitude_v["outp"])
-    injected = {node: injected_gamma(setup, jobs, tank_q_max) for node, jobs in injected.items()}
+    injected = {node: injected_gamma(setup, jobs, tank_q_max) for node, jobs in injections.items()}
 
     # kicks, one transient a node
     kicked = {}
@@ -514,7 +522,8 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
         isf, residuals[node], settling[node] = read_isf(setup, reference, node, KICK_CHARGE_C, f"kick_{node}",
                                                         times, spacing)
         nodes.append(isf)
-    # The tail capacitor shorts the tail's cycle-rate sensitivity, so its ISF is taken as flat at its DC part.
+    # The tail capacitor shorts the tail's sensitivity at the carrier, so its
+    # ISF is taken as flat at the DC part that steady injection gives.
     phases = 2 * math.pi * np.arange(KICKS) / KICKS
     nodes.append(NodeIsf(node="tail", phase_rad=phases, gamma=np.full(KICKS, injected["tail"]), q_max_c=tank_q_max))
     if linearity and report is not None:
@@ -537,8 +546,8 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
 
     if report is not None:
         report.update({"period_s": reference.period_s, "amplitude_v": reference.amplitude_v,
-                       "tail_v": reference.tail_v, "residual_s": residuals, "amplitude_tau_s": settling, "kick_charge_c": KICK_CHARGE_C,
-                       "kick_spacing_s": float(kicked["outp"][1]),
+                       "tail_v": reference.tail_v, "residual_s": residuals, "amplitude_tau_s": settling,
+                       "kick_charge_c": KICK_CHARGE_C, "kick_spacing_s": float(kicked["outp"][1]),
                        "gate_steps_hz": {name: run.carrier_hz - reference.carrier_hz for name, run in runs.items()},
                        "tank_differential_a2_per_hz": tank_density, "bias_pole_hz": pole,
                        "injected_gamma_dc": injected,
@@ -639,9 +648,9 @@ def summary(data, report, cpu_s):
         lines += [f"linearity_{key} = {value:.4f}" for key, value in report["linearity"].items()]
     for device in data.devices:
         key = device.name.replace(" ", "_")
-        lines += [f"white_{key}_pa2_per_hz = {np.mean(device.white_a2_per_hz) * 1e24:.2f}",
-                  f"flicker_{key}_a2 = {np.mean(device.flicker_a2):.4e}",
-                  f"flicker_corner_{key}_mhz = {np.mean(device.flicker_a2) / np.mean(device.white_a2_per_hz) / 1e6:.3f}"]
+        white, flicker = np.mean(device.white_a2_per_hz), np.mean(device.flicker_a2)
+        lines += [f"white_{key}_pa2_per_hz = {white * 1e24:.2f}", f"flicker_{key}_a2 = {flicker:.4e}",
+                  f"flicker_corner_{key}_mhz = {flicker / white / 1e6:.3f}"]
     for source in data.bias:
         key = source.name.replace(" ", "_")
         lines += [f"gain_{key}_mhz_per_v = {source.gain_hz_per_v / 1e6:.3f}",
