@@ -38,7 +38,7 @@ GATE_STEP_V = 5e-3
 # kicks
 # At tt the amplitude returns with 0.28 ns after a kick, so the fits start
 # 1.5 ns after one and the kicks lie 16 cycles (3.3 ns) apart. A 5 fC kick is
-# 0.8 % of q_max. Doubling it moved the normalised ISF by 1.9 % rms
+# 0.8 % of q_max. Doubling it moved the normalised ISF by 2.3 % rms
 # (python3 -m selvedge.isf --linearity), a second-order part of the response
 # that a larger kick would grow.
 KICKS = 20

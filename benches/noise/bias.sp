@@ -7,7 +7,7 @@
 * that its own noise can be referred to its gate.
 .include vco_bias.sp
 
-* KLU returns wrong noise densities, so this deck keeps the Sparse solver.
+* KLU breaks .noise, so this deck selects the Sparse solver.
 .options sparse
 
 .param vtail  = 0.1

@@ -6,7 +6,7 @@
 * source of its own and a 1 Ohm readout of that source's current, and steps
 * the sources through the points of one cycle.
 
-* KLU returns wrong noise densities, so this deck keeps the Sparse solver.
+* KLU breaks .noise, so this deck selects the Sparse solver.
 .options sparse
 
 .param vg_outp = 0.6
