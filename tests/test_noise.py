@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------------
+# test_noise.py  Known answers for the phase noise budget
+# ----------------------------------------------------------------------------
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from selvedge import loop_model, noise
+from selvedge.loop_model import Loop
+from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
+
+CASES = Path(__file__).parent / "cases" / "noise"
+PLAN = Loop(r_ohm=16e3, c1_f=12.9e-12, c2_f=0.54e-12, icp_a=250e-6, kvco_hz_per_v=200e6, fref_hz=150e6)
+Q_MAX = 4e-13
+WHITE = 2e-22
+FLICKER = 5e-16
+
+
+def phases(count):
+    return np.arange(count) * 2 * np.pi / count
+
+
+def cosine_node(count=256, offset=0.0, scale=1.0, q_max=Q_MAX, name="tank"):
+    x = phases(count)
+    return NodeIsf(node=name, phase_rad=x, gamma=scale * np.cos(x) + offset, q_max_c=q_max)
+
+
+def steady_device(count=256, white=WHITE, flicker=FLICKER, node="tank", name="device"):
+    x = phases(count)
+    return DeviceNoise(name=name, node=node, phase_rad=x, white_a2_per_hz=np.full(count, white),
+                       flicker_a2=np.full(count, flicker))
+
+
+def vco(nodes=None, devices=None, bias=None):
+    return VcoNoiseData(carrier_hz=4.8e9, power_w=3e-3, nodes=nodes or [cosine_node()],
+                        devices=devices or [steady_device()], bias=bias or [])
+
+
+# ----------------------------------------------------------------------------
+# ISF statistics
+# ----------------------------------------------------------------------------
+def test_ideal_cosine_isf():
+    node = cosine_node()
+    assert noise.isf_rms(node.phase_rad, node.gamma) == pytest.approx(1 / math.sqrt(2), abs=1e-6)
+    assert noise.isf_dc(node.phase_rad, node.gamma) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_isf_offset_and_scale():
+    node = cosine_node(offset=0.1, scale=0.5)
+    assert noise.isf_dc(node.phase_rad, node.gamma) == pytest.approx(0.1, abs=1e-9)
+    assert noise.isf_rms(node.phase_rad, node.gamma) == pytest.approx(math.sqrt(0.125 + 0.01), abs=1e-6)
+
+
+def test_uneven_phases_give_the_cycle_mean():
+    x = np.sort(np.concatenate([np.linspace(0, np.pi, 400, endpoint=False), np.linspace(np.pi, 2 * np.pi, 50, endpoint=False)]))
+    assert noise.isf_rms(x, np.cos(x)) == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+    assert noise.cycle_mean(x, np.ones_like(x)) == pytest.approx(1.0)
+
+
+def test_interpolation_wraps_round_the_cycle():
+    node = cosine_node(64)
+    shifted = np.mod(phases(100) + 0.013, 2 * np.pi)
+    order = np.argsort(shifted)
+    got = noise.periodic_interpolate(node.phase_rad, node.gamma, shifted[order])
+    assert np.max(np.abs(got - np.cos(shifted[order]))) < 2e-3
+
+
+# ----------------------------------------------------------------------------
+# Device, bias and whole VCO
+# ----------------------------------------------------------------------------
+def test_white_device_on_cosine_isf():
+    frequency = np.array([1e5, 1e6])
+    got = noise.device_white(cosine_node(), steady_device(), frequency)
+    expected = 0.5 * WHITE / (Q_MAX ** 2 * (2 * np.pi * frequency) ** 2)
+    assert got == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_device_sees_only_the_dc_of_the_isf():
+    frequency = np.array([1e4, 1e6])
+    assert noise.device_flicker(cosine_node(), steady_device(), frequency) == pytest.approx(0.0, abs=1e-30)
+    got = noise.device_flicker(cosine_node(offset=0.1), steady_device(), frequency)
+    expected = 0.01 * FLICKER / (Q_MAX ** 2 * (2 * np.pi * frequency) ** 2 * frequency)
+    assert got == pytest.approx(expected, rel=1e-6)
+
+
+def test_device_noisy_in_half_the_cycle():
+    count = 4096
+    x = phases(count)
+    on = (x < np.pi).astype(float)
+    device = DeviceNoise(name="half", node="tank", phase_rad=x, white_a2_per_hz=WHITE * on, flicker_a2=FLICKER * on)
+    sine = NodeIsf(node="tank", phase_rad=x, gamma=np.sin(x), q_max_c=Q_MAX)
+    frequency = 1e6
+    white = noise.device_white(sine, device, frequency)
+    flicker = noise.device_flicker(sine, device, frequency)
+    assert white == pytest.approx(0.25 * WHITE / (Q_MAX * 2 * np.pi * frequency) ** 2, rel=2e-3)
+    assert flicker == pytest.approx(FLICKER / np.pi ** 2 / ((Q_MAX * 2 * np.pi * frequency) ** 2 * frequency), rel=2e-3)
+
+
+def test_device_on_its_own_phases():
+    x = np.linspace(0.05, 2 * np.pi - 0.05, 300)
+    device = DeviceNoise(name="shifted", node="tank", phase_rad=x, white_a2_per_hz=np.full(300, WHITE),
+                         flicker_a2=np.zeros(300))
+    got = noise.device_white(cosine_node(64), device, 1e6)
+    assert got == pytest.approx(0.5 * WHITE / (Q_MAX * 2 * np.pi * 1e6) ** 2, rel=5e-3)
+
+
+@pytest.mark.parametrize("change, factor", [
+    ({"scale": 0.5}, 0.25),            # kick charge doubled halves the measured ISF
+    ({"q_max": 2 * Q_MAX}, 0.25),
+])
+def test_factor_two_in_the_isf_shows(change, factor):
+    base = noise.device_white(cosine_node(), steady_device(), 1e6)
+    assert noise.device_white(cosine_node(**change), steady_device(), 1e6) == pytest.approx(factor * base, rel=1e-9)
+
+
+def test_factor_two_in_offset_shows():
+    node, device = cosine_node(offset=0.1), steady_device()
+    assert noise.device_white(node, device, 2e6) == pytest.approx(noise.device_white(node, device, 1e6) / 4, rel=1e-9)
+    assert noise.device_flicker(node, device, 2e6) == pytest.approx(noise.device_flicker(node, device, 1e6) / 8, rel=1e-9)
+
+
+def test_bias_source():
+    bias = BiasNoise(name="tail", gain_hz_per_v=2e7, white_v2_per_hz=1e-17, flicker_v2=1e-12)
+    got = noise.bias_phase_noise(bias, np.array([1e4, 1e6]))
+    assert got == pytest.approx([4e14 * (1e-17 + 1e-16) / 1e8, 4e14 * (1e-17 + 1e-18) / 1e12], rel=1e-9)
+    doubled = noise.bias_phase_noise(dataclasses.replace(bias, gain_hz_per_v=4e7), 1e6)
+    assert doubled == pytest.approx(4 * got[1], rel=1e-9)
+
+
+def test_devices_of_one_name_add():
+    data = vco(devices=[steady_device(name="pair"), steady_device(name="pair"), steady_device(name="tail")])
+    sources = noise.vco_sources(data, 1e6)
+    assert sources["pair"] == pytest.approx(2 * sources["tail"], rel=1e-12)
+    assert noise.free_running(data, 1e6) == pytest.approx(3 * sources["tail"], rel=1e-12)
+
+
+def test_figure_of_merit_of_the_reference_vco():
+    # The course VCO of the reference chapter: -116.7 dBc/Hz at 1 MHz, 4.868 GHz, 0.766 mW, FoM 191.6 dB.
+    assert noise.figure_of_merit(-116.7, 4.868e9, 1e6, 0.766e-3) == pytest.approx(191.6, abs=0.05)
+    assert noise.figure_of_merit(-116.7, 4.868e9, 1e6, 2 * 0.766e-3) == pytest.approx(191.6 - 3.01, abs=0.05)
+
+
+def test_dbc_is_half_the_phase_density():
+    assert noise.dbc_per_hz(2e-15) == pytest.approx(-150.0)
+
+
+# ----------------------------------------------------------------------------
+# Integration and jitter
+# ----------------------------------------------------------------------------
+def test_one_pole_lowpass_integrates_to_its_closed_form():
+    frequency = noise.offset_grid()
+    pole = 4e6
+    density = 1e-12 / (1 + (frequency / pole) ** 2)
+    expected = 1e-12 * pole * (math.atan(75e6 / pole) - math.atan(10e3 / pole))
+    assert noise.integrate(frequency, density) == pytest.approx(expected, rel=5e-5)
+    half_pole = 1e-12 / (1 + (frequency / (pole / 2)) ** 2)
+    expected_half = 1e-12 * pole / 2 * (math.atan(150e6 / pole) - math.atan(20e3 / pole))
+    assert noise.integrate(frequency, half_pole) == pytest.approx(expected_half, rel=5e-5)
+
+
+def test_flat_density_gives_closed_form_jitter():
+    frequency = noise.offset_grid()
+    got = noise.jitter_rms_s(frequency, np.full_like(frequency, 1e-13), 4.8e9)
+    assert got == pytest.approx(math.sqrt(1e-13 * (75e6 - 10e3)) / (2 * np.pi * 4.8e9), rel=1e-9)
+    wide = noise.offset_grid(10e3, 150e6)
+    assert noise.jitter_rms_s(wide, np.full_like(wide, 1e-13), 4.8e9) / got == pytest.approx(math.sqrt(2), rel=1e-3)
+
+
+def test_edge_jitter_returns_its_variance_up_to_half_the_rate():
+    sigma, rate = 1e-12, 150e6
+    grid = np.linspace(1.0, rate / 2, 1001)
+    density = np.full_like(grid, noise.edge_timing_psd(sigma, rate))
+    assert noise.integrate(grid, density) == pytest.approx(sigma ** 2, rel=1e-6)
+    assert noise.timing_to_phase(1e-30, 1e9) == pytest.approx((2 * np.pi * 1e9) ** 2 * 1e-30)
+
+
+def test_gated_pump_noise():
+    frequency = np.array([1e4, 1e8])
+    full = noise.gated_current_psd(1e-22, 1e-16, 1.0, frequency)
+    gated = noise.gated_current_psd(1e-22, 1e-16, 0.5, frequency)
+    assert gated[0] == pytest.approx(0.5 * 1e-22 + 0.25 * 1e-20, rel=1e-12)
+    assert gated[1] / full[1] == pytest.approx((0.5e-22 + 0.25e-24) / (1e-22 + 1e-24), rel=1e-12)
+
+
+def test_resistor_noise():
+    assert noise.resistor_voltage_psd(16e3, 27) == pytest.approx(4 * 1.380649e-23 * 300.15 * 16e3, rel=1e-12)
+    assert noise.resistor_voltage_psd(32e3, 27) == pytest.approx(2 * noise.resistor_voltage_psd(16e3, 27))
+
+
+def test_white_and_flicker_fit():
+    frequency = np.logspace(4, 8, 41)
+    white, flicker = noise.fit_white_and_flicker(frequency, 3e-22 + 6e-16 / frequency)
+    assert white == pytest.approx(3e-22, rel=1e-6)
+    assert flicker == pytest.approx(6e-16, rel=1e-6)
+    white, flicker = noise.fit_white_and_flicker(frequency, 6e-22 + 3e-16 / frequency)
+    assert (white, flicker) == pytest.approx((6e-22, 3e-16), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Budget through the loop
+# ----------------------------------------------------------------------------
+def plan_budget(**change):
+    arguments = dict(loop=PLAN, vco_data=vco(), frequency_hz=noise.offset_grid(per_decade=50),
+                     pump=(1e-22, 1e-16, 0.05), resistor_ohm=16e3, temperature_c=27,
+                     divider_sigma_s=300e-15, output_sigma_s=200e-15)
+    return noise.budget(**(arguments | change))
+
+
+def test_budget_sources_are_positive_and_named():
+    sources = plan_budget()
+    assert set(sources) == {"vco", "bias", "pump", "resistor", "reference", "dividers", "output_path"}
+    for name, density in sources.items():
+        assert np.all(np.isfinite(density)) and np.all(density >= 0), name
+
+
+def test_reference_in_band_is_multiplied_by_n():
+    sources = plan_budget()
+    frequency = noise.offset_grid(per_decade=50)
+    assert sources["reference"][0] == pytest.approx(2e-15 * 32 ** 2, rel=1e-3)
+    # Far above the loop bandwidth the reference is filtered away.
+    assert sources["reference"][-1] < 1e-3 * sources["reference"][0]
+    assert frequency[0] == pytest.approx(10e3)
+
+
+def test_pump_and_reference_share_one_transfer():
+    sources = plan_budget()
+    frequency = noise.offset_grid(per_decade=50)
+    current = noise.gated_current_psd(1e-22, 1e-16, 0.05, frequency)
+    ratio = sources["pump"] / sources["reference"]
+    assert ratio == pytest.approx((2 * np.pi / PLAN.icp_a) ** 2 * current / 2e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, source, factor", [
+    ({"divider_sigma_s": 600e-15}, "dividers", 4),
+    ({"output_sigma_s": 400e-15}, "output_path", 4),
+    ({"pump": (2e-22, 2e-16, 0.05)}, "pump", 2),
+    ({"reference_s_phi": 4e-15}, "reference", 2),
+])
+def test_factor_two_in_a_source_shows(change, source, factor):
+    base, changed = plan_budget(), plan_budget(**change)
+    assert changed[source] == pytest.approx(factor * base[source], rel=1e-9)
+    for other in base:
+        if other != source:
+            assert changed[other] == pytest.approx(base[other], rel=1e-12)
+
+
+def test_factor_two_in_pump_current_shows():
+    base = plan_budget()
+    doubled = plan_budget(loop=dataclasses.replace(PLAN, icp_a=2 * PLAN.icp_a))
+    # In band the closed loop passes N either way, so only the 1 / Icp^2 of the pump's transfer is left.
+    assert doubled["pump"][0] / base["pump"][0] == pytest.approx(0.25, rel=0.01)
+
+
+def test_factor_two_in_integration_band_shows():
+    frequency = noise.offset_grid(10e3, 75e6)
+    sources = plan_budget(frequency_hz=frequency)
+    narrow = noise.jitter_rms_s(frequency, sources["output_path"], 4.8e9)
+    wide_grid = noise.offset_grid(10e3, 150e6)
+    wide = noise.jitter_rms_s(wide_grid, plan_budget(frequency_hz=wide_grid)["output_path"], 4.8e9)
+    # Far above the loop bandwidth the output path's density is flat, so the added octave adds its width times it.
+    flat = noise.timing_to_phase(noise.edge_timing_psd(200e-15, 2.4e9), 4.8e9)
+    added = flat * 75e6 / (2 * np.pi * 4.8e9) ** 2
+    assert wide ** 2 - narrow ** 2 == pytest.approx(added, rel=0.01)
+
+
+def test_vco_noise_is_high_passed():
+    sources = plan_budget()
+    frequency = noise.offset_grid(per_decade=50)
+    free = noise.free_running(vco(), frequency)
+    assert sources["vco"][0] < 0.01 * free[0]
+    assert sources["vco"][-1] == pytest.approx(free[-1], rel=0.02)
+    assert np.all(sources["bias"] == 0)
+
+
+# ----------------------------------------------------------------------------
+# Shares and picks
+# ----------------------------------------------------------------------------
+def test_shares_and_largest_in_both_orders():
+    first = noise.shares_pct({"pump": 3.0, "vco": 1.0})
+    second = noise.shares_pct({"vco": 1.0, "pump": 3.0})
+    assert first == pytest.approx({"pump": 75.0, "vco": 25.0})
+    assert noise.largest(first) == ("pump", 75.0)
+    assert noise.largest(second) == ("pump", 75.0)
+    assert noise.largest(noise.shares_pct({"vco": 3.0, "pump": 1.0}))[0] == "vco"
+
+
+def test_shares_refuse_bad_values():
+    with pytest.raises(ValueError):
+        noise.shares_pct({})
+    with pytest.raises(ValueError):
+        noise.shares_pct({"vco": float("nan")})
+    with pytest.raises(ValueError):
+        noise.shares_pct({"vco": 0.0, "pump": 0.0})
+
+
+# ----------------------------------------------------------------------------
+# Missing and garbled inputs
+# ----------------------------------------------------------------------------
+def test_non_finite_isf_raises():
+    node = cosine_node()
+    node.gamma[3] = np.nan
+    with pytest.raises(ValueError):
+        noise.device_white(node, steady_device(), 1e6)
+
+
+def test_missing_q_max_raises():
+    with pytest.raises(ValueError):
+        noise.device_white(dataclasses.replace(cosine_node(), q_max_c=None), steady_device(), 1e6)
+
+
+def test_phases_outside_one_cycle_raise():
+    x = np.linspace(0, 2 * np.pi, 16)
+    with pytest.raises(ValueError):
+        noise.isf_rms(x, np.cos(x))
+    with pytest.raises(ValueError):
+        noise.isf_rms(x[::-1][1:], np.cos(x[1:]))
+
+
+def test_mismatched_lengths_raise():
+    device = steady_device()
+    device.white_a2_per_hz = device.white_a2_per_hz[:-1]
+    with pytest.raises(ValueError):
+        noise.device_white(cosine_node(), device, 1e6)
+
+
+def test_device_without_node_isf_raises():
+    with pytest.raises(ValueError):
+        noise.vco_sources(vco(devices=[steady_device(node="outp")]), 1e6)
+
+
+def test_missing_vco_data_raises():
+    with pytest.raises(ValueError):
+        noise.check_vco_data(None)
+    with pytest.raises(ValueError):
+        noise.check_vco_data(vco(devices=[steady_device()]) and VcoNoiseData(4.8e9, 3e-3, [cosine_node()], [], []))
+
+
+def test_negative_or_infinite_loop_inputs_raise():
+    with pytest.raises(ValueError):
+        plan_budget(divider_sigma_s=float("inf"))
+    with pytest.raises(ValueError):
+        plan_budget(pump=(1e-22, 1e-16, 0.0))
+    with pytest.raises(ValueError):
+        plan_budget(resistor_ohm=None)
+
+
+def test_vco_data_file_reads_back():
+    data = noise.read_vco_data(CASES / "vco_small.json")
+    assert data.carrier_hz == 4.8e9
+    assert noise.isf_rms(data.nodes[0].phase_rad, data.nodes[0].gamma) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
+    sources = noise.vco_sources(data, 1e6)
+    assert sources["tank_loss"] == pytest.approx(0.5 * 1e-23 / (4e-13 * 2 * np.pi * 1e6) ** 2, rel=1e-6)
+    assert sources["tail_filter"] == pytest.approx(4e14 * (1e-17 + 1e-18) / 1e12, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["vco_no_qmax.json", "vco_nan_gamma.json", "vco_unknown_node.json", "absent.json"])
+def test_bad_vco_data_file_raises(name):
+    with pytest.raises(ValueError):
+        noise.read_vco_data(CASES / name)
