@@ -361,3 +361,36 @@ def read_vco_data(path):
     data = VcoNoiseData(carrier_hz=field(raw, "carrier_hz", "the file"), power_w=field(raw, "power_w", "the file"),
                         nodes=nodes, devices=devices, bias=bias)
     return check_vco_data(data)
+
+
+# ----------------------------------------------------------------------------
+# Edge jitter of the dividers and buffers
+# ----------------------------------------------------------------------------
+def edge_slopes(time_s, values, level, after_s=0.0):
+    """(rising, falling) slopes in V/s at every crossing of level after after_s, from the two samples around it."""
+    time = finite_array(time_s, "edge times")
+    values = finite_array(values, "edge waveform")
+    if time.shape != values.shape:
+        raise ValueError("edge times and waveform differ in length")
+    above = values > level
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    index = index[time[index] >= after_s]
+    steps = time[index + 1] - time[index]
+    keep = steps > 0
+    slopes = (values[index + 1] - values[index])[keep] / steps[keep]
+    return slopes[slopes > 0], slopes[slopes < 0]
+
+
+def edge_slew(time_s, values, level, after_s=0.0, least=1):
+    """|dv/dt| at the crossings of level: the smaller of the median rising and median falling slope."""
+    rising, falling = edge_slopes(time_s, values, level, after_s)
+    if len(rising) < least or len(falling) < least:
+        raise ValueError(f"{len(rising)} rising and {len(falling)} falling crossings of {level:.4g} V, "
+                         f"fewer than {least} each")
+    return float(min(np.median(rising), -np.median(falling)))
+
+
+def edge_jitter_s(frequency_hz, density_v2_per_hz, slew_v_per_s):
+    """sigma_t = sqrt(integral S_v df) / slew, the output noise of the stage frozen at its threshold."""
+    slew = finite_number(slew_v_per_s, "edge slew", positive=True)
+    return math.sqrt(integrate(frequency_hz, density_v2_per_hz)) / slew

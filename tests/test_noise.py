@@ -360,3 +360,48 @@ def test_vco_data_file_reads_back():
 def test_bad_vco_data_file_raises(name):
     with pytest.raises(ValueError):
         noise.read_vco_data(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+def sine_record(amplitude=0.5, frequency=1e9, cycles=6, steps=2000):
+    time = np.linspace(0, cycles / frequency, cycles * steps + 1)
+    return time, 0.6 + amplitude * np.sin(2 * np.pi * frequency * time + 0.1)
+
+
+def test_sine_slew_at_its_crossings():
+    time, wave = sine_record()
+    assert noise.edge_slew(time, wave, 0.6, least=5) == pytest.approx(0.5 * 2 * np.pi * 1e9, rel=1e-4)
+    time, wave = sine_record(amplitude=1.0)
+    assert noise.edge_slew(time, wave, 0.6) == pytest.approx(2 * np.pi * 1e9, rel=1e-4)
+
+
+def test_slower_edge_sets_the_slew():
+    time = np.linspace(0, 4e-9, 40001)
+    phase = np.mod(time, 1e-9)
+    # rises in 100 ps, falls in 200 ps
+    wave = np.interp(phase, [0, 0.1e-9, 0.5e-9, 0.7e-9, 1e-9], [0, 1.2, 1.2, 0, 0])
+    for order in (wave, 1.2 - wave):
+        assert noise.edge_slew(time, order, 0.6) == pytest.approx(1.2 / 0.2e-9, rel=1e-3)
+
+
+def test_edges_missing_raise():
+    time, wave = sine_record()
+    with pytest.raises(ValueError):
+        noise.edge_slew(time, wave, 2.0)
+    with pytest.raises(ValueError):
+        noise.edge_slew(time, wave, 0.6, after_s=time[-1])
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        noise.edge_slew(time, wave, 0.6)
+
+
+def test_edge_jitter_of_a_flat_density():
+    frequency = np.linspace(1e4, 1e10, 1001)
+    density = np.full_like(frequency, 1e-17)
+    expected = math.sqrt(1e-17 * (1e10 - 1e4)) / 1e10
+    assert noise.edge_jitter_s(frequency, density, 1e10) == pytest.approx(expected, rel=1e-9)
+    assert noise.edge_jitter_s(frequency, density, 2e10) == pytest.approx(expected / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        noise.edge_jitter_s(frequency, density, 0.0)
