@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic noise fits vco-sweep vco-crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -50,6 +50,9 @@ phases: setup
 logic: setup
 	$(PYTHON) benches/logic.py --out build/logic
 
+noise: setup
+	$(PYTHON) benches/noise.py --corner $(CORNER) --out build/noise-$(CORNER)
+
 # Writes the committed parameter sets that the logic bench uses.
 fits: setup
 	for corner in tt ss ff; do \
@@ -65,12 +68,14 @@ vco-crossings: setup
 	done
 
 # Redraws the committed plots: the lock transient from the sign-off run's tt
-# record, the tuning curves from make vco-sweep at tt, ss and ff, and the
-# phase generator's layout from make layout.
+# record, the tuning curves from make vco-sweep at tt, ss and ff, the phase
+# noise from make noise at tt, and the phase generator's layout from make
+# layout.
 plots: setup layout
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/cycles.csv plots/lock_transient.png
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
+	$(PYTHON) scripts/plot_noise.py build/noise-tt/phase_noise.csv plots/phase_noise.png "make noise, tt, schematic"
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd gds=build/gds/phase_gen.gds \
 	    -rd png=plots/phase_gen_layout.png -r scripts/plot_layout.py
 

@@ -291,6 +291,7 @@ def main():
         run = f"signoff, folder {setup.folder}"
     else:
         setup = fit.own_setup(args.corner, args.out)
+        os.environ |= {"SPICE_USERINIT_DIR": str(setup.folder), "PDK": "ihp-sg13g2"}
         run = "outside signoff: benches/noise.py " + " ".join(sys.argv[1:])
     folder = setup.folder
     (folder / "phase_noise.csv").unlink(missing_ok=True)
