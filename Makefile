@@ -67,15 +67,15 @@ vco-crossings: setup
 	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
 	done
 
-# Redraws the committed plots: the lock transient from the sign-off run's tt
-# record, the tuning curves from make vco-sweep at tt, ss and ff, the phase
-# noise from make noise at tt, and the phase generator's layout from make
-# layout.
+# Redraws the committed plots: the lock transient and the phase noise from the
+# sign-off run's tt records, the tuning curves from make vco-sweep at tt, ss
+# and ff, and the phase generator's layout from make layout.
 plots: setup layout
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/cycles.csv plots/lock_transient.png
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
-	$(PYTHON) scripts/plot_noise.py build/noise-tt/phase_noise.csv plots/phase_noise.png "make noise, tt, schematic"
+	$(PYTHON) scripts/plot_noise.py build/signoff/pll/spec/noise/tt/phase_noise.csv plots/phase_noise.png \
+	    "signoff run, tt, extracted phase generator"
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd gds=build/gds/phase_gen.gds \
 	    -rd png=plots/phase_gen_layout.png -r scripts/plot_layout.py
 

@@ -52,6 +52,12 @@ def cpu_seconds():
 # ----------------------------------------------------------------------------
 # Stages along the edge path
 # ----------------------------------------------------------------------------
+# An edge's jitter is an estimate: the output noise of its stage, frozen at the
+# threshold and integrated from 10 kHz to 100 GHz, over the edge's slew in the
+# edge run. A frozen stage keeps its full gain for as long as the noise lasts,
+# which a passing edge does not, so the estimate errs high. Of each TSPC stage
+# only the output inverter is counted, not the clocked latch before it.
+#
 # Each stage is frozen with the nodes that drive it held by sources, which
 # also keep the earlier stages' noise out. An inverter is held at its
 # switching threshold, where its output sits at mid-supply. A CML stage is
@@ -59,22 +65,22 @@ def cpu_seconds():
 # the edge run. Every other stage runs in one of two ngspice runs, so that no
 # stage of a run drives another stage of the same run, and the inverters of a
 # run find their thresholds in one sweep.
+CML_HOLDS = {"xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v", "xphase.xcml.ckp": "ckp_v", "xphase.xcml.ckn": "ckn_v"}
+INPUT_HOLDS = {"xphase.i_p": "i_p_v", "xphase.i_n": "i_n_v", "xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v"}
+
 STAGES = [
-    # name            group          output                        record     level     holds (node: record) or swept input
-    ("cml_divider",   "output_path", "v(xphase.i_p,xphase.i_n)",   "i_v",     0.0,      {"xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v",
-                                                                                           "xphase.xcml.ckp": "ckp_v",
-                                                                                           "xphase.xcml.ckn": "ckn_v"}),
-    ("buffer_input",  "output_path", "v(xphase.xbuf0.prep)",       "prep_v",  "middle", {"xphase.i_p": "i_p_v", "xphase.i_n": "i_n_v",
-                                                                                           "xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v"}),
-    ("buffer_y",      "output_path", "v(xphase.xbuf0.y)",          "y_v",     "half",   "xphase.xbuf0.x"),
-    ("buffer_z",      "output_path", "v(xphase.xbuf0.z)",          "z_v",     "half",   "xphase.xbuf0.y"),
-    ("buffer_w",      "output_path", "v(xphase.xbuf0.w)",          "w_v",     "half",   "xphase.xbuf0.z"),
-    ("buffer_driver", "output_path", "v(clk_0)",                   "clk_v",   "half",   "xphase.xbuf0.w"),
-    ("tap",           "dividers",    "v(tap)",                     "tap_v",   "half",   "clk_0"),
-    ("tspc_1",        "dividers",    "v(div2)",                    "div2_v",  "half",   "xdiv1.q"),
-    ("tspc_2",        "dividers",    "v(div4)",                    "div4_v",  "half",   "xdiv2.q"),
-    ("tspc_3",        "dividers",    "v(div8)",                    "div8_v",  "half",   "xdiv3.q"),
-    ("tspc_4",        "dividers",    "v(div_out)",                 "div16_v", "half",   "xdiv4.q"),
+    # name            group          output                       record     level     held nodes or swept input
+    ("cml_divider",   "output_path", "v(xphase.i_p,xphase.i_n)",  "i_v",     0.0,      CML_HOLDS),
+    ("buffer_input",  "output_path", "v(xphase.xbuf0.prep)",      "prep_v",  "middle", INPUT_HOLDS),
+    ("buffer_y",      "output_path", "v(xphase.xbuf0.y)",         "y_v",     "half",   "xphase.xbuf0.x"),
+    ("buffer_z",      "output_path", "v(xphase.xbuf0.z)",         "z_v",     "half",   "xphase.xbuf0.y"),
+    ("buffer_w",      "output_path", "v(xphase.xbuf0.w)",         "w_v",     "half",   "xphase.xbuf0.z"),
+    ("buffer_driver", "output_path", "v(clk_0)",                  "clk_v",   "half",   "xphase.xbuf0.w"),
+    ("tap",           "dividers",    "v(tap)",                    "tap_v",   "half",   "clk_0"),
+    ("tspc_1",        "dividers",    "v(div2)",                   "div2_v",  "half",   "xdiv1.q"),
+    ("tspc_2",        "dividers",    "v(div4)",                   "div4_v",  "half",   "xdiv2.q"),
+    ("tspc_3",        "dividers",    "v(div8)",                   "div8_v",  "half",   "xdiv3.q"),
+    ("tspc_4",        "dividers",    "v(div_out)",                "div16_v", "half",   "xdiv4.q"),
 ]
 
 # Outputs of the other run's stages that a run holds at 0 V, so that it
@@ -264,10 +270,10 @@ def vco_noise(path, folder, header, netlist, vdd, band, level):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def write_csv(path, run, corner, frequency, sources, free_running):
+def write_csv(path, run, corner, carrier, frequency, sources, free_running):
     with open(path, "w", newline="") as handle:
-        handle.write("# phase_noise.csv  Phase noise by source at the I clock (2.4 GHz), S_phi in rad^2/Hz\n")
-        handle.write(f"# run: {run}\n# corner: {corner}\n")
+        handle.write("# phase_noise.csv  Phase noise by source at the I clock, S_phi in rad^2/Hz\n")
+        handle.write(f"# run: {run}\n# corner: {corner}\n# i_clock_hz: {carrier / 2:.6e}\n")
         handle.write("# L = 10 log10(S_phi / 2); vco_free_running is the VCO without the loop, divided by two\n")
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", *sources, "total", "vco_free_running"])
@@ -324,7 +330,8 @@ def main():
     shares = noise.shares_pct(variances)
     free = noise.free_running(vco_data, frequency)
     at_1mhz = float(noise.dbc_per_hz(noise.free_running(vco_data, 1e6)))
-    write_csv(folder / "phase_noise.csv", f"{run}; VCO data from {vco_source}", setup.corner, frequency, sources, free)
+    write_csv(folder / "phase_noise.csv", f"{run}; VCO data from {vco_source}", setup.corner, vco_data.carrier_hz,
+              frequency, sources, free)
     with open(folder / "edges.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["stage", "group", "jitter_fs", "slew_v_per_ps"])

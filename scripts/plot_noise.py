@@ -17,7 +17,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from selvedge import noise  # noqa: E402
 
-I_CLOCK_HZ = 2.4e9
 LABELS = {"vco": "VCO core", "bias": "VCO bias", "pump": "pump", "resistor": "filter resistor",
           "reference": "reference", "dividers": "tap and TSPC chain", "output_path": "CML divider and clk_0 buffer"}
 
@@ -38,7 +37,9 @@ def main(source, target, name=None):
     frequency = columns.pop("frequency_hz")
     total = columns.pop("total")
     free = columns.pop("vco_free_running")
-    jitter = noise.jitter_rms_s(frequency, total, I_CLOCK_HZ)
+    if "i_clock_hz" not in notes:
+        raise SystemExit(f"{source}: no i_clock_hz line")
+    jitter = noise.jitter_rms_s(frequency, total, float(notes["i_clock_hz"]))
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for key, density in columns.items():
