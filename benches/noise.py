@@ -261,10 +261,16 @@ def edge_jitters(setup, swing, common, frequency, vdd):
 # VCO
 # ----------------------------------------------------------------------------
 def vco_noise(path, folder, header, netlist, vdd, band, level):
+    """(VcoNoiseData, the node each core device's source sits on, where the data came from)"""
     if path:
-        return noise.read_vco_data(path), f"file {path}"
+        data, sources = noise.read_vco_data(path)
+        return data, sources, f"file {path}"
     from selvedge.isf import measure_vco_noise
-    return measure_vco_noise(folder / "isf", header, netlist, vdd, band, level), "selvedge.isf.measure_vco_noise"
+    report = {}
+    data = measure_vco_noise(folder / "isf", header, netlist, vdd, band, level, report=report)
+    if "device_sources" not in report:
+        raise MeasurementError("the VCO noise measurement reported no device sources")
+    return data, report["device_sources"], "selvedge.isf.measure_vco_noise"
 
 
 # ----------------------------------------------------------------------------
@@ -311,7 +317,8 @@ def main():
           f"the vctrl step; divider delay and PFD reset width read from the fitted file", file=sys.stderr)
 
     # ---- sources ----
-    vco_data, vco_source = vco_noise(args.vco_data, folder, setup.header, setup.netlist, setup.vdd, band, level)
+    vco_data, device_sources, vco_source = vco_noise(args.vco_data, folder, setup.header, setup.netlist, setup.vdd,
+                                                     band, level)
     vco_cpu = cpu_seconds()
     white, flicker = pump_noise(setup, level)
     duty = (table["pfd_reset_s"] + PUMP_TURN_ON_S) * FREF_HZ
@@ -319,17 +326,19 @@ def main():
     dividers = math.sqrt(sum(sigma ** 2 for group, sigma, _ in stages.values() if group == "dividers"))
     output_path = math.sqrt(sum(sigma ** 2 for group, sigma, _ in stages.values() if group == "output_path"))
     print(f"noise: VCO data from {vco_source}; pump on {duty * 100:.2f} % of the reference period "
-          f"(PFD reset {table['pfd_reset_s'] * 1e12:.0f} ps plus {PUMP_TURN_ON_S * 1e12:.0f} ps turn-on)", file=sys.stderr)
+          f"(PFD reset {table['pfd_reset_s'] * 1e12:.0f} ps plus {PUMP_TURN_ON_S * 1e12:.0f} ps turn-on); devices "
+          f"between two measured nodes: {noise.measured_sources(vco_data, device_sources) or 'none'}", file=sys.stderr)
 
     # ---- budget ----
     frequency = noise.offset_grid()
-    sources = noise.budget(loop, vco_data, frequency, (white, flicker, duty), loop.r_ohm, setup.temp, dividers, output_path)
+    sources = noise.budget(loop, vco_data, frequency, (white, flicker, duty), loop.r_ohm, setup.temp, dividers, output_path,
+                           device_sources=device_sources)
     variances = {name: noise.integrate(frequency, density) for name, density in sources.items()}
     total = sum(sources.values())
     jitter = noise.jitter_rms_s(frequency, total, vco_data.carrier_hz)
     shares = noise.shares_pct(variances)
-    free = noise.free_running(vco_data, frequency)
-    at_1mhz = float(noise.dbc_per_hz(noise.free_running(vco_data, 1e6)))
+    free = noise.free_running(vco_data, frequency, device_sources)
+    at_1mhz = float(noise.dbc_per_hz(noise.free_running(vco_data, 1e6, device_sources)))
     write_csv(folder / "phase_noise.csv", f"{run}; VCO data from {vco_source}", setup.corner, vco_data.carrier_hz,
               frequency, sources, free)
     with open(folder / "edges.csv", "w", newline="") as handle:

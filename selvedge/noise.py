@@ -103,27 +103,37 @@ def node_gamma_at(node, phase_rad):
     return periodic_interpolate(node.phase_rad, node.gamma, phase_rad)
 
 
-def device_white(node, device, frequency_hz):
-    """S_phi(f) = <Gamma_n(x)^2 S_w,d(x)> / (q_max,n^2 (2 pi f)^2)"""
+def device_sensitivity(node, device, source=None):
+    """h(x) = Gamma_n(x) / q_max,n - Gamma_s(x) / q_max,s in rad/C at the device's phases.
+
+    A device's noise current leaves its source node s and enters node n. The
+    source term is left out when s is a supply, which has no ISF."""
     phase = cycle_phases(device.phase_rad, f"device {device.name}")
+    q_max = finite_number(node.q_max_c, f"q_max of node {node.node}", positive=True)
+    sensitivity = node_gamma_at(node, phase) / q_max
+    if source is not None:
+        source_q_max = finite_number(source.q_max_c, f"q_max of node {source.node}", positive=True)
+        sensitivity = sensitivity - node_gamma_at(source, phase) / source_q_max
+    return phase, sensitivity
+
+
+def device_white(node, device, frequency_hz, source=None):
+    """S_phi(f) = <h(x)^2 S_w,d(x)> / (2 pi f)^2, with h = Gamma_n / q_max,n when the source is a supply"""
+    phase, sensitivity = device_sensitivity(node, device, source)
     white = matching(phase, device.white_a2_per_hz, f"white noise of {device.name}")
     if np.any(white < 0):
         raise ValueError(f"white noise of {device.name} is negative")
-    q_max = finite_number(node.q_max_c, f"q_max of node {node.node}", positive=True)
-    effective = cycle_mean(phase, node_gamma_at(node, phase) ** 2 * white)
-    return effective / (q_max ** 2 * (2 * np.pi * np.asarray(frequency_hz)) ** 2)
+    return cycle_mean(phase, sensitivity ** 2 * white) / (2 * np.pi * np.asarray(frequency_hz)) ** 2
 
 
-def device_flicker(node, device, frequency_hz):
-    """S_phi(f) = <Gamma_n(x) sqrt(K_d(x))>^2 / (q_max,n^2 (2 pi f)^2 f)"""
-    phase = cycle_phases(device.phase_rad, f"device {device.name}")
+def device_flicker(node, device, frequency_hz, source=None):
+    """S_phi(f) = <h(x) sqrt(K_d(x))>^2 / ((2 pi f)^2 f), with h = Gamma_n / q_max,n when the source is a supply"""
+    phase, sensitivity = device_sensitivity(node, device, source)
     flicker = matching(phase, device.flicker_a2, f"flicker noise of {device.name}")
     if np.any(flicker < 0):
         raise ValueError(f"flicker noise of {device.name} is negative")
-    q_max = finite_number(node.q_max_c, f"q_max of node {node.node}", positive=True)
-    effective = cycle_mean(phase, node_gamma_at(node, phase) * np.sqrt(flicker)) ** 2
     frequency = np.asarray(frequency_hz)
-    return effective / (q_max ** 2 * (2 * np.pi * frequency) ** 2 * frequency)
+    return cycle_mean(phase, sensitivity * np.sqrt(flicker)) ** 2 / ((2 * np.pi * frequency) ** 2 * frequency)
 
 
 def bias_phase_noise(bias, frequency_hz):
@@ -160,14 +170,24 @@ def check_vco_data(data):
     return data
 
 
-def vco_sources(data, frequency_hz):
-    """{device or bias name: S_phi(f)} of the free-running VCO, Eq. 11.13 term by term."""
+def measured_sources(data, device_sources):
+    """{device name: source node} for the devices whose source terminal is a node with an ISF."""
+    measured = {node.node for node in data.nodes}
+    return {name: node for name, node in (device_sources or {}).items() if node in measured}
+
+
+def vco_sources(data, frequency_hz, device_sources=None):
+    """{device or bias name: S_phi(f)} of the free-running VCO, Eq. 11.13 term by term.
+
+    device_sources maps a device's name to the node its source terminal sits
+    on. Only nodes with an ISF count, so a supply may be named."""
     check_vco_data(data)
     nodes = {node.node: node for node in data.nodes}
     sources = {}
+    on_nodes = measured_sources(data, device_sources)
     for device in data.devices:
-        node = nodes[device.node]
-        density = device_white(node, device, frequency_hz) + device_flicker(node, device, frequency_hz)
+        node, source = nodes[device.node], nodes.get(on_nodes.get(device.name))
+        density = device_white(node, device, frequency_hz, source) + device_flicker(node, device, frequency_hz, source)
         sources[device.name] = sources.get(device.name, 0) + density
     for bias in data.bias or []:
         sources[bias.name] = sources.get(bias.name, 0) + bias_phase_noise(bias, frequency_hz)
@@ -294,7 +314,7 @@ def largest(shares):
 
 
 def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divider_sigma_s, output_sigma_s,
-           reference_s_phi=REFERENCE_S_PHI):
+           reference_s_phi=REFERENCE_S_PHI, device_sources=None):
     """{source: S_phi at the VCO output} of every source through the loop.
 
     pump is (white A^2/Hz, flicker A^2, duty). divider_sigma_s is the rms
@@ -306,7 +326,7 @@ def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divi
     frequency = finite_array(frequency_hz, "offsets")
     if np.any(frequency <= 0):
         raise ValueError("offsets must be positive")
-    vco = vco_sources(vco_data, frequency)
+    vco = vco_sources(vco_data, frequency, device_sources)
     carrier = vco_data.carrier_hz
     to_vco = np.abs(loop_model.vco_to_output(loop, frequency)) ** 2
     to_reference = np.abs(loop_model.reference_to_output(loop, frequency)) ** 2
@@ -328,16 +348,18 @@ def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divi
     return sources
 
 
-def free_running(vco_data, frequency_hz):
+def free_running(vco_data, frequency_hz, device_sources=None):
     """S_phi of the VCO alone, every device and bias source added."""
-    return sum(vco_sources(vco_data, frequency_hz).values())
+    return sum(vco_sources(vco_data, frequency_hz, device_sources).values())
 
 
 # ----------------------------------------------------------------------------
 # VCO data from a file
 # ----------------------------------------------------------------------------
 def read_vco_data(path):
-    """VcoNoiseData from a JSON file with the data classes' field names."""
+    """(VcoNoiseData, device sources) from a JSON file with the data classes' field names.
+
+    The device sources are read from the measurement record when the file has one."""
     try:
         raw = json.loads(open(path).read())
     except FileNotFoundError:
@@ -363,7 +385,7 @@ def read_vco_data(path):
             for item in raw.get("bias", [])]
     data = VcoNoiseData(carrier_hz=field(raw, "carrier_hz", "the file"), power_w=field(raw, "power_w", "the file"),
                         nodes=nodes, devices=devices, bias=bias)
-    return check_vco_data(data)
+    return check_vco_data(data), raw.get("measurement", {}).get("device_sources", {})
 
 
 # ----------------------------------------------------------------------------

@@ -348,8 +348,8 @@ def test_negative_or_infinite_loop_inputs_raise():
 
 
 def test_vco_data_file_reads_back():
-    data = noise.read_vco_data(CASES / "vco_small.json")
-    assert data.carrier_hz == 4.8e9
+    data, sources = noise.read_vco_data(CASES / "vco_small.json")
+    assert data.carrier_hz == 4.8e9 and sources == {}
     assert noise.isf_rms(data.nodes[0].phase_rad, data.nodes[0].gamma) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
     sources = noise.vco_sources(data, 1e6)
     assert sources["tank_loss"] == pytest.approx(0.5 * 1e-23 / (4e-13 * 2 * np.pi * 1e6) ** 2, rel=1e-6)
@@ -405,3 +405,23 @@ def test_edge_jitter_of_a_flat_density():
     assert noise.edge_jitter_s(frequency, density, 2e10) == pytest.approx(expected / 2, rel=1e-9)
     with pytest.raises(ValueError):
         noise.edge_jitter_s(frequency, density, 0.0)
+
+
+def test_source_node_isf_is_subtracted():
+    x = phases(256)
+    tail = NodeIsf(node="tail", phase_rad=x, gamma=np.full(256, 0.2), q_max_c=Q_MAX)
+    drain = cosine_node(offset=0.2)
+    data = vco(nodes=[drain, tail], devices=[steady_device()])
+    alone = noise.vco_sources(data, 1e6)["device"]
+    between = noise.vco_sources(data, 1e6, {"device": "tail"})["device"]
+    # Gamma_n - Gamma_s is a plain cosine, so the flicker term vanishes and the white term is the cosine's.
+    assert between == pytest.approx(0.5 * WHITE / (Q_MAX * 2 * np.pi * 1e6) ** 2, rel=1e-6)
+    assert alone > between
+    assert noise.vco_sources(data, 1e6, {"device": "vdd"})["device"] == pytest.approx(alone, rel=1e-12)
+
+
+def test_source_node_with_its_own_q_max():
+    x = phases(256)
+    tail = NodeIsf(node="tail", phase_rad=x, gamma=np.full(256, 0.4), q_max_c=2 * Q_MAX)
+    data = vco(nodes=[cosine_node(offset=0.2), tail], devices=[steady_device(white=0.0)])
+    assert noise.vco_sources(data, 1e6, {"device": "tail"})["device"] == pytest.approx(0.0, abs=1e-30)
