@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic flow fits vco-sweep vco-crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -53,6 +53,9 @@ logic: setup
 flow: setup
 	$(PYTHON) benches/flow.py --out build/flow
 
+noise: setup
+	$(PYTHON) benches/noise.py --corner $(CORNER) --out build/noise-$(CORNER)
+
 # Writes the committed parameter sets that the logic bench uses.
 fits: setup
 	for corner in tt ss ff; do \
@@ -67,13 +70,15 @@ vco-crossings: setup
 	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
 	done
 
-# Redraws the committed plots: the lock transient from the sign-off run's tt
-# record, the tuning curves from make vco-sweep at tt, ss and ff, and the
-# phase generator's layout from make layout.
+# Redraws the committed plots: the lock transient and the phase noise from the
+# sign-off run's tt records, the tuning curves from make vco-sweep at tt, ss
+# and ff, and the phase generator's layout from make layout.
 plots: setup layout
 	$(PYTHON) scripts/plot_lock.py build/signoff/pll/spec/lock/tt/cycles.csv plots/lock_transient.png
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
+	$(PYTHON) scripts/plot_noise.py build/signoff/pll/spec/noise/tt/phase_noise.csv plots/phase_noise.png \
+	    "signoff run, tt, extracted phase generator"
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd gds=build/gds/phase_gen.gds \
 	    -rd png=plots/phase_gen_layout.png -r scripts/plot_layout.py
 
