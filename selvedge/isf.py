@@ -17,7 +17,7 @@ import numpy as np
 
 from selvedge import fit
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
-from selvedge.phases import read_netlist
+from selvedge.spice import read_netlist
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -381,20 +381,19 @@ def bias_deck(setup, devices, tail_v):
 
 
 def read_bias(log, gain_hz_per_v):
-    """BiasNoise of the filter's output and of the tail device, and the pole in Hz of the gate's white noise.
-
-    BiasNoise has no field for the pole, so its white density holds below it
-    and overstates the noise above it."""
+    """BiasNoise of the filter's output, with the filter's pole, and of the tail device, unfiltered."""
     names = ["gate_low", "gate_high", "gate_far", "tail_low", "tail_high"]
     values = printed_densities(log, names, "the bias noise run")
     result = []
     for name, key in (("bias filter", "gate"), ("tail device", "tail")):
         white, flicker = split_noise(BIAS_LOW_HZ, values[f"{key}_low"], BIAS_HIGH_HZ, values[f"{key}_high"])
-        result.append(BiasNoise(name=name, gain_hz_per_v=gain_hz_per_v, white_v2_per_hz=white, flicker_v2=flicker))
+        result.append(BiasNoise(name=name, gain_hz_per_v=gain_hz_per_v, white_v2_per_hz=white, flicker_v2=flicker,
+                                pole_hz=math.inf))
     unfiltered = result[0].white_v2_per_hz + result[0].flicker_v2 / BIAS_FAR_HZ
     if values["gate_far"] >= unfiltered:
         raise MeasurementError("the tail gate's noise does not fall above the filter's pole")
     pole = BIAS_FAR_HZ / math.sqrt(unfiltered / values["gate_far"] - 1)
+    result[0].pole_hz = pole
     return result, pole
 
 
@@ -608,7 +607,8 @@ def rough_phase_noise(data, offset_hz, sources=None):
         flicker = np.mean(h * np.sqrt(device.flicker_a2 / offset_hz)) ** 2
         shares[device.name] = (white + flicker) / omega ** 2 / 2
     for source in data.bias:
-        frequency_noise = source.gain_hz_per_v ** 2 * (source.white_v2_per_hz + source.flicker_v2 / offset_hz)
+        frequency_noise = (source.gain_hz_per_v ** 2 * (source.white_v2_per_hz + source.flicker_v2 / offset_hz)
+                           / (1 + (offset_hz / source.pole_hz) ** 2))
         shares[source.name] = frequency_noise / offset_hz ** 2 / 2
     shares["total"] = sum(shares.values())
     return {name: 10 * math.log10(value) if value > 0 else -math.inf for name, value in shares.items()}

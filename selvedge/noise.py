@@ -137,14 +137,17 @@ def device_flicker(node, device, frequency_hz, source=None):
 
 
 def bias_phase_noise(bias, frequency_hz):
-    """S_phi(f) = gain^2 (W + K / f) / f^2"""
+    """S_phi(f) = gain^2 (W + K / f) / (f^2 (1 + (f / pole)^2))"""
     gain = finite_number(bias.gain_hz_per_v, f"gain of bias {bias.name}")
     white = finite_number(bias.white_v2_per_hz, f"white noise of bias {bias.name}")
     flicker = finite_number(bias.flicker_v2, f"flicker noise of bias {bias.name}")
     if white < 0 or flicker < 0:
         raise ValueError(f"noise of bias {bias.name} is negative")
+    pole = bias.pole_hz
+    if isinstance(pole, bool) or not isinstance(pole, (int, float)) or math.isnan(pole) or pole <= 0:
+        raise ValueError(f"pole of bias {bias.name} must be a positive number or infinite, not {pole!r}")
     frequency = np.asarray(frequency_hz)
-    return gain ** 2 * (white + flicker / frequency) / frequency ** 2
+    return gain ** 2 * (white + flicker / frequency) / (frequency ** 2 * (1 + (frequency / pole) ** 2))
 
 
 def check_vco_data(data):
@@ -381,7 +384,8 @@ def read_vco_data(path):
                            flicker_a2=np.asarray(field(item, "flicker_a2", "a device"), float))
                for item in field(raw, "devices", "the file")]
     bias = [BiasNoise(name=field(item, "name", "a bias"), gain_hz_per_v=field(item, "gain_hz_per_v", "a bias"),
-                      white_v2_per_hz=field(item, "white_v2_per_hz", "a bias"), flicker_v2=field(item, "flicker_v2", "a bias"))
+                      white_v2_per_hz=field(item, "white_v2_per_hz", "a bias"), flicker_v2=field(item, "flicker_v2", "a bias"),
+                      pole_hz=float(field(item, "pole_hz", "a bias")))
             for item in raw.get("bias", [])]
     data = VcoNoiseData(carrier_hz=field(raw, "carrier_hz", "the file"), power_w=field(raw, "power_w", "the file"),
                         nodes=nodes, devices=devices, bias=bias)

@@ -32,12 +32,16 @@ class DeviceNoise:
 
 @dataclasses.dataclass
 class BiasNoise:
-    """Low-frequency noise at a bias node and the VCO frequency's gain from it."""
+    """Noise at a bias node and the VCO frequency's gain from it.
+
+    The density falls above pole_hz as through one pole, infinite where nothing filters it.
+    """
 
     name: str
     gain_hz_per_v: float
     white_v2_per_hz: float
     flicker_v2: float
+    pole_hz: float
 
 
 @dataclasses.dataclass

@@ -229,7 +229,7 @@ def cosine_data(white):
     nodes = [NodeIsf("outp", phases, np.cos(phases), 600e-15), NodeIsf("outn", phases, -np.cos(phases), 600e-15)]
     devices = [DeviceNoise("xmn1", "outp", phases, np.full(64, white), np.zeros(64))]
     return VcoNoiseData(carrier_hz=FREQUENCY, power_w=3e-3, nodes=nodes, devices=devices,
-                        bias=[BiasNoise("bias filter", 0.0, 1e-17, 0.0)])
+                        bias=[BiasNoise("bias filter", 0.0, 1e-17, 0.0, 1e6)])
 
 
 def test_rough_phase_noise_of_a_cosine():
@@ -241,8 +241,8 @@ def test_rough_phase_noise_of_a_cosine():
 
 def test_rough_phase_noise_of_the_bias():
     data = cosine_data(1e-21)
-    data.bias = [BiasNoise("bias filter", 1e9, 1e-16, 1e-11)]
-    expected = 10 * math.log10(1e18 * (1e-16 + 1e-11 / 1e5) / 1e5 ** 2 / 2)
+    data.bias = [BiasNoise("bias filter", 1e9, 1e-16, 1e-11, 1e6)]
+    expected = 10 * math.log10(1e18 * (1e-16 + 1e-11 / 1e5) / 1e5 ** 2 / 2 / (1 + (1e5 / 1e6) ** 2))
     assert isf.rough_phase_noise(data, 1e5)["bias filter"] == pytest.approx(expected, abs=0.01)
 
 

@@ -123,11 +123,27 @@ def test_factor_two_in_offset_shows():
 
 
 def test_bias_source():
-    bias = BiasNoise(name="tail", gain_hz_per_v=2e7, white_v2_per_hz=1e-17, flicker_v2=1e-12)
+    bias = BiasNoise(name="tail", gain_hz_per_v=2e7, white_v2_per_hz=1e-17, flicker_v2=1e-12, pole_hz=math.inf)
     got = noise.bias_phase_noise(bias, np.array([1e4, 1e6]))
     assert got == pytest.approx([4e14 * (1e-17 + 1e-16) / 1e8, 4e14 * (1e-17 + 1e-18) / 1e12], rel=1e-9)
     doubled = noise.bias_phase_noise(dataclasses.replace(bias, gain_hz_per_v=4e7), 1e6)
     assert doubled == pytest.approx(4 * got[1], rel=1e-9)
+
+
+def test_bias_source_falls_above_its_pole():
+    bias = BiasNoise(name="filter", gain_hz_per_v=2e7, white_v2_per_hz=1e-17, flicker_v2=0.0, pole_hz=1e6)
+    at_pole, far = noise.bias_phase_noise(bias, np.array([1e6, 1e9]))
+    assert at_pole == pytest.approx(4e14 * 1e-17 / 1e12 / 2, rel=1e-9)
+    assert far == pytest.approx(4e14 * 1e-17 / 1e18 / (1 + 1e6), rel=1e-9)
+    wider = noise.bias_phase_noise(dataclasses.replace(bias, pole_hz=2e6), 1e9)
+    assert wider == pytest.approx(4 * far, rel=1e-5)
+
+
+@pytest.mark.parametrize("pole", [0.0, -1e6, math.nan, None, True])
+def test_bias_pole_must_be_positive(pole):
+    bias = BiasNoise(name="filter", gain_hz_per_v=2e7, white_v2_per_hz=1e-17, flicker_v2=0.0, pole_hz=pole)
+    with pytest.raises(ValueError):
+        noise.bias_phase_noise(bias, 1e6)
 
 
 def test_devices_of_one_name_add():
