@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic fits vco-sweep vco-crossings crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -63,6 +63,12 @@ vco-crossings: setup
 	for crossing in ff_hot_low ss_cold_high tt_wcs_low tt_bcs_high; do \
 	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
 	done
+
+# Every block's shortest bench at the four crossings, judged against the
+# block budgets. Misses are recorded in build/crossings/summary.csv, and make
+# stops only when a bench could not run.
+crossings: setup
+	$(PYTHON) scripts/crossings.py --jobs 2 --out build/crossings
 
 # Redraws the committed plots: the lock transient from the sign-off run's tt
 # record, the tuning curves from make vco-sweep at tt, ss and ff, and the
