@@ -223,8 +223,11 @@ def run_failed(text, failed):
 # ----------------------------------------------------------------------------
 def bench(block, crossing, out, params=()):
     deck, fixed = BENCHES.get(block, (block, ()))
-    folder, text, failed = run_bench.run(ROOT / "benches" / f"{deck}.sp", crossing, out / f"{block}-{crossing}",
-                                         [*fixed, *params])
+    folder = out / f"{block}-{crossing}"
+    try:
+        folder, text, failed = run_bench.run(ROOT / "benches" / f"{deck}.sp", crossing, folder, [*fixed, *params])
+    except (OSError, SystemExit) as error:
+        return {"found": {}, "failed": True, "log": folder / "run.log", "errors": [str(error)]}
     return {"found": parse(text), "failed": run_failed(text, failed), "log": folder / "run.log"}
 
 
