@@ -17,17 +17,18 @@ A window detector flags reference cycles whose UP and DN pulses differ by
 more than about 0.5 ns. A SystemVerilog controller, clocked by the buffered
 reference, runs start-up, the band search and the lock detector.
 
-The coil is the specification's pi model of a 2 nH inductor of Q 11 with
-estimated values. The phase generator (divider, buffers and taps) is drawn,
-and every bench of the sign-off runs simulates its extracted netlist. The
-other blocks are simulated from their schematics. Every figure below names
-the run that made it. Unless a table says otherwise, the figures come from
-the sign-off runs (``make signoff``: signoff/phase_gen.toml, then
-signoff/pll.toml) in CI on a clean clone of commit 4fe5351. The next
-commit, 437b344, changed record labels, the lock bench's time-out and the
-documents, and CI on it gave every row the same figure. The corners are tt
-(1.2 V, 27 C), ss (1.14 V, 105 C, wcs passives) and ff (1.26 V, -40 C, bcs
-passives).
+The macro's top level places the analog core beside the controller, which
+the kit's stock OpenROAD flow places and routes. The coil is the
+specification's pi model of a 2 nH inductor of Q 11 with estimated values.
+The phase generator (divider, buffers and taps) is drawn, and every
+transistor bench of the sign-off runs simulates its extracted netlist. The
+other blocks are simulated from their schematics.
+
+Every figure below names the run that made it. Unless a table says
+otherwise, the figures come from the sign-off runs (``make signoff``:
+signoff/phase_gen.toml, then signoff/pll.toml) in CI on a clean clone of
+commit e5e3fa5. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
+passives) and ff (1.26 V, -40 C, bcs passives).
 
 2 Ports
 =======
@@ -99,7 +100,156 @@ inside the macro, and the transistor benches drive them directly.
      - input
      - ties vctrl to vdd/2 while high
 
-3 Blocks
+3 Electrical characteristics
+============================
+
+The table gives every row of the specification and the main figures beside
+them at the three corners. The source column says what each figure was
+computed on: the schematic in ngspice with the drawn phase generator's
+extracted netlist (C only), the Verilog-A VCO and dividers around the
+transistor PFD, pump and filter, the fitted model (the linear loop model and
+the real-number SystemVerilog models fitted at the corner), the noise
+estimate (section 7), the logic in Icarus, or the flow's routed layout. The
+run column names the bench of the sign-off run (section 1) that printed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 20
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source, run
+   * - VCO range, lowest and highest frequency in the control window
+     - 4.72 GHz or lower, 4.92 GHz or higher
+     - 4.530, 5.242 GHz
+     - 4.532, 5.318 GHz
+     - 4.511, 5.127 GHz
+     - schematic, blocks
+   * - least overlap of adjacent bands
+     - at least 25 %
+     - 67.5 %
+     - 62.4 %
+     - 71.7 %
+     - schematic, blocks
+   * - KVCO at the settled points of the channels
+     - 160 to 250 MHz/V (plan)
+     - 204 to 232 MHz/V
+     - 206 to 247 MHz/V
+     - 192 to 214 MHz/V
+     - schematic, blocks
+   * - least headroom of a divider stage at the VCO's highest frequency
+     - at least 10 %
+     - 60.9 %
+     - 18.8 %
+     - 98.4 %
+     - schematic, blocks
+   * - loop bandwidth over the channels
+     - 2.5 to 6 MHz
+     - 3.91 to 4.42 MHz
+     - 4.22 to 5.01 MHz
+     - 3.43 to 3.79 MHz
+     - model, blocks
+   * - least phase margin over the channels
+     - at least 55 deg
+     - 59.8 deg
+     - 56.8 deg
+     - 60.3 deg
+     - model, blocks
+   * - lock time from reset, worst reference frequency
+     - at most 15 us
+     - 9.02 us
+     - 8.88 us
+     - 8.88 us
+     - model, blocks
+   * - least vctrl margin to the control window after the search
+     - at least 0 V
+     - 0.178 V
+     - 0.153 V
+     - 0.218 V
+     - model, blocks
+   * - reference spur
+     - at most -42 dBc at ss
+     -
+     - -84.6 dBc
+     -
+     - model from schematic ripple, blocks
+   * - random jitter of the I clock, 10 kHz to 75 MHz
+     - at most 1.5 ps rms at tt
+     - 0.445 ps
+     -
+     -
+     - estimate, noise
+   * - quadrature error, worst of 30 mismatch samples
+     - at most 3 deg
+     - 6.18 deg (missed)
+     -
+     -
+     - extracted, phases
+   * - quadrature error, matched (the layout's own)
+     - at most 0.5 deg
+     - 0.064 deg
+     - 0.182 deg
+     - 0.082 deg
+     - extracted, phase_gen.toml
+   * - duty cycle of every phase, matched
+     - 47 to 53 %
+     - 50.1 to 50.5 %
+     - 48.3 to 50.8 %
+     - 49.7 to 49.9 %
+     - extracted, phases
+   * - duty cycle of every phase, 30 mismatch samples
+     - 47 to 53 %
+     - 48.7 to 51.8 %
+     -
+     -
+     - extracted, phases
+   * - supply power of the whole IP in lock, buffers included
+     - at most 36 mW at tt
+     - 9.08 mW
+     - 7.43 mW
+     - 10.58 mW
+     - schematic, lock
+   * - lock on transistors: error at the first counted edge, flags in the last 16 of 40 cycles, mean error of the last 4
+     - at least 0.6 ns, 0, at most 100 ps
+     - 0.725 ns, 0, 39.0 ps
+     - 0.745 ns, 0, 13.1 ps
+     - 0.724 ns, 0, 80.7 ps
+     - schematic, lock
+   * - settling run: first error, flags in the last 64 cycles, mean error of the last 16
+     - at least 0.6 ns, 0, at most 100 ps
+     - 0.710 ns, 0, 5.69 ps
+     - 0.671 ns, 0, 2.73 ps
+     - 0.777 ns, 0, 8.93 ps
+     - Verilog-A, loop
+   * - ten cycles started in lock: wrong counts, corrections of the wrong sign
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic, loop
+   * - model against transistors on a 0.6 ns step
+     - at most 20 % of step
+     - 9.17 %
+     - 13.46 %
+     - 19.21 %
+     - model and schematic, loop
+   * - logic bench failures of 67 cases, outputs unknown after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - logic, logic
+   * - controller: route violations, worst setup and hold slack (slow and fast Liberty)
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 0.394 ns, 0.065 ns
+     -
+     -
+     - routed layout, flow
+
+4 Blocks
 ========
 
 Each block has its own testbench, and the blocks bench (benches/blocks.py)
@@ -203,9 +353,9 @@ to 1.30 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
 at the rail, outside the window, the blocks bench measures up to 1.50 V
 across a varactor. A step of vctrl reaches 97 to 98 % of its settled
 frequency change within 10 ns (note loop-model-agreement-ff). The cml2cmos
-duty cycle comes from the sign-off run of signoff/phase_gen.toml (section 4).
+duty cycle comes from the sign-off run of signoff/phase_gen.toml (section 5).
 
-4 Phase generator
+5 Phase generator
 =================
 
 The phase generator (circuits/phase_gen.sp) is the drawn block. It contains
@@ -311,9 +461,9 @@ not comparable sample by sample.
 The phase generator draws 5.6 mW at tt at the top of the range, from the
 phases bench's own supply (5.1 mW at the bottom), against the plan's 8.5 mW
 for the divider, buffers and serializer loads. It draws 4.4 mW at ss and
-6.4 mW at ff. The whole IP draws 9.08 mW at tt in the lock bench (section 9).
+6.4 mW at ff. The whole IP draws 9.08 mW at tt in the lock bench (section 11).
 
-5 Loop
+6 Loop
 ======
 
 The loop is designed for a crossover near 4 MHz with the values below, from
@@ -351,7 +501,96 @@ interpolated skew. The earlier run on the schematic phase generator gave
 the phase of the ripple between its two runs, and that spread has not been
 explained.
 
-6 Controller
+7 Phase noise and jitter
+========================
+
+ngspice devices are silent in transient, and ngspice has no periodic noise
+analysis, so the random jitter is an estimate from simulated sensitivities
+and device noise, made by the noise bench (benches/noise.py) at tt. The
+budget (selvedge/noise.py) follows the impulse-sensitivity-function method
+of LC Oscillators and Phase Noise, Section 11.7 (RFIC Design with
+Open-Source Tools, Chapter 11). The VCO is run at the operating band and
+vctrl of the fitted tt parameters (band 9, 0.567 V, 4.79 GHz) with the drawn
+phase generator as its load.
+
+The ISF of outp and outn comes from 20 kicks of 5 fC in one transient a
+node, 3.34 ns apart (the amplitude settles with 0.25 ns), at 1 ps steps.
+Doubling the kick moves the ISF by 2.3 % rms. The tail node's sensitivity
+comes from a steady injection. Each core device's drain noise comes from
+.noise at 32 frozen operating points over one cycle, split into white and
+flicker parts, and each is weighted by the ISF of the nodes it connects. The
+tank's loss is entered as its own noise source. The bias filter's noise at
+the tail gate is read by .noise of vco_bias, with its pole (1.17 MHz), and
+turned into frequency noise by the measured tail-gate gain of -1.29 GHz/V.
+The pump's output noise is simulated with both sides on and weighted by the
+4.0 % of the reference period in which it conducts in lock (the PFD's reset
+width and a 60 ps turn-on). The filter resistor adds 4kTR, and the
+reference is taken as -150 dBc/Hz flat. The jitter of each divider and
+buffer edge is estimated from the stage's output noise at its switching
+threshold over the edge's slew, which errs high. Every source then passes
+through the linear loop at the measured R, C1, C2, Icp and KVCO (4.08 MHz
+bandwidth). The output path (CML divider and clk_0 buffer) is returned
+through the loop like the VCO, because clk_0 also clocks the tap.
+
+The following table gives each source's share of the I clock's jitter
+variance from 10 kHz to 75 MHz, from the noise bench of ``signoff sim
+signoff/pll.toml noise --corner tt`` on the merged branch (the sign-off run
+of section 1 gave the same total).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of variance
+     - rms jitter
+   * - charge pump
+     - 67.0 %
+     - 0.36 ps
+   * - reference
+     - 10.3 %
+     - 0.14 ps
+   * - VCO tail bias (filter and tail device)
+     - 7.3 %
+     - 0.12 ps
+   * - tap and TSPC chain
+     - 5.9 %
+     - 0.11 ps
+   * - VCO core (pairs and tank)
+     - 3.9 %
+     - 0.09 ps
+   * - CML divider and clk_0 buffer
+     - 2.8 %
+     - 0.08 ps
+   * - filter resistor
+     - 2.8 %
+     - 0.07 ps
+   * - total
+     - 100 %
+     - 0.445 ps, against 1.5 ps
+
+.. image:: ../plots/phase_noise.png
+
+The pump and filter resistor exceed the plan's 0.2 ps share, while the VCO,
+reference and dividers stay within theirs, and the total holds the row with
+1.06 ps to spare. The pump's noise is 22.5 pA/rtHz with a flicker corner of
+1.17 MHz.
+
+The free-running VCO has -101.8 dBc/Hz at 1 MHz and a figure of merit of
+171.0 dB at 2.73 mW. The course VCO of LC Oscillators and Phase Noise,
+Sections 11.7 and 11.8, reaches -116.7 dBc/Hz at 1 MHz and 191.6 dB at
+0.766 mW. Most of the difference is the tail bias. In this VCO the
+frequency moves by about 150 MHz per mA of tail current, against the course
+VCO's 25.4 MHz/mA, so the bias filter's noise sets -102.4 dBc/Hz at 1 MHz
+on its own. The pairs and the tank alone give -110.7 dBc/Hz and 179.9 dB
+(``python3 -m selvedge.isf --corner tt``, schematic load). The rest is the
+lower tank Q (8.4 with the specification's coil of Q 11, against 14.9) and
+the larger current that the rail-to-rail swing and the divider's input need.
+Inside the loop's bandwidth the loop suppresses the VCO's noise, so the
+VCO's share of the jitter is 11 %. The tail-gate gain is -0.39 GHz/V at ss
+and -4.41 GHz/V at ff by the same measurement run outside the sign-off, so the VCO's close-in noise
+is worst at ff. The noise bench runs at tt only, as the row asks.
+
+8 Controller
 ============
 
 The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
@@ -390,7 +629,7 @@ analog core inside it.
      - output
      - status, also in the STATUS register
 
-6.1 Sequence
+8.1 Sequence
 ------------
 
 The states below are read from the STATE register.
@@ -460,7 +699,7 @@ output was unknown after reset. Yosys synthesises the controller to 1099
 cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
 of 3.31 to 5.55 counts that the fitted bands allow.
 
-6.2 Registers
+8.2 Registers
 -------------
 
 The register port is synchronous to clk_ref. A write takes effect at the
@@ -507,7 +746,7 @@ one cycle after the address.
      - 0
 
 The register port is timed against the clk_ref port with the values below,
-which the flow takes as its I/O constraints (section 6.3).
+which the flow takes as its I/O constraints (section 8.3).
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +762,7 @@ which the flow takes as its I/O constraints (section 6.3).
    * - output held after clk_ref rising
      - 0 ns
 
-6.3 Implementation
+8.3 Implementation
 ------------------
 
 The controller is placed and routed by the kit's stock OpenROAD flow
@@ -579,7 +818,7 @@ flow's own estimate after global routing ended 0.013 ns short of setup, and
 the extracted layout gives the 0.394 ns above, so the difference comes from
 the global-route RC estimate.
 
-7 Models
+9 Models
 ========
 
 Three models stand beside the transistors. Each takes its parameters from
@@ -589,7 +828,7 @@ committed with its generator). The blocks bench writes its own copy at each
 corner of the sign-off run, so the rows are judged on the circuits of the
 run and not on the committed files.
 
-7.1 Fitted parameters
+9.1 Fitted parameters
 ---------------------
 
 The table gives the fitted values at each corner, from ``make fits`` on the
@@ -648,7 +887,7 @@ vdd. The VCO of each band is a cubic fitted through its frequency at 0 V,
 0.3 V, vdd/2, vdd - 0.3 V and vdd, because the pump can drive vctrl to
 either rail during acquisition.
 
-7.2 Real-number models
+9.2 Real-number models
 ----------------------
 
 The SystemVerilog models (models/systemverilog/) carry the analog blocks
@@ -689,7 +928,7 @@ fitted range. Their equations are given below, with x = vctrl - v0.
    * - pll_analog_rn
      - the blocks connected as in circuits/pll.sp
 
-7.3 Verilog-A VCO and divider
+9.3 Verilog-A VCO and divider
 -----------------------------
 
 models/veriloga/vco_divider.va, compiled by OpenVAF, is the phase-domain VCO
@@ -699,7 +938,7 @@ span, loads vctrl with the varactor's fitted capacitance, and drives div_out
 with 50 ps edges through 1.2 kOhm, about the last TSPC stage's inverter. The
 PFD, window detector, pump and filter of those runs are transistors.
 
-7.4 Linear loop model
+9.4 Linear loop model
 ---------------------
 
 selvedge/loop_model.py gives the open-loop gain
@@ -716,8 +955,8 @@ evaluates it at the settled point of each of 126 channels over the
 reference range (147.5 to 153.75 MHz in 50 kHz steps), with the KVCO of the fitted
 curve there and the measured capacitance on vctrl.
 
-8 Lock at the corners
-=====================
+10 Lock at the corners
+======================
 
 Two benches run the whole loop at every corner. Each first finds its own
 band and vctrl at the corner (selvedge/operating_point.py): the band from the
@@ -819,18 +1058,180 @@ model_agreement figure.
      - 13.46 %, 1.61 %
      - 19.21 %, 1.24 %
 
-9 Power
-=======
+11 Power
+========
 
 The lock bench measures the supply power of the whole IP in lock, averaged
 over the last 16 of its 40 cycles, with the buffers driving the serializer's
 inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
 run from their own supply, so their own switching is not counted, while the
 buffers' charging of them is. The figure is 9.08 mW at tt against 36 mW,
-7.43 mW at ss and 10.58 mW at ff. The phase generator's own share at tt is
-5.1 to 5.6 mW over the tuning range (section 4).
+7.43 mW at ss and 10.58 mW at ff.
 
-10 Run time
+The whole-loop run has one supply, so the share of each block comes from
+the benches that run it alone. The following table gives them at tt
+against the plan's allocation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+     - Run
+     - Plan
+   * - VCO core and vco_bias at the operating point (4.79 GHz)
+     - 2.73 mW
+     - noise bench
+     - 3.0 mW
+   * - phase generator (CML divider, four buffers with the serializer loads, taps)
+     - 5.1 to 5.6 mW over the range
+     - phases bench, extracted
+     - 8.5 mW
+   * - reference buffer, PFD, window detector, pump, bias, filter, TSPC chain
+     - about 1 mW, the rest of 9.08 mW
+     - lock bench, by difference
+     - 1.8 mW
+   * - whole IP in lock
+     - 9.08 mW
+     - lock bench
+     - 13.3 mW, against 36 mW
+
+12 Crossings
+============
+
+``make crossings`` (scripts/crossings.py) runs each block's shortest bench
+once at the crossings that the specification's ranges allow, outside CI,
+and judges its figures against the plan's block budgets. The crossings are
+ss devices at -40 C and 1.26 V with bcs passives (ss_cold_high), ff devices
+at 105 C and 1.14 V with wcs passives (ff_hot_low), and tt devices with wcs
+passives at 1.14 V (tt_wcs_low) and with bcs passives at 1.26 V
+(tt_bcs_high). The VCO runs every band every 0.1 V. The run took 58.5
+minutes of wall time on two processes.
+
+The following table gives the judged figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Block, figure
+     - Budget
+     - ss_cold_high
+     - ff_hot_low
+     - tt_wcs_low
+     - tt_bcs_high
+   * - ref_buffer, edge at the PFD from a pulse
+     - at most 50 ps
+     - 27.1 ps
+     - 30.6 ps
+     - 32.3 ps
+     - 27.0 ps
+   * - ref_buffer, edge at the PFD from a full-swing sine
+     - (50 ps, open)
+     - 73.4 ps
+     - 74.4 ps
+     - 80.2 ps
+     - 68.6 ps
+   * - pfd, reset pulse width
+     - present
+     - 174 ps
+     - 221 ps
+     - 228 ps
+     - 185 ps
+   * - pfd, net pulse at +200 ps and -200 ps skew
+     - right sign
+     - 201, -263 ps
+     - 187, -247 ps
+     - 195, -258 ps
+     - 195, -251 ps
+   * - pfd, least gap of the complementary pairs
+     - at least 0 ps
+     - 6.6 ps
+     - 7.3 ps
+     - 9.8 ps
+     - 7.0 ps
+   * - window_detector, threshold with ref leading, div leading
+     - 0.4 to 0.65 ns
+     - 0.449, 0.514 ns
+     - 0.537, 0.600 ns
+     - 0.543, 0.611 ns
+     - 0.444, 0.502 ns
+   * - charge_pump, current in the control window
+     - 237.5 to 262.5 uA
+     - 250 to 253 uA
+     - 249 to 258 uA
+     - 248 to 252 uA
+     - 252 to 257 uA
+   * - charge_pump, UP/DN mismatch
+     - at most 5 %
+     - 1.2 %
+     - 3.1 %
+     - 1.1 %
+     - 1.6 %
+   * - bias_gen, each output
+     - 50 uA +-20 %
+     - 50.3 to 50.5 uA
+     - 50.9 to 51.1 uA
+     - 50.1 to 50.3 uA
+     - 50.8 to 51.0 uA
+   * - buffers, duty cycle (sine-driven, schematic)
+     - 47 to 53 %
+     - 51.0 %
+     - 50.0 to 50.3 %
+     - 50.4 to 50.7 %
+     - 50.0 %
+   * - op, bias currents of the whole PLL
+     - design +-20 %
+     - no operating point
+     - pass
+     - pass
+     - pass
+   * - vco, lowest and highest frequency in the window
+     - 4.72 GHz or lower, 4.92 GHz or higher
+     - 4.708, 5.429 GHz
+     - 4.354, 5.048 GHz
+     - 4.464, 5.214 GHz
+     - 4.625, 5.305 GHz
+   * - vco, least tuning of a band in the window
+     - at least 100 MHz
+     - 117.2 MHz
+     - 94.7 MHz (missed)
+     - 100.4 MHz
+     - 114.5 MHz
+   * - vco, KVCO at the settled points
+     - 160 to 250 MHz/V
+     - 167 to 221 MHz/V
+     - 209 to 243 MHz/V
+     - 222 to 248 MHz/V
+     - 180 to 212 MHz/V
+   * - cml_div2, divides at 1.1 times the VCO's top
+     - divides
+     - 5.99 GHz
+     - 5.60 GHz
+     - 5.77 GHz
+     - 5.87 GHz
+   * - tspc_div2 chain, divides by 16 at 1.1 times half the VCO's top
+     - divides
+     - 3.00 GHz
+     - 2.80 GHz
+     - 2.89 GHz
+     - 2.93 GHz
+
+Two cases fail. Band 15 tunes 94.7 MHz at ff_hot_low, because the wcs
+passives raise the fixed capacitance against the varactor. Those bands then
+lie below every channel, and the channels settle in bands 1 to 6, so the
+range and overlap rows still hold there. The top-level operating point
+(benches/op.sp) finds no DC solution at ss_cold_high, because the TSPC
+stages' dynamic nodes have no DC path but leakage with the divided clocks
+static (note op-crossing-ss-cold). The TSPC chain itself divides there. Both
+stay on the open list. The PFD bench, which was earlier thought to fail at
+ss_cold_high, converges there. The window detector's thresholds were
+checked again at 20 ps steps at ff_hot_low and tt_wcs_low, the two nearest
+0.65 ns, and gave at most 0.591 ns. The lock, loop, blocks and phases
+benches were not run at the crossings, and no mismatch samples were run
+there.
+
+13 Run time
 ===========
 
 The sign-off runs execute their benches side by side, one ngspice thread
@@ -909,19 +1310,43 @@ single bench, the lock bench at ff, sets the least wall time on any number
 of cores. Each bench's ``minutes`` in signoff/pll.toml is at least 1.4 times
 its longest time here.
 
-11 Verification status
+14 Verification status
 ======================
 
-The rows of the specification met at every corner in the sign-off run are
-those of the table in the README. The quadrature row is missed on the
-extracted phase generator after ten recorded buffer variants, and stays on
-the open list with its best figure (section 4). Still open besides are
-jitter (the noise bench and budget are not built) and the controller's flow
-rows logic_routed, logic_setup and logic_hold (the flow script is not
-built). signoff/phase_gen.toml ends SIGNOFF PASS. Three planted faults run
-with every sign-off: a filter resistor at half its length, which the
-bandwidth_low row catches at every corner, a controller that accepts a
-whole-cycle count of 258 in LOCKED, which the logic bench catches, and
-dummy taps whose gate loads are left unconnected in the layout, which LVS
-catches. signoff/pending lists every open row, part and fault with its
-reason, and the budgets of the plan that the design still misses.
+Every row of the specification but one is met in the sign-off run at every
+corner it names (section 3). The quadrature row is missed on the extracted
+phase generator, 6.18 deg against 3 deg over 30 mismatch samples, after ten
+recorded buffer variants, and stays on the open list with its best figure
+(section 5). The quadrature-trim loop that the specification names as the
+next step would close it. signoff/phase_gen.toml ends SIGNOFF PASS and
+signoff/pll.toml SIGNOFF OPEN, with that row as its only open row.
+
+Four planted faults run with every sign-off of signoff/pll.toml and one with
+signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - circuit_row_filter_resistor
+     - the loop filter's resistor at half its length
+     - row bandwidth_low at every corner (blocks bench, model)
+   * - circuit_buffer_bias_mirror
+     - the buffers' bias mirror output at half its width
+     - the operating-point test, bias currents at tt, ss and ff
+   * - logic_whole_count_high
+     - the controller accepts a whole-cycle count of 258 in LOCKED
+     - row logic_bench
+   * - layout_dummy_load_open
+     - the dummy taps' gate loads left unconnected in the layout
+     - LVS of the phase generator
+
+signoff/pending lists the open row and the budgets of the plan that the
+design still misses, each with its reason and best figure: the sine-driven
+reference edges, the VCO tail current at ss and power at ff, band 15's
+tuning at ff_hot_low, the bank switch and varactor stress, KVCO at the top
+ss channels, the capacitance on vctrl, the pump's returning charge, the
+top-level operating point at ss_cold_high, the pump's jitter share, the
+divider latches' share of quadrature and the CI run time. RELEASE_PLACEHOLDER

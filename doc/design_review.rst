@@ -182,12 +182,14 @@ kept as a rule for the part it concerns and as an open item.
        host that launches from ref_in can change data within the internal
        clock delay and write a wrong band override.
      - medium
-     - clk_ref is a port of the top level (circuits/pll.sp). Register setup,
-       hold and output delay are to be specified against it and used as the
-       flow's I/O constraints.
-     - Flow bench with those I/O constraints, rows logic_setup and
-       logic_hold.
-     - port only
+     - clk_ref is a port of the analog top level (circuits/pll.sp), and the
+       macro's top (rtl/selvedge_clock.sv) places the controller on it.
+       Register setup 2.0 ns, hold 0.5 ns and output delay 2.5 ns against
+       clk_ref are the flow's I/O constraints.
+     - Flow bench (flow/constraint.sdc), rows logic_setup and logic_hold:
+       register port slack 0.806 ns setup and 0.133 ns hold at the worst
+       corner.
+     - yes
 
 3 Findings of the loop bring-up
 ===============================
@@ -303,9 +305,10 @@ that now covers it.
        passives.
      - medium
      - The bank was widened by 1.22 times and the fixed capacitance cut (P4).
-     - ``make vco-crossings`` (ff_hot_low, ss_cold_high, tt_wcs_low,
-       tt_bcs_high), outside CI, and rows vco_range_low, vco_range_high and
-       band_overlap at every corner.
+     - ``make crossings`` and ``make vco-crossings`` (ff_hot_low,
+       ss_cold_high, tt_wcs_low, tt_bcs_high), outside CI: band 0 reaches
+       5.048 GHz or more at every crossing. Rows vco_range_low,
+       vco_range_high and band_overlap at every corner.
      - yes
    * - P1
      - Two 40-cycle transistor runs at every corner overran the CI budget.
@@ -473,5 +476,74 @@ doc/failures/.
      - The line runs behind a vss shield with a matching guard on the other
        trunk, and on Metal2 under the divider.
      - Row quadrature_matched at every corner; note phase_gen-bias-coupling.
+     - yes
+
+7 Findings of the noise, flow and crossing runs
+===============================================
+
+The noise bench, the controller's flow run and the block benches at the
+crossings showed the cases below. Those with a design failure have their
+note in doc/failures/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - 22
+     - The noise budget took the bias filter's noise at the tail gate as flat
+       above its 1.17 MHz pole, where the loop no longer suppresses VCO
+       noise. The bias source read 33 % of the jitter variance.
+     - medium
+     - The bias data carries the pole measured in the same .noise run, and
+       the budget rolls the noise off above it: 7.3 % of 0.445 ps.
+     - Noise bench at tt (row jitter); budget test of a doubled pole; note
+       noise-bias-pole.
+     - yes
+   * - 23
+     - The VCO's frequency moves by about 150 MHz per mA of tail current, so
+       the bias filter sets its close-in noise: -101.8 dBc/Hz at 1 MHz and a
+       figure of merit of 171.0 dB, against 191.6 dB for the reference
+       chapter's course VCO. At ff the tail-gate gain is 3.4 times that at tt.
+     - low
+     - Not changed. The loop suppresses it inside 4 MHz, and the VCO core
+       and bias come to 11 % of the jitter variance at tt. A larger filter
+       capacitor or resistor would lower it, and the filter's resistor was
+       kept low to limit the VCO's tuning lag (note
+       loop-model-agreement-ff).
+     - Noise bench at tt, figures vco_pn_1mhz_dbc and vco_fom_db; the ISF
+       measurement outside sign-off at ss and ff.
+     - yes
+   * - 24
+     - The pump and the filter resistor give 0.37 ps of the I clock's jitter
+       against the plan's 0.2 ps share.
+     - low
+     - Not changed. The jitter row holds at 0.445 ps against 1.5 ps.
+     - Noise bench at tt; open item jitter-pump-allocation.
+     - yes
+   * - 25
+     - The top-level operating point has no DC solution at the ss_cold_high
+       crossing, because the TSPC stages' dynamic nodes float with the
+       divided clocks static. The failure had been put down to the PFD
+       bench, which converges there.
+     - low
+     - None found that is sound (rshunt breaks ff, a nodeset did not help).
+       Every block's own bench works at the crossing.
+     - ``make crossings``; open item op-crossing-ss-cold; note
+       op-crossing-ss-cold.
+     - yes
+   * - 26
+     - The flow's own timing after global routing ended 0.013 ns short of
+       setup at the slow corner, while the routed layout met it.
+     - low
+     - The flow bench times the routed layout, extracted by OpenRCX, one
+       Liberty corner at a time with the 5 % derate: 0.394 ns of setup
+       slack.
+     - Flow bench, rows logic_routed, logic_setup and logic_hold.
      - yes
 

@@ -9,7 +9,9 @@ divider, four buffers, tap and dummies) is drawn by a klayout.db script, and
 every bench simulates its extracted netlist. The 2 nH coil is the
 specification's pi model of Q 11 with estimated values, not a drawn inductor.
 A SystemVerilog controller clocked by the reference starts the macro,
-searches the band and watches lock.
+searches the band and watches lock. It goes through the kit's stock OpenROAD
+flow, and the macro's top level (rtl/selvedge_clock.sv) places it beside the
+analog core (circuits/pll.sp).
 
 ```
  ref_in -> [ref_buffer] -> [pfd] --up/dn--> [charge_pump] --> [loop_filter] --vctrl--> [vco] --4.8 GHz-->
@@ -17,9 +19,9 @@ searches the band and watches lock.
                 |            ^                                    |        |                   |       |
                 |            `--- div_out <- [tspc_div2 x4] <- tap <- [phase_gen: cml_div2, cml2cmos x4, taps] <-'
                 |                   |                                   `-> clk_0, clk_90, clk_180, clk_270
-                `-> clk_ref --> [pll_controller] <- flag, div_out
+                `-> clk_ref --> [pll_controller] <- flag, div_out, rst_n, reg_addr, reg_wdata, reg_we
                                   |-> en, pump_en, hold, band[3:0]
-                                  `-> registers, locked, lock_lost, cal_fail
+                                  `-> reg_rdata, locked, lock_lost, cal_fail
  ibias -> [bias_gen] -> i_cp, i_vco (via vco_bias), i_div, i_buf
 ```
 
@@ -27,17 +29,17 @@ searches the band and watches lock.
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
 signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
-commit 4fe5351. The next commit, 437b344, changed record labels, the lock
-bench's time-out and the documents, and CI on it gave every row the same
-figure. The phase generator (divider, buffers, tap and
-dummies) is drawn, and every bench simulates its extracted netlist (C only);
+commit e5e3fa5. The phase generator (divider, buffers, tap and dummies) is
+drawn, and every transistor bench simulates its extracted netlist (C only);
 the other blocks are simulated from their schematics. The source column says
 what each figure was computed on: the schematic (transistors in ngspice),
 the Verilog-A VCO and dividers around transistor PFD, pump and filter, the
 fitted model (the linear loop model and the real-number SystemVerilog
-models, fitted at the corner from that corner's block simulations), or the
-logic in Icarus. The slow corner is ss at 1.14 V and 105 C with wcs
-passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
+models, fitted at the corner from that corner's block simulations), the
+noise estimate (impulse sensitivity functions and device noise from
+transistor runs, through the fitted loop), the logic in Icarus, or the
+controller's routed layout. The slow corner is ss at 1.14 V and 105 C with
+wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -50,6 +52,8 @@ passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 | lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.02 | 8.88 | 8.88 | model |
 | search_window: least vctrl margin after the search | at least 0 V | 0.178 | 0.153 | 0.218 | model |
 | ref_spur (slow corner only) | at most -42 dBc | | -84.6 | | model from schematic ripple |
+| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.445 | | | estimate, phase generator extracted |
+| quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 6.18 (missed) | | | phase generator extracted |
 | power: whole IP in lock, buffers included (typical only) | at most 36 mW | 9.08 | | | schematic, phase generator extracted |
 | lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.725 | 0.745 | 0.724 | schematic, phase generator extracted |
 | lock_typical_flags, lock_transistor_corners_flags: flags in the last 16 of 40 cycles | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
@@ -63,9 +67,10 @@ passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 | duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 50.1 to 50.5 | 48.3 to 50.8 | 49.7 to 49.9 | phase generator extracted |
 | duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.7 to 51.8 | | | phase generator extracted |
 | quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.064 | 0.182 | 0.082 | phase generator extracted |
-| phase_gen.area_um2, phase_gen.wiring_fF | | 4056 um2, 279.6 fF | | | layout |
 | logic_bench: failed checks of 67 cases | 0 | 0 | | | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
+| logic_routed: detailed route violations of the controller | 0 | 0 | | | routed layout |
+| logic_setup, logic_hold: worst slack over the slow and fast Liberty, 5 % derate | at least 0 ns | 0.394, 0.065 | | | routed layout |
 
 The transistor runs do not show acquisition. Each settles from a band and
 vctrl that the bench finds at its own corner (the controller's search on the
@@ -77,15 +82,21 @@ on the fitted real-number models.
 The quadrature row is missed: over 30 mismatch samples at tt the worst
 error is 6.18 deg against 3 deg (1.30 deg at best), because the buffers'
 delays spread by about 2.8 deg sigma. Ten buffer variants were run without
-meeting it, and the row stays open with its best figure. Still open besides
-are the jitter row and the three rows of the controller's flow run.
+meeting it, and the row stays open with its best figure. The jitter is an
+estimate, because ngspice devices are silent in transient: the VCO's node
+sensitivities come from charge kicks and each device's noise from .noise at
+frozen points over one cycle, and the pump dominates (67 % of the variance).
 signoff/phase_gen.toml, which judges the drawn cell alone (DRC, LVS and its
-matched quadrature error), ends SIGNOFF PASS. The parts not built yet (noise
-bench and budget, flow run) and the budgets of the plan that the design
-still misses are in signoff/pending, which `make test` prints before the
-sign-off runs, each with its reason.
+matched quadrature error), ends SIGNOFF PASS, and signoff/pll.toml ends
+SIGNOFF OPEN with the quadrature row open. The budgets of the plan that the
+design still misses are in signoff/pending, which `make test` prints before
+the sign-off runs, each with its reason. doc/datasheet.rst has the figures
+of every block, the noise by source, the controller's flow run, the
+crossings and the run time.
 
 ![Lock transient](plots/lock_transient.png)
+
+![Phase noise by source](plots/phase_noise.png)
 
 ![VCO tuning curves](plots/vco_tuning.png)
 
@@ -93,16 +104,20 @@ sign-off runs, each with its reason.
 
 The lock transient is the tt record of the CI run on commit 437b344, drawn by
 scripts/plot_lock.py, which prints the run's folder and commit under the
-plot. The tuning curves come from `make vco-sweep` at tt, ss and ff on the
-schematic of an earlier commit (the VCO testbench then loaded the VCO with
-the divider alone), drawn by scripts/plot_vco.py. The layout plot is drawn
-from build/gds/phase_gen.gds by scripts/plot_layout.py. `make plots` redraws
-all three.
+plot. The phase noise by source comes from the noise bench of `signoff sim
+signoff/pll.toml noise --corner tt` on the working tree of the commit that
+added the bias filter's pole, drawn by scripts/plot_noise.py. The tuning curves
+come from `make vco-sweep` at tt, ss and ff on the schematic of an earlier
+commit (the VCO testbench then loaded the VCO with the divider alone), drawn
+by scripts/plot_vco.py. The layout plot is drawn from
+build/gds/phase_gen.gds by scripts/plot_layout.py. `make plots` redraws all
+four from a sign-off run's records and the sweeps.
 
 ## Set-up and use
 
 On a fresh machine of this project's kind (Debian with ngspice 45, Icarus
-Verilog, OpenVAF, Yosys, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python
+Verilog, OpenVAF, Yosys, KLayout, Magic, Netgen and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python
 3.11 and `signoff` on the path), two commands do all the set-up and the work:
 
 ```
@@ -134,7 +149,10 @@ Other targets:
 | `make layout` | the phase generator's GDS in build/gds from layout/phase_gen.py |
 | `make phases CORNER=ss` | the phases bench on the schematic at one corner: quadrature, duty and power of the four clocks |
 | `make bench B=buffers CORNER=ss_cold_high` | the phase generator behind a sine source, at a corner or crossing |
-| `make plots` | the three plots above |
+| `make noise CORNER=tt` | the noise bench: VCO sensitivities and device noise, the budget, jitter by source |
+| `make flow` | the controller through the stock OpenROAD flow, routed and timed at the slow and fast corners |
+| `make crossings` | each block's shortest bench at the four crossings, judged against the plan's block budgets |
+| `make plots` | the four plots above |
 
 ## Repository
 
@@ -142,11 +160,12 @@ Other targets:
 |---|---|
 | circuits/ | one block a file, phase_gen.sp (the drawn cell), and pll.sp, the top level with estimated wire loads |
 | layout/ | klayout.db scripts of the divider, buffer, tap and phase generator cells |
-| rtl/ | the controller in SystemVerilog |
-| benches/ | ngspice testbenches of the blocks, the lock, loop and blocks benches, and the logic bench |
+| rtl/ | the controller in SystemVerilog, and the macro's top level with the analog core as a black box |
+| flow/ | the OpenROAD flow's settings, constraints and timing scripts for the controller |
+| benches/ | ngspice testbenches of the blocks, the lock, loop, blocks, phases and noise benches, the logic bench and the flow bench |
 | models/ | fitted parameter files, real-number SystemVerilog models, the Verilog-A VCO and divider, and the behavioural blocks of the bring-up |
-| selvedge/ | measurement code of the benches, the fits, the loop model and the operating-point search |
-| scripts/ | fits, sweeps, plots and the bench runner |
+| selvedge/ | measurement code of the benches, the fits, the loop model, the noise budget and the operating-point search |
+| scripts/ | fits, sweeps, the crossings run, plots and the bench runner |
 | signoff/ | the sign-off configurations of the PLL and the drawn phase generator, the specification's limits and the open items |
 | doc/ | datasheet, design review table, bring-up notes and the design failures met (doc/failures/) |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
