@@ -7,7 +7,6 @@
 import argparse
 import math
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -18,17 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import fit, loop_model, rnm  # noqa: E402
+from selvedge.spice import cpu_seconds  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 CHANNELS_HZ = [147.5e6 + 0.05e6 * step for step in range(126)]
 LOCK_CHANNELS_HZ = [147.5e6, 150.625e6, 153.75e6]
 COUNT_PHASES = [0.0, 0.37, 0.71]
 PUMP_COMPLIANCE = 0.05
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
 
 
 # ----------------------------------------------------------------------------

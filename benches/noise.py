@@ -9,7 +9,6 @@ import concurrent.futures
 import csv
 import math
 import os
-import resource
 import sys
 import time
 import tomllib
@@ -21,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import fit, loop_model, noise  # noqa: E402
+from selvedge.spice import cpu_seconds, print_figures  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 DECKS = ROOT / "benches/noise"
@@ -42,11 +42,6 @@ PUMP_TURN_ON_S = 60e-12
 # leaves at least one rising and one falling div_out edge in 100 cycles.
 EDGE_CYCLES = 100
 EDGE_SETTLE_CYCLES = 50
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
 
 
 # ----------------------------------------------------------------------------
@@ -358,10 +353,7 @@ def main():
                 "pump_white_pa_per_rthz": math.sqrt(white) * 1e12, "pump_flicker_corner_mhz": flicker / white / 1e6,
                 "edge_jitter_dividers_fs": dividers * 1e15, "edge_jitter_output_path_fs": output_path * 1e15,
                 "cpu_loop_s": loop_cpu, "cpu_vco_s": vco_cpu - loop_cpu}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print_figures(figures, started)
     return 0
 
 

@@ -7,7 +7,6 @@
 import argparse
 import csv
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from selvedge.phases import BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, settled_level  # noqa: E402
-from selvedge.spice import read_netlist, simulate, snapshot  # noqa: E402
+from selvedge.spice import print_figures, read_netlist, simulate, snapshot  # noqa: E402
 from selvedge.waves import MeasurementError, mean_over, read_wrdata  # noqa: E402
 
 TEMPLATE = ROOT / "benches/phases/phases.sp"
@@ -51,11 +50,6 @@ THRESHOLD_SPREAD = 2e-3
 
 PROBES = {"clk_0": "v(clk_0)", "clk_90": "v(clk_90)", "clk_180": "v(clk_180)", "clk_270": "v(clk_270)",
           "threshold": "v(threshold)", "v_phase": "v(vdd_phase)", "i_phase": "i(vphase)"}
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
 
 
 # ----------------------------------------------------------------------------
@@ -159,10 +153,7 @@ def main():
                 "duty_max_pct": max(result.duty_max_pct for result in measured),
                 "power_mw": max(power for _, _, power in results.values()) * 1e3,
                 "serializer_threshold_v": float(np.mean(thresholds))}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print_figures(figures, started)
     return 0
 
 

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -17,7 +16,7 @@ import numpy as np
 
 from selvedge import fit
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
-from selvedge.spice import read_netlist
+from selvedge.spice import cpu_seconds, read_netlist
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -661,11 +660,6 @@ def summary(data, report, cpu_s):
             lines.append(f"phase_noise_{label}_{name.replace(' ', '_')}_dbc = {value:.2f}")
     lines.append(f"cpu_s = {cpu_s:.1f}")
     return "\n".join(lines)
-
-
-def cpu_seconds():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
 
 
 def main():

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 from .waves import MeasurementError
@@ -78,3 +80,20 @@ def simulate(folder, name, text):
             start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
             found = text[start:end if end >= 0 else None].strip()[:160]
         raise MeasurementError(f"ngspice failed in {folder / name}.log: {found}")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def cpu_seconds():
+    """CPU time of this process and of the ngspice runs it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(entry.ru_utime + entry.ru_stime for entry in usage)
+
+
+def print_figures(figures, started):
+    """The bench's figures as name = value, then its CPU and wall time."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"wall_time_s = {time.monotonic() - started:.0f}")
