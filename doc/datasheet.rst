@@ -1238,7 +1238,8 @@ The sign-off runs execute their benches side by side, one ngspice thread
 each, and then the planted faults, each of which reruns the bench of its row
 at every corner. The table gives the wall time of each in the sign-off runs
 named in section 1 (CI on a clean clone, 8 cores, all busy). Each runs
-single threaded, so its CPU time is close to its wall time.
+single threaded, so its CPU time is close to its wall time, except where the
+table gives CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -1249,66 +1250,89 @@ single threaded, so its CPU time is close to its wall time.
      - ff (s)
      - Sum (s)
    * - lock
-     - 1404
-     - 1293
-     - 1413
-     - 4110
+     - 1622
+     - 1471
+     - 1716
+     - 4809
    * - loop
-     - 1127
-     - 1059
-     - 1102
-     - 3288
+     - 1338
+     - 1216
+     - 1297
+     - 3851
    * - blocks
-     - 903
-     - 834
-     - 886
-     - 2623
+     - 994
+     - 931
+     - 955
+     - 2880
    * - phases, matched
-     - 41
      - 38
-     - 39
-     - 118
-   * - phases, 30 samples at tt (29 to 50 s each)
-     - 1237
+     - 34
+     - 49
+     - 121
+   * - phases, 30 samples at tt (31 to 47 s each)
+     - 1154
      -
      -
-     - 1237
+     - 1154
+   * - noise (two ngspice processes; CPU time given)
+     - 778
+     -
+     -
+     - 778
+   * - flow (no corner; CPU time given)
+     - 299
+     -
+     -
+     - 299
    * - logic (no corner)
-     - 35
+     - 48
      -
      -
-     - 35
+     - 48
    * - fault circuit_row_filter_resistor (blocks)
-     - 790
-     - 726
-     - 758
-     - 2274
+     - 775
+     - 728
+     - 752
+     - 2255
+   * - fault circuit_buffer_bias_mirror (operating-point test, clean and planted)
+     - 62
+     -
+     -
+     - 62
    * - fault logic_whole_count_high (logic)
-     - 32
+     - 36
      -
      -
-     - 32
+     - 36
    * - signoff/phase_gen.toml: phases, DRC, LVS, extraction, fault (LVS)
      - 34
      - 29
-     - 32
-     - 108
+     - 33
+     - 104
 
-The benches and faults add up to 13825 s, about 230 CPU minutes, against the
-budget of about 200, and the unit tests took 1.7 minutes more. The whole CI
-run took 48.2 minutes of wall time on eight cores against the 30 minutes
-aimed at. The extracted phase generator is in every transistor run, and the
-VCO testbench now carries it with the serializer loads, so the blocks bench
-spends 487 s at tt in VCO runs, against 283 s in ``make blocks`` at tt on
-the schematic cell with the machine lightly loaded. On two cores the sum halved gives
-about 115 minutes, and with the unit tests and the set-up a CI run would
-take 118 minutes or more against its 120-minute limit. This is an estimate,
-and the project has not been run on two cores. The run-time budget is
-therefore missed and stays open (signoff/pending), with the VCO testbench's
-load and the blocks bench's fault as the first places to cut. The longest
-single bench, the lock bench at ff, sets the least wall time on any number
-of cores. Each bench's ``minutes`` in signoff/pll.toml is at least 1.4 times
-its longest time here.
+The benches and faults add up to 16397 s, about 273 CPU minutes, against
+the budget of about 200, and the unit tests took 1.9 minutes more. The whole
+CI run took 64.7 minutes of wall time on eight cores against the 30 minutes
+aimed at: 37 minutes for the benches of signoff/pll.toml, 25 minutes for
+its faults, which run after them, and the rest for the set-up, the unit
+tests and signoff/phase_gen.toml. The earlier run on commit 437b344, without
+the noise and flow benches and with the machine less loaded, took 50.0
+minutes. The noise bench (13 CPU minutes) and the flow (5) are new, and the
+lock, loop and blocks benches each took 8 to 21 % longer with more benches
+beside them. On two cores the sum halved gives about 137 minutes, over the
+120-minute limit. This is an estimate, and the project has not been run on
+two cores. The run-time budget is therefore missed and stays open
+(signoff/pending). The first places to cut are the VCO testbench's load,
+the whole phase generator with the serializer loads, which takes 60 % of the
+blocks bench's CPU time and of its fault's, and the blocks bench's fault,
+which reruns it at every corner. A testbench with the CML divider alone as
+the VCO's load ran 2.7 times faster at tt and moved the frequency by
+0.1 MHz (``make bench B=vco`` with a copy of the deck, schematic), but it
+loses the drawn cell's input wiring, and every row fitted from the VCO
+would move, with model_agreement at ff 0.8 % from its limit. The longest single bench,
+the lock bench at ff, sets the least wall time on any number of cores.
+Each bench's ``minutes`` in signoff/pll.toml is at least 1.4 times its
+longest time here.
 
 14 Verification status
 ======================
@@ -1349,4 +1373,10 @@ reference edges, the VCO tail current at ss and power at ff, band 15's
 tuning at ff_hot_low, the bank switch and varactor stress, KVCO at the top
 ss channels, the capacitance on vctrl, the pump's returning charge, the
 top-level operating point at ss_cold_high, the pump's jitter share, the
-divider latches' share of quadrature and the CI run time. RELEASE_PLACEHOLDER
+divider latches' share of quadrature and the CI run time. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
+--release`` on the commit after e5e3fa5, whose circuits and layout are the
+same) ends SIGNOFF PASS. No release run of signoff/pll.toml was made,
+because it takes as long as CI. By signoff's rules a pending row stands at a
+release only where the limits record its out-of-reach attempts, and the
+locked quadrature row has no such record, so that row stands between the IP
+and a release.
