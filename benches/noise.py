@@ -5,13 +5,11 @@
 """Usage: noise.py [--corner tt] [--out FOLDER] [--vco-data FILE.json], or as a signoff command bench"""
 
 import argparse
-import concurrent.futures
 import csv
 import math
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from selvedge import fit, loop_model, noise  # noqa: E402
+from selvedge import fit, loop_model, noise, rnm  # noqa: E402
 from selvedge.spice import cpu_seconds, print_figures  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
@@ -89,9 +87,7 @@ SWEEP_STEP_V = 0.005
 # ----------------------------------------------------------------------------
 def fitted(corner):
     path = ROOT / "models/fitted" / f"{corner}.toml"
-    if not path.exists():
-        raise MeasurementError(f"no fitted parameters for corner {corner} ({path.relative_to(ROOT)})")
-    table = tomllib.loads(path.read_text())
+    table = rnm.load(path)
     wanted = ["operating_band", "operating_vctrl_v", "pfd_reset_s", "divider_delay_s", "divide_ratio"]
     missing = [key for key in wanted if key not in table]
     if missing:
@@ -237,19 +233,14 @@ def edge_jitters(setup, swing, common, frequency, vdd):
     params = [f".param amplitude={swing / 2:.4f}", f".param common={common:.4f}"]
     decks = [group_deck(setup, group, record, after, vdd, params) for group in (0, 1)]
 
-    def run(group):
-        text, levels = decks[group]
-        fit.simulate(setup, f"frozen_{group}", text)
-        found = {}
-        for name, kind, _, column, *_ in STAGES[group::2]:
-            table = fit.read_table(setup.folder / f"frozen_{group}/frozen_{name}.txt", ["density_v2"])
-            slew = noise.edge_slew(record["scale"], record[column], levels[name], after)
-            found[name] = (kind, noise.edge_jitter_s(table["scale"], table["density_v2"], slew), slew)
-        return found
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(run, (0, 1)))
-    return {name: results[index % 2][name] for index, (name, *_) in enumerate(STAGES)}
+    fit.parallel([(setup, f"frozen_{group}", decks[group][0]) for group in (0, 1)], WORKERS)
+    found = {}
+    for index, (name, kind, _, column, *_) in enumerate(STAGES):
+        group = index % 2
+        table = fit.read_table(setup.folder / f"frozen_{group}/frozen_{name}.txt", ["density_v2"])
+        slew = noise.edge_slew(record["scale"], record[column], decks[group][1][name], after)
+        found[name] = (kind, noise.edge_jitter_s(table["scale"], table["density_v2"], slew), slew)
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # fit.py  Block simulations and the fitted model parameters
 # ----------------------------------------------------------------------------
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -140,6 +141,12 @@ def simulate(setup, name, text):
         line = next((line for line in text.split("\n") if trouble and trouble.group(0) in line), reason)
         raise MeasurementError(f"ngspice failed in {folder}: {line.strip()[:160]}")
     return text
+
+
+def parallel(jobs, workers=2):
+    """Runs (setup, name, text) jobs a few at a time and returns their logs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return [future.result() for future in [pool.submit(simulate, *job) for job in jobs]]
 
 
 def printed(log, names, where=""):

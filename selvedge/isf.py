@@ -2,19 +2,17 @@
 # isf.py  VCO impulse sensitivity and frozen-point noise
 # ----------------------------------------------------------------------------
 import argparse
-import concurrent.futures
 import dataclasses
 import json
 import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from selvedge import fit
+from selvedge import fit, rnm
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
 from selvedge.spice import cpu_seconds, read_netlist
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata
@@ -210,12 +208,6 @@ def extended(text, lines):
     if body[-1].strip().lower() != ".end":
         raise MeasurementError("a deck does not close with .end")
     return "\n".join([*body[:-1], *lines, ".end", ""])
-
-
-def parallel(jobs):
-    """Runs (setup, name, text) jobs two at a time and returns their logs in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return [future.result() for future in [pool.submit(fit.simulate, *job) for job in jobs]]
 
 
 @dataclasses.dataclass
@@ -493,7 +485,7 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
     offsets = {"reference": 0.0, "gate_up": GATE_STEP_V, "gate_down": -GATE_STEP_V}
     injections = {node: injection_jobs(setup, cells, common, node)
                   for node in (("tail", *TANK_NODES) if dc_check else ("tail",))}
-    parallel([*((setup, name, fit.deck(setup, DECKS / "kick.sp", common | {"gate_offset": offset}))
+    fit.parallel([*((setup, name, fit.deck(setup, DECKS / "kick.sp", common | {"gate_offset": offset}))
                 for name, offset in offsets.items()), *(job for jobs in injections.values() for job in jobs)])
     runs = {name: oscillation(read_waves(setup.folder / name / "waves.txt"), setup.vdd) for name in offsets}
     reference = runs["reference"]
@@ -513,7 +505,7 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
         times, spacing, _ = kicked["outp"]
         text = fit.deck(setup, DECKS / "kick.sp", common | {"tstop": f"{times[-1] + spacing:.6e}"})
         jobs.append((setup, "kick_outp_double", extended(text, [kick_source("outp", times, 2 * KICK_CHARGE_C)])))
-    parallel(jobs)
+    fit.parallel(jobs)
     nodes, residuals, settling = [], {}, {}
     for node in TANK_NODES:
         times, spacing, _ = kicked[node]
@@ -535,7 +527,7 @@ def measure_vco_noise(folder, header, netlist, vdd, band, vctrl, report=None, li
 
     # frozen points and bias
     phases, voltages = frozen_points(reference)
-    logs = parallel([(setup, "frozen", frozen_deck(setup, devices, voltages, reference.carrier_hz)),
+    logs = fit.parallel([(setup, "frozen", frozen_deck(setup, devices, voltages, reference.carrier_hz)),
                      (setup, "bias", bias_deck(setup, devices, reference.tail_v)),
                      (setup, "tank", tank_deck(setup, cells, common, reference.carrier_hz))])
     core = read_frozen(logs[0], devices, phases, reference.carrier_hz)
@@ -674,7 +666,7 @@ def main():
     args = parser.parse_args()
 
     started = cpu_seconds()
-    fitted = tomllib.loads((ROOT / f"models/fitted/{args.corner}.toml").read_text())
+    fitted = rnm.load(ROOT / f"models/fitted/{args.corner}.toml")
     band = args.band if args.band is not None else int(fitted["operating_band"])
     vctrl = args.vctrl if args.vctrl is not None else float(fitted["operating_vctrl_v"])
     setup = fit.own_setup(args.corner, args.out)
