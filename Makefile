@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings vco-step crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -70,6 +70,12 @@ vco-crossings: setup
 	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
 	done
 
+# make vco-step CORNER=ss runs the VCO's tuning step at the slow corner, and
+# PARAMS="vstep=-0.05 tstop=100n" sets its band, vctrl, vstep or tstop
+vco-step: setup
+	$(PYTHON) scripts/vco_step.py --corner $(CORNER) --out build/vco-step-$(CORNER) \
+	    $(foreach param,$(PARAMS),--$(param))
+
 # Every block's shortest bench at the four crossings, judged against the
 # block budgets. Misses are recorded in build/crossings/summary.csv, and make
 # stops only when a bench could not run.
@@ -84,13 +90,13 @@ plots: setup layout
 	$(PYTHON) scripts/plot_vco.py build/vco-sweep-tt/tuning.csv build/vco-sweep-ss/tuning.csv \
 	    build/vco-sweep-ff/tuning.csv plots/vco_tuning.png
 	$(PYTHON) scripts/plot_noise.py build/signoff/pll/spec/noise/tt/phase_noise.csv plots/phase_noise.png \
-	    "signoff run, tt, extracted phase generator"
+	    "extracted phase generator"
 	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd gds=build/gds/phase_gen.gds \
 	    -rd png=plots/phase_gen_layout.png -r scripts/plot_layout.py
 
 # make bench B=vco CORNER=ss runs benches/vco.sp at the slow corner, and
-# PARAMS="vstep=0.05 tstop=150n" sets the deck's parameters (here the VCO's
-# tuning step)
+# PARAMS="band=10 vctrl=0.45" sets the deck's parameters (here the VCO's band
+# and control level)
 bench: setup
 	$(PYTHON) scripts/run_bench.py benches/$(B).sp --corner $(CORNER) --out build/benches/$(B)-$(CORNER) \
 	    $(foreach param,$(PARAMS),--param $(param))
@@ -102,8 +108,10 @@ op: setup
 # The kit's PCells load in KLayout's own Python, so the scripts run there.
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd out=build/gds/phase_gen.gds \
-	    -r layout/phase_gen.py
+	for cell in phase_gen cml_div2; do \
+	    KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -rd out=build/gds/$$cell.gds \
+	        -r layout/$$cell.py || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -2,13 +2,10 @@
 # ----------------------------------------------------------------------------
 # blocks.py  Every leaf block on transistors, the fits and the models
 # ----------------------------------------------------------------------------
-"""Usage: blocks.py [--corner tt] [--out FOLDER], or as a signoff command bench"""
-
 import argparse
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import fit, loop_model, rnm  # noqa: E402
-from selvedge.spice import cpu_seconds  # noqa: E402
+from selvedge.runs import own_setup, signoff_setup  # noqa: E402
+from selvedge.spice import Ledger, print_figures  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 CHANNELS_HZ = [147.5e6 + 0.05e6 * step for step in range(126)]
@@ -125,21 +123,21 @@ def search_margin_v(results, vdd):
 # Bench
 # ----------------------------------------------------------------------------
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="every leaf block on transistors, the fits and the models")
     parser.add_argument("--corner", default="tt", help="corner, for a run outside signoff")
     parser.add_argument("--out", help="run folder, outside signoff (default build/blocks-CORNER)")
     args = parser.parse_args()
 
-    started, used = time.monotonic(), {}
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
-        setup = fit.signoff_setup()
+        setup = signoff_setup()
     else:
-        setup = fit.own_setup(args.corner, args.out or ROOT / f"build/blocks-{args.corner}")
+        setup = own_setup(args.corner, args.out or ROOT / f"build/blocks-{args.corner}", sys.argv)
     vdd = setup.vdd
     figures = {}
 
     # ---- block simulations and the fit ----
-    raw, measured = fit.characterise(setup, stress=True)
+    raw, measured = fit.characterise(setup, ledger, stress=True)
     path = fit.write_parameters(raw, setup.folder / "fitted.toml", "benches/blocks.py")
     parameters = rnm.load(path) | {key: value for key, value in raw.items() if key in fit.EXTRA_KEYS}
 
@@ -161,19 +159,19 @@ def main():
                 "pump_return_charge_dn_pc": abs(raw["pump_return_charge_dn_c"]) * 1e12}
 
     # ---- reference spur at the operating point ----
-    setup.part = "spur"
     band, level = parameters["operating_band"], parameters["operating_vctrl_v"]
     current = 0.5 * (np.interp(level, parameters["pump_v_v"], parameters["pump_up_a"])
                      + np.interp(level, parameters["pump_v_v"], parameters["pump_dn_a"]))
-    ripple = fit.measure_ripple(setup, level, parameters["filter_c2_f"], parameters["filter_c1_f"], current)
+    with ledger.part("spur"):
+        ripple = fit.measure_ripple(setup, level, parameters["filter_c2_f"], parameters["filter_c1_f"], current)
     gain = float(fit.cubic_slope([parameters[key][band] for key in ("vco_c0_hz", "vco_c1_hz_per_v", "vco_c2_hz_per_v2",
                                                                   "vco_c3_hz_per_v3")], level))
     figures |= {"ref_spur_dbc": fit.spur_dbc(gain, ripple["ripple_v"], fit.OPERATING_FREF_HZ),
                 "vctrl_ripple_uv": ripple["ripple_v"] * 1e6, "lock_skew_ps": ripple["lock_skew_s"] * 1e12}
-    used["simulations"] = cpu_seconds()
 
     # ---- search over every channel and count phase, then the loop model there ----
-    results = rnm.search(path, CHANNELS_HZ, COUNT_PHASES, setup.folder / "search")
+    with ledger.part("search"):
+        results = rnm.search(path, CHANNELS_HZ, COUNT_PHASES, setup.folder / "search")
     figures["search_vctrl_margin_v"] = search_margin_v(results, vdd)
     if not math.isfinite(figures["search_vctrl_margin_v"]):
         print("blocks: a chosen band does not meet 32 fref inside the fitted span; the margin printed is that span's end",
@@ -182,25 +180,18 @@ def main():
                                                vdd - fit.WINDOW_MARGIN_V - parameters["vco_vmax_v"])
     settled = sorted({(result["fref_hz"], result["band"], result["settled_vctrl_v"]) for result in results})
     figures |= loop_figures(parameters, settled)
-    used["search_and_loop"] = cpu_seconds() - sum(used.values())
 
     # ---- lock time from reset ----
     times = []
-    for fref in LOCK_CHANNELS_HZ:
-        locked = rnm.lock_time(path, fref, setup.folder / f"lock_{fref / 1e6:.3f}")
-        if locked["cal_fail"]:
-            print(f"blocks: the controller set cal_fail at {fref / 1e6:.3f} MHz and never locked", file=sys.stderr)
-        times.append(locked["lock_time_s"] if not locked["cal_fail"] else math.inf)
+    with ledger.part("lock_time"):
+        for fref in LOCK_CHANNELS_HZ:
+            locked = rnm.lock_time(path, fref, setup.folder / f"lock_{fref / 1e6:.3f}")
+            if locked["cal_fail"]:
+                print(f"blocks: the controller set cal_fail at {fref / 1e6:.3f} MHz and never locked", file=sys.stderr)
+            times.append(locked["lock_time_s"] if not locked["cal_fail"] else math.inf)
     figures["lock_time_us"] = max(times) * 1e6
-    used["lock_time"] = cpu_seconds() - sum(used.values())
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for part, seconds in setup.cpu.items():
-        print(f"cpu_{part}_s = {seconds:.0f}")
-    for part, seconds in used.items():
-        print(f"cpu_total_{part}_s = {seconds:.0f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print_figures(figures, ledger)
     return 0
 
 

@@ -2,21 +2,18 @@
 # ----------------------------------------------------------------------------
 # flow.py  Controller through the stock OpenROAD flow
 # ----------------------------------------------------------------------------
-"""Usage: flow.py [--out FOLDER], or as a signoff command bench"""
-
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import flow  # noqa: E402
+from selvedge.spice import Ledger  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 FLOW = ROOT / "flow"
@@ -99,7 +96,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/flow"), help="run folder, outside signoff")
     args = parser.parse_args()
 
-    started = time.monotonic()
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
     else:
@@ -126,8 +123,9 @@ def main():
         reports = work / "reports" / PLATFORM / DESIGN / "base"
 
         # ---- flow to detailed route
-        run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
-             f"PROJECT_ROOT={ROOT}", f"NUM_CORES={CORES}", "route"], folder, "make.log", environment)
+        with ledger.part("route"):
+            run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
+                 f"PROJECT_ROOT={ROOT}", f"NUM_CORES={CORES}", "route"], folder, "make.log", environment)
         for name in STAGE_LOGS:
             read(logs / name)
         routed = results / "5_route.odb"
@@ -138,18 +136,20 @@ def main():
 
         # ---- parasitics and area
         spef = folder / "route.spef"
-        text = openroad(FLOW / "extract.tcl", folder, "extract.log", environment,
-                        {"EXTRACT_ODB": str(routed), "EXTRACT_RULES": str(platform / "rcx_patterns.rules"),
-                         "EXTRACT_SPEF": str(spef)})
+        with ledger.part("extract"):
+            text = openroad(FLOW / "extract.tcl", folder, "extract.log", environment,
+                            {"EXTRACT_ODB": str(routed), "EXTRACT_RULES": str(platform / "rcx_patterns.rules"),
+                             "EXTRACT_SPEF": str(spef)})
         read(spef)
         area = flow.area(text)
 
         # ---- timing, one corner at a time
         setup, hold, worst_setup, worst_hold, ports = {}, {}, {}, {}, {}
         for corner, liberty in CORNERS.items():
-            text = openroad(FLOW / "timing.tcl", folder, f"timing_{corner}.log", environment,
-                            {"TIMING_LIBERTY": str(platform / "lib" / liberty), "TIMING_ODB": str(routed),
-                             "TIMING_SDC": str(FLOW / "constraint.sdc"), "TIMING_SPEF": str(spef)})
+            with ledger.part("timing"):
+                text = openroad(FLOW / "timing.tcl", folder, f"timing_{corner}.log", environment,
+                                {"TIMING_LIBERTY": str(platform / "lib" / liberty), "TIMING_ODB": str(routed),
+                                 "TIMING_SDC": str(FLOW / "constraint.sdc"), "TIMING_SPEF": str(spef)})
             problems = flow.constraint_problems(text)
             if problems:
                 raise MeasurementError(f"check_setup at {corner}: " + "; ".join(problems[:4]))
@@ -167,10 +167,9 @@ def main():
                       ports, area, violations, "OpenRCX on the routed layout with the platform's rules, at both corners")
     except (ToolError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"wall_time_s = {time.monotonic() - started:.1f}")
+        print("\n".join(ledger.lines()))
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup_slack:.4f}")
     print(f"hold_slack_ns = {hold_slack:.4f}")
@@ -183,8 +182,7 @@ def main():
     print(f"cells = {int(area['cells'])}")
     print(f"flip_flops = {int(area['flip_flops'])}")
     print(f"fill_cells = {int(area['fill_cells'])}")
-    print(f"cpu_time_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"wall_time_s = {time.monotonic() - started:.1f}")
+    print("\n".join(ledger.lines()))
     return 0
 
 

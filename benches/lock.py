@@ -2,33 +2,26 @@
 # ----------------------------------------------------------------------------
 # lock.py  Whole-loop lock bench and its figures
 # ----------------------------------------------------------------------------
-"""Usage: lock.py [--corner tt] [--out FOLDER], or as a signoff command bench"""
-
 import argparse
 import csv
 import hashlib
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 from selvedge.lock import deck, lock_run, netlist_source  # noqa: E402
 from selvedge.operating_point import find_operating_point  # noqa: E402
-from selvedge.spice import netlist_cells, simulate, snapshot  # noqa: E402
+from selvedge.runs import LEAF_CELLS, PARTS, changed, commit, own_setup, relative, signoff_setup, snapshot  # noqa: E402
+from selvedge.spice import Ledger, netlist_cells, print_figures, simulate  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CYCLES = 40
 START_ERROR = 0.6e-9
 PRE_RUN = 24e-9
 FREF = 150e6
-LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
-              "vco", "phase_gen", "tspc_div2"]
-PARTS = ["circuits/cml_div2.sp", "circuits/cml2cmos.sp", "circuits/phase_tap.sp"]
 TOP_LEVEL = ["circuits/pll.sp", "benches/serializer_load.sp"]
 DECKS = ["benches/lock.sp", "benches/vco.sp"]
 PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": "v(xpll.vctrl)",
@@ -36,46 +29,8 @@ PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": 
 
 
 # ----------------------------------------------------------------------------
-# Set-up and runner
-# ----------------------------------------------------------------------------
-def own_setup(folder, corner, behavioural=()):
-    """Header and netlist for a run outside signoff. Cells named in behavioural take their bring-up models."""
-    import run_bench
-    (folder / ".spiceinit").write_text(run_bench.spiceinit() + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
-    header = folder / "header.spice"
-    header.write_text(run_bench.header(run_bench.corners()[corner]))
-    netlist = folder / "cells.spice"
-    names = [f"models/behavioural/{cell}.sp" if cell in behavioural else f"circuits/{cell}.sp" for cell in LEAF_CELLS]
-    extra = ["models/behavioural/digital.sp"] if behavioural else []
-    snapshot(folder, PARTS)
-    netlist.write_text("".join(f".include {copy}\n" for copy in snapshot(folder, extra + names)))
-    return header, netlist, float(run_bench.corners()[corner]["vdd"])
-
-
-# ----------------------------------------------------------------------------
 # Provenance
 # ----------------------------------------------------------------------------
-def commit():
-    """git describe of the checkout, marked when any tracked file differs from it."""
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=12"], cwd=ROOT,
-                              capture_output=True, text=True)
-    except OSError:
-        return "unknown (no git)"
-    return done.stdout.strip() if done.returncode == 0 else "unknown (not a git checkout)"
-
-
-def changed(names):
-    """Those of names that differ from the commit, or are not in it."""
-    try:
-        done = subprocess.run(["git", "status", "--porcelain", "--", *names], cwd=ROOT, capture_output=True, text=True)
-    except OSError:
-        return ["unknown (no git)"]
-    if done.returncode:
-        return ["unknown (not a git checkout)"]
-    return sorted(line[3:] for line in done.stdout.splitlines())
-
-
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:16]
 
@@ -97,8 +52,8 @@ def provenance(run, corner, folder, netlist):
     """Lines that say which run made the record and from which sources, taken before the first deck runs."""
     used = [f"circuits/{cell}.sp" for cell in LEAF_CELLS] + PARTS + TOP_LEVEL + DECKS
     lines = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}",
-             f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {netlist} sha256 {digest(netlist)}"]
-    lines += [f"cell {cell}: {path}, .subckt block sha256 {code}" for cell, path, code in cell_sources(netlist)]
+             f"changed from the commit: {', '.join(changed(used)) or 'none'}", f"netlist: {relative(netlist)} sha256 {digest(netlist)}"]
+    lines += [f"cell {cell}: {relative(path)}, .subckt block sha256 {code}" for cell, path, code in cell_sources(netlist)]
     lines += [f"top {name}: sha256 {digest(folder / name)}" for name in TOP_LEVEL]
     lines += [f"deck {name}: sha256 {digest(ROOT / name)}" for name in DECKS]
     return lines
@@ -115,25 +70,18 @@ def main():
     parser.add_argument("--behavioural", default="", help="comma-separated cells to run as bring-up models, outside signoff")
     args = parser.parse_args()
 
-    started = time.monotonic()
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
         if args.param or args.behavioural:
             raise MeasurementError("--param and --behavioural are for bring-up runs and are refused under signoff")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        run = f"signoff, folder {folder}"
+        setup = signoff_setup()
     else:
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd = own_setup(folder, args.corner, [cell for cell in args.behavioural.split(",") if cell])
-        os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
-        corner = args.corner
-        run = "outside signoff: benches/lock.py " + " ".join(sys.argv[1:])
+        setup = own_setup(args.corner, args.out, sys.argv,
+                          behavioural=[cell for cell in args.behavioural.split(",") if cell])
+    folder, header, netlist, vdd = setup.folder, setup.header, setup.netlist, setup.vdd
     (folder / "cycles.csv").unlink(missing_ok=True)
     snapshot(folder, TOP_LEVEL)
-    record = provenance(run, corner, folder, netlist)
+    record = provenance(setup.run, setup.corner, folder, netlist)
     period = 1 / FREF
     given = dict(entry.split("=", 1) for entry in args.param)
 
@@ -145,12 +93,13 @@ def main():
         preset = {"band": given["band"], "vstart": given["vstart"], "vzero": given.get("vzero", given["vstart"])}
         found = f"given by --param: band {preset['band']}, vctrl {preset['vstart']} V"
     else:
-        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate)
+        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate, ledger)
         preset = {"band": point.band, "vstart": f"{point.vctrl_v:.4f}", "vzero": f"{point.vctrl_v:.4f}"}
         found = f"band {point.band}, vctrl {point.vctrl_v:.4f} V"
     preset["fref"] = FREF
-    simulate(folder, "prerun", deck(header, netlist, preset | given | {"tfirst": 1, "tenable": 1, "tstop": PRE_RUN},
-                                    "prerun.txt", [PROBES["div"]]))
+    with ledger.part("prerun"):
+        simulate(folder, "prerun", deck(header, netlist, preset | given | {"tfirst": 1, "tenable": 1, "tstop": PRE_RUN},
+                                        "prerun.txt", [PROBES["div"]]))
     early = read_wrdata(folder / "prerun.txt", [PROBES["div"]])
     edges = crossings(early["time"], early[PROBES["div"]], vdd / 2)
     regular = [later for earlier, later in zip(edges, edges[1:]) if abs(later - earlier - period) < 0.01 * period]
@@ -162,12 +111,15 @@ def main():
     # reference starts after the first divided edge, even one that only comes
     # from the divider's start-up, so that the PFD pairs each reference edge
     # with the divided edge before it. The pump is enabled one cycle early.
+    # The run ends just after the flag of the last counted cycle is read,
+    # half a period after the next reference edge.
     counted = regular[-1] + START_ERROR
     first_ref = counted - int((counted - edges[0] - 0.1e-9) / period) * period
     enable = counted - period + 1.5e-9
-    stop = counted + (CYCLES + 1.6) * period
+    stop = counted + (CYCLES + 0.7) * period
     timing = {"tfirst": f"{first_ref:.6e}", "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}"}
-    simulate(folder, "lock", deck(header, netlist, preset | given | timing, "lock.txt", list(PROBES.values())))
+    with ledger.part("counted"):
+        simulate(folder, "lock", deck(header, netlist, preset | given | timing, "lock.txt", list(PROBES.values())))
     table = read_wrdata(folder / "lock.txt", list(PROBES.values()))
     waves = {"time": table["time"], **{key: table[name] for key, name in PROBES.items()}}
     result = lock_run(waves, vdd, period, CYCLES, start=enable)
@@ -183,13 +135,10 @@ def main():
             writer.writerow([cycle, f"{result.ref_edges[cycle] * 1e9:.4f}", f"{result.phase_error[cycle] * 1e12:.2f}",
                              f"{result.vctrl[cycle]:.4f}", int(result.flags[cycle])])
 
-    print(f"band = {preset['band']}")
-    print(f"vctrl_v = {float(preset['vstart']):.4f}")
-    print(f"initial_phase_error_ns = {result.initial_phase_error_ns:.4f}")
-    print(f"flagged_cycles_last16 = {result.flagged_cycles_last16}")
-    print(f"final_phase_error_ps = {result.final_phase_error_ps:.2f}")
-    print(f"power_mw = {result.power_mw:.3f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print_figures({"band": int(preset["band"]), "vctrl_v": float(preset["vstart"]),
+                   "initial_phase_error_ns": result.initial_phase_error_ns,
+                   "flagged_cycles_last16": result.flagged_cycles_last16,
+                   "final_phase_error_ps": result.final_phase_error_ps, "power_mw": result.power_mw}, ledger)
     return 0
 
 

@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # logic.py  Controller bench in Icarus around the analog models
 # ----------------------------------------------------------------------------
-"""Usage: logic.py [--out FOLDER] [--params FOLDER], or as a signoff command bench"""
-
 import argparse
 import math
 import os
@@ -11,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import rnm  # noqa: E402
+from selvedge.spice import Ledger  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 TARGET = 512
@@ -632,7 +630,7 @@ def main():
     parser.add_argument("--params", default=str(FITTED), help="folder of tt.toml, ss.toml and ff.toml, outside signoff")
     args = parser.parse_args()
 
-    started = time.monotonic()
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
         if Path(args.params).resolve() != FITTED.resolve():
@@ -658,7 +656,8 @@ def main():
         print(f"parameters from {Path(args.params).resolve().relative_to(ROOT) if Path(args.params).resolve().is_relative_to(ROOT) else args.params}")
 
         icarus = Icarus(folder)
-        cases, lock_times, unknown, parameter = run_cases(icarus, param_sets)
+        with ledger.part("cases"):
+            cases, lock_times, unknown, parameter = run_cases(icarus, param_sets)
 
         # ---- cal_fail bracket from the parameter sets
         lower, upper = cal_fail_bracket(list(param_sets.values()))
@@ -673,13 +672,14 @@ def main():
               + ("" if not problems else " -- " + "; ".join(problems)))
 
         # ---- synthesis
-        problems, cells, latches = synthesise(folder / "synth")
+        with ledger.part("synthesis"):
+            problems, cells, latches = synthesise(folder / "synth")
         cases.append(Case("synthesis", problems, f"{cells} cells, {latches} latches"))
         print(f"case synthesis: {'pass' if not problems else 'FAIL'} ({cases[-1].detail})"
               + ("" if not problems else " -- " + "; ".join(problems)))
     except (ToolError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"wall_time_s = {time.monotonic() - started:.1f}")
+        print("\n".join(ledger.lines()))
         return 1
 
     failures = sum(not case.passed for case in cases)
@@ -693,7 +693,7 @@ def main():
     print(f"synth_latches = {latches}")
     print(f"failures = {failures}")
     print(f"reset_unknown_outputs = {unknown if unknown is not None else 18}")
-    print(f"wall_time_s = {time.monotonic() - started:.1f}")
+    print("\n".join(ledger.lines()))
     return 0
 
 

@@ -2,24 +2,17 @@
 # ----------------------------------------------------------------------------
 # loop.py  Loop bench: Verilog-A settling, transistor step, model agreement
 # ----------------------------------------------------------------------------
-"""Usage: loop.py [--corner tt] [--out FOLDER] [--band B --vctrl V] [--step-cycles N], or as a signoff command bench"""
-
 import argparse
 import csv
 import dataclasses
 import os
-import resource
-import subprocess
 import sys
-import time
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 from selvedge import fit, rnm  # noqa: E402
 from selvedge.lock import lock_run, netlist_source, pair_edges  # noqa: E402
@@ -27,14 +20,13 @@ from selvedge.loop import (agreement_pct, compile_model, count_errors, cycle_cha
                            mean_frequency, pfd_timing, settle_figures, sign_guard, start_phase, threshold_bracket,
                            vco_rises, worst, wrong_sign_cycles)
 from selvedge.operating_point import find_operating_point  # noqa: E402
-from selvedge.spice import simulate  # noqa: E402
+from selvedge.runs import Setup, commit, own_setup, relative, signoff_setup  # noqa: E402
+from selvedge.spice import Ledger, print_figures, simulate  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata, value_at  # noqa: E402
 
 FREF = 150e6
 PERIOD = 1 / FREF
 DIVIDE = 32
-LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias",
-              "vco", "phase_gen", "tspc_div2"]
 DECKS = ROOT / "benches/loop"
 VERILOG_A = ROOT / "models/veriloga/vco_divider.va"
 
@@ -65,7 +57,7 @@ CHARGE_AGREEMENT = 0.15
 
 
 # ----------------------------------------------------------------------------
-# Set-up, runner and CPU ledger
+# Decks
 # ----------------------------------------------------------------------------
 @dataclasses.dataclass
 class Context:
@@ -74,19 +66,8 @@ class Context:
     netlist: Path
     vdd: float
     corner: str
-    blocks: fit.Setup
+    blocks: Setup
     library: Path = None
-
-
-def own_setup(folder, corner):
-    import run_bench
-    (folder / ".spiceinit").write_text(run_bench.spiceinit() + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
-    header = folder / "header.spice"
-    header.write_text(run_bench.header(run_bench.corners()[corner]))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in LEAF_CELLS))
-    os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
-    return header, netlist, float(run_bench.corners()[corner]["vdd"])
 
 
 def deck(context, source, params, waves, probes, cards=()):
@@ -106,25 +87,8 @@ def deck(context, source, params, waves, probes, cards=()):
                       *(f".param {name}={value}" for name, value in params.items()), *control, ".end", ""])
 
 
-class Ledger:
-    """Wall and CPU time of each part of the bench, ngspice, OpenVAF and Icarus included."""
-
-    def __init__(self):
-        self.wall, self.cpu = {}, {}
-
-    @staticmethod
-    def used():
-        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-    @contextmanager
-    def part(self, name):
-        wall, cpu = time.monotonic(), self.used()
-        try:
-            yield
-        finally:
-            self.wall[name] = self.wall.get(name, 0.0) + time.monotonic() - wall
-            self.cpu[name] = self.cpu.get(name, 0.0) + self.used() - cpu
+def step_deck(context, params, waves, probes):
+    return deck(context, DECKS / "step.sp", params, waves, probes)
 
 
 # ----------------------------------------------------------------------------
@@ -138,11 +102,12 @@ STEP_PROBES = {"ref_in": "v(ref_in)", "ref": "v(clk_ref)", "div": "v(div_out)", 
                "i_up": "@n.xpll.xpump.xmup.nsg13_lv_pmos[ids]", "i_dn": "@n.xpll.xpump.xmdn.nsg13_lv_nmos[ids]"}
 
 
-def transistor_step(context, band, vctrl, cycles):
+def transistor_step(context, band, vctrl, cycles, ledger):
     """Pre-run with the pump off, then the step run; the waves of the step run and its reference timing."""
     preset = {"band": band, "vstart": f"{vctrl:.4f}", "vzero": f"{vctrl:.4f}"}
-    simulate(context.folder, "prerun", deck(context, DECKS / "step.sp", preset | {"tstop": PRE_RUN},
-                                            "prerun.txt", [STEP_PROBES["div"]]))
+    with ledger.part("prerun"):
+        simulate(context.folder, "prerun", step_deck(context, preset | {"tstop": PRE_RUN}, "prerun.txt",
+                                                     [STEP_PROBES["div"]]))
     early = read_wrdata(context.folder / "prerun.txt", [STEP_PROBES["div"]])
     edges = crossings(early["time"], early[STEP_PROBES["div"]], context.vdd / 2)
     regular = [later for earlier, later in zip(edges, edges[1:]) if abs(later - earlier - PERIOD) < 0.01 * PERIOD]
@@ -169,8 +134,8 @@ def transistor_step(context, band, vctrl, cycles):
     stop = counted + (cycles - 0.5) * PERIOD + REF_STEP + 1.5e-9
     timing = {"tfirst": f"{first:.6e}", "nfirst": before + LAG_CYCLES, "tstep": f"{REF_STEP:.4e}",
               "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}"}
-    simulate(context.folder, "step", deck(context, DECKS / "step.sp", preset | timing, "step.txt",
-                                          list(STEP_PROBES.values())))
+    with ledger.part("step_cycles"):
+        simulate(context.folder, "step", step_deck(context, preset | timing, "step.txt", list(STEP_PROBES.values())))
     table = read_wrdata(context.folder / "step.txt", list(STEP_PROBES.values()))
     return {"time": table["time"], **{key: table[name] for key, name in STEP_PROBES.items()}}, counted
 
@@ -342,12 +307,6 @@ def write_record(path, title, columns, rows, provenance):
         writer.writerows(rows)
 
 
-def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty=+changes", "--abbrev=12"], cwd=ROOT,
-                          capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "unknown"
-
-
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -360,7 +319,6 @@ def main():
     parser.add_argument("--step-cycles", type=int, help=f"transistor cycles, default {STEP_CYCLES}; a long step "
                         "outside signoff")
     args = parser.parse_args()
-    started = time.monotonic()
     ledger = Ledger()
     given = [name for name in ("band", "vctrl", "step_cycles") if getattr(args, name) is not None]
     if args.step_cycles is None:
@@ -371,57 +329,48 @@ def main():
     if "SIGNOFF_DIR" in os.environ:
         if given:
             raise MeasurementError("--band, --vctrl and --step-cycles are for runs outside signoff")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-        blocks = dataclasses.replace(fit.signoff_setup(), folder=folder / "blocks")
-        run = f"signoff, folder {folder}"
+        setup = signoff_setup()
     else:
         if (args.band is None) != (args.vctrl is None):
             raise MeasurementError("--band and --vctrl go together")
-        corner = args.corner
-        folder = Path(args.out or ROOT / f"build/loop-{corner}").resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd = own_setup(folder, corner)
-        blocks = fit.own_setup(corner, folder / "blocks")
-        run = "outside signoff: benches/loop.py " + " ".join(sys.argv[1:])
-    context = Context(folder=folder, header=header, netlist=netlist, vdd=vdd, corner=corner, blocks=blocks)
-    provenance = [f"run: {run}", f"corner: {corner}", f"commit: {commit()}", f"netlist: {netlist}"]
+        setup = own_setup(args.corner, args.out or ROOT / f"build/loop-{args.corner}", sys.argv)
+    folder, header, netlist, vdd = setup.folder, setup.header, setup.netlist, setup.vdd
+    blocks = dataclasses.replace(setup, folder=folder / "blocks")
+    context = Context(folder=folder, header=header, netlist=netlist, vdd=vdd, corner=setup.corner, blocks=blocks)
+    provenance = [f"run: {setup.run}", f"corner: {setup.corner}", f"commit: {commit()}", f"netlist: {relative(netlist)}"]
 
     # ---- operating point ----------------------------------------------------
-    with ledger.part("operating_point"):
-        if args.band is not None:
-            band, vctrl, levels = args.band, args.vctrl, None
-        else:
-            point = find_operating_point(folder, header, netlist, vdd, FREF, simulate)
-            band, vctrl = point.band, point.vctrl_v
-            levels = [(point.v_low, point.f_div_hz_low), (point.v_high, point.f_div_hz_high)]
+    if args.band is not None:
+        band, vctrl, levels = args.band, args.vctrl, None
+    else:
+        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate, ledger)
+        band, vctrl = point.band, point.vctrl_v
+        levels = [(point.v_low, point.f_div_hz_low), (point.v_high, point.f_div_hz_high)]
     provenance.append(f"operating point: band {band}, vctrl {vctrl:.4f} V")
 
     # ---- whole-transistor step ----------------------------------------------
-    with ledger.part("transistor_step"):
-        waves, counted = transistor_step(context, band, vctrl, args.step_cycles)
-        time_s = waves["time"]
-        ref_edges, div_edges = step_edges(waves, vdd, counted, args.step_cycles)
-        errors = pair_edges(ref_edges, div_edges, PERIOD)
-        rises = vco_rises(time_s, waves["vco_p"], waves["vco_n"])
-        counted_errors = count_errors(ref_edges[:COUNTED_CYCLES + 1], div_edges, rises, PERIOD, COUNTED_CYCLES)
-        charges = cycle_charges(time_s, waves["i_up"] - waves["i_dn"], ref_edges, PERIOD)
-        pulses = [(crossings(time_s, waves[side], vdd / 2), crossings(time_s, waves[side], vdd / 2, False))
-                  for side in ("up", "dn")]
-        reset, delay = pfd_timing(ref_edges, errors, *pulses, PERIOD)
-        step = {"ref_buffer_delay_s": buffer_delay(waves, vdd, ref_edges), "divider_delay_s": chain_delay(waves, vdd),
-                "pfd_reset_s": reset, "pfd_delay_s": delay}
-        rise = rise_time(waves, vdd, div_edges)
+    waves, counted = transistor_step(context, band, vctrl, args.step_cycles, ledger)
+    time_s = waves["time"]
+    ref_edges, div_edges = step_edges(waves, vdd, counted, args.step_cycles)
+    errors = pair_edges(ref_edges, div_edges, PERIOD)
+    rises = vco_rises(time_s, waves["vco_p"], waves["vco_n"])
+    counted_errors = count_errors(ref_edges[:COUNTED_CYCLES + 1], div_edges, rises, PERIOD, COUNTED_CYCLES)
+    charges = cycle_charges(time_s, waves["i_up"] - waves["i_dn"], ref_edges, PERIOD)
+    pulses = [(crossings(time_s, waves[side], vdd / 2), crossings(time_s, waves[side], vdd / 2, False))
+              for side in ("up", "dn")]
+    reset, delay = pfd_timing(ref_edges, errors, *pulses, PERIOD)
+    step = {"ref_buffer_delay_s": buffer_delay(waves, vdd, ref_edges), "divider_delay_s": chain_delay(waves, vdd),
+            "pfd_reset_s": reset, "pfd_delay_s": delay}
+    rise = rise_time(waves, vdd, div_edges)
 
-        # Loop state one QUIET before the step's first reference edge, and
-        # the VCO's frequency over the quiet stretch before that.
-        sample = ref_edges[LAG_CYCLES] - QUIET
-        quiet = (ref_edges[LAG_CYCLES - 1] + QUIET, sample)
-        state = {"vctrl": float(value_at(time_s, waves["vctrl"], sample)[0]),
-                 "zero": float(value_at(time_s, waves["zero"], sample)[0]),
-                 "vctrl_quiet": mean_over(time_s, waves["vctrl"], *quiet),
-                 "vco_hz": mean_frequency(rises, *quiet)}
+    # Loop state one QUIET before the step's first reference edge, and
+    # the VCO's frequency over the quiet stretch before that.
+    sample = ref_edges[LAG_CYCLES] - QUIET
+    quiet = (ref_edges[LAG_CYCLES - 1] + QUIET, sample)
+    state = {"vctrl": float(value_at(time_s, waves["vctrl"], sample)[0]),
+             "zero": float(value_at(time_s, waves["zero"], sample)[0]),
+             "vctrl_quiet": mean_over(time_s, waves["vctrl"], *quiet),
+             "vco_hz": mean_frequency(rises, *quiet)}
 
     # ---- characterisation -----------------------------------------------------
     with ledger.part("characterisation"):
@@ -495,32 +444,20 @@ def main():
                        f"{model[k] * 1e12:.2f}" if model is not None else ""] for k in range(len(result.phase_error))],
                      provenance)
 
-    print(f"band = {band}")
-    print(f"vctrl_v = {vctrl:.4f}")
-    print(f"vco_loop_shift_mhz = {shift / 1e6:.2f}")
-    print(f"vco_fit_residual_mhz = {extra['vco_residual_hz'] / 1e6:.2f}")
-    print(f"varactor_ff = {extra['varactor_f'] * 1e15:.1f}")
-    print(f"divider_delay_ps = {step['divider_delay_s'] * 1e12:.1f}")
-    print(f"pfd_reset_ps = {step['pfd_reset_s'] * 1e12:.1f}")
-    print(f"window_threshold_ps = {parameters['window_threshold_s'] * 1e12:.0f}")
-    print(f"pump_offset_ps = {extra['pump_offset_s'] * 1e12:.2f}")
-    print(f"settle_initial_phase_error_ns = {figures['initial_ns']:.4f}")
-    print(f"settle_flagged_cycles_last64 = {figures['flagged']}")
-    print(f"settle_final_phase_error_ps = {figures['final_ps']:.2f}")
-    print(f"large_initial_phase_error_ns = {-large.phase_error[0] * 1e9:.4f}")
-    print(f"step_start_lag_ps = {errors[0] * 1e12:.1f}")
-    print(f"step_lead_ps = {-errors[LAG_CYCLES] * 1e12:.1f}")
-    print(f"count_errors = {counted_errors}")
-    print(f"judged_lagging_cycles = {lagging}")
-    print(f"judged_leading_cycles = {leading}")
-    print(f"wrong_sign_cycles = {wrong}")
-    print(f"model_error_transistor_pct = {agreement['transistors']:.2f}")
-    print(f"model_error_veriloga_pct = {agreement['veriloga']:.2f}")
-    print(f"model_error_pct = {model_error:.2f}")
-    for part in ledger.wall:
-        print(f"cpu_{part}_s = {ledger.cpu[part]:.0f}")
-        print(f"wall_{part}_s = {ledger.wall[part]:.0f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print_figures({"band": band, "vctrl_v": vctrl, "vco_loop_shift_mhz": shift / 1e6,
+                   "vco_fit_residual_mhz": extra["vco_residual_hz"] / 1e6, "varactor_ff": extra["varactor_f"] * 1e15,
+                   "divider_delay_ps": step["divider_delay_s"] * 1e12, "pfd_reset_ps": step["pfd_reset_s"] * 1e12,
+                   "window_threshold_ps": parameters["window_threshold_s"] * 1e12,
+                   "pump_offset_ps": extra["pump_offset_s"] * 1e12,
+                   "settle_initial_phase_error_ns": figures["initial_ns"],
+                   "settle_flagged_cycles_last64": figures["flagged"],
+                   "settle_final_phase_error_ps": figures["final_ps"],
+                   "large_initial_phase_error_ns": -large.phase_error[0] * 1e9,
+                   "step_start_lag_ps": errors[0] * 1e12, "step_lead_ps": -errors[LAG_CYCLES] * 1e12,
+                   "count_errors": counted_errors, "judged_lagging_cycles": lagging,
+                   "judged_leading_cycles": leading, "wrong_sign_cycles": wrong,
+                   "model_error_transistor_pct": agreement["transistors"],
+                   "model_error_veriloga_pct": agreement["veriloga"], "model_error_pct": model_error}, ledger)
     return 0
 
 

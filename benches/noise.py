@@ -2,14 +2,11 @@
 # ----------------------------------------------------------------------------
 # noise.py  Random jitter of the I clock from the noise budget
 # ----------------------------------------------------------------------------
-"""Usage: noise.py [--corner tt] [--out FOLDER] [--vco-data FILE.json], or as a signoff command bench"""
-
 import argparse
 import csv
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import fit, loop_model, noise, rnm  # noqa: E402
-from selvedge.spice import cpu_seconds, print_figures  # noqa: E402
+from selvedge.runs import STDCELLS, commit, own_setup, signoff_setup  # noqa: E402
+from selvedge.spice import Ledger, print_figures  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
 DECKS = ROOT / "benches/noise"
@@ -100,7 +98,7 @@ def edge_deck(setup, template, extra, control):
     title, *body = template.read_text().rstrip().split("\n")
     lines = [title, f".include {setup.header}"]
     if setup.stdcells:
-        lines.append(f".include {fit.STDCELLS}")
+        lines.append(f".include {STDCELLS}")
     lines += [f".include {ROOT / part}" for part in EDGE_PARTS]
     inside = False
     for line in body:
@@ -265,7 +263,7 @@ def vco_noise(path, folder, header, netlist, vdd, band, level):
 def write_csv(path, run, corner, carrier, frequency, sources, free_running):
     with open(path, "w", newline="") as handle:
         handle.write("# phase_noise.csv  Phase noise by source at the I clock, S_phi in rad^2/Hz\n")
-        handle.write(f"# run: {run}\n# corner: {corner}\n# i_clock_hz: {carrier / 2:.6e}\n")
+        handle.write(f"# run: {run}\n# corner: {corner}\n# commit: {commit()}\n# i_clock_hz: {carrier / 2:.6e}\n")
         handle.write("# L = 10 log10(S_phi / 2); vco_free_running is the VCO without the loop, divided by two\n")
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", *sources, "total", "vco_free_running"])
@@ -282,33 +280,32 @@ def main():
     parser.add_argument("--vco-data", help="VCO noise data as JSON instead of measuring it, outside signoff only")
     args = parser.parse_args()
 
-    started = time.monotonic()
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
-        setup = fit.signoff_setup()
+        setup = signoff_setup()
         args.vco_data = None
-        run = f"signoff, folder {setup.folder}"
     else:
-        setup = fit.own_setup(args.corner, args.out)
-        os.environ |= {"SPICE_USERINIT_DIR": str(setup.folder), "PDK": "ihp-sg13g2"}
-        run = "outside signoff: benches/noise.py " + " ".join(sys.argv[1:])
+        setup = own_setup(args.corner, args.out, sys.argv)
     folder = setup.folder
     (folder / "phase_noise.csv").unlink(missing_ok=True)
     table = fitted(setup.corner)
 
     # ---- loop at the operating point ----
-    loop, band, level, point = loop_parameters(setup, table)
-    loop_cpu = cpu_seconds()
+    with ledger.part("loop"):
+        loop, band, level, point = loop_parameters(setup, table)
     print(f"noise: loop measured at band {band}, vctrl {level:.4f} V (read from models/fitted/{setup.corner}.toml): "
           f"R, C1 from the filter bench, Icp from the pump tables, KVCO from VCO points at +-{KVCO_STEP_V} V, C2 from "
           f"the vctrl step; divider delay and PFD reset width read from the fitted file", file=sys.stderr)
 
     # ---- sources ----
-    vco_data, device_sources, vco_source = vco_noise(args.vco_data, folder, setup.header, setup.netlist, setup.vdd,
-                                                     band, level)
-    vco_cpu = cpu_seconds()
-    white, flicker = pump_noise(setup, level)
+    with ledger.part("vco"):
+        vco_data, device_sources, vco_source = vco_noise(args.vco_data, folder, setup.header, setup.netlist,
+                                                         setup.vdd, band, level)
+    with ledger.part("pump"):
+        white, flicker = pump_noise(setup, level)
     duty = (table["pfd_reset_s"] + PUMP_TURN_ON_S) * FREF_HZ
-    stages = edge_jitters(setup, point["swing"], point["vcm"], vco_data.carrier_hz, setup.vdd)
+    with ledger.part("edges"):
+        stages = edge_jitters(setup, point["swing"], point["vcm"], vco_data.carrier_hz, setup.vdd)
     dividers = math.sqrt(sum(sigma ** 2 for group, sigma, _ in stages.values() if group == "dividers"))
     output_path = math.sqrt(sum(sigma ** 2 for group, sigma, _ in stages.values() if group == "output_path"))
     print(f"noise: VCO data from {vco_source}; pump on {duty * 100:.2f} % of the reference period "
@@ -325,7 +322,7 @@ def main():
     shares = noise.shares_pct(variances)
     free = noise.free_running(vco_data, frequency, device_sources)
     at_1mhz = float(noise.dbc_per_hz(noise.free_running(vco_data, 1e6, device_sources)))
-    write_csv(folder / "phase_noise.csv", f"{run}; VCO data from {vco_source}", setup.corner, vco_data.carrier_hz,
+    write_csv(folder / "phase_noise.csv", f"{setup.run}; VCO data from {vco_source}", setup.corner, vco_data.carrier_hz,
               frequency, sources, free)
     with open(folder / "edges.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -342,9 +339,8 @@ def main():
                 "loop_bandwidth_mhz": loop_model.bandwidth_hz(loop) / 1e6, "loop_kvco_mhz_per_v": loop.kvco_hz_per_v / 1e6,
                 "loop_icp_ua": loop.icp_a * 1e6, "loop_c2_pf": loop.c2_f * 1e12, "pump_duty_pct": duty * 100,
                 "pump_white_pa_per_rthz": math.sqrt(white) * 1e12, "pump_flicker_corner_mhz": flicker / white / 1e6,
-                "edge_jitter_dividers_fs": dividers * 1e15, "edge_jitter_output_path_fs": output_path * 1e15,
-                "cpu_loop_s": loop_cpu, "cpu_vco_s": vco_cpu - loop_cpu}
-    print_figures(figures, started)
+                "edge_jitter_dividers_fs": dividers * 1e15, "edge_jitter_output_path_fs": output_path * 1e15}
+    print_figures(figures, ledger)
     return 0
 
 

@@ -2,27 +2,23 @@
 # ----------------------------------------------------------------------------
 # phases.py  Quadrature and duty bench of the four clocks
 # ----------------------------------------------------------------------------
-"""Usage: phases.py [--corner tt] [--out FOLDER], or as a signoff command bench"""
-
 import argparse
 import csv
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
 from selvedge.phases import BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, settled_level  # noqa: E402
-from selvedge.spice import print_figures, read_netlist, simulate, snapshot  # noqa: E402
+from selvedge.runs import own_setup, relative, signoff_setup  # noqa: E402
+from selvedge.spice import Ledger, print_figures, read_netlist, simulate  # noqa: E402
 from selvedge.waves import MeasurementError, mean_over, read_wrdata  # noqa: E402
 
 TEMPLATE = ROOT / "benches/phases/phases.sp"
-PARTS = ["circuits/cml_div2.sp", "circuits/cml2cmos.sp", "circuits/phase_tap.sp"]
 
 # Ends of the tuning range: band 15 at the bottom of the control window gives
 # the lowest frequency and band 0 at its top the highest.
@@ -50,22 +46,6 @@ THRESHOLD_SPREAD = 2e-3
 
 PROBES = {"clk_0": "v(clk_0)", "clk_90": "v(clk_90)", "clk_180": "v(clk_180)", "clk_270": "v(clk_270)",
           "threshold": "v(threshold)", "v_phase": "v(vdd_phase)", "i_phase": "i(vphase)"}
-
-
-# ----------------------------------------------------------------------------
-# Set-up and runner
-# ----------------------------------------------------------------------------
-def own_setup(folder, corner):
-    """Header and netlist for a run outside signoff, from scripts/run_bench.py."""
-    import run_bench
-    (folder / ".spiceinit").write_text(run_bench.spiceinit())
-    header = folder / "header.spice"
-    header.write_text(run_bench.header(run_bench.corners()[corner]))
-    netlist = folder / "cells.spice"
-    snapshot(folder, PARTS)
-    copies = snapshot(folder, [f"circuits/{cell}.sp" for cell in BENCH_CELLS])
-    netlist.write_text("".join(f".include {copy}\n" for copy in copies))
-    return header, netlist, float(run_bench.corners()[corner]["vdd"])
 
 
 # ----------------------------------------------------------------------------
@@ -98,20 +78,13 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build/phases"), help="run folder, outside signoff")
     args = parser.parse_args()
 
-    started = time.monotonic()
+    ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner, seed = os.environ.get("SIGNOFF_CORNER", "unknown"), os.environ.get("SIGNOFF_SEED", "") or "none"
-        run = f"signoff, folder {folder}"
+        setup = signoff_setup()
     else:
-        folder = Path(args.out).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist, vdd = own_setup(folder, args.corner)
-        os.environ |= {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
-        corner, seed = args.corner, "none"
-        run = "outside signoff: benches/phases.py " + " ".join(sys.argv[1:])
+        setup = own_setup(args.corner, args.out, sys.argv, cells=BENCH_CELLS)
+    folder, header, netlist, vdd = setup.folder, setup.header, setup.netlist, setup.vdd
+    seed = os.environ.get("SIGNOFF_SEED", "") or "none"
     (folder / "phases.csv").unlink(missing_ok=True)
     settle = SETTLE
     if not has_divider_nets(read_netlist(header) | read_netlist(netlist)):
@@ -121,14 +94,15 @@ def main():
 
     # ---- both ends of the range ----
     points = ends(vdd)
-    results = {name: run_end(folder, header, netlist, name, setting, settle) for name, setting in points.items()}
+    with ledger.part("ends"):
+        results = {name: run_end(folder, header, netlist, name, setting, settle) for name, setting in points.items()}
     thresholds = [threshold for threshold, _, _ in results.values()]
     if max(thresholds) - min(thresholds) > THRESHOLD_SPREAD:
         raise MeasurementError("the serializer threshold differs between the two runs")
 
     with open(folder / "phases.csv", "w", newline="") as handle:
         handle.write("# phases.csv  Phase bench record, one row a clk_0 cycle at one end of the range\n")
-        handle.write(f"# run: {run}\n# corner: {corner}, mismatch seed: {seed}\n# netlist: {netlist}\n")
+        handle.write(f"# run: {setup.run}\n# corner: {setup.corner}, mismatch seed: {seed}\n# netlist: {relative(netlist)}\n")
         for name, (threshold, _, power) in results.items():
             handle.write(f"# {name}: band {points[name]['band']}, vctrl {points[name]['vctrl']} V, "
                          f"threshold {threshold:.4f} V, power {power * 1e3:.3f} mW\n")
@@ -153,7 +127,7 @@ def main():
                 "duty_max_pct": max(result.duty_max_pct for result in measured),
                 "power_mw": max(power for _, _, power in results.values()) * 1e3,
                 "serializer_threshold_v": float(np.mean(thresholds))}
-    print_figures(figures, started)
+    print_figures(figures, ledger)
     return 0
 
 

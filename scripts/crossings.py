@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # crossings.py  Block benches judged at the four crossings
 # ----------------------------------------------------------------------------
-"""Usage: crossings.py [--crossing NAME ...] [--block NAME ...] [--jobs 2] [--vco-step 0.1] [--out build/crossings]"""
-
 import argparse
 import csv
 import importlib.util
@@ -17,8 +15,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import run_bench  # noqa: E402
 import sweep_vco  # noqa: E402
+from selvedge import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -275,7 +275,7 @@ def run_all(crossings, blocks, jobs, step, out):
         rails = {}
         if "vco" in blocks or any(block in blocks for block in DIVIDERS):
             for crossing in crossings:
-                vdd = float(run_bench.setting(crossing)["vdd"])
+                vdd = float(runs.setting(crossing)["vdd"])
                 rails[crossing] = pool.submit(vco_point, crossing, 0, vdd, out)
             rails = {crossing: future.result() for crossing, future in rails.items()}
 
@@ -283,7 +283,7 @@ def run_all(crossings, blocks, jobs, step, out):
         pending = {}
         for block in sorted(blocks, key=lambda name: name == "vco"):
             for crossing in crossings:
-                vdd = float(run_bench.setting(crossing)["vdd"])
+                vdd = float(runs.setting(crossing)["vdd"])
                 if block in BENCHES:
                     pending[block, crossing] = pool.submit(bench, block, crossing, out)
                 elif block in DIVIDERS:
@@ -294,7 +294,7 @@ def run_all(crossings, blocks, jobs, step, out):
 
         for (block, crossing), future in pending.items():
             if block == "vco":
-                vdd = float(run_bench.setting(crossing)["vdd"])
+                vdd = float(runs.setting(crossing)["vdd"])
                 rows = [entry.result() for entry in future]
                 results[block, crossing] = vco_figures(rows, rails[crossing], vdd, out, crossing)
             else:
@@ -305,7 +305,7 @@ def run_all(crossings, blocks, jobs, step, out):
 def rows_of(results, table):
     rows = []
     for (block, crossing), result in results.items():
-        vdd = float(run_bench.setting(crossing)["vdd"])
+        vdd = float(runs.setting(crossing)["vdd"])
         for budget in (entry for entry in table if entry.block == block):
             value, verdict = judge(budget, result["found"], vdd)
             if result["failed"]:
@@ -328,15 +328,15 @@ def table_text(rows):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--crossing", action="append", choices=list(run_bench.CROSSINGS))
+    parser = argparse.ArgumentParser(description="shortest bench of each block at the crossings, judged against the block budgets")
+    parser.add_argument("--crossing", action="append", choices=list(runs.CROSSINGS))
     parser.add_argument("--block", action="append", choices=BLOCKS)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--vco-step", type=float, default=0.1,
                         help="vctrl step of the VCO points, that of make vco-crossings unless given")
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
     args = parser.parse_args()
-    crossings = args.crossing or list(run_bench.CROSSINGS)
+    crossings = args.crossing or list(runs.CROSSINGS)
     blocks = [block for block in BLOCKS if block in (args.block or BLOCKS)]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

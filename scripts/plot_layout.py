@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # plot_layout.py  PNG of a drawn cell from its GDS
 # ----------------------------------------------------------------------------
-"""Usage: plot_layout.py CELL.gds OUT.png [WIDTH_PX], or klayout -zz -rd gds=... -rd png=... -r plot_layout.py"""
-
 import os
 import sys
 

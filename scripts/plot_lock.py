@@ -2,15 +2,17 @@
 # ----------------------------------------------------------------------------
 # plot_lock.py  Lock transient plot from the lock bench's cycles
 # ----------------------------------------------------------------------------
-"""Usage: plot_lock.py CYCLES_CSV PNG"""
-
 import csv
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from selvedge.runs import run_label  # noqa: E402
 
 NEEDED = ("run", "corner", "commit")
 
@@ -30,6 +32,10 @@ def read_cycles(source):
     rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     if len(rows) < 2:
         raise SystemExit(f"{source}: no cycles")
+    try:
+        facts["label"] = run_label(facts["run"], facts["corner"], facts["commit"])
+    except ValueError as error:
+        raise SystemExit(f"{source}: {error}") from None
     return facts, rows
 
 
@@ -51,14 +57,13 @@ def main(source, target):
     if "operating point" in facts:
         title += f"\npreset {facts['operating point']}"
     top.set_title(title, fontsize=9)
-    figure.text(0.01, 0.035, f"run: {facts['run']}", fontsize=6, color="grey")
-    figure.text(0.01, 0.01, f"commit {facts['commit']}; drawn by scripts/plot_lock.py from the run's cycles.csv",
-                fontsize=6, color="grey")
+    figure.text(0.01, 0.035, facts["label"], fontsize=6, color="grey")
+    figure.text(0.01, 0.01, "drawn by scripts/plot_lock.py from the run's cycles.csv", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(target, metadata={"Software": "scripts/plot_lock.py"})
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_lock.py CYCLES_CSV PNG")
     main(sys.argv[1], sys.argv[2])

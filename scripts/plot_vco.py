@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # plot_vco.py  VCO tuning curves plot from the sweeps
 # ----------------------------------------------------------------------------
-"""Usage: plot_vco.py TUNING_CSV [TUNING_CSV ...] PNG"""
-
 import csv
 import sys
 
@@ -51,5 +49,5 @@ def main(sources, target):
 
 if __name__ == "__main__":
     if len(sys.argv) < 3:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: plot_vco.py TUNING_CSV [TUNING_CSV ...] PNG")
     main(sys.argv[1:-1], sys.argv[-1])

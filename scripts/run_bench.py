@@ -2,68 +2,17 @@
 # ----------------------------------------------------------------------------
 # run_bench.py  Run one ngspice bench deck at one corner
 # ----------------------------------------------------------------------------
-"""Usage: run_bench.py DECK [--corner tt|ss|ff|CROSSING] [--out FOLDER] [--param NAME=VALUE ...]"""
-
 import argparse
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from selvedge.runs import header, setting, spiceinit  # noqa: E402
 from selvedge.spice import ERRORS  # noqa: E402
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech/ngspice/models"
-
-
-# ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-def corners():
-    table = tomllib.loads((ROOT / "signoff/pll.limits.toml").read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
-
-
-# Crossings of the specification's ranges, run outside sign-off. Each takes the
-# supply and passives that make its own end of the VCO range worst: the top
-# falls with low supply and wcs passives, the bottom rises with high supply and
-# bcs passives.
-CROSSINGS = {
-    "ss_cold_high": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    "ff_hot_low":   {"process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    "tt_wcs_low":   {"process": "tt", "vdd": 1.14, "temp": 27,  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    "tt_bcs_high":  {"process": "tt", "vdd": 1.26, "temp": 27,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-}
-
-
-def setting(name):
-    table = corners() | {key: {"name": key, **value} for key, value in CROSSINGS.items()}
-    if name not in table:
-        raise SystemExit(f"run_bench: unknown corner {name}, expected one of {', '.join(table)}")
-    return table[name]
-
-
-def header(corner, seed=1):
-    process = corner["process"]
-    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"),
-                ("RES", f"res_{corner.get('res', 'typ')}"), ("CAP", f"cap_{corner.get('cap', 'typ')}"),
-                ("HBT", f"hbt_{corner.get('hbt', 'typ')}"),
-                ("DIO", f"dio_{process if process in ('ss', 'ff') else 'tt'}")]
-    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections]
-    lines += [f".option seed={seed}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}",
-              f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-    return "\n".join(lines) + "\n"
-
-
-def spiceinit():
-    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi),
-             f"setcs sourcepath = ( $sourcepath {ROOT / 'circuits'} {ROOT / 'benches'} {MODELS} )"]
-    return "\n".join(lines) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -91,11 +40,11 @@ def run(deck, corner_name="tt", out=None, params=()):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="run one ngspice bench deck at one corner")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out")
-    parser.add_argument("--param", action="append", default=[])
+    parser.add_argument("--corner", default="tt", help="tt, ss, ff or a crossing")
+    parser.add_argument("--out", help="run folder, default build/benches/DECK-CORNER")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE after the deck's own")
     args = parser.parse_args()
     folder, text, failed = run(args.deck, args.corner, args.out, args.param)
     sys.stdout.write(text)

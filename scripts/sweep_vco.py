@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # sweep_vco.py  VCO tuning curves over every band and vctrl
 # ----------------------------------------------------------------------------
-"""Usage: sweep_vco.py [--corner tt] [--jobs 2] [--step 0.05] [--bands 0-15] [--out build/vco-sweep-tt] [--summary CSV]"""
-
 import argparse
 import csv
 import math
@@ -13,7 +11,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import run_bench  # noqa: E402
+from selvedge import runs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ["freq_ghz", "swing", "vcm", "tail_ma", "power_mw", "startup_ns",
@@ -132,7 +132,7 @@ def parse_bands(text):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="VCO tuning sweep: every band every step of vctrl at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--step", type=float, default=0.05)
@@ -147,11 +147,11 @@ def main():
         for row in rows:
             row["band"] = int(row["band"])
         corner = rows[0]["corner"]
-        print(f"corner = {corner}\n{summary(rows, float(run_bench.setting(corner)['vdd']))[0]}")
+        print(f"corner = {corner}\n{summary(rows, float(runs.setting(corner)['vdd']))[0]}")
         return
     out = Path(args.out or ROOT / f"build/vco-sweep-{args.corner}")
     out.mkdir(parents=True, exist_ok=True)
-    vdd = float(run_bench.setting(args.corner)["vdd"])
+    vdd = float(runs.setting(args.corner)["vdd"])
 
     points = [(band, vctrl) for band in parse_bands(args.bands) for vctrl in grid(vdd, args.step)]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -2,26 +2,20 @@
 # fit.py  Block simulations and the fitted model parameters
 # ----------------------------------------------------------------------------
 import concurrent.futures
-import dataclasses
+import functools
 import math
-import os
 import re
-import resource
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from selvedge.runs import LEAF_CELLS, STDCELLS
+from selvedge.spice import Ledger, run_ngspice
 from selvedge.waves import MeasurementError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECKS = BENCHES / "blocks"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump", "loop_filter", "vco_bias", "vco",
-              "phase_gen", "tspc_div2"]
 
 DIVIDE_RATIO = 32
 BANDS = 16
@@ -56,48 +50,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 # ----------------------------------------------------------------------------
-# Simulation set-up
+# Decks and runs
 # ----------------------------------------------------------------------------
-@dataclasses.dataclass
-class Setup:
-    """Where and how the block decks run: the corner's header, the cells, and a run folder."""
-
-    folder: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    temp: float
-    environment: dict
-    stdcells: bool = False
-    cpu: dict = dataclasses.field(default_factory=dict)
-    part: str = "other"
-
-
-def signoff_setup():
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return Setup(folder=folder, header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-                 corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
-                 temp=float(os.environ["SIGNOFF_TEMP"]), environment=dict(os.environ), stdcells=True)
-
-
-def own_setup(corner_name, folder):
-    """Header, cells and start-up file for a run outside signoff, from scripts/run_bench.py."""
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import run_bench
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = run_bench.corners()[corner_name]
-    (folder / ".spiceinit").write_text(run_bench.spiceinit())
-    header = folder / "header.spice"
-    header.write_text(run_bench.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in LEAF_CELLS))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OPENBLAS_NUM_THREADS": "1"}
-    return Setup(folder=folder, header=header, netlist=netlist, corner=corner_name, vdd=float(corner["vdd"]),
-                 temp=float(corner["temp"]), environment=environment)
-
-
 def deck(setup, source, params=None):
     """A bench file made runnable: the corner's header and cells in place of its own cell includes, parameters last."""
     title, *body = Path(source).read_text().rstrip().split("\n")
@@ -127,17 +81,12 @@ def simulate(setup, name, text):
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=setup.environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.cpu[setup.part] = setup.cpu.get(setup.part, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    code = run_ngspice("deck.sp", folder, folder / "run.log", setup.environment)
     text = (folder / "run.log").read_text(errors="replace")
     # A failed .meas is not an error of the run; the deck reports it by its own figures.
     trouble = ERRORS.search(FAILED_MEASURE.sub("", text))
-    if done.returncode or trouble:
-        reason = trouble.group(0).strip() if trouble else f"exit code {done.returncode}"
+    if code or trouble:
+        reason = trouble.group(0).strip() if trouble else f"exit code {code}"
         line = next((line for line in text.split("\n") if trouble and trouble.group(0) in line), reason)
         raise MeasurementError(f"ngspice failed in {folder}: {line.strip()[:160]}")
     return text
@@ -147,6 +96,17 @@ def parallel(jobs, workers=2):
     """Runs (setup, name, text) jobs a few at a time and returns their logs in order."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return [future.result() for future in [pool.submit(simulate, *job) for job in jobs]]
+
+
+def together(ledger, tasks, workers=2):
+    """Runs {part: function} a few at a time, each a part of the ledger, and returns {part: result}."""
+    def run(item):
+        name, function = item
+        with ledger.part(name):
+            return function()
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(tasks, pool.map(run, tasks.items())))
 
 
 def printed(log, names, where=""):
@@ -214,26 +174,6 @@ def vco_point(setup, band, vctrl, stress=False):
     return vco_sweep(setup, [band], [vctrl], stress, f"vco_b{band}_{vctrl:.3f}")[band, vctrl]
 
 
-def point_measurement(lines):
-    """Control lines from the first tran to the end of the block that holds it.
-
-    The bench measures its tuning step in the else branch of the point
-    measurement, which a sweep must leave out."""
-    opening = {"if", "while", "foreach", "repeat", "dowhile"}
-    depth = 0
-    for number, line in enumerate(lines):
-        word = line.split()[0].lower() if line.split() else ""
-        if word in opening:
-            depth += 1
-        elif word == "end":
-            depth -= 1
-        elif word == "else" and depth == 0:
-            return lines[:number]
-        if depth < 0:
-            return lines[:number]
-    return lines
-
-
 def vco_sweep(setup, bands, levels, stress=False, name="vco", source=BENCHES / "vco.sp"):
     """{(band, level): figures} of benches/vco.sp at every band and level, from one ngspice run.
 
@@ -250,7 +190,7 @@ def vco_sweep(setup, bands, levels, stress=False, name="vco", source=BENCHES / "
     if ".control" not in words or ".endc" not in words or "tran" not in words:
         raise MeasurementError("benches/vco.sp has no .control section with a tran line")
     start, stop = words.index(".control"), words.index(".endc")
-    measure = point_measurement(lines[words.index("tran"):stop])
+    measure = lines[words.index("tran"):stop]
     bands, levels = [int(band) for band in bands], list(levels)
     control = [".control", f"foreach band_value {' '.join(str(band) for band in bands)}",
                f"foreach vctrl_value {' '.join(f'{level:.4f}' for level in levels)}",
@@ -842,16 +782,24 @@ def write_parameters(parameters, path, generator="scripts/fit_models.py"):
 # ----------------------------------------------------------------------------
 # Whole characterisation
 # ----------------------------------------------------------------------------
-def characterise(setup, stress=False, report=print):
-    """Every block simulation that the fitted file needs; returns the parameters and the raw VCO points."""
+def characterise(setup, ledger=None, stress=False):
+    """Every block simulation that the fitted file needs; returns the parameters and the raw VCO points.
+
+    The blocks do not depend on each other once the VCO is fitted, so they run two at a time, the
+    longest first, each a part of the ledger.
+    """
+    ledger = ledger or Ledger()
     vdd = setup.vdd
     parameters = {"corner": setup.corner, "vdd_v": vdd, "temp_c": setup.temp, "divide_ratio": DIVIDE_RATIO,
                   "vco_v0_v": VCO_CENTRE_V, "vco_vmin_v": 0.0, "vco_vmax_v": round(vdd, 4)}
     measured = {}
 
-    setup.part = "vco"
+    # ---- VCO, half the bands a run
     levels = window_points(vdd)
-    points = vco_sweep(setup, range(BANDS), levels, stress)
+    halves = {"vco_low_bands": range(BANDS // 2), "vco_high_bands": range(BANDS // 2, BANDS)}
+    swept = together(ledger, {name: functools.partial(vco_sweep, setup, bands, levels, stress, name)
+                              for name, bands in halves.items()})
+    points = {key: value for half in swept.values() for key, value in half.items()}
     fits = []
     for band in range(BANDS):
         coefficients, residual = fit_cubic(levels, [points[band, level]["frequency_hz"] for level in levels])
@@ -862,39 +810,38 @@ def characterise(setup, stress=False, report=print):
     rail = points[0, round(vdd, 4)]
     measured |= {"vco_points": points, "vco_rail": rail, "fits": fits}
 
-    setup.part = "filter"
-    filtered = measure_filter(setup)
+    with ledger.part("filter"):
+        filtered = measure_filter(setup)
     parameters |= {key: filtered[key] for key in ("filter_r_ohm", "filter_c1_f", "hold_v_v", "hold_r_ohm")}
     parameters["filter_c2_drawn_f"] = filtered["filter_c2_drawn_f"]
-
-    setup.part = "vctrl_capacitance"
     band, level = operating_band(fits, vdd, DIVIDE_RATIO * OPERATING_FREF_HZ)
-    capacitance = {}
-    for tag, at in (("low", WINDOW_MARGIN_V), ("operating", level), ("high", vdd - WINDOW_MARGIN_V)):
-        capacitance[at] = measure_vctrl_capacitance(setup, band, at, parameters["filter_r_ohm"], tag)
-    order = sorted(capacitance)
-    parameters |= {"filter_c2_f": capacitance[level], "vctrl_cap_v_v": order, "vctrl_cap_f": [capacitance[at] for at in order],
-                   "operating_band": band, "operating_vctrl_v": level}
+    amplitude, common, highest = rail["swing"] / 2, rail["vcm"], rail["frequency_hz"]
 
-    setup.part = "pump"
-    parameters |= measure_pump_tables(setup)
-    parameters |= measure_pump_dynamics(setup, parameters)
+    # ---- the other blocks
+    def dividers():
+        fmax, bound = bisect_highest(lambda frequency: cml_divides(setup, frequency, amplitude, common), highest)
+        ceilings, bounded, runs = tspc_ceilings(setup, highest / 2)
+        delay = measure_divider_delay(setup, DIVIDE_RATIO * OPERATING_FREF_HZ, amplitude, common)
+        return {"cml_fmax_hz": fmax, "tspc_fmax_hz": ceilings, **delay}, {"cml_bound": bound, "tspc_bound": bounded,
+                                                                          "tspc_runs": runs}
 
-    setup.part = "pfd"
-    parameters |= measure_pfd(setup)
-    setup.part = "window_detector"
-    parameters |= measure_window(setup)
-    setup.part = "ref_buffer"
-    parameters |= measure_ref_buffer(setup)
+    def capacitances():
+        points = (("low", WINDOW_MARGIN_V), ("operating", level), ("high", vdd - WINDOW_MARGIN_V))
+        found = {at: measure_vctrl_capacitance(setup, band, at, filtered["filter_r_ohm"], tag) for tag, at in points}
+        order = sorted(found)
+        return {"filter_c2_f": found[level], "vctrl_cap_v_v": order, "vctrl_cap_f": [found[at] for at in order],
+                "operating_band": band, "operating_vctrl_v": level}
 
-    setup.part = "dividers"
-    amplitude, common = rail["swing"] / 2, rail["vcm"]
-    highest = rail["frequency_hz"]
-    parameters["cml_fmax_hz"], measured["cml_bound"] = bisect_highest(
-        lambda frequency: cml_divides(setup, frequency, amplitude, common), highest)
-    ceilings, bounded, runs = tspc_ceilings(setup, highest / 2)
-    parameters["tspc_fmax_hz"] = ceilings
-    measured |= {"tspc_bound": bounded, "tspc_runs": runs, "highest_vco_hz": highest}
-    parameters |= measure_divider_delay(setup, DIVIDE_RATIO * OPERATING_FREF_HZ, amplitude, common)
-    setup.part = "other"
+    def pump():
+        tables = measure_pump_tables(setup)
+        return tables | measure_pump_dynamics(setup, tables)
+
+    blocks = together(ledger, {"dividers": dividers, "window_detector": functools.partial(measure_window, setup),
+                               "vctrl_capacitance": capacitances, "pfd": functools.partial(measure_pfd, setup),
+                               "pump": pump, "ref_buffer": functools.partial(measure_ref_buffer, setup)})
+    divided, found = blocks.pop("dividers")
+    for result in blocks.values():
+        parameters |= result
+    parameters |= divided
+    measured |= found | {"highest_vco_hz": highest}
     return parameters, measured

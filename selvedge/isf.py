@@ -14,6 +14,7 @@ import numpy as np
 
 from selvedge import fit, rnm
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
+from selvedge.runs import Setup, own_setup
 from selvedge.spice import cpu_seconds, read_netlist
 from selvedge.waves import MeasurementError, crossings, mean_over, read_wrdata
 
@@ -468,9 +469,9 @@ def make_setup(folder, header, netlist, vdd):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cells = read_netlist(header) | read_netlist(netlist)
-    setup = fit.Setup(folder=folder, header=Path(header).resolve(), netlist=Path(netlist).resolve(), corner="",
-                      vdd=float(vdd), temp=float("nan"), environment=own_environment(folder),
-                      stdcells="sg13g2_inv_1" not in cells)
+    setup = Setup(folder=folder, header=Path(header).resolve(), netlist=Path(netlist).resolve(), corner="",
+                  vdd=float(vdd), temp=float("nan"), environment=own_environment(folder),
+                  stdcells="sg13g2_inv_1" not in cells)
     return setup, cells
 
 
@@ -669,7 +670,7 @@ def main():
     fitted = rnm.load(ROOT / f"models/fitted/{args.corner}.toml")
     band = args.band if args.band is not None else int(fitted["operating_band"])
     vctrl = args.vctrl if args.vctrl is not None else float(fitted["operating_vctrl_v"])
-    setup = fit.own_setup(args.corner, args.out)
+    setup = own_setup(args.corner, args.out, sys.argv)
     report = {}
     data = measure_vco_noise(setup.folder, setup.header, setup.netlist, setup.vdd, band, vctrl, report,
                              linearity=args.linearity, dc_check=args.dc_check)

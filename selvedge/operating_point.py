@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .lock import deck
+from .spice import Ledger
 from .waves import MeasurementError, crossings, mean_over, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,9 +130,9 @@ def loop_level(path, vdd, start, stop):
 # Decks
 # ----------------------------------------------------------------------------
 def vco_deck(header, netlist, band, waves):
-    """The VCO testbench (VCO, bias and phase generator load) at one band with vctrl driven to vdd/2.
+    """The VCO testbench (VCO, bias and divider load) at one band with vctrl driven to vdd/2.
 
-    Cells come from the netlist. Only the bench's own loads (benches/serializer_load.sp) are included.
+    Cells come from the netlist. Only the bench's own includes that are not circuits are kept.
     """
     lines = (ROOT / "benches/vco.sp").read_text().rstrip().split("\n")
     body, skipping = [], False
@@ -161,7 +162,7 @@ def loop_params(band, vctrl, hold):
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate):
+def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate, ledger=None):
     """Band and vctrl of the whole transistor loop at which div_out runs at fref_hz.
 
     The band is chosen in the VCO testbench at vdd/2 as the controller's search chooses it. The loop
@@ -169,19 +170,23 @@ def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate):
     and with hold low and vctrl preset 0.15 V toward the target, and the vctrl that meets the reference
     is interpolated. When it falls outside the control window, the neighbouring band on that side is
     measured the same way. simulate(folder, name, text) runs one deck in folder and raises
-    MeasurementError when ngspice fails.
+    MeasurementError when ngspice fails. The VCO runs, the held runs and the preset runs are parts of
+    the ledger.
     """
     folder = Path(folder)
+    ledger = ledger or Ledger()
 
     def divided_at_mid_rail(band):
         name = f"op_band{band}"
-        simulate(folder, name, vco_deck(header, netlist, band, f"{name}.txt"))
+        with ledger.part("search_vco"):
+            simulate(folder, name, vco_deck(header, netlist, band, f"{name}.txt"))
         waves = read_wrdata(folder / f"{name}.txt", VCO_PROBES)
         vco_hz, _, _ = oscillation(waves["time"], waves["v(outp)"], waves["v(outn)"], *BAND_RUN)
         return vco_hz / DIVIDE
 
     def loop_run(band, vctrl, hold, name):
-        simulate(folder, name, deck(header, netlist, loop_params(band, vctrl, hold), f"{name}.txt", LOOP_PROBES))
+        with ledger.part("search_held" if hold else "search_preset"):
+            simulate(folder, name, deck(header, netlist, loop_params(band, vctrl, hold), f"{name}.txt", LOOP_PROBES))
         return loop_level(folder / f"{name}.txt", vdd, *LEVEL_RUN)
 
     band, search = search_band(divided_at_mid_rail, fref_hz)

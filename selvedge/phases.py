@@ -3,18 +3,16 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import math
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
+from .runs import STDCELLS
 from .spice import read_netlist
 from .waves import MeasurementError, crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
 STEPS = ("0_90", "90_180", "180_270", "270_360")

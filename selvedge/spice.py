@@ -5,7 +5,9 @@ import os
 import re
 import resource
 import subprocess
+import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from .waves import MeasurementError
@@ -50,17 +52,22 @@ def read_netlist(path):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def snapshot(folder, names):
-    """Copy project files into the run folder at the same relative paths.
+_THREAD = threading.local()
 
-    Other work can change a circuit while a run lasts, and ngspice reads its includes again for each
-    deck. A run therefore reads its own copies, which ngspice finds before the project's own because
-    it resolves an include from the run folder first.
+
+def run_ngspice(deck, folder, log, environment):
+    """ngspice in batch on one deck in folder, its output in log; returns the exit code.
+
+    The run's own CPU time is added to this thread's count, which the ledger reads for parts that
+    run side by side.
     """
-    for name in names:
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        (folder / name).write_bytes((ROOT / name).read_bytes())
-    return [folder / name for name in names]
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _THREAD.runs = getattr(_THREAD, "runs", 0.0) + usage.ru_utime + usage.ru_stime
+    return process.returncode
 
 
 def simulate(folder, name, text):
@@ -69,13 +76,12 @@ def simulate(folder, name, text):
     for old in folder.glob(f"{name}.*"):
         old.unlink()
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
+    code = run_ngspice(f"{name}.sp", folder, folder / f"{name}.log",
+                       os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
     text = (folder / f"{name}.log").read_text(errors="replace")
     trouble = ERRORS.search(text)
-    if done.returncode or trouble:
-        found = f"exit code {done.returncode}"
+    if code or trouble:
+        found = f"exit code {code}"
         if trouble:
             start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
             found = text[start:end if end >= 0 else None].strip()[:160]
@@ -83,17 +89,52 @@ def simulate(folder, name, text):
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Figures and time
 # ----------------------------------------------------------------------------
 def cpu_seconds():
-    """CPU time of this process and of the ngspice runs it has waited for."""
+    """CPU time of this process and of the runs it has waited for (ngspice, OpenVAF, Icarus)."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(entry.ru_utime + entry.ru_stime for entry in usage)
 
 
-def print_figures(figures, started):
-    """The bench's figures as name = value, then its CPU and wall time."""
+def thread_seconds():
+    """CPU time of the calling thread and of the ngspice runs it waited for."""
+    own = resource.getrusage(resource.RUSAGE_THREAD)
+    return own.ru_utime + own.ru_stime + getattr(_THREAD, "runs", 0.0)
+
+
+class Ledger:
+    """CPU and wall time of each part of a bench, the runs it waited for included.
+
+    A part in the main thread counts the whole process. A part in a worker thread runs beside others,
+    so it counts its own thread and its own ngspice runs only.
+    """
+
+    def __init__(self):
+        self.started = time.monotonic()
+        self.cpu, self.wall = {}, {}
+        self.lock = threading.Lock()
+
+    @contextmanager
+    def part(self, name):
+        clock = cpu_seconds if threading.current_thread() is threading.main_thread() else thread_seconds
+        wall, cpu = time.monotonic(), clock()
+        try:
+            yield
+        finally:
+            with self.lock:
+                self.wall[name] = self.wall.get(name, 0.0) + time.monotonic() - wall
+                self.cpu[name] = self.cpu.get(name, 0.0) + clock() - cpu
+
+    def lines(self):
+        lines = []
+        for name in self.cpu:
+            lines += [f"cpu_{name}_s = {self.cpu[name]:.1f}", f"wall_{name}_s = {self.wall[name]:.1f}"]
+        return lines + [f"cpu_s = {cpu_seconds():.1f}", f"wall_time_s = {time.monotonic() - self.started:.0f}"]
+
+
+def print_figures(figures, ledger):
+    """The bench's figures as name = value, then its CPU and wall time by part and in all."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_time_s = {time.monotonic() - started:.0f}")
+    print("\n".join(ledger.lines()))

@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import make_window_bench  # noqa: E402
 import run_bench  # noqa: E402
+from selvedge import runs  # noqa: E402
 
-VDD = float(run_bench.setting("tt")["vdd"])
+VDD = float(runs.setting("tt")["vdd"])
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 SHORT_TITLE = re.compile(r"^\* -{4} (.+?) -+$")
 RULE = re.compile(r"^\* -{20,}$")
@@ -373,119 +374,6 @@ def test_vco_broken_input_fails(tmp_path, change):
     assert re.search(r"(?m)^Error", log)
     for name in ["stress_varactor_v", "stress_core_v", "stress_switch_v"]:
         assert name not in figures, f"{name} printed after a failed measurement"
-
-
-# ----------------------------------------------------------------------------
-# VCO tuning step
-# ----------------------------------------------------------------------------
-STEP_AT = 8e-9
-STEP_FROM = 6e-9
-STEP_FIT_FROM = STEP_AT + 2e-9
-
-
-@dataclasses.dataclass
-class TuningCase:
-    """Frequency that jumps by prompt x step at the step and lags by the rest, over a drift common to both runs."""
-
-    vstep: float
-    step_hz: float
-    prompt: float
-    lag: float
-    stop: float
-    drift_hz: float
-    drift_time: float = 60e-9
-    frequency: float = 4.6e9
-    amplitude: float = 0.4
-    common: float = 0.7
-    held_stops: float = 0.0
-
-    def phase(self, times, stepped):
-        """Cycles of oscillation since time 0."""
-        cycles = self.frequency * times + self.drift_hz * (
-            times - self.drift_time * (1 - np.exp(-times / self.drift_time)))
-        if stepped:
-            after = np.clip(times - STEP_AT, 0, None)
-            cycles = cycles + self.step_hz * (after - (1 - self.prompt) * self.lag * (1 - np.exp(-after / self.lag)))
-        return cycles
-
-    def vertices(self, stepped):
-        """Times of 32 vertices a cycle, 0.1 of a step off the zero crossings, from 1 ns to the end."""
-        fine = np.arange(0, self.stop + 1e-9, 0.05e-12)
-        cycles = self.phase(fine, stepped)
-        targets = np.arange(math.ceil(cycles[np.searchsorted(fine, 1e-9)] * 32), cycles[-1] * 32) - 0.9
-        times = np.interp(targets / 32, cycles, fine)
-        values = self.amplitude * np.sin(2 * np.pi * targets / 32)
-        if not stepped and self.held_stops:
-            values = np.where(times < self.held_stops, values, 0.0)
-        return np.concatenate([[0.0, times[0] - 0.1e-9], times]), np.concatenate([[0.0, 0.0], values])
-
-    def stub(self):
-        lines = [f"Rbias_load i_vco 0 {BIAS_LOAD:g}",
-                 "Xvco vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco_known",
-                 ".subckt vco_known vctrl band0 band1 band2 band3 tail_gate outp outn vdd vss",
-                 "rtail_gate tail_gate vss 1meg"]
-        for run, stepped in [("step", True), ("held", False)]:
-            times, values = self.vertices(stepped)
-            for side, sign in [("p", 1), ("n", -1)]:
-                points = [(seconds(time), f"{self.common + sign * value:.9g}") for time, value in zip(times, values)]
-                lines.append(pwl(f"{run}{side}", f"{run}{side}", points, "vss", "1"))
-        # The held run is the same deck after vstep is set to 0, which swaps the sources.
-        for side in "pn":
-            lines += [f"Estep{side} drive{side} mid{side} step{side} vss {{abs(vstep) > 0 ? 1 : 0}}",
-                      f"Eheld{side} mid{side} vss held{side} vss {{abs(vstep) > 0 ? 0 : 1}}",
-                      f"rdrive{side} drive{side} out{side} 1"]
-        lines.append(".ends")
-        return "\n".join(lines)
-
-    def params(self):
-        return ["band=7", "vctrl=0.6", f"vstep={self.vstep}", f"tstop={self.stop:.6g}"]
-
-    def expected(self):
-        fine = np.arange(STEP_FROM, STEP_AT + 1e-9, 0.05e-12)
-        cycles = self.phase(fine, False)
-        rises = np.interp(np.arange(math.ceil(cycles[0]), cycles[-1]), cycles, fine)
-        before = (rises[:-1] + rises[1:]) / 2 < STEP_AT
-        return {"tuning_freq_ghz": np.mean((1 / np.diff(rises))[before]) / 1e9, "tuning_step_mhz": self.step_hz / 1e6,
-                "tuning_gain_mhz_per_v": self.step_hz / self.vstep / 1e6,
-                "tuning_prompt_fraction": self.prompt, "tuning_lag_ns": self.lag * 1e9,
-                **{f"tuning_fraction_{delay}ns": 1 - (1 - self.prompt) * math.exp(-delay * 1e-9 / self.lag)
-                   for delay in (10, 40)}}
-
-
-# The two cases differ in the sign of the step and the drift, and in which of
-# the prompt part and the lag is larger.
-TUNING_FIRST = TuningCase(vstep=0.05, step_hz=12e6, prompt=0.8, lag=7e-9, stop=52e-9, drift_hz=8e6)
-TUNING_SECOND = TuningCase(vstep=-0.04, step_hz=-9e6, prompt=0.55, lag=2.5e-9, stop=52e-9, drift_hz=-6e6,
-                           drift_time=30e-9, frequency=4.9e9)
-TUNING_TOLERANCE = {"tuning_freq_ghz": 2e-5, "tuning_step_mhz": 0.05, "tuning_gain_mhz_per_v": 1.0,
-                    "tuning_prompt_fraction": 0.005, "tuning_lag_ns": 0.02, "tuning_fraction_10ns": 0.005,
-                    "tuning_fraction_40ns": 0.005}
-
-
-@pytest.mark.parametrize("case", [TUNING_FIRST, TUNING_SECOND], ids=["rising", "falling"])
-def test_vco_reads_known_tuning_step(tmp_path, case):
-    log, failed, figures = simulate(tmp_path, VCO, case.stub(), case.params())
-    assert not failed, log[-2000:]
-    for name, value in case.expected().items():
-        assert name in figures, f"{name} not printed"
-        tolerance = TUNING_TOLERANCE[name] * (abs(value) if name == "tuning_lag_ns" else 1)
-        assert figures[name] == pytest.approx(value, abs=tolerance), name
-    assert figures["tuning_fit_rms_mhz"] < 0.01
-
-
-@pytest.mark.parametrize("change,message", [
-    ({"step_hz": -12e6}, "did not follow the step"),
-    ({"lag": 12e-9}, "within five lag time constants"),
-    ({"stop": 45e-9, "lag": 3e-9}, "before 41 ns after the step"),
-    ({"held_stops": 20e-9}, "oscillation stopped"),
-    ({"step_hz": 0.0}, "lag time constant lies outside")],
-    ids=["wrong_sign", "run_too_short", "no_40ns_window", "held_run_stops", "no_step"])
-def test_vco_broken_tuning_step_fails(tmp_path, change, message):
-    case = dataclasses.replace(TUNING_FIRST, **change)
-    log, failed, figures = simulate(tmp_path, VCO, case.stub(), case.params())
-    assert failed
-    assert f"Error: the" in log and message in log, log[-2000:]
-    assert not any(name.startswith("tuning_") for name in figures), "a tuning figure printed after a failure"
 
 
 # ----------------------------------------------------------------------------

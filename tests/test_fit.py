@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from selvedge import fit, rnm
+from selvedge import fit, rnm, runs
 from selvedge.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -123,17 +123,8 @@ def sweep_bench(tmp_path):
     return bench
 
 
-@pytest.mark.parametrize("lines,kept", [
-    (["tran 4p 16n", "if t2 <= t1", "quit 1", "end", "echo freq_ghz = 4.8"], 5),
-    (["tran 4p 16n", "if t2 <= t1", "quit 1", "end", "else", "tran 4p 60n", "end"], 4),
-    (["tran 4p 16n", "foreach gate a b", "if x", "end", "end", "end", "echo after"], 5)],
-    ids=["top_level", "then_branch", "closing_end"])
-def test_point_measurement_stops_at_its_own_block(lines, kept):
-    assert fit.point_measurement(lines) == lines[:kept]
-
-
 def test_vco_sweep_known_points(tmp_path):
-    setup = fit.own_setup("tt", tmp_path / "run")
+    setup = runs.own_setup("tt", tmp_path / "run")
     bands, levels = [0, 9, 15], [0.0, 0.6, 1.2]
     points = fit.vco_sweep(setup, bands, levels, stress=True, source=sweep_bench(tmp_path))
     assert sorted(points) == sorted((band, level) for band in bands for level in levels)
@@ -146,7 +137,7 @@ def test_vco_sweep_known_points(tmp_path):
 
 
 def test_vco_sweep_without_a_vector_it_reads_fails(tmp_path, monkeypatch):
-    setup = fit.own_setup("tt", tmp_path / "run")
+    setup = runs.own_setup("tt", tmp_path / "run")
     monkeypatch.setattr(fit, "VCO_VECTORS", [name for name in fit.VCO_VECTORS if name != "v(xvco.gate2n)"])
     with pytest.raises(MeasurementError):
         fit.vco_sweep(setup, [3], [0.6], stress=True, source=sweep_bench(tmp_path))
@@ -164,7 +155,7 @@ def sweep_log(points, skip=None):
 @pytest.mark.parametrize("change", ["skip_first", "drop_last", "swap"])
 def test_vco_sweep_refuses_a_garbled_log(tmp_path, monkeypatch, change):
     """A point without its figures must not borrow the next point's, and every point must be there in order."""
-    setup = fit.own_setup("tt", tmp_path / "run")
+    setup = runs.own_setup("tt", tmp_path / "run")
     points = [(0, 0.0), (0, 0.6), (1, 0.0), (1, 0.6)]
     log = {"skip_first": sweep_log(points, skip=0), "drop_last": sweep_log(points[:-1]),
            "swap": sweep_log([points[1], points[0], *points[2:]])}[change]
@@ -278,7 +269,7 @@ def window_logs(coarse, fine):
 def test_window_fine_run_starts_at_the_last_unflagged_skew(tmp_path, monkeypatch, coarse, starts):
     logs, decks = window_logs(coarse, (0.47, 0.45)), []
     monkeypatch.setattr(fit, "simulate", lambda setup, name, text: decks.append(text) or logs[len(decks) - 1])
-    got = fit.measure_window(fit.own_setup("tt", tmp_path))
+    got = fit.measure_window(runs.own_setup("tt", tmp_path))
     assert got["window_threshold_s"] == pytest.approx(0.45e-9)
     assert got["window_threshold_ref_lead_s"] == pytest.approx(0.47e-9)
     assert f".param ref_start={starts[0]}" in decks[1] and f".param div_start={starts[1]}" in decks[1]
@@ -290,7 +281,7 @@ def test_window_coarse_step_outside_the_span_fails(tmp_path, monkeypatch, coarse
     logs = window_logs(coarse, (0.47, 0.45))
     monkeypatch.setattr(fit, "simulate", lambda setup, name, text: logs.pop(0))
     with pytest.raises(MeasurementError):
-        fit.measure_window(fit.own_setup("tt", tmp_path))
+        fit.measure_window(runs.own_setup("tt", tmp_path))
 
 
 # ----------------------------------------------------------------------------
@@ -500,7 +491,7 @@ def test_spur_known_answer():
 
 def test_spur_takes_a_given_node_capacitance(tmp_path):
     """A given node capacitance replaces the AC run's, which would find about 0.31 pF, and sets the VCO's share."""
-    setup = fit.own_setup("tt", tmp_path)
+    setup = runs.own_setup("tt", tmp_path)
     params = {"cycles": 0, "ctotal": "5.4e-13", "cnode": "1.5e-13"}
     log = fit.simulate(setup, "given", fit.deck(setup, fit.DECKS / "spur.sp", params))
     got = fit.printed(log, ["node_capacitance_f", "vco_share_f"])
@@ -509,7 +500,7 @@ def test_spur_takes_a_given_node_capacitance(tmp_path):
 
 
 def test_spur_node_over_the_total_fails(tmp_path):
-    setup = fit.own_setup("tt", tmp_path)
+    setup = runs.own_setup("tt", tmp_path)
     with pytest.raises(MeasurementError):
         fit.simulate(setup, "over", fit.deck(setup, fit.DECKS / "spur.sp", {"cycles": 0, "ctotal": "5.4e-13",
                                                                              "cnode": "6e-13"}))

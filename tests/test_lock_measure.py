@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from selvedge import runs
 from selvedge.lock import lock_run, netlist_source
 from selvedge.waves import MeasurementError, read_wrdata
 
@@ -29,7 +30,6 @@ def load(path, name):
 
 
 bench = load("benches/lock.py", "lock_bench")
-plot = load("scripts/plot_lock.py", "plot_lock")
 
 
 def square(time, rises, duty, period=PERIOD):
@@ -344,33 +344,14 @@ def test_cell_missing_from_the_netlist_fails(tmp_path):
 
 
 def test_run_reads_its_own_copies_and_records_them(tmp_path):
-    _, netlist, _ = bench.own_setup(tmp_path, "tt")
-    bench.snapshot(tmp_path, bench.TOP_LEVEL)
+    netlist = runs.own_setup("tt", tmp_path).netlist
+    runs.snapshot(tmp_path, bench.TOP_LEVEL)
     lines = bench.provenance("outside signoff: benches/lock.py --corner tt", "tt", tmp_path, netlist)
     assert lines[:2] == ["run: outside signoff: benches/lock.py --corner tt", "corner: tt"]
     assert lines[2].startswith("commit: ") and lines[3].startswith("changed from the commit: ")
     vco = next(line for line in lines if line.startswith("cell vco:"))
     assert str(tmp_path / "circuits/vco.sp") in vco
     assert (tmp_path / "circuits/pll.sp").read_bytes() == (ROOT / "circuits/pll.sp").read_bytes()
-
-
-def write_cycles(path, header):
-    rows = "cycle,ref_edge_ns,phase_error_ps,vctrl_mid_cycle_v,flag_next\n0,20.1,-730.0,0.64,1\n1,26.8,-650.0,0.64,1\n"
-    path.write_text(header + rows)
-
-
-def test_plot_reads_its_run_from_the_record(tmp_path):
-    write_cycles(tmp_path / "cycles.csv", "# cycles.csv  Lock bench record\n# run: signoff, folder /tmp/x\n"
-                                          "# corner: ss\n# commit: 48178f8\n")
-    facts, rows = plot.read_cycles(tmp_path / "cycles.csv")
-    assert facts["run"] == "signoff, folder /tmp/x" and facts["corner"] == "ss"
-    assert [row["phase_error_ps"] for row in rows] == ["-730.0", "-650.0"]
-
-
-def test_plot_of_a_record_without_its_run_fails(tmp_path):
-    write_cycles(tmp_path / "cycles.csv", "# corner: tt\n# commit: 48178f8\n")
-    with pytest.raises(SystemExit):
-        plot.read_cycles(tmp_path / "cycles.csv")
 
 
 # ----------------------------------------------------------------------------

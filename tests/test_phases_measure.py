@@ -8,6 +8,7 @@ import pytest
 
 from selvedge import phases
 from selvedge.phases import PHASES, deck, measure, read_netlist
+from selvedge.runs import STDCELLS
 from selvedge.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,13 +156,13 @@ def test_deck_adds_the_cells_a_flat_netlist_lacks(tmp_path):
         assert str(ROOT / f"circuits/{cell}.sp") in paths
     assert str(ROOT / "circuits/phase_gen.sp") not in paths
     assert str(ROOT / "benches/serializer_load.sp") in paths
-    assert str(phases.STDCELLS) in paths
+    assert str(STDCELLS) in paths
     assert "v(xphase.i_p)" not in text
 
 
 def test_deck_adds_nothing_a_netlist_defines(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(f".include {phases.STDCELLS}\n")
+    header.write_text(f".include {STDCELLS}\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in phases.BENCH_CELLS))
     paths = included(write_deck(header, netlist))
@@ -172,7 +173,7 @@ def test_deck_adds_nothing_a_netlist_defines(tmp_path):
 
 def test_deck_takes_the_template_title_and_parameters_last(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(f".include {phases.STDCELLS}\n")
+    header.write_text(f".include {STDCELLS}\n")
     text = write_deck(header, CASES / "phase_gen_flat.sp")
     lines = text.rstrip().split("\n")
     assert lines[0] == TEMPLATE.read_text().split("\n")[0]
@@ -189,7 +190,7 @@ def test_netlist_reader_follows_includes(tmp_path):
 
 def test_labelled_flat_cell_gets_the_divider_kick(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(f".include {phases.STDCELLS}\n")
+    header.write_text(f".include {STDCELLS}\n")
     netlist = tmp_path / "cells.spice"
     flat = (CASES / "phase_gen_flat.sp").read_text()
     labelled = ("XM1 i_p vco_p a_3_7# vss\n+ sg13_lv_nmos w=6u l=0.13u ng=2\n"

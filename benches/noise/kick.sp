@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 .include vco_bias.sp
 .include vco.sp
-.include phase_gen.sp
+.include cml_div2.sp
 
 .param band        = 9
 .param vctrl       = 0.567
@@ -55,17 +55,17 @@ Xbias i_vco en bias_gate vdd_bias 0 vco_bias
 Vgate tail_gate bias_gate {gate_offset}
 Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
 
-* phase generator input and wire
-* The serializer loads behind the phase buffers are left out. They add 40 %
-* to the run time and move the carrier by less than 1 kHz at tt.
+* divider load and wire, as in the VCO testbench
 Idiv  vdd_div i_div 50u
 Ridiv vdd_div i_div 1meg
-Ibuf  vdd_div i_buf 50u
-Rbuf  vdd_div i_buf 1meg
-Xdiv  outp outn i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd_div 0 phase_gen
-XCtap tap 0 cparasitic c=13f
-XCwp  outp 0 cparasitic c=5f
-XCwn  outn 0 cparasitic c=5f
+Xdiv  outp outn i_p i_n q_p q_n i_div vdd_div 0 cml_div2
+XCip  i_p 0 cparasitic c=12f
+XCin  i_n 0 cparasitic c=12f
+XCqp  q_p 0 cparasitic c=12f
+XCqn  q_n 0 cparasitic c=12f
+XCwp  outp 0 cparasitic c=8f
+XCwn  outn 0 cparasitic c=8f
+XCwt  tail_gate 0 cparasitic c=5f
 
 * start
 .ic v(outp)=0.6405 v(outn)=0.6395

@@ -34,8 +34,8 @@ Attempts, each a whole ff run of benches/loop.py:
 
 3. The VCO's lag removed in the circuit, as below: 15.3 %.
 
-A vctrl step of 50 mV in the VCO testbench (``make bench B=vco CORNER=ff
-PARAMS="vstep=0.05 tstop=150n"``, schematic) measures the lag: the share of the settled change
+A vctrl step of 50 mV in the VCO testbench (then ``make bench B=vco CORNER=ff
+PARAMS="vstep=0.05 tstop=150n"``, now ``make vco-step``, schematic) measures the lag: the share of the settled change
 that reaches the frequency at once, and the time constant of the rest. As
 built, 75 % came at once at ff and 88 % at tt and ss, and the rest followed
 over 16 to 32 ns. Two paths were found. The varactor gates follow a step of

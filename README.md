@@ -144,6 +144,7 @@ Other targets:
 | `make logic` | the controller's Icarus bench around the tt, ss and ff models |
 | `make fits` | the committed parameter files models/fitted/CORNER.toml |
 | `make vco-sweep CORNER=ss`, `make vco-crossings` | every band every 0.05 V at a corner, or at the four crossings |
+| `make vco-step CORNER=ss` | the VCO's frequency lag after a 50 mV step of vctrl at one corner, against a run with vctrl held (`PARAMS="vstep=-0.05 tstop=100n"` sets the step and the run length) |
 | `make bench B=vco CORNER=ss` | one block testbench at one corner (`PARAMS="name=value ..."` sets its parameters) |
 | `make op` | the bias currents of the whole PLL |
 | `make layout` | the phase generator's GDS in build/gds from layout/phase_gen.py |
