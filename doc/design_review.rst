@@ -285,8 +285,8 @@ that now covers it.
        run and whether it is from the model or the schematic.
      - test_bring_up_options_refused_under_signoff,
        test_run_reads_its_own_copies_and_records_them,
-       test_plot_reads_its_run_from_the_record,
-       test_plot_of_a_record_without_its_run_fails.
+       tests/test_plots.py: test_lock_plot_reads_its_run_from_the_record,
+       test_lock_plot_of_a_record_without_a_plain_run_fails.
      - yes
    * - L5
      - The README claimed more than was run: every block on kit devices (the
@@ -414,8 +414,8 @@ has its note in doc/failures/.
      - Varactor gate resistors of 4 and 10 kOhm on a stiffer bias string, a
        tail capacitor and a lower gate-filter resistor: the rest now settles
        in 2.8 to 5.1 ns, and model_agreement at ff is 15.3 %.
-     - VCO bench's vctrl step (vstep), row model_agreement at ff (note
-       loop-model-agreement-ff).
+     - The VCO's tuning-step bench (``make vco-step``), row model_agreement
+       at ff (note loop-model-agreement-ff).
      - yes
 
 6 Findings of the drawn phase generator
@@ -545,5 +545,130 @@ note in doc/failures/.
        Liberty corner at a time with the 5 % derate: 0.394 ns of setup
        slack.
      - Flow bench, rows logic_routed, logic_setup and logic_hold.
+     - yes
+
+8 Review of the corners, the drawn phase generator and the plan for the phase paths
+===================================================================================
+
+The landed design was read again as a designer reads netlists and
+waveforms, with the VCO and its bias rerun at vctrl 0 V and the controller
+run in Icarus around the fitted models. The plan for the phase paths, the
+reference watchdog, the CPU budget and the trim mode was then read by a
+reviewer with no part in it. R1 to R7 are the landed design's findings, Q1
+to Q4 the plan's. A row marked no has its open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - R1
+     - With the reference stopped, the pump drives vctrl to 0 V and a
+       varactor sees up to 1.49 V from gate to channel for as long as the
+       outage lasts, while the controller, clocked by the reference, still
+       shows locked.
+     - high
+     - A reference watchdog clocked by div_out holds the loop, disables the
+       pump and reports the outage within 8 divided cycles.
+     - Logic bench cases of a stopped reference; a transistor run of an
+       outage. Open item review-reference-watchdog.
+     - no
+   * - R2
+     - The VCO, ISF and bias-noise testbenches feed vco_bias from ideal
+       50 uA sources, so the bias mirror's own noise is missing from the
+       jitter estimate.
+     - medium
+     - Feed vco_bias from bias_gen in every bench.
+     - Noise bench redone. Open item review-bias-noise.
+     - no
+   * - R3
+     - The jitter budget has no term for the reference buffer, the PFD
+       flip-flops or the TSPC latches, whose jitter reaches the output
+       multiplied by 32.
+     - medium
+     - Frozen-stage runs of those stages, referred through the loop.
+     - Noise bench, one term a stage, and a known-answer test of the
+       conversion. Open item review-in-band-noise.
+     - no
+   * - R4
+     - The window count's two bytes are read separately, so a read that
+       straddles an update at 512 returns 767 or 256.
+     - medium
+     - The low-byte read takes a copy of the whole count, and the high byte
+       is served from it.
+     - Logic bench case with the reads straddling an update. Open item
+       review-torn-count.
+     - no
+   * - R5
+     - The single-ended phase buffers cannot reach 3 degrees: 6.18 degrees
+       worst of 30 samples, and the open item offered a trim that the row
+       forbids.
+     - high
+     - Differential I and Q paths with cross-coupled converters and timing
+       devices at 0.26 um.
+     - Phases bench, 30 samples at tt on the extracted cell, with a
+       delay-sigma table by stage. Open item pll:spec:quadrature.
+     - no
+   * - R6
+     - The benches and faults took 273 CPU minutes, about 137 minutes on a
+       2-core machine against its 120-minute limit.
+     - high
+     - The cuts and their measured costs are in the datasheet's run-time
+       section: the VCO testbench loaded by the drawn divider alone, the
+       blocks bench's independent block runs two at a time, and the whole
+       run measured on two cores.
+     - A clean-clone ``.ci/run`` under ``taskset -c 0,1``, recorded in the
+       datasheet's run-time section.
+     - yes
+   * - R7
+     - The lock plot's footer printed the absolute path of the run folder
+       that made it.
+     - low
+     - Records name a sign-off run by its folder under the project, and the
+       plots print the configuration, bench, corner and commit. A record
+       that names its run by an absolute path is refused.
+     - tests/test_plots.py: test_absolute_path_in_a_run_is_refused,
+       test_lock_plot_of_a_record_without_a_plain_run_fails,
+       test_noise_plot_of_a_record_without_a_plain_run_fails.
+     - yes
+   * - Q1
+     - The differential paths' input pairs may take the divider's headroom at
+       ss, where the extracted divider keeps 18.8 % against the 10 % rule.
+     - medium
+     - Run divider_headroom at ss with the new load on the schematic before
+       drawing, and rescale the divider if it fails.
+     - Row divider_headroom at ss. Open item pll:spec:quadrature.
+     - no
+   * - Q2
+     - The quadrature budget left out the wiring's systematic error, which
+       adds to every sample.
+     - medium
+     - Phase delay sigma of 0.56 degree in all, with the wiring held to
+       0.2 degree.
+     - Phases bench, delay-sigma table by stage, and the matched error of the
+       extracted cell. Open item pll:spec:quadrature.
+     - no
+   * - Q3
+     - An XOR detector sees only the I-to-Q skew, not each path's crossing
+       offset.
+     - low
+     - The trim mode measures single steps and trims each path's crossing
+       offset too.
+     - The trim mode's own rows, when it is built. Open item trim-mode.
+     - no
+   * - Q4
+     - A sum of CPU minutes cannot show the 2-core time: the faults' copies
+       and builds, and a long run that starts last, are not halved by two
+       cores.
+     - medium
+     - The 2-core time is measured on a clean clone under
+       ``taskset -c 0,1``, within 100 minutes, and the faults' runs are
+       counted as they are scheduled.
+     - The measured run, recorded in the datasheet's run-time section.
      - yes
 
