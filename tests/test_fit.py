@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_fit.py  Known answers for the block fits and the blocks bench figures
 # ----------------------------------------------------------------------------
-import importlib.util
 import math
 import tomllib
 from pathlib import Path
@@ -12,19 +11,14 @@ import pytest
 from selvedge import fit, rnm, runs
 from selvedge.waves import MeasurementError
 
+from modules import load
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
-
-
-blocks = module("blocks_bench", ROOT / "benches/blocks.py")
-measures = module("bench_measures", ROOT / "tests/test_bench_measures.py")
-make_window_bench = module("make_window_bench", ROOT / "scripts/make_window_bench.py")
+blocks = load("benches/blocks.py", "blocks_bench")
+measures = load("tests/test_bench_measures.py", "bench_measures")
+make_window_bench = load("scripts/make_window_bench.py", "make_window_bench")
 
 
 # ----------------------------------------------------------------------------

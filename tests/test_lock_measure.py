@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_lock_measure.py  Known answers for the lock transient's figures
 # ----------------------------------------------------------------------------
-import importlib.util
 import os
 import subprocess
 import sys
@@ -14,19 +13,14 @@ from selvedge import runs
 from selvedge.lock import lock_run, netlist_source
 from selvedge.waves import MeasurementError, read_wrdata
 
+from modules import load
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
 PERIOD = 1 / 150e6
 START = 10e-9
 EDGE = 50e-12
 THRESHOLD = 0.5e-9
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 bench = load("benches/lock.py", "lock_bench")

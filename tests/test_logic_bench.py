@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_logic_bench.py  Known answers for the logic bench's figures and judges
 # ----------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -12,13 +11,13 @@ import pytest
 from selvedge import rnm
 from selvedge.waves import MeasurementError
 
+from modules import load
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
 STANDIN = CASES / "standin"
 
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load("benches/logic.py", "logic_bench")
 
 
 @pytest.fixture(scope="module")

@@ -1,21 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_plots.py  Records that the plot scripts read and the runs they name
 # ----------------------------------------------------------------------------
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from selvedge.runs import run_label
 
+from modules import load
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 plot_lock = load("scripts/plot_lock.py", "plot_lock")

@@ -2,7 +2,6 @@
 # test_tuning.py  VCO tuning step on known waveforms
 # ----------------------------------------------------------------------------
 import dataclasses
-import importlib.util
 import math
 from pathlib import Path
 
@@ -12,20 +11,15 @@ import pytest
 from selvedge import tuning
 from selvedge.waves import MeasurementError
 
+from modules import load
+
 ROOT = Path(__file__).resolve().parent.parent
 STEP_BENCH = ROOT / "benches/vco_step.sp"
 STEP_AT = 8e-9
 STEP_FROM = 6e-9
 
 
-def module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    loaded = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(loaded)
-    return loaded
-
-
-measures = module("bench_measures", ROOT / "tests/test_bench_measures.py")
+measures = load("tests/test_bench_measures.py", "bench_measures")
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,15 @@
+# ----------------------------------------------------------------------------
+# modules.py  Loading project scripts and benches as modules
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(path, name):
+    """The file at path (from the project's root) loaded as the module name."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
