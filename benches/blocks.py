@@ -158,20 +158,37 @@ def main():
                 "pump_return_charge_up_pc": abs(raw["pump_return_charge_up_c"]) * 1e12,
                 "pump_return_charge_dn_pc": abs(raw["pump_return_charge_dn_c"]) * 1e12}
 
-    # ---- reference spur at the operating point ----
+    # ---- reference spur, search and lock time, two at a time ----
+    # Each reads only the fitted file and the block parameters, so the spur's
+    # transistor runs go beside the search's and the lock time's model runs.
     band, level = parameters["operating_band"], parameters["operating_vctrl_v"]
     current = 0.5 * (np.interp(level, parameters["pump_v_v"], parameters["pump_up_a"])
                      + np.interp(level, parameters["pump_v_v"], parameters["pump_dn_a"]))
-    with ledger.part("spur"):
-        ripple = fit.measure_ripple(setup, level, parameters["filter_c2_f"], parameters["filter_c1_f"], current)
+
+    def spur():
+        return fit.measure_ripple(setup, level, parameters["filter_c2_f"], parameters["filter_c1_f"], current)
+
+    def search():
+        return rnm.search(path, CHANNELS_HZ, COUNT_PHASES, setup.folder / "search")
+
+    def lock_time():
+        found = []
+        for fref in LOCK_CHANNELS_HZ:
+            locked = rnm.lock_time(path, fref, setup.folder / f"lock_{fref / 1e6:.3f}")
+            if locked["cal_fail"]:
+                print(f"blocks: the controller set cal_fail at {fref / 1e6:.3f} MHz and never locked", file=sys.stderr)
+            found.append(locked["lock_time_s"] if not locked["cal_fail"] else math.inf)
+        return found
+
+    done = fit.together(ledger, {"spur": spur, "search": search, "lock_time": lock_time})
+    ripple, results, times = done["spur"], done["search"], done["lock_time"]
+
     gain = float(fit.cubic_slope([parameters[key][band] for key in ("vco_c0_hz", "vco_c1_hz_per_v", "vco_c2_hz_per_v2",
                                                                   "vco_c3_hz_per_v3")], level))
     figures |= {"ref_spur_dbc": fit.spur_dbc(gain, ripple["ripple_v"], fit.OPERATING_FREF_HZ),
                 "vctrl_ripple_uv": ripple["ripple_v"] * 1e6, "lock_skew_ps": ripple["lock_skew_s"] * 1e12}
 
-    # ---- search over every channel and count phase, then the loop model there ----
-    with ledger.part("search"):
-        results = rnm.search(path, CHANNELS_HZ, COUNT_PHASES, setup.folder / "search")
+    # ---- the search over every channel and count phase, then the loop model there ----
     figures["search_vctrl_margin_v"] = search_margin_v(results, vdd)
     if not math.isfinite(figures["search_vctrl_margin_v"]):
         print("blocks: a chosen band does not meet 32 fref inside the fitted span; the margin printed is that span's end",
@@ -180,15 +197,6 @@ def main():
                                                vdd - fit.WINDOW_MARGIN_V - parameters["vco_vmax_v"])
     settled = sorted({(result["fref_hz"], result["band"], result["settled_vctrl_v"]) for result in results})
     figures |= loop_figures(parameters, settled)
-
-    # ---- lock time from reset ----
-    times = []
-    with ledger.part("lock_time"):
-        for fref in LOCK_CHANNELS_HZ:
-            locked = rnm.lock_time(path, fref, setup.folder / f"lock_{fref / 1e6:.3f}")
-            if locked["cal_fail"]:
-                print(f"blocks: the controller set cal_fail at {fref / 1e6:.3f} MHz and never locked", file=sys.stderr)
-            times.append(locked["lock_time_s"] if not locked["cal_fail"] else math.inf)
     figures["lock_time_us"] = max(times) * 1e6
 
     print_figures(figures, ledger)

@@ -7,6 +7,7 @@ import csv
 import hashlib
 import os
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,12 +16,16 @@ sys.path.insert(0, str(ROOT))
 from selvedge.lock import deck, lock_run, netlist_source  # noqa: E402
 from selvedge.operating_point import find_operating_point  # noqa: E402
 from selvedge.runs import LEAF_CELLS, PARTS, changed, commit, own_setup, relative, signoff_setup, snapshot  # noqa: E402
-from selvedge.spice import Ledger, netlist_cells, print_figures, simulate  # noqa: E402
+from selvedge.spice import Ledger, Session, netlist_cells, print_figures, simulate  # noqa: E402
 from selvedge.waves import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 CYCLES = 40
 START_ERROR = 0.6e-9
 PRE_RUN = 24e-9
+FIRST_PAUSE = 9e-9
+SETTLED = 12e-9
+PAUSE_AFTER = 0.3e-9
+REF_EDGE = 150e-12
 FREF = 150e6
 TOP_LEVEL = ["circuits/pll.sp", "benches/serializer_load.sp"]
 DECKS = ["benches/lock.sp", "benches/vco.sp"]
@@ -60,6 +65,36 @@ def provenance(run, corner, folder, netlist):
 
 
 # ----------------------------------------------------------------------------
+# Pause at the divided edges
+# ----------------------------------------------------------------------------
+def pause_at_regular_edge(session, folder, vdd, period):
+    """Run a Session's deck on in pauses until two rising div_out edges one period apart end after SETTLED.
+
+    The first pause is at FIRST_PAUSE, and each later one PAUSE_AFTER a period after the last edge
+    seen, so that the run never pauses on an edge. Returns the later edge, the time between the two
+    and the time of the pause. The divided wave is written to prerun.txt at each pause. Reaching
+    PRE_RUN without such edges raises.
+    """
+    probe = PROBES["div"]
+    pause = FIRST_PAUSE
+    session.command("set wr_singlescale", "set wr_vecnames", f"stop when time > {pause:.6e}", "run",
+                    f"wrdata prerun.txt {probe}")
+    while True:
+        early = read_wrdata(folder / "prerun.txt", [probe])
+        now, edges = float(early["time"][-1]), crossings(early["time"], early[probe], vdd / 2)
+        if len(edges) >= 2 and edges[-1] >= SETTLED and abs(edges[-1] - edges[-2] - period) < 0.01 * period:
+            return float(edges[-1]), float(edges[-1] - edges[-2]), now
+        pause = edges[-1] + period + PAUSE_AFTER if len(edges) else now + period
+        if pause < now + PAUSE_AFTER:
+            pause = now + PAUSE_AFTER
+        if pause > PRE_RUN:
+            session.close()
+            raise MeasurementError(f"no two divided edges one period apart from {SETTLED * 1e9:g} to "
+                                   f"{PRE_RUN * 1e9:g} ns")
+        session.command("delete all", f"stop when time > {pause:.6e}", "resume", f"wrdata prerun.txt {probe}")
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 def main():
@@ -86,40 +121,52 @@ def main():
     given = dict(entry.split("=", 1) for entry in args.param)
 
     # Operating point of this corner, then a pre-run from it with the pump
-    # off to find a divided edge that follows a whole period. A bring-up run
-    # with behavioural blocks gives its own band and vstart instead, because
-    # the search measures the transistor VCO.
+    # off to find a divided edge that follows a whole period. The lock needs
+    # only the preset, so the search runs the loop once, held at vdd/2, and
+    # takes the slope from the VCO testbench (the loop bench also needs a
+    # second loop level). A bring-up run with behavioural blocks gives its own
+    # band and vstart instead, because the search measures the transistor VCO.
     if "band" in given and "vstart" in given:
         preset = {"band": given["band"], "vstart": given["vstart"], "vzero": given.get("vzero", given["vstart"])}
         found = f"given by --param: band {preset['band']}, vctrl {preset['vstart']} V"
     else:
-        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate, ledger)
+        point = find_operating_point(folder, header, netlist, vdd, FREF, simulate, ledger, slope_from="testbench")
         preset = {"band": point.band, "vstart": f"{point.vctrl_v:.4f}", "vzero": f"{point.vctrl_v:.4f}"}
         found = f"band {point.band}, vctrl {point.vctrl_v:.4f} V"
     preset["fref"] = FREF
-    with ledger.part("prerun"):
-        simulate(folder, "prerun", deck(header, netlist, preset | given | {"tfirst": 1, "tenable": 1, "tstop": PRE_RUN},
-                                        "prerun.txt", [PROBES["div"]]))
-    early = read_wrdata(folder / "prerun.txt", [PROBES["div"]])
-    edges = crossings(early["time"], early[PROBES["div"]], vdd / 2)
-    regular = [later for earlier, later in zip(edges, edges[1:]) if abs(later - earlier - period) < 0.01 * period]
-    if not regular:
-        raise MeasurementError(f"no two divided edges one period apart in the first {PRE_RUN * 1e9:g} ns")
 
-    # Lock run: div leads the first counted reference edge by START_ERROR at
-    # the sources; the reference buffer adds about 0.15 ns at the PFD. The
-    # reference starts after the first divided edge, even one that only comes
-    # from the divider's start-up, so that the PFD pairs each reference edge
-    # with the divided edge before it. The pump is enabled one cycle early.
-    # The run ends just after the flag of the last counted cycle is read,
-    # half a period after the next reference edge.
-    counted = regular[-1] + START_ERROR
-    first_ref = counted - int((counted - edges[0] - 0.1e-9) / period) * period
-    enable = counted - period + 1.5e-9
-    stop = counted + (CYCLES + 0.7) * period
-    timing = {"tfirst": f"{first_ref:.6e}", "tenable": f"{enable:.6e}", "tstop": f"{stop:.6e}"}
-    with ledger.part("counted"):
-        simulate(folder, "lock", deck(header, netlist, preset | given | timing, "lock.txt", list(PROBES.values())))
+    # One run from the preset. Until the pause the pump is off and the
+    # reference still; the run pauses, by time, until two divided edges one
+    # period apart have come after the oscillator's start, and the reference
+    # and the pump's enable are then set from them. Div leads the first
+    # counted reference edge by START_ERROR at the sources, at the next
+    # divided edge, extrapolated from the last by the period between the two;
+    # the reference buffer adds about 0.15 ns at the PFD. The reference starts
+    # one period before, after the last divided edge, so that the PFD pairs
+    # each reference edge with the divided edge before it, and the pump is
+    # enabled 1.5 ns after the reference starts. The run ends just after the
+    # flag of the last counted cycle is read, half a period after the next
+    # reference edge.
+    started = time.monotonic()
+    session = Session(folder, "lock", deck(header, netlist, preset | given | {
+        "tfirst": 1, "tenable": 1, "tedge": REF_EDGE, "tstop": PRE_RUN + (CYCLES + 3) * period}))
+    last, divided, now = pause_at_regular_edge(session, folder, vdd, period)
+    paused_cpu, paused = session.cpu_seconds(), time.monotonic()
+    ledger.add("prerun", paused_cpu, paused - started)
+    counted = last + divided + START_ERROR
+    while counted - period < now + PAUSE_AFTER:
+        counted += divided
+    first_ref, stop = counted - period, counted + (CYCLES + 0.7) * period
+    enable = first_ref + 1.5e-9
+    session.command(f"alter @vref[pulse] = [ 0 {vdd:g} {first_ref:.6e} {REF_EDGE:.4e} {REF_EDGE:.4e} "
+                    f"{period / 2 - REF_EDGE:.6e} {period:.6e} ]",
+                    f"alter @vpump[pwl] = [ 0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd:g} ]",
+                    "delete all", f"stop when time > {stop:.6e}", "resume",
+                    f"wrdata lock.txt {' '.join(PROBES.values())}")
+    code = session.close()
+    ledger.add("counted", session.usage_s - paused_cpu, time.monotonic() - paused)
+    if code:
+        raise MeasurementError(f"ngspice ended with exit code {code} in {folder / 'lock.log'}")
     table = read_wrdata(folder / "lock.txt", list(PROBES.values()))
     waves = {"time": table["time"], **{key: table[name] for key, name in PROBES.items()}}
     result = lock_run(waves, vdd, period, CYCLES, start=enable)

@@ -345,7 +345,7 @@ def main():
     else:
         point = find_operating_point(folder, header, netlist, vdd, FREF, simulate, ledger)
         band, vctrl = point.band, point.vctrl_v
-        levels = [(point.v_low, point.f_div_hz_low), (point.v_high, point.f_div_hz_high)]
+        levels = point.levels
     provenance.append(f"operating point: band {band}, vctrl {vctrl:.4f} V")
 
     # ---- whole-transistor step ----------------------------------------------

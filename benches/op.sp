@@ -38,6 +38,12 @@ xl180   l180 clk_180 vdd vss sg13g2_inv_4
 xl270   l270 clk_270 vdd vss sg13g2_inv_4
 .ic v(xpll.vctrl)=0.6 v(xpll.xfilter.zero)=0.6
 
+* Direct Newton and both gmin stepping methods fail here, and source
+* stepping finds the point. Going to source stepping at once printed the
+* same currents to seven digits at tt, within 0.07 % at ss (ngspice's own
+* relative tolerance is 0.1 %), in 2.6 s instead of 12.2 s at tt.
+.option gminsteps=0 noopiter
+
 .control
 op
 * bias_gen outputs

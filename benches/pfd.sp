@@ -51,7 +51,12 @@ xw_dn   dn  0 cparasitic c=5f
 xw_dnb  dnb 0 cparasitic c=5f
 
 * ---- analysis ---------------------------------------------------------------
+* Direct Newton and both gmin stepping methods fail on this deck's operating
+* point at tt, and source stepping finds it. Going to source stepping at once
+* gave the printed delays within 1e-6 of theirs at tt, and the run 18 s
+* instead of 24 s.
 .option method=trap
+.option gminsteps=0 noopiter
 
 .control
 let skews = vector(5)

@@ -131,11 +131,15 @@ def lock_run(waves, vdd, period, cycles=40, start=0.0):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def deck(header, netlist, params, waves, probes):
-    """benches/lock.sp with the corner's header and cells, params after its own, and probes written to waves."""
+def deck(header, netlist, params, waves=None, probes=()):
+    """benches/lock.sp with the corner's header and cells, params after its own, and probes written to waves.
+
+    Without waves the deck has no control section, for a Session that runs it command by command.
+    """
     body = (ROOT / "benches/lock.sp").read_text().rstrip().split("\n")
     title, body = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
-    control = [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(probes), ".endc"]
+    control = [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(probes),
+               ".endc"] if waves else []
     return "\n".join([title, f".include {header}", f".include {netlist}", *body,
                       *(f".param {name}={value}" for name, value in params.items()), *control, ".end", ""])
 

@@ -34,17 +34,16 @@ class OperatingPoint:
     """Band and vctrl that put div_out at the reference, with what was measured to find them.
 
     search maps each band code counted by the search to its divided frequency at vdd/2 in the VCO
-    testbench. v_low and v_high are the mean vctrl of the two loop runs, f_div_hz_low and f_div_hz_high
-    the divided frequency there, and slope_hz_per_v the divided frequency's slope between them.
+    testbench. levels holds (mean vctrl, divided frequency) of each loop run with the pump off at the
+    chosen band, lowest vctrl first, and slope_hz_per_v the divided frequency's slope used, taken from
+    where slope_from says.
     """
 
     band: int
     vctrl_v: float
-    v_low: float
-    v_high: float
-    f_div_hz_low: float
-    f_div_hz_high: float
+    levels: list
     slope_hz_per_v: float
+    slope_from: str
     search: dict
 
 
@@ -129,8 +128,8 @@ def loop_level(path, vdd, start, stop):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def vco_deck(header, netlist, band, waves):
-    """The VCO testbench (VCO, bias and divider load) at one band with vctrl driven to vdd/2.
+def vco_deck(header, netlist, band, waves, vctrl="{vdd/2}"):
+    """The VCO testbench (VCO, bias and divider load) at one band with vctrl driven to a level, vdd/2 unless given.
 
     Cells come from the netlist. Only the bench's own includes that are not circuits are kept.
     """
@@ -150,7 +149,7 @@ def vco_deck(header, netlist, band, waves):
     control = [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} " + " ".join(VCO_PROBES),
                ".endc"]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, f".param band={band}",
-                      ".param vctrl={vdd/2}", f".tran 4p {BAND_RUN[1]:g} 0 4p", f".save {' '.join(VCO_PROBES)}",
+                      f".param vctrl={vctrl}", f".tran 4p {BAND_RUN[1]:g} 0 4p", f".save {' '.join(VCO_PROBES)}",
                       *control, ".end", ""])
 
 
@@ -162,24 +161,29 @@ def loop_params(band, vctrl, hold):
 # ----------------------------------------------------------------------------
 # Search
 # ----------------------------------------------------------------------------
-def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate, ledger=None):
+def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate, ledger=None, slope_from="loop"):
     """Band and vctrl of the whole transistor loop at which div_out runs at fref_hz.
 
     The band is chosen in the VCO testbench at vdd/2 as the controller's search chooses it. The loop
     (benches/lock.sp, pump off) is then run at that band with hold high, so that vctrl sits at vdd/2,
-    and with hold low and vctrl preset 0.15 V toward the target, and the vctrl that meets the reference
-    is interpolated. When it falls outside the control window, the neighbouring band on that side is
-    measured the same way. simulate(folder, name, text) runs one deck in folder and raises
-    MeasurementError when ngspice fails. The VCO runs, the held runs and the preset runs are parts of
-    the ledger.
+    and the vctrl that meets the reference is taken on the line through that point with a slope
+    found one of two ways. With slope_from "loop" the loop runs once more, hold low and vctrl preset
+    0.15 V toward the target; with "testbench" the VCO testbench runs at that level instead, and its
+    slope between vdd/2 and there is used. When vctrl falls outside the control window, the
+    neighbouring band on that side is measured the same way. simulate(folder, name, text) runs one
+    deck in folder and raises MeasurementError when ngspice fails. The VCO runs, the held runs and the
+    preset runs are parts of the ledger.
     """
+    if slope_from not in ("loop", "testbench"):
+        raise ValueError(f"slope_from is loop or testbench, not {slope_from}")
     folder = Path(folder)
     ledger = ledger or Ledger()
 
-    def divided_at_mid_rail(band):
-        name = f"op_band{band}"
+    def divided_at(band, level=None):
+        name = f"op_band{band}" if level is None else f"op_band{band}_{level:.3f}"
         with ledger.part("search_vco"):
-            simulate(folder, name, vco_deck(header, netlist, band, f"{name}.txt"))
+            simulate(folder, name, vco_deck(header, netlist, band, f"{name}.txt",
+                                            "{vdd/2}" if level is None else f"{level:.4f}"))
         waves = read_wrdata(folder / f"{name}.txt", VCO_PROBES)
         vco_hz, _, _ = oscillation(waves["time"], waves["v(outp)"], waves["v(outn)"], *BAND_RUN)
         return vco_hz / DIVIDE
@@ -189,19 +193,24 @@ def find_operating_point(folder, header, netlist, vdd, fref_hz, simulate, ledger
             simulate(folder, name, deck(header, netlist, loop_params(band, vctrl, hold), f"{name}.txt", LOOP_PROBES))
         return loop_level(folder / f"{name}.txt", vdd, *LEVEL_RUN)
 
-    band, search = search_band(divided_at_mid_rail, fref_hz)
+    band, search = search_band(divided_at, fref_hz)
     tried = []
     while True:
         v_mid, f_mid = loop_run(band, vdd / 2, True, f"op_loop{band}_hold")
         step = LEVEL_STEP if f_mid < fref_hz else -LEVEL_STEP
-        v_preset, f_preset = loop_run(band, vdd / 2 + step, False, f"op_loop{band}_preset")
-        vctrl, slope = interpolate(v_mid, f_mid, v_preset, f_preset, fref_hz)
+        if slope_from == "loop":
+            levels = [(v_mid, f_mid), loop_run(band, vdd / 2 + step, False, f"op_loop{band}_preset")]
+            vctrl, slope = interpolate(*levels[0], *levels[1], fref_hz)
+        else:
+            if band not in search:
+                search[band] = divided_at(band)
+            moved = divided_at(band, vdd / 2 + step) - search[band]
+            levels = [(v_mid, f_mid)]
+            vctrl, slope = interpolate(v_mid, f_mid, v_mid + step, f_mid + moved, fref_hz)
         tried.append((band, vctrl))
         if inside_window(vctrl, vdd):
-            (v_low, f_low), (v_high, f_high) = sorted([(v_mid, f_mid), (v_preset, f_preset)])
-            return OperatingPoint(band=band, vctrl_v=float(vctrl), v_low=float(v_low), v_high=float(v_high),
-                                  f_div_hz_low=float(f_low), f_div_hz_high=float(f_high),
-                                  slope_hz_per_v=float(slope), search=search)
+            return OperatingPoint(band=band, vctrl_v=float(vctrl), levels=sorted((float(v), float(f)) for v, f in levels),
+                                  slope_hz_per_v=float(slope), slope_from=slope_from, search=search)
         neighbour = band - 1 if vctrl > vdd - WINDOW_MARGIN else band + 1
         if len(tried) > 1 or not 0 <= neighbour < BANDS:
             break

@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------------
 import math
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from .spice import run_program
 from .waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -154,10 +154,10 @@ def compile_top(sources, top, include_dir, folder, defines=()):
     command = [iverilog, "-g2012", "-s", top, "-I", str(Path(include_dir).resolve()), "-o", image.name]
     command += [f"-D{define}" for define in defines]
     command += [str(Path(source).resolve()) for source in sources]
-    compiled = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0 or not image.exists():
-        raise MeasurementError(f"iverilog failed on {top}: {(compiled.stdout + compiled.stderr).strip()[-2000:]}")
+    code, out, err = run_program(command, folder)
+    (folder / "iverilog.log").write_text(out + err)
+    if code != 0 or not image.exists():
+        raise MeasurementError(f"iverilog failed on {top}: {(out + err).strip()[-2000:]}")
     return image
 
 
@@ -168,14 +168,14 @@ def run_image(image, plusargs=()):
         raise MeasurementError("vvp not found on PATH")
     image = Path(image)
     arguments = [arg if arg.startswith("+") else "+" + arg for arg in plusargs]
-    run = subprocess.run([vvp, "-n", image.name, *arguments], cwd=image.parent, capture_output=True, text=True)
-    (image.parent / "vvp.log").write_text(run.stdout + run.stderr)
-    failures = [line for line in (run.stdout + run.stderr).splitlines()
+    code, out, err = run_program([vvp, "-n", image.name, *arguments], image.parent)
+    (image.parent / "vvp.log").write_text(out + err)
+    failures = [line for line in (out + err).splitlines()
                 if line.startswith(("FATAL", "ERROR", "Error", "error", "WARNING"))]
-    if failures or run.returncode != 0:
-        reason = failures[0] if failures else f"vvp exited with {run.returncode}"
+    if failures or code != 0:
+        reason = failures[0] if failures else f"vvp exited with {code}"
         raise MeasurementError(f"{image.stem}: {reason.strip()}")
-    return run.stdout
+    return out
 
 
 def simulate(sources, top, include_dir, folder, plusargs=(), defines=()):

@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 import threading
 import time
 from contextlib import contextmanager
@@ -70,6 +71,22 @@ def run_ngspice(deck, folder, log, environment):
     return process.returncode
 
 
+def run_program(command, cwd):
+    """A program other than ngspice (iverilog, vvp), its CPU time counted as run_ngspice counts it.
+
+    Returns (exit code, stdout, stderr). The output goes through files, so that the child can be
+    waited for with its own resource usage.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        _THREAD.runs = getattr(_THREAD, "runs", 0.0) + usage.ru_utime + usage.ru_stime
+        out.seek(0)
+        err.seek(0)
+        return process.returncode, out.read(), err.read()
+
+
 def simulate(folder, name, text):
     """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
     folder = Path(folder)
@@ -86,6 +103,74 @@ def simulate(folder, name, text):
             start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
             found = text[start:end if end >= 0 else None].strip()[:160]
         raise MeasurementError(f"ngspice failed in {folder / name}.log: {found}")
+
+
+class Session:
+    """ngspice in pipe mode on one deck, for a run that pauses, is read, and goes on with its sources altered.
+
+    Each command's output goes to NAME.log, and an error in it raises MeasurementError as simulate
+    does. close() ends ngspice and counts its CPU time as run_ngspice does.
+    """
+
+    MARK = "selvedge-session-mark"
+
+    def __init__(self, folder, name, text):
+        self.folder, self.name = Path(folder), name
+        for old in self.folder.glob(f"{name}.*"):
+            old.unlink()
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
+
+    def command(self, *lines):
+        """Send lines and return what ngspice printed until it has done them all."""
+        self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {self.MARK}")))
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(printed))
+                self.close()
+                raise MeasurementError(f"ngspice ended in {self.folder / self.name}.log before it had done: "
+                                       f"{'; '.join(lines)[:160]}")
+            if line.strip() == self.MARK:
+                break
+            printed.append(line)
+        text = "".join(printed)
+        self.log.write(text)
+        self.log.flush()
+        trouble = ERRORS.search(text)
+        if trouble:
+            start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
+            self.close()
+            raise MeasurementError(f"ngspice failed in {self.folder / self.name}.log: "
+                                   f"{text[start:end if end >= 0 else None].strip()[:160]}")
+        return text
+
+    def cpu_seconds(self):
+        """CPU time ngspice has used so far, read from /proc while it runs."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def close(self):
+        """End ngspice; its exit code. Its CPU time in all is then in usage_s."""
+        if self.process.returncode is not None:
+            return self.process.returncode
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.usage_s = usage.ru_utime + usage.ru_stime
+        _THREAD.runs = getattr(_THREAD, "runs", 0.0) + self.usage_s
+        return self.process.returncode
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +210,12 @@ class Ledger:
             with self.lock:
                 self.wall[name] = self.wall.get(name, 0.0) + time.monotonic() - wall
                 self.cpu[name] = self.cpu.get(name, 0.0) + clock() - cpu
+
+    def add(self, name, cpu, wall):
+        """Time of a part measured by its caller, such as the stretch of a Session before a pause."""
+        with self.lock:
+            self.wall[name] = self.wall.get(name, 0.0) + wall
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
 
     def lines(self):
         lines = []

@@ -294,6 +294,77 @@ def test_old_outputs_are_removed(fake_ngspice):
 
 
 # ----------------------------------------------------------------------------
+# Pauses at the divided edges, and the pipe-mode session
+# ----------------------------------------------------------------------------
+class FakeSession:
+    """Answers pause_at_regular_edge's commands with a divided wave whose rising edges are given."""
+
+    def __init__(self, folder, edges):
+        self.folder, self.edges, self.pauses, self.closed = folder, np.asarray(edges), [], False
+
+    def command(self, *lines):
+        stops = [float(line.split(">")[1]) for line in lines if line.startswith("stop when time >")]
+        if stops:
+            self.pauses.append(stops[-1])
+        time_axis = np.arange(0, self.pauses[-1], 1e-12)
+        high = np.zeros_like(time_axis, dtype=bool)
+        for edge in self.edges:
+            high |= (time_axis >= edge) & (time_axis < edge + PERIOD / 2)
+        np.savetxt(self.folder / "prerun.txt", np.column_stack([time_axis, np.where(high, VDD, 0.0)]),
+                   header="time v(div_out)", comments="")
+        return ""
+
+    def close(self):
+        self.closed = True
+
+
+def test_pause_waits_for_two_regular_edges_after_the_start(tmp_path):
+    # The start's first interval is 1.6 % long, and the pair at 7.4 ns comes
+    # before the oscillator has settled, so the answer is the pair ending at 14.7 ns.
+    edges = [1.2e-9, 8.0e-9, 8.0e-9 + 6.684e-9, 8.0e-9 + 6.684e-9 + 6.677e-9]
+    session = FakeSession(tmp_path, edges)
+    last, between, now = bench.pause_at_regular_edge(session, tmp_path, VDD, PERIOD)
+    assert last == pytest.approx(edges[2], abs=2e-12)
+    assert between == pytest.approx(6.684e-9, abs=2e-12)
+    assert now == pytest.approx(session.pauses[-1], abs=2e-12)
+    # Each pause falls PAUSE_AFTER after where the edge was expected, which
+    # this edge missed by 17 ps, and never on an edge.
+    for pause in session.pauses:
+        assert min(abs(pause - edge) for edge in edges) >= bench.PAUSE_AFTER / 2
+
+
+def test_pause_without_regular_edges_fails(tmp_path):
+    session = FakeSession(tmp_path, [1.2e-9, 8.4e-9, 15.6e-9, 22.8e-9])
+    with pytest.raises(MeasurementError, match="one period apart"):
+        bench.pause_at_regular_edge(session, tmp_path, VDD, PERIOD)
+    assert session.closed
+
+
+def test_session_pauses_alters_a_source_and_goes_on(tmp_path):
+    # A step source held off until the pause, then set to rise at 3 ns.
+    from selvedge.spice import Session
+    deck = "* session test\nvs in 0 pwl(0 0 1 0 1.1 1)\nr1 in out 1k\nc1 out 0 1p\n.tran 1p 6n 0 10p\n.end\n"
+    session = Session(tmp_path, "rc", deck)
+    session.command("set wr_singlescale", "set wr_vecnames", "stop when time > 2n", "run", "wrdata early.txt v(out)")
+    early = read_wrdata(tmp_path / "early.txt", ["v(out)"])
+    assert early["time"][-1] == pytest.approx(2e-9, abs=20e-12) and np.all(early["v(out)"] == 0)
+    session.command("alter @vs[pwl] = [ 0 0 3n 0 3.01n 1 ]", "delete all", "resume", "wrdata late.txt v(out)")
+    assert session.close() == 0 and session.usage_s > 0
+    late = read_wrdata(tmp_path / "late.txt", ["v(out)"])
+    after = late["time"] > 3.01e-9
+    expected = 1 - np.exp(-(late["time"][after] - 3.005e-9) / 1e-9)
+    assert np.max(np.abs(late["v(out)"][after] - expected)) < 0.01
+
+
+def test_session_error_fails(tmp_path):
+    from selvedge.spice import Session
+    session = Session(tmp_path, "rc", "* session test\nr1 in 0 1k\n.tran 1p 1n\n.end\n")
+    with pytest.raises(MeasurementError):
+        session.command("wrdata nothing.txt v(nowhere)", "no_such_command_here")
+    session.close()
+
+
+# ----------------------------------------------------------------------------
 # Refusals under signoff and the record's provenance
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("option", [["--param", "band=3"], ["--behavioural", "vco"]])

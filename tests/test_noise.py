@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from selvedge import loop_model, noise
+from selvedge import noise
 from selvedge.loop_model import Loop
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
 

@@ -179,8 +179,9 @@ def test_whole_search_takes_vctrl_from_the_loop(tmp_path):
     expected = VDD / 2 + (TARGET + loop.wire_hz - loop.vco(11, VDD / 2)) / loop.kvco
     assert point.vctrl_v == pytest.approx(expected, abs=1e-3)
     assert point.slope_hz_per_v * 32 == pytest.approx(loop.kvco, rel=0.01)
-    assert point.v_low == pytest.approx(VDD / 2 - loop.sag, abs=1e-3)
-    assert point.v_high == pytest.approx(VDD / 2 + op.LEVEL_STEP, abs=1e-3)
+    assert point.levels[0][0] == pytest.approx(VDD / 2 - loop.sag, abs=1e-3)
+    assert point.levels[1][0] == pytest.approx(VDD / 2 + op.LEVEL_STEP, abs=1e-3)
+    assert point.slope_from == "loop"
     assert sorted(point.search) == [8, 10, 11, 12]
     assert [name for name in loop.decks if "loop" in name] == ["op_loop11_hold", "op_loop11_preset"]
 
@@ -190,9 +191,44 @@ def test_whole_search_steps_the_preset_toward_the_target(tmp_path):
     loop = Loop(top=5.215e9)
     point = op.find_operating_point(tmp_path, "header.spice", "cells.spice", VDD, FREF, loop)
     assert point.band == 10
-    assert point.v_low == pytest.approx(VDD / 2 - op.LEVEL_STEP, abs=1e-3)
-    assert point.v_high == pytest.approx(VDD / 2 - loop.sag, abs=1e-3)
+    assert point.levels[0][0] == pytest.approx(VDD / 2 - op.LEVEL_STEP, abs=1e-3)
+    assert point.levels[1][0] == pytest.approx(VDD / 2 - loop.sag, abs=1e-3)
     assert point.vctrl_v == pytest.approx(0.585, abs=1e-3)
+
+
+def test_testbench_slope_runs_the_loop_once(tmp_path):
+    # The testbench's slope is the loop's here, so the held run and that slope
+    # give the loop's answer, and the preset run is a VCO testbench run.
+    loop = Loop(top=5.23e9)
+    point = op.find_operating_point(tmp_path, "header.spice", "cells.spice", VDD, FREF, loop, slope_from="testbench")
+    assert point.band == 11
+    expected = VDD / 2 + (TARGET + loop.wire_hz - loop.vco(11, VDD / 2)) / loop.kvco
+    assert point.vctrl_v == pytest.approx(expected, abs=1e-3)
+    assert point.slope_from == "testbench"
+    assert point.slope_hz_per_v * 32 == pytest.approx(loop.kvco, rel=0.01)
+    assert len(point.levels) == 1 and point.levels[0][0] == pytest.approx(VDD / 2 - loop.sag, abs=1e-3)
+    assert [name for name in loop.decks if "loop" in name] == ["op_loop11_hold"]
+    assert f"op_band11_{VDD / 2 + op.LEVEL_STEP:.3f}" in loop.decks
+
+
+def test_testbench_slope_is_taken_where_the_preset_would_be(tmp_path):
+    # A bank whose slope doubles above vdd/2: the secant from vdd/2 to 0.75 V
+    # is the mean of the two, and the answer follows it, not the loop's own.
+    class Bent(Loop):
+        def vco(self, band, vctrl):
+            bend = max(0.0, vctrl - VDD / 2)
+            return super().vco(band, vctrl) + self.kvco * bend
+
+    loop = Bent(top=5.23e9, sag=0.0)
+    point = op.find_operating_point(tmp_path, "header.spice", "cells.spice", VDD, FREF, loop, slope_from="testbench")
+    secant = (loop.vco(11, VDD / 2 + op.LEVEL_STEP) - loop.vco(11, VDD / 2)) / op.LEVEL_STEP
+    expected = VDD / 2 + (TARGET + loop.wire_hz - loop.vco(11, VDD / 2)) / secant
+    assert point.vctrl_v == pytest.approx(expected, abs=1e-3)
+
+
+def test_an_unknown_slope_source_is_refused(tmp_path):
+    with pytest.raises(ValueError):
+        op.find_operating_point(tmp_path, "header.spice", "cells.spice", VDD, FREF, Loop(), slope_from="model")
 
 
 def test_whole_search_tries_the_neighbour_band(tmp_path):

@@ -33,7 +33,11 @@ xw_div div_out 0 cparasitic c=10f
 * PFD div input
 xpfd  pfd_q pfd_qb div_out pfd_qb vdd vdd 0 sg13g2_dfrbp_1
 
+* Direct Newton and both gmin stepping methods fail on this deck's operating
+* point at tt, and source stepping finds it. Going to source stepping at once
+* gave waveforms within 5 mV of it at tt, and the run 4.2 s instead of 5.3 s.
 .option method=trap
+.option gminsteps=0 noopiter
 .control
 set wr_singlescale
 set wr_vecnames

@@ -69,7 +69,12 @@ cflag   flag 0 5f
 .ic v(xpll.vctrl)={vstart} v(xpll.xfilter.zero)={vzero}
 .ic v(xpll.vco_p)={vdd/2+0.1} v(xpll.vco_n)={vdd/2-0.1}
 
+* Direct Newton and both gmin stepping methods fail on the whole loop's
+* operating point at tt, ss and ff, and source stepping finds it. Going to
+* source stepping at once gives the same solution, every node within 45 uV
+* (benches/lock.sp held, each corner), in 1 to 5 s instead of 12 to 14 s.
 .option method=trap
+.option gminsteps=0 noopiter
 .tran 2p {tstop} 0 4p
 .save v(ref_in) v(clk_ref) v(div_out) v(flag) v(xpll.vctrl) v(xpll.xfilter.zero)
 + v(xpll.vco_p) v(xpll.vco_n) v(xpll.xphase.i_p) v(xpll.xphase.i_n) v(clk_0) v(xpll.tap)
