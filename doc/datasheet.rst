@@ -26,8 +26,9 @@ other blocks are simulated from their schematics.
 
 Every figure below names the run that made it. Unless a table says
 otherwise, the figures come from the sign-off runs (``make signoff``:
-signoff/phase_gen.toml, then signoff/pll.toml) in CI on a clean clone of
-commit e5e3fa5. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
+signoff/phase_gen.toml, then signoff/pll.toml) of the CI run on a clean
+clone of commit fbdd3e6 on two cores (``taskset -c 0,1 bash .ci/run`` with
+an empty HOME, section 13). The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
 passives) and ff (1.26 V, -40 C, bcs passives).
 
 2 Ports
@@ -124,21 +125,21 @@ run column names the bench of the sign-off run (section 1) that printed it.
      - Source, run
    * - VCO range, lowest and highest frequency in the control window
      - 4.72 GHz or lower, 4.92 GHz or higher
-     - 4.530, 5.242 GHz
-     - 4.532, 5.318 GHz
-     - 4.511, 5.127 GHz
+     - 4.525, 5.234 GHz
+     - 4.525, 5.309 GHz
+     - 4.506, 5.120 GHz
      - schematic, blocks
    * - least overlap of adjacent bands
      - at least 25 %
      - 67.5 %
      - 62.4 %
-     - 71.7 %
+     - 71.6 %
      - schematic, blocks
    * - KVCO at the settled points of the channels
      - 160 to 250 MHz/V (plan)
-     - 204 to 232 MHz/V
-     - 206 to 247 MHz/V
-     - 192 to 214 MHz/V
+     - 203 to 231 MHz/V
+     - 212 to 245 MHz/V
+     - 190 to 213 MHz/V
      - schematic, blocks
    * - least headroom of a divider stage at the VCO's highest frequency
      - at least 10 %
@@ -148,37 +149,37 @@ run column names the bench of the sign-off run (section 1) that printed it.
      - schematic, blocks
    * - loop bandwidth over the channels
      - 2.5 to 6 MHz
-     - 3.91 to 4.42 MHz
-     - 4.22 to 5.01 MHz
-     - 3.43 to 3.79 MHz
+     - 3.90 to 4.40 MHz
+     - 4.34 to 4.99 MHz
+     - 3.39 to 3.78 MHz
      - model, blocks
    * - least phase margin over the channels
      - at least 55 deg
      - 59.8 deg
-     - 56.8 deg
-     - 60.3 deg
+     - 56.9 deg
+     - 60.2 deg
      - model, blocks
    * - lock time from reset, worst reference frequency
      - at most 15 us
-     - 9.02 us
-     - 8.88 us
-     - 8.88 us
+     - 9.28 us
+     - 8.94 us
+     - 9.29 us
      - model, blocks
    * - least vctrl margin to the control window after the search
      - at least 0 V
-     - 0.178 V
-     - 0.153 V
-     - 0.218 V
+     - 0.189 V
+     - 0.156 V
+     - 0.221 V
      - model, blocks
    * - reference spur
      - at most -42 dBc at ss
      -
-     - -84.6 dBc
+     - -75.7 dBc
      -
      - model from schematic ripple, blocks
    * - random jitter of the I clock, 10 kHz to 75 MHz
      - at most 1.5 ps rms at tt
-     - 0.445 ps
+     - 0.447 ps
      -
      -
      - estimate, noise
@@ -209,20 +210,20 @@ run column names the bench of the sign-off run (section 1) that printed it.
    * - supply power of the whole IP in lock, buffers included
      - at most 36 mW at tt
      - 9.08 mW
-     - 7.43 mW
+     - 7.45 mW
      - 10.58 mW
      - schematic, lock
    * - lock on transistors: error at the first counted edge, flags in the last 16 of 40 cycles, mean error of the last 4
      - at least 0.6 ns, 0, at most 100 ps
-     - 0.725 ns, 0, 39.0 ps
-     - 0.745 ns, 0, 13.1 ps
-     - 0.724 ns, 0, 80.7 ps
+     - 0.780 ns, 0, 41.0 ps
+     - 0.806 ns, 0, 13.9 ps
+     - 0.756 ns, 0, 83.7 ps
      - schematic, lock
    * - settling run: first error, flags in the last 64 cycles, mean error of the last 16
      - at least 0.6 ns, 0, at most 100 ps
-     - 0.710 ns, 0, 5.69 ps
-     - 0.671 ns, 0, 2.73 ps
-     - 0.777 ns, 0, 8.93 ps
+     - 0.711 ns, 0, 5.76 ps
+     - 0.710 ns, 0, 6.84 ps
+     - 0.777 ns, 0, 8.98 ps
      - Verilog-A, loop
    * - ten cycles started in lock: wrong counts, corrections of the wrong sign
      - 0, 0
@@ -232,9 +233,9 @@ run column names the bench of the sign-off run (section 1) that printed it.
      - schematic, loop
    * - model against transistors on a 0.6 ns step
      - at most 20 % of step
-     - 9.17 %
-     - 13.46 %
-     - 19.21 %
+     - 8.85 %
+     - 6.34 %
+     - 18.88 %
      - model and schematic, loop
    * - logic bench failures of 67 cases, outputs unknown after reset
      - 0, 0
@@ -248,6 +249,38 @@ run column names the bench of the sign-off run (section 1) that printed it.
      -
      -
      - routed layout, flow
+
+Against the previous recorded run (CI on commit e5e3fa5, 8 cores), every
+figure was compared row by row and corner by corner. These moved, for these
+reasons:
+
+- The VCO rows and every row fitted from the VCO: the VCO testbench is now
+  loaded by the drawn divider alone (section 13). The band edges moved by
+  0 to 9 MHz (lowest 4.525 against 4.530 GHz at tt, highest 5.309 against
+  5.318 GHz at ss), the least overlap and KVCO by up to 6 MHz/V, the
+  bandwidth by up to 0.12 MHz (ss low end 4.34 against 4.22 MHz), the
+  phase margin by 0.1 deg, the lock time by up to 0.41 us (ff 9.29 against
+  8.88 us) and the search margin by 3 to 11 mV, each still inside its limit
+  with the margins of section 3.
+- ref_spur at ss reads -75.7 dBc against -84.6 dBc: the refitted ss
+  parameters set a different operating band and vctrl for the spur run. It
+  stays 33.7 dB inside the -42 dBc limit.
+- The noise bench's kick runs are loaded by the drawn divider alone, and the
+  jitter reads 0.447 ps against 0.445 ps.
+- The lock bench: its search takes its slope from the VCO testbench, and its
+  pre-run is folded into the lock run (section 10). The error at the first
+  counted edge is 0.03 to 0.06 ns larger, and the mean error of the last 4
+  cycles 2.0 ps (tt), 0.8 ps (ss) and 3.1 ps (ff) larger. At ss the VCO
+  testbench's search at vdd/2 now picks band 9 where it picked band 10, so
+  both whole-loop benches run ss at band 9, 0.516 V (power 7.45 against
+  7.43 mW).
+- The loop bench: at ss on band 9 the settling run's last 16 cycles average
+  6.84 ps against 2.73 ps and model_agreement reads 6.34 % against 13.46 %;
+  at tt and ff model_agreement reads 8.85 % and 18.88 % against 9.17 % and
+  19.21 %, through the VCO points of the bench's own fit.
+
+The phases rows, the quadrature of the drawn cell, the logic rows and the
+flow rows are the same to the digits given.
 
 4 Blocks
 ========
@@ -288,23 +321,23 @@ another run.
    * - capacitance on vctrl at the operating level (running VCO, pump, filter)
      -
      - 0.57 pF
-     - 0.59 pF
+     - 0.61 pF
      - 0.54 pF
    * - vco
      - 40 um NMOS and 120 um PMOS pairs, two varactor slices, 4-bit bank, 2 pF on the tail
-     - 4.530 to 5.242 GHz
-     - 4.532 to 5.318 GHz
-     - 4.511 to 5.127 GHz
+     - 4.525 to 5.234 GHz
+     - 4.525 to 5.309 GHz
+     - 4.506 to 5.120 GHz
    * - vco band spacing, largest
      -
-     - 44.8 MHz
-     - 51.4 MHz
-     - 37.4 MHz
+     - 44.6 MHz
+     - 51.2 MHz
+     - 37.3 MHz
    * - vco KVCO at the settled points of the channels
      -
-     - 204 to 232 MHz/V
-     - 206 to 247 MHz/V
-     - 192 to 214 MHz/V
+     - 203 to 231 MHz/V
+     - 212 to 245 MHz/V
+     - 190 to 213 MHz/V
    * - vco tail current and power (``make vco-sweep``)
      - 46:1 mirror from vco_bias, 3.7 kOhm and 21.6 pF gate filter
      - 2.09 to 2.30 mA, 2.82 mW
@@ -312,14 +345,14 @@ another run.
      - 2.46 to 2.56 mA, 3.29 mW
    * - cml_div2, highest input (extracted, with the buffers)
      - two AC-coupled CML latches, 800 Ohm loads
-     - 8.49 GHz
-     - 6.35 GHz
+     - 8.47 GHz
+     - 6.34 GHz
      - 10.2 GHz
    * - tspc_div2, highest input of the first stage
      - nine-transistor TSPC toggle stage and two inverters
-     - 6.10 GHz
+     - 6.09 GHz
      - 4.30 GHz
-     - 6.45 GHz
+     - 6.44 GHz
    * - dividers, VCO edge to div_out
      -
      - 754 ps
@@ -351,7 +384,10 @@ in tests/test_operating_point.py. The varactor sees at most 1.22 V from gate to 
 the control window at the corners and crossings, and a closed bank switch up
 to 1.30 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
 at the rail, outside the window, the blocks bench measures up to 1.50 V
-across a varactor. A step of vctrl reaches 97 to 98 % of its settled
+across a varactor (1.46, 1.40 and 1.50 V at tt, ss and ff). The VCO
+testbench loads the VCO with the drawn divider alone (section 13), and the
+divider's highest input is judged with the VCO's swing and common level at
+the rail from it. A step of vctrl reaches 97 to 98 % of its settled
 frequency change within 10 ns (note loop-model-agreement-ff). The cml2cmos
 duty cycle comes from the sign-off run of signoff/phase_gen.toml (section 5).
 
@@ -510,8 +546,8 @@ and device noise, made by the noise bench (benches/noise.py) at tt. The
 budget (selvedge/noise.py) follows the impulse-sensitivity-function method
 of LC Oscillators and Phase Noise, Section 11.7 (RFIC Design with
 Open-Source Tools, Chapter 11). The VCO is run at the operating band and
-vctrl of the fitted tt parameters (band 9, 0.567 V, 4.79 GHz) with the drawn
-phase generator as its load.
+vctrl of the fitted tt parameters (band 9, 0.596 V, 4.79 GHz) with the drawn
+divider as its load, as in the VCO testbench (section 13).
 
 The ISF of outp and outn comes from 20 kicks of 5 fC in one transient a
 node, 3.34 ns apart (the amplitude settles with 0.25 ns), at 1 ps steps.
@@ -528,14 +564,14 @@ width and a 60 ps turn-on). The filter resistor adds 4kTR, and the
 reference is taken as -150 dBc/Hz flat. The jitter of each divider and
 buffer edge is estimated from the stage's output noise at its switching
 threshold over the edge's slew, which errs high. Every source then passes
-through the linear loop at the measured R, C1, C2, Icp and KVCO (4.08 MHz
+through the linear loop at the measured R, C1, C2, Icp and KVCO (4.13 MHz
 bandwidth). The output path (CML divider and clk_0 buffer) is returned
 through the loop like the VCO, because clk_0 also clocks the tap.
 
 The following table gives each source's share of the I clock's jitter
 variance from 10 kHz to 75 MHz, from the noise bench of ``signoff sim
-signoff/pll.toml noise --corner tt`` on the merged branch (the sign-off run
-of section 1 gave the same total).
+signoff/pll.toml noise --corner tt``, now from the noise bench of the sign-off
+run of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -544,35 +580,35 @@ of section 1 gave the same total).
      - Share of variance
      - rms jitter
    * - charge pump
-     - 67.0 %
-     - 0.36 ps
+     - 67.2 %
+     - 0.37 ps
    * - reference
      - 10.3 %
      - 0.14 ps
    * - VCO tail bias (filter and tail device)
-     - 7.3 %
+     - 7.1 %
      - 0.12 ps
    * - tap and TSPC chain
      - 5.9 %
      - 0.11 ps
    * - VCO core (pairs and tank)
-     - 3.9 %
+     - 3.8 %
      - 0.09 ps
    * - CML divider and clk_0 buffer
      - 2.8 %
      - 0.08 ps
    * - filter resistor
      - 2.8 %
-     - 0.07 ps
+     - 0.08 ps
    * - total
      - 100 %
-     - 0.445 ps, against 1.5 ps
+     - 0.447 ps, against 1.5 ps
 
 .. image:: ../plots/phase_noise.png
 
 The pump and filter resistor exceed the plan's 0.2 ps share, while the VCO,
 reference and dividers stay within theirs, and the total holds the row with
-1.06 ps to spare. The pump's noise is 22.5 pA/rtHz with a flicker corner of
+1.05 ps to spare. The pump's noise is 22.5 pA/rtHz with a flicker corner of
 1.17 MHz.
 
 The free-running VCO has -101.8 dBc/Hz at 1 MHz and a figure of merit of
@@ -961,7 +997,12 @@ curve there and the measured capacitance on vctrl.
 Two benches run the whole loop at every corner. Each first finds its own
 band and vctrl at the corner (selvedge/operating_point.py): the band from the
 controller's search on the VCO testbench, and the vctrl at which div_out
-meets 150 MHz from two runs of the whole loop with the pump off.
+meets 150 MHz on a line through a run of the whole loop with the pump off
+and vctrl held at vdd/2. The loop bench takes the line's slope from a second
+loop run with vctrl preset 0.15 V toward the target, because it also places
+the Verilog-A VCO's curve on both loop levels; the lock bench takes it from
+the VCO testbench at the same two levels, which at tt put the preset 0.7 mV
+above the loop's own slope (0.652 V against 0.651 V).
 
 The controller is not part of these runs. They start near lock, where its
 outputs are static, so the benches drive en, pump_en, hold and the band code
@@ -969,8 +1010,19 @@ themselves.
 
 The lock bench (benches/lock.py) runs every block on transistors for 40
 reference cycles from that point, with div leading the first counted
-reference edge by 0.6 ns at the sources. The pump is enabled one reference
-cycle before the first counted edge. The table gives its figures.
+reference edge by 0.6 ns at the sources. It is one ngspice run that pauses
+(selvedge.spice.Session): with the pump off and the reference still, it
+runs until two divided edges one period apart have come after 12 ns, and the
+reference is then set to start one cycle before the first counted edge,
+which is the next divided edge plus 0.6 ns, with the pump enabled 1.5 ns
+after the reference starts. Earlier the reference ran from the first
+divided edge with the pump off, and the divided edge before the first
+counted one came 54 ps (tt) and 38 ps (ff) later than in the pre-run with
+the reference still; the cause was not looked into. Now it comes 6 ps and
+8 ps after the edge extrapolated from the pause (``signoff sim
+signoff/pll.toml lock`` at tt and ff, before and after), so the error at
+the first counted edge is nearer the 0.6 ns asked at the sources plus the
+buffer's delay. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -982,14 +1034,14 @@ cycle before the first counted edge. The table gives its figures.
      - ff
    * - band, preset vctrl
      -
-     - 9, 0.651 V
-     - 10, 0.698 V
+     - 9, 0.652 V
+     - 9, 0.516 V
      - 7, 0.636 V
    * - phase error at the first counted reference edge
      - at least 0.6 ns
-     - 0.725 ns
-     - 0.745 ns
-     - 0.724 ns
+     - 0.780 ns
+     - 0.806 ns
+     - 0.756 ns
    * - window-detector flags in the last 16 of 40 cycles
      - 0
      - 0
@@ -997,13 +1049,13 @@ cycle before the first counted edge. The table gives its figures.
      - 0
    * - mean absolute phase error over the last 4 of 40 cycles
      - at most 100 ps
-     - 39.0 ps
-     - 13.1 ps
-     - 80.7 ps
+     - 41.0 ps
+     - 13.9 ps
+     - 83.7 ps
    * - supply power of the whole IP in lock
      - at most 36 mW at tt
      - 9.08 mW
-     - 7.43 mW
+     - 7.45 mW
      - 10.58 mW
 
 The loop bench (benches/loop.py) runs the settling run with the Verilog-A
@@ -1029,8 +1081,8 @@ model_agreement figure.
      - ff
    * - settling run: error at the first counted edge
      - at least 0.6 ns
+     - 0.711 ns
      - 0.710 ns
-     - 0.671 ns
      - 0.777 ns
    * - settling run: flags in the last 64 cycles
      - 0
@@ -1039,9 +1091,9 @@ model_agreement figure.
      - 0
    * - settling run: mean error over the last 16 cycles
      - at most 100 ps
-     - 5.69 ps
-     - 2.73 ps
-     - 8.93 ps
+     - 5.76 ps
+     - 6.84 ps
+     - 8.98 ps
    * - transistor cycles without exactly 32 VCO periods
      - 0
      - 0
@@ -1050,13 +1102,13 @@ model_agreement figure.
    * - cycles corrected with the wrong sign (judged lagging, leading)
      - 0
      - 0 (5, 10)
-     - 0 (7, 7)
+     - 0 (5, 9)
      - 0 (5, 13)
    * - model against transistors, against Verilog-A
      - at most 20 % of step
-     - 9.17 %, 0.44 %
-     - 13.46 %, 1.61 %
-     - 19.21 %, 1.24 %
+     - 8.85 %, 0.40 %
+     - 6.34 %, 2.06 %
+     - 18.88 %, 1.20 %
 
 11 Power
 ========
@@ -1066,7 +1118,7 @@ over the last 16 of its 40 cycles, with the buffers driving the serializer's
 inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
 run from their own supply, so their own switching is not counted, while the
 buffers' charging of them is. The figure is 9.08 mW at tt against 36 mW,
-7.43 mW at ss and 10.58 mW at ff.
+7.45 mW at ss (band 9) and 10.58 mW at ff.
 
 The whole-loop run has one supply, so the share of each block comes from
 the benches that run it alone. The following table gives them at tt
@@ -1234,105 +1286,229 @@ there.
 13 Run time
 ===========
 
-The sign-off runs execute their benches side by side, one ngspice thread
-each, and then the planted faults, each of which reruns the bench of its row
-at every corner. The table gives the wall time of each in the sign-off runs
-named in section 1 (CI on a clean clone, 8 cores, all busy). Each runs
-single threaded, so its CPU time is close to its wall time, except where the
-table gives CPU time.
+The run of section 1 is the project's measurement of CI on a 2-core
+machine: a clean clone of commit fbdd3e6 beside nothing but the shared
+folder, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, with nothing
+else busy on the 8-core machine. ``signoff run`` counts the cores the
+process may use, so it ran two benches side by side. The whole run took
+89.2 minutes of wall time (``time``: 89 min 12 s real, 173.6 min user),
+against the 100 minutes allowed: 4462 s for the benches of signoff/pll.toml,
+744 s for its faults, which run after them, and 2.4 minutes for the
+package check, the set-up, the unit tests (56 s), the layout and
+signoff/phase_gen.toml. The benches and faults took 10362 CPU seconds,
+172.7 CPU minutes, against 273 in the run before (8 cores, commit
+e5e3fa5).
+
+signoff runs the benches in the order of the specification's rows, so the
+blocks bench, the noise bench and the phases samples run first and the
+lock and loop benches, the longest, run last; with two cores the six of
+them pair up in three rounds of 14 to 19 minutes. The faults then run side
+by side, one core each, and the blocks bench's fault runs its three
+corners one after another, each on its own two workers.
+
+Each bench's wall and CPU time, as the CI log prints them (``CI: pll
+spec/BENCH/CORNER``):
 
 .. list-table::
    :header-rows: 1
 
    * - Bench or fault
+     - tt, wall / CPU (s)
+     - ss
+     - ff
+     - CPU, all corners (s)
+   * - lock
+     - 1040 / 1039
+     - 922 / 921
+     - 1135 / 1135
+     - 3094
+   * - loop
+     - 986 / 984
+     - 851 / 850
+     - 1033 / 1031
+     - 2865
+   * - blocks (two workers)
+     - 515 / 495
+     - 483 / 486
+     - 379 / 464
+     - 1445
+   * - phases, matched
+     - 27 / 27
+     - 26 / 26
+     - 30 / 30
+     - 83
+   * - phases, 30 samples at tt (27 to 48 s wall each)
+     - 848 / 833
+     -
+     -
+     - 833
+   * - noise (two ngspice processes)
+     - 312 / 259
+     -
+     -
+     - 259
+   * - flow (no corner)
+     - 244 / 264
+     -
+     -
+     - 264
+   * - logic (no corner)
+     - 34 / 34
+     -
+     -
+     - 34
+   * - fault circuit_row_filter_resistor (blocks)
+     - 237 / 450
+     - 299 / 518
+     - 205 / 393
+     - 1361
+   * - fault logic_whole_count_high (logic)
+     - 34 / 34
+     -
+     -
+     - 34
+   * - signoff/phase_gen.toml: phases
+     - 30 / 30
+     - 29 / 29
+     - 32 / 32
+     - 91
+
+The fault circuit_buffer_bias_mirror runs the operating-point test, which
+prints no bench time; the faults took 744 s in all.
+
+CPU time by part, from the same run (``cpu_PART_s`` in each bench's
+command.log; the blocks bench's parts run two at a time, so their wall time
+is longer than their CPU time there):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, part
      - tt (s)
      - ss (s)
      - ff (s)
-     - Sum (s)
-   * - lock
-     - 1622
-     - 1471
-     - 1716
-     - 4809
-   * - loop
-     - 1338
-     - 1216
-     - 1297
-     - 3851
-   * - blocks
-     - 994
-     - 931
-     - 955
-     - 2880
-   * - phases, matched
-     - 38
-     - 34
-     - 49
-     - 121
-   * - phases, 30 samples at tt (31 to 47 s each)
-     - 1154
+   * - lock: VCO testbench runs of the search
+     - 22
+     - 17
+     - 21
+   * - lock: loop held at vdd/2
+     - 70
+     - 67
+     - 66
+   * - lock: lock run up to the pause
+     - 60
+     - 50
+     - 50
+   * - lock: lock run, 40 counted cycles
+     - 887
+     - 786
+     - 997
+   * - loop: VCO testbench runs of the search
+     - 16
+     - 19
+     - 16
+   * - loop: loop held, loop preset
+     - 61, 63
+     - 64, 61
+     - 79, 77
+   * - loop: pre-run
+     - 75
+     - 76
+     - 95
+   * - loop: 18 step cycles
+     - 547
+     - 451
+     - 522
+   * - loop: characterisation
+     - 41
+     - 39
+     - 42
+   * - loop: Verilog-A runs
+     - 180
+     - 140
+     - 198
+   * - blocks: VCO, low and high bands
+     - 83, 75
+     - 72, 76
+     - 85, 78
+   * - blocks: dividers, window detector
+     - 116, 94
+     - 105, 104
+     - 87, 95
+   * - blocks: vctrl capacitance, pfd, pump, reference buffer
+     - 31, 14, 6, 4
+     - 30, 17, 6, 4
+     - 24, 12, 6, 4
+   * - blocks: spur, search, lock time
+     - 47, 24, 1
+     - 47, 24, 1
+     - 46, 24, 2
+   * - noise: VCO kicks and frozen runs, edges, loop
+     - 204, 34, 20
      -
      -
-     - 1154
-   * - noise (two ngspice processes; CPU time given)
-     - 778
-     -
-     -
-     - 778
-   * - flow (no corner; CPU time given)
-     - 299
-     -
-     -
-     - 299
-   * - logic (no corner)
-     - 48
-     -
-     -
-     - 48
-   * - fault circuit_row_filter_resistor (blocks)
-     - 775
-     - 728
-     - 752
-     - 2255
-   * - fault circuit_buffer_bias_mirror (operating-point test, clean and planted)
-     - 62
-     -
-     -
-     - 62
-   * - fault logic_whole_count_high (logic)
-     - 36
-     -
-     -
-     - 36
-   * - signoff/phase_gen.toml: phases, DRC, LVS, extraction, fault (LVS)
-     - 34
-     - 29
-     - 33
-     - 104
 
-The benches and faults add up to 16397 s, about 273 CPU minutes, against
-the budget of about 200, and the unit tests took 1.9 minutes more. The whole
-CI run took 64.7 minutes of wall time on eight cores against the 30 minutes
-aimed at: 37 minutes for the benches of signoff/pll.toml, 25 minutes for
-its faults, which run after them, and the rest for the set-up, the unit
-tests and signoff/phase_gen.toml. The earlier run on commit 437b344, without
-the noise and flow benches and with the machine less loaded, took 50.0
-minutes. The noise bench (13 CPU minutes) and the flow (5) are new, and the
-lock, loop and blocks benches each took 8 to 21 % longer with more benches
-beside them. On two cores the sum halved gives about 137 minutes, over the
-120-minute limit. This is an estimate, and the project has not been run on
-two cores. The run-time budget is therefore missed and stays open
-(signoff/pending). The first places to cut are the VCO testbench's load,
-the whole phase generator with the serializer loads, which takes 60 % of the
-blocks bench's CPU time and of its fault's, and the blocks bench's fault,
-which reruns it at every corner. A testbench with the CML divider alone as
-the VCO's load ran 2.7 times faster at tt and moved the frequency by
-0.1 MHz (``make bench B=vco`` with a copy of the deck, schematic), but it
-loses the drawn cell's input wiring, and every row fitted from the VCO
-would move, with model_agreement at ff 0.8 % from its limit. The longest single bench,
-the lock bench at ff, sets the least wall time on any number of cores.
-Each bench's ``minutes`` in signoff/pll.toml is at least 1.4 times its
-longest time here.
+Cuts made for this run, each measured at one corner before and after on
+this machine (``signoff sim signoff/pll.toml BENCH --corner C``, one bench
+a core with five to seven others busy, so single figures carry the
+machine's spread; the same deck took 5.0 to 9.3 s at different times):
+
+- The VCO testbench (benches/vco.sp) is loaded by the drawn CML divider
+  alone, extracted as a cell of its own in signoff/pll.toml, with 12 fF on
+  each divider output for the buffers' inputs and the tank wires at 8 fF as
+  in circuits/pll.sp, in place of the whole extracted phase generator with
+  its serializer loads. A 12 ns deck at tt took 3.3 s against 12.9 s, and
+  the blocks bench's VCO part about 160 s against 444 s at tt. The figures
+  it moves are listed in section 3. The tuning step moved to a deck of its
+  own (benches/vco_step.sp, ``make vco-step``).
+- The blocks bench runs its VCO in two halves and its other blocks two at a
+  time, and now the spur runs beside the search and the lock time: 294 s of
+  wall time for 506 s of CPU at tt, where one at a time took its CPU time.
+- Source stepping at once (``.option gminsteps=0 noopiter``) on the decks
+  where direct Newton and both gmin stepping methods fail: the whole loop's
+  operating point took 1 to 5 s against 12 to 14 s with every node within
+  45 uV at tt, ss and ff, benches/op.sp 2.6 s against 12.2 s, and the TSPC,
+  divider-chain and PFD decks of the blocks bench 1 to 7 s less each. The
+  loop bench at ff then read model_agreement 18.88 % against 18.87 %, and
+  its charge check 14.96 % against 15.00 % (loop bench, ff, before and
+  after).
+- The lock bench's search runs the loop once, held at vdd/2, and takes the
+  slope from the VCO testbench, which drops the preset loop run (88 s at
+  tt) for one VCO testbench run (4 s); the loop bench keeps both loop runs,
+  because they also place its Verilog-A VCO's curve.
+- The lock bench's pre-run is folded into the lock run, which pauses by
+  time until it has seen two regular divided edges (note
+  lock-pause-on-edge). The pre-run took 108 s at tt and repeated the first
+  24 ns of the lock run; the stretch up to the pause now takes 50 to 60 s
+  and is not run twice.
+
+The lock bench at tt took 1039 s in this run against 1380 s (``signoff sim``,
+before the last three cuts, five other runs busy), the loop bench 984 s
+against 1132 s, the blocks bench 495 s against 506 s.
+
+Tried and not kept: a search from the VCO testbench's prediction alone,
+corrected by a short loop run, which would have dropped both loop runs of
+both benches; the loop bench's charge check at ff reads 15.00 % against its
+15 % bound and stopped the bench at 15.05 % with a preset 1.3 mV lower
+(note loop-charge-agreement-ff). The same check keeps the loop bench's
+search and pre-run as they are, since any change of its start moves it.
+Faults on the ref_spur row, which is judged at ss alone, so that the fault
+would rerun one corner: ten times the UP source's width read -48.4 dBc, ten
+times the PFD's blanking resistor -81.8 dBc, both inside the limit, and one
+unit off the DN mirror stopped the blocks bench in the pump fit, so the
+fault stays on bandwidth_low at every corner. ``abstol=1e-10`` cut the
+whole loop's Newton iterations by 4 % only, and ``.option klu`` made the
+lock deck slower in the review. A shorter settling time in the phases bench
+was not tried: its comment gives the buffers' 2 ns time constant, and 10 ns
+leaves less than 0.06 deg.
+
+What is left: the lock and loop benches are 5959 of the 10362 CPU seconds,
+and their 40 counted and 18 step cycles are kept; the loop bench's search
+and pre-run (about 230 s a corner) wait on its charge check at ff; the
+blocks bench's fault reruns the whole blocks bench at every corner (741 s
+of wall time). The longest single bench, the lock bench at ff, sets the
+least wall time on any number of cores. Each bench's ``minutes`` in
+signoff/pll.toml is at least 1.4 times its longest time here.
 
 14 Verification status
 ======================
@@ -1373,7 +1549,8 @@ reference edges, the VCO tail current at ss and power at ff, band 15's
 tuning at ff_hot_low, the bank switch and varactor stress, KVCO at the top
 ss channels, the capacitance on vctrl, the pump's returning charge, the
 top-level operating point at ss_cold_high, the pump's jitter share, the
-divider latches' share of quadrature and the CI run time. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
+divider latches' share of quadrature, the loop bench's charge check at
+ff, the review's findings not built yet and the trim mode. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
 --release`` on the commit after e5e3fa5, whose circuits and layout are the
 same) ends SIGNOFF PASS. No release run of signoff/pll.toml was made,
 because it takes as long as CI. By signoff's rules a pending row stands at a

@@ -618,12 +618,13 @@ to Q4 the plan's. A row marked no has its open item in signoff/pending.
      - The benches and faults took 273 CPU minutes, about 137 minutes on a
        2-core machine against its 120-minute limit.
      - high
-     - The cuts and their measured costs are in the datasheet's run-time
-       section: the VCO testbench loaded by the drawn divider alone, the
-       blocks bench's independent block runs two at a time, and the whole
-       run measured on two cores.
-     - A clean-clone ``.ci/run`` under ``taskset -c 0,1``, recorded in the
-       datasheet's run-time section.
+     - The VCO testbench loaded by the drawn divider alone, the blocks
+       bench's independent runs two at a time, source stepping at once where
+       gmin stepping fails, and the lock bench's search and pre-run cut; the
+       cuts and their measured costs are in the datasheet's run-time section.
+     - A clean-clone ``.ci/run`` under ``taskset -c 0,1`` on commit fbdd3e6:
+       89.2 minutes, 172.7 CPU minutes, recorded in the datasheet's run-time
+       section.
      - yes
    * - R7
      - The lock plot's footer printed the absolute path of the run folder
@@ -669,6 +670,7 @@ to Q4 the plan's. A row marked no has its open item in signoff/pending.
      - The 2-core time is measured on a clean clone under
        ``taskset -c 0,1``, within 100 minutes, and the faults' runs are
        counted as they are scheduled.
-     - The measured run, recorded in the datasheet's run-time section.
+     - The measured run, 89.2 minutes on commit fbdd3e6, with each bench's
+       and fault's wall and CPU time, in the datasheet's run-time section.
      - yes
 

@@ -53,7 +53,7 @@ def main(source, target):
     bottom.plot(cycle, vctrl, "o-", markersize=3, color="tab:orange")
     bottom.set_ylabel("vctrl mid-cycle (V)")
     bottom.set_xlabel("reference cycle")
-    title = f"Lock transient, whole PLL on transistors, {facts['corner']} ({facts.get('source', 'schematic')})"
+    title = f"Lock transient, whole PLL on transistors, {facts['corner']}\n{facts.get('source', 'schematic')}"
     if "operating point" in facts:
         title += f"\npreset {facts['operating point']}"
     top.set_title(title, fontsize=9)

@@ -29,3 +29,8 @@ capacitance measured with a 1 ns step.
 The search was restored as it was. The check's margin at ff is an open item
 (loop-charge-agreement-ff), because any change that moves the loop's preset
 by a millivolt can stop the loop bench there.
+
+Later the lock bench, which has no such check, took its search slope from
+the VCO testbench and dropped its preset run; the loop bench kept both loop
+runs. With source stepping at once on the whole loop's decks, the check
+read 14.96 % at ff in the 2-core CI run on commit fbdd3e6.

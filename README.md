@@ -29,7 +29,7 @@ analog core (circuits/pll.sp).
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
 signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
-commit e5e3fa5. The phase generator (divider, buffers, tap and dummies) is
+commit fbdd3e6, run on two cores (`taskset -c 0,1 bash .ci/run`, 89.2 minutes). The phase generator (divider, buffers, tap and dummies) is
 drawn, and every transistor bench simulates its extracted netlist (C only);
 the other blocks are simulated from their schematics. The source column says
 what each figure was computed on: the schematic (transistors in ngspice),
@@ -43,27 +43,27 @@ wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| vco_range_low: lowest frequency of band 15 in the window | at most 4.72 GHz | 4.530 | 4.532 | 4.511 | schematic, phase generator extracted |
-| vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.242 | 5.318 | 5.127 | schematic, phase generator extracted |
-| band_overlap: least overlap of adjacent bands | at least 25 % | 67.5 | 62.4 | 71.7 | schematic, phase generator extracted |
+| vco_range_low: lowest frequency of band 15 in the window | at most 4.72 GHz | 4.525 | 4.525 | 4.506 | schematic, phase generator extracted |
+| vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.234 | 5.309 | 5.120 | schematic, phase generator extracted |
+| band_overlap: least overlap of adjacent bands | at least 25 % | 67.5 | 62.4 | 71.6 | schematic, phase generator extracted |
 | divider_headroom: least margin of a divider stage | at least 10 % | 60.9 | 18.8 | 98.4 | schematic, phase generator extracted |
-| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.91 to 4.42 | 4.22 to 5.01 | 3.43 to 3.79 | model |
-| phase_margin: least over the channels | at least 55 deg | 59.8 | 56.8 | 60.3 | model |
-| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.02 | 8.88 | 8.88 | model |
-| search_window: least vctrl margin after the search | at least 0 V | 0.178 | 0.153 | 0.218 | model |
-| ref_spur (slow corner only) | at most -42 dBc | | -84.6 | | model from schematic ripple |
-| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.445 | | | estimate, phase generator extracted |
+| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.90 to 4.40 | 4.34 to 4.99 | 3.39 to 3.78 | model |
+| phase_margin: least over the channels | at least 55 deg | 59.8 | 56.9 | 60.2 | model |
+| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.28 | 8.94 | 9.29 | model |
+| search_window: least vctrl margin after the search | at least 0 V | 0.189 | 0.156 | 0.221 | model |
+| ref_spur (slow corner only) | at most -42 dBc | | -75.7 | | model from schematic ripple |
+| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.447 | | | estimate, phase generator extracted |
 | quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 6.18 (missed) | | | phase generator extracted |
 | power: whole IP in lock, buffers included (typical only) | at most 36 mW | 9.08 | | | schematic, phase generator extracted |
-| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.725 | 0.745 | 0.724 | schematic, phase generator extracted |
+| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.780 | 0.806 | 0.756 | schematic, phase generator extracted |
 | lock_typical_flags, lock_transistor_corners_flags: flags in the last 16 of 40 cycles | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 39.0 | 13.1 | 80.7 | schematic, phase generator extracted |
-| lock_corners_start: settling run's first error | at least 0.6 ns | 0.710 | 0.671 | 0.777 | Verilog-A |
+| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 41.0 | 13.9 | 83.7 | schematic, phase generator extracted |
+| lock_corners_start: settling run's first error | at least 0.6 ns | 0.711 | 0.710 | 0.777 | Verilog-A |
 | lock_corners_flags: flags in the last 64 cycles | 0 | 0 | 0 | 0 | Verilog-A |
-| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.69 | 2.73 | 8.93 | Verilog-A |
+| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.76 | 6.84 | 8.98 | Verilog-A |
 | lock_corners_count: cycles without exactly 32 VCO periods, 10 in lock | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
 | lock_corners_sign: correction of the wrong sign | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 9.17 | 13.46 | 19.21 | model and schematic, phase generator extracted |
+| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.85 | 6.34 | 18.88 | model and schematic, phase generator extracted |
 | duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 50.1 to 50.5 | 48.3 to 50.8 | 49.7 to 49.9 | phase generator extracted |
 | duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.7 to 51.8 | | | phase generator extracted |
 | quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.064 | 0.182 | 0.082 | phase generator extracted |
@@ -74,7 +74,8 @@ wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 
 The transistor runs do not show acquisition. Each settles from a band and
 vctrl that the bench finds at its own corner (the controller's search on the
-VCO testbench, then the whole loop held at two levels with the pump off),
+VCO testbench, then the whole loop held at vdd/2 with the pump off and a
+slope from a second loop run or, in the lock bench, from the VCO testbench),
 after a phase step with div leading. Frequency acquisition from reset, the
 band search, loss of lock and failed calibration are shown by the controller
 on the fitted real-number models.
@@ -102,11 +103,10 @@ crossings and the run time.
 
 ![Phase generator layout](plots/phase_gen_layout.png)
 
-The lock transient is the tt record of the CI run on commit 437b344, drawn by
-scripts/plot_lock.py, which prints the run's folder and commit under the
-plot. The phase noise by source comes from the noise bench of `signoff sim
-signoff/pll.toml noise --corner tt` on the working tree of the commit that
-added the bias filter's pole, drawn by scripts/plot_noise.py. The tuning curves
+The lock transient is the tt record of the 2-core CI run on commit fbdd3e6,
+drawn by scripts/plot_lock.py, and the phase noise by source comes from the
+noise bench of the same run, drawn by scripts/plot_noise.py; each prints the
+configuration, bench, corner and commit of its run under the plot. The tuning curves
 come from `make vco-sweep` at tt, ss and ff on the schematic of an earlier
 commit (the VCO testbench then loaded the VCO with the divider alone), drawn
 by scripts/plot_vco.py. The layout plot is drawn from
