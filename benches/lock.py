@@ -120,8 +120,7 @@ def main():
     period = 1 / FREF
     given = dict(entry.split("=", 1) for entry in args.param)
 
-    # Operating point of this corner, then a pre-run from it with the pump
-    # off to find a divided edge that follows a whole period. The lock needs
+    # Operating point of this corner. The lock needs
     # only the preset, so the search runs the loop once, held at vdd/2, and
     # takes the slope from the VCO testbench (the loop bench also needs a
     # second loop level). A bring-up run with behavioural blocks gives its own

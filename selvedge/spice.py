@@ -56,6 +56,31 @@ def read_netlist(path):
 _THREAD = threading.local()
 
 
+def wait_counted(process):
+    """Wait for a child; its exit code, with its CPU time added to this thread's count, and that time."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    _THREAD.runs = getattr(_THREAD, "runs", 0.0) + seconds
+    return process.returncode, seconds
+
+
+def fresh_deck(folder, name, text):
+    """Write NAME.sp in folder after removing its earlier outputs (NAME.*), so a failed run leaves nothing to read."""
+    for old in Path(folder).glob(f"{name}.*"):
+        old.unlink()
+    (Path(folder) / f"{name}.sp").write_text(text)
+
+
+def failure_line(text):
+    """The first line of an ngspice log that ERRORS finds, shortened, or None."""
+    trouble = ERRORS.search(text)
+    if not trouble:
+        return None
+    start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
+    return text[start:end if end >= 0 else None].strip()[:160]
+
+
 def run_ngspice(deck, folder, log, environment):
     """ngspice in batch on one deck in folder, its output in log; returns the exit code.
 
@@ -65,10 +90,7 @@ def run_ngspice(deck, folder, log, environment):
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
                                    stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    _THREAD.runs = getattr(_THREAD, "runs", 0.0) + usage.ru_utime + usage.ru_stime
-    return process.returncode
+        return wait_counted(process)[0]
 
 
 def run_program(command, cwd):
@@ -78,31 +100,21 @@ def run_program(command, cwd):
     waited for with its own resource usage.
     """
     with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
-        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        _THREAD.runs = getattr(_THREAD, "runs", 0.0) + usage.ru_utime + usage.ru_stime
+        code, _ = wait_counted(subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True))
         out.seek(0)
         err.seek(0)
-        return process.returncode, out.read(), err.read()
+        return code, out.read(), err.read()
 
 
 def simulate(folder, name, text):
     """Run one deck in folder. Its earlier outputs (NAME.*) go first, so a failed run leaves nothing to read."""
     folder = Path(folder)
-    for old in folder.glob(f"{name}.*"):
-        old.unlink()
-    (folder / f"{name}.sp").write_text(text)
+    fresh_deck(folder, name, text)
     code = run_ngspice(f"{name}.sp", folder, folder / f"{name}.log",
                        os.environ | {"OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"})
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    trouble = ERRORS.search(text)
-    if code or trouble:
-        found = f"exit code {code}"
-        if trouble:
-            start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
-            found = text[start:end if end >= 0 else None].strip()[:160]
-        raise MeasurementError(f"ngspice failed in {folder / name}.log: {found}")
+    found = failure_line((folder / f"{name}.log").read_text(errors="replace"))
+    if code or found:
+        raise MeasurementError(f"ngspice failed in {folder / name}.log: {found or f'exit code {code}'}")
 
 
 class Session:
@@ -116,9 +128,7 @@ class Session:
 
     def __init__(self, folder, name, text):
         self.folder, self.name = Path(folder), name
-        for old in self.folder.glob(f"{name}.*"):
-            old.unlink()
-        (self.folder / f"{name}.sp").write_text(text)
+        fresh_deck(self.folder, name, text)
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -142,12 +152,10 @@ class Session:
         text = "".join(printed)
         self.log.write(text)
         self.log.flush()
-        trouble = ERRORS.search(text)
-        if trouble:
-            start, end = text.rfind("\n", 0, trouble.start()) + 1, text.find("\n", trouble.start())
+        found = failure_line(text)
+        if found:
             self.close()
-            raise MeasurementError(f"ngspice failed in {self.folder / self.name}.log: "
-                                   f"{text[start:end if end >= 0 else None].strip()[:160]}")
+            raise MeasurementError(f"ngspice failed in {self.folder / self.name}.log: {found}")
         return text
 
     def cpu_seconds(self):
@@ -166,11 +174,8 @@ class Session:
             pass
         self.log.write(self.process.stdout.read())
         self.log.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.usage_s = usage.ru_utime + usage.ru_stime
-        _THREAD.runs = getattr(_THREAD, "runs", 0.0) + self.usage_s
-        return self.process.returncode
+        code, self.usage_s = wait_counted(self.process)
+        return code
 
 
 # ----------------------------------------------------------------------------
