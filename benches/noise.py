@@ -59,24 +59,31 @@ EDGE_SETTLE_CYCLES = 50
 CML_HOLDS = {"xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v", "xphase.xcml.ckp": "ckp_v", "xphase.xcml.ckn": "ckn_v"}
 INPUT_HOLDS = {"xphase.i_p": "i_p_v", "xphase.i_n": "i_n_v", "xphase.q_p": "q_p_v", "xphase.q_n": "q_n_v"}
 
+# The two chains of a path are joined by cross-coupled pairs, so a stage of
+# clk_0's chain is frozen with the same stage of the clk_180 chain, both
+# inputs on one swept level. Each output then carries both chains' noise,
+# as it does while the pair crosses.
+PATH_NODES = {"x": ("xphase.xpathi.xa", "xphase.xpathi.xb"),
+              "1": ("xphase.xpathi.a1", "xphase.xpathi.b1"),
+              "2": ("xphase.xpathi.a2", "xphase.xpathi.b2")}
+
 STAGES = [
-    # name            group          output                       record     level     held nodes or swept input
-    ("cml_divider",   "output_path", "v(xphase.i_p,xphase.i_n)",  "i_v",     0.0,      CML_HOLDS),
-    ("buffer_input",  "output_path", "v(xphase.xbuf0.prep)",      "prep_v",  "middle", INPUT_HOLDS),
-    ("buffer_y",      "output_path", "v(xphase.xbuf0.y)",         "y_v",     "half",   "xphase.xbuf0.x"),
-    ("buffer_z",      "output_path", "v(xphase.xbuf0.z)",         "z_v",     "half",   "xphase.xbuf0.y"),
-    ("buffer_w",      "output_path", "v(xphase.xbuf0.w)",         "w_v",     "half",   "xphase.xbuf0.z"),
-    ("buffer_driver", "output_path", "v(clk_0)",                  "clk_v",   "half",   "xphase.xbuf0.w"),
-    ("tap",           "dividers",    "v(tap)",                    "tap_v",   "half",   "clk_0"),
-    ("tspc_1",        "dividers",    "v(div2)",                   "div2_v",  "half",   "xdiv1.q"),
-    ("tspc_2",        "dividers",    "v(div4)",                   "div4_v",  "half",   "xdiv2.q"),
-    ("tspc_3",        "dividers",    "v(div8)",                   "div8_v",  "half",   "xdiv3.q"),
-    ("tspc_4",        "dividers",    "v(div_out)",                "div16_v", "half",   "xdiv4.q"),
+    # name            group          output                        record     level     held nodes or swept inputs
+    ("cml_divider",   "output_path", "v(xphase.i_p,xphase.i_n)",   "i_v",     0.0,      CML_HOLDS),
+    ("path_cml",      "output_path", "v(xphase.xpathi.cn)",        "cn_v",    "middle", INPUT_HOLDS),
+    ("path_first",    "output_path", "v(xphase.xpathi.a1)",        "a1_v",    "half",   PATH_NODES["x"]),
+    ("path_second",   "output_path", "v(xphase.xpathi.a2)",        "a2_v",    "half",   PATH_NODES["1"]),
+    ("path_driver",   "output_path", "v(clk_0)",                   "clk_v",   "half",   PATH_NODES["2"]),
+    ("tap",           "dividers",    "v(tap)",                     "tap_v",   "half",   ("clk_0",)),
+    ("tspc_1",        "dividers",    "v(div2)",                    "div2_v",  "half",   ("xdiv1.q",)),
+    ("tspc_2",        "dividers",    "v(div4)",                    "div4_v",  "half",   ("xdiv2.q",)),
+    ("tspc_3",        "dividers",    "v(div8)",                    "div8_v",  "half",   ("xdiv3.q",)),
+    ("tspc_4",        "dividers",    "v(div_out)",                 "div16_v", "half",   ("xdiv4.q",)),
 ]
 
-# Outputs of the other run's stages that a run holds at 0 V, so that it
-# carries no chain of free stages.
-SPECTATORS = {0: ["xphase.xbuf0.prep", "div2", "div8"], 1: ["tap", "div4", "div_out"]}
+# Outputs of the other run's stages, and the clocks of this run's TSPC
+# stages, that a run holds at 0 V, so that it carries no chain of free stages.
+SPECTATORS = {0: ["xphase.xpathi.cn", "tap", "div4"], 1: ["div2", "div8"]}
 SWEEP_STEP_V = 0.005
 
 
@@ -202,8 +209,10 @@ def group_deck(setup, group, record, after, vdd, params):
                 extra.append(f"vhold_{name}_{number} {node} 0 dc {np.interp(at, record['scale'], record[source]):.5f} ac 1")
             inputs[name] = f"vhold_{name}_0"
         else:
-            extra += [f"vhold_{name} {holds} mid_{name} dc 0 ac 1", f"ehold_{name} mid_{name} 0 master 0 1"]
-            inputs[name] = f"vhold_{name}"
+            for number, node in enumerate(holds):
+                extra += [f"vhold_{name}_{number} {node} mid_{name}_{number} dc 0 ac 1",
+                          f"ehold_{name}_{number} mid_{name}_{number} 0 master 0 1"]
+            inputs[name] = f"vhold_{name}_0"
             sweep.append(stage)
 
     control = ["set wr_singlescale", "set wr_vecnames"]
@@ -214,8 +223,9 @@ def group_deck(setup, group, record, after, vdd, params):
                         f"if trip_{name} < 0", f'  echo "Error: {name} never reaches {levels[name]:.3f} V at its output"',
                         "end"]
         control.append("alter vmaster = 0")
-        for name, *_ in sweep:
-            control += [f"alter vhold_{name} = $&trip_{name}", f'echo "trip_{name} = $&trip_{name}"']
+        for name, *_, holds in sweep:
+            control += [f"alter vhold_{name}_{number} = $&trip_{name}" for number in range(len(holds))]
+            control.append(f'echo "trip_{name} = $&trip_{name}"')
     control.append("op")
     for number, (name, _, output, *_) in enumerate(stages):
         control += [f"noise {output} {inputs[name]} dec 10 {FROZEN_START_HZ:g} {FROZEN_STOP_HZ:g}",

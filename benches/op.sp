@@ -56,7 +56,7 @@ let pump_up_ua  = @n.xpll.xpump.xmp2.nsg13_lv_pmos[ids]*1e6
 let pump_dn_ua  = @n.xpll.xpump.xmn2.nsg13_lv_nmos[ids]*1e6
 let vco_tail_ma = @n.xpll.xvco.xmtail.nsg13_lv_nmos[ids]*1e3
 let div_tail_ua = (@n.xpll.xphase.xcml.xm1.nsg13_lv_nmos[ids]+@n.xpll.xphase.xcml.xm2.nsg13_lv_nmos[ids]+@n.xpll.xphase.xcml.xm7.nsg13_lv_nmos[ids]+@n.xpll.xphase.xcml.xm8.nsg13_lv_nmos[ids])*1e6
-let buf_tail_ua = (@n.xpll.xphase.xbuf0.xmt.nsg13_lv_nmos[ids]+@n.xpll.xphase.xbuf90.xmt.nsg13_lv_nmos[ids]+@n.xpll.xphase.xbuf180.xmt.nsg13_lv_nmos[ids]+@n.xpll.xphase.xbuf270.xmt.nsg13_lv_nmos[ids])*1e6/4
+let buf_tail_ua = (@n.xpll.xphase.xpathi.xmt.nsg13_lv_nmos[ids]+@n.xpll.xphase.xpathq.xmt.nsg13_lv_nmos[ids])*1e6/2
 let supply_ma   = -i(vdd)*1e3
 print bias_cp_ua bias_vco_ua bias_div_ua bias_buf_ua
 print pump_up_ua pump_dn_ua vco_tail_ma div_tail_ua buf_tail_ua supply_ma

@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 * One drawn cell. The tap on clk_0 feeds the TSPC chain, and each other phase
 * carries a dummy tap with the same first-stage clock gates, so all four
-* buffers see one load.
+* driver outputs see one load.
 
 .include cml_div2.sp
-.include cml2cmos.sp
+.include phase_path.sp
 .include phase_tap.sp
 
 .subckt phase_gen vco_p vco_n i_div i_buf clk_0 clk_90 clk_180 clk_270 tap vdd vss
@@ -14,11 +14,11 @@
 * ---- divider ---------------------------------------------------------------
 xcml    vco_p vco_n i_p i_n q_p q_n i_div vdd vss cml_div2
 
-* ---- buffers ---------------------------------------------------------------
-xbuf0   i_p i_n i_buf clk_0 vdd vss     cml2cmos
-xbuf90  q_p q_n i_buf clk_90 vdd vss    cml2cmos
-xbuf180 i_n i_p i_buf clk_180 vdd vss   cml2cmos
-xbuf270 q_n q_p i_buf clk_270 vdd vss   cml2cmos
+* ---- phase paths -----------------------------------------------------------
+* Each divider output pair drives one differential path, so every divider
+* output sees one pair device.
+xpathi  i_p i_n i_buf clk_0 clk_180 vdd vss   phase_path
+xpathq  q_p q_n i_buf clk_90 clk_270 vdd vss  phase_path
 
 * ---- tap and dummies -------------------------------------------------------
 xtap0   clk_0 tap vdd vss               phase_tap

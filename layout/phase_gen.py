@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# phase_gen.py  Layout of the quadrature divider, buffers and taps
+# phase_gen.py  Layout of the quadrature divider, phase paths and taps
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -10,7 +10,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sg13g2 as kit  # noqa: E402
 import cml_div2  # noqa: E402
-import cml2cmos  # noqa: E402
+import phase_path  # noqa: E402
 import phase_tap  # noqa: E402
 from sg13g2 import rect, um, via, wire  # noqa: E402
 
@@ -18,20 +18,19 @@ from sg13g2 import rect, um, via, wire  # noqa: E402
 # Floor plan (um)
 # ----------------------------------------------------------------------------
 # y = 0 is the horizontal axis, halfway between the divider's true and
-# complement outputs, and x = 0 the vertical one. Offsets in the channel
-# between divider and buffers count outward from the divider's edge.
+# complement outputs and on the centre line of both phase paths, and x = 0
+# the vertical one. Offsets in the channel between divider and paths count
+# outward from the divider's edge.
 RAIL_DROP  = 0.4     # divider rails up to the straps, clear of every stub
-INNER      = 0.6     # vss guard inside the near trunk, as SHIELD is outside
-NEAR_TRUNK = 1.2     # trunk of ip and qp
-FAR_TRUNK  = 2.0     # trunk of in and qn
-SHIELD     = 2.6     # vss between the output trunks and i_buf
+INNER      = 0.6     # vss guard inside the trunks, as SHIELD is outside
+TRUNK      = 1.2     # divider outputs, true above the axis, complement below
+SHIELD     = 2.4     # vss between the output trunks and i_buf
 BIAS_TRUNK = 3.2     # i_buf
 VSS_STRAP  = 4.1
 VDD_STRAP  = 5.1
-CHANNEL    = 5.8     # divider edge to buffer edge
-AXIS_GAP   = 0.4     # between the mirrored rows, for their substrate ties
+CHANNEL    = 5.8     # divider edge to path edge
 STRAP      = 0.6
-TAP_GAP    = 1.6     # buffer to tap, holds the clock jog
+TAP_GAP    = 1.6     # path to tap, holds the clock jog
 CLOCK_OUT  = 1.5     # clock line to the edge, off the tap's output height
 LOAD_GAP   = 1.0     # tap to gate loads
 LOAD_WIDTH = 3.0
@@ -96,8 +95,9 @@ def gate_load(cell, height):
 def draw(layout):
     top = layout.create_cell("phase_gen")
     divider, divider_ports = cml_div2.draw(layout)
-    buffer, buffer_ports = cml2cmos.draw(layout)
+    path, path_ports = phase_path.draw(layout)
     tap, tap_ports = phase_tap.draw(layout)
+    lift = phase_path.AXIS_GAP / 2
 
     # ------------------------------------------------------------------------
     # Divider in the middle
@@ -108,29 +108,29 @@ def draw(layout):
     span = edge[2]
 
     # ------------------------------------------------------------------------
-    # Buffers: inputs face the divider, vss on the axis
+    # Phase paths: inputs face the divider, centre lines on the axis
     # ------------------------------------------------------------------------
     def facing_right(cell, ports, inputs):
         left = cell.bbox().center().x > ports[inputs][2].center().x
         return pya.Trans.M90 if left else pya.Trans.R0
 
-    turn = facing_right(buffer, buffer_ports, "ip")
-    shape = buffer.bbox().transformed(pya.Trans(turn))
-    floor = buffer_ports["vss"][2].transformed(pya.Trans(turn)).bottom
+    # The Q path is the I path mirrored about x = 0.
+    turn = facing_right(path, path_ports, "ip")
+    shape = path.bbox().transformed(pya.Trans(turn))
     inner = span + CHANNEL
-    lift = AXIS_GAP / 2
-    upper_left = pya.Trans(um(-inner) - shape.right, um(lift) - floor) * pya.Trans(turn)
-    flips = {"0": pya.Trans.R0, "180": pya.Trans.M0, "90": pya.Trans.M90, "270": pya.Trans.R180}
-    buffers = {phase: placed(top, buffer, buffer_ports, pya.Trans(flip) * upper_left)
-               for phase, flip in flips.items()}
-    outer = -dbox(buffer.bbox().transformed(upper_left))[0]
-    height = dbox(buffers["0"]["vdd"][2])[3]
+    i_side = pya.Trans(um(-inner) - shape.right, 0) * pya.Trans(turn)
+    paths = {-1: placed(top, path, path_ports, i_side),
+             1:  placed(top, path, path_ports, pya.Trans(pya.Trans.M90) * i_side)}
+    outer = -dbox(path.bbox().transformed(i_side))[0]
+    height = dbox(paths[-1]["vdd"][2])[3]
+    clocks = {"0": paths[-1]["op"], "180": paths[-1]["on"], "90": paths[1]["op"], "270": paths[1]["on"]}
 
-    # taps beyond the buffers' outputs, inputs facing the buffers
+    # taps beyond the paths' outputs, inputs facing the paths
     turn = facing_right(tap, tap_ports, "in")
     shape = tap.bbox().transformed(pya.Trans(turn))
     floor = tap_ports["vss"][2].transformed(pya.Trans(turn)).bottom
     tap_left = pya.Trans(um(-outer - TAP_GAP) - shape.right, um(lift) - floor) * pya.Trans(turn)
+    flips = {"0": pya.Trans.R0, "180": pya.Trans.M0, "90": pya.Trans.M90, "270": pya.Trans.R180}
     taps = {phase: placed(top, tap, tap_ports, pya.Trans(flip) * tap_left)
             for phase, flip in flips.items()}
     tap_edge = -dbox(tap.bbox().transformed(tap_left))[0]
@@ -138,65 +138,51 @@ def draw(layout):
     far = tap_edge + LOAD_GAP + LOAD_WIDTH
 
     # ------------------------------------------------------------------------
-    # Divider outputs to the buffer inputs
+    # Divider outputs to the path inputs
     # ------------------------------------------------------------------------
-    # Each output feeds the true input of one buffer and the complement input
-    # of its mirror image, so the nets cross once in the channel. The far
-    # trunk runs on past its last tap by the trunk spacing, which gives both
-    # nets of a pair the same length.
-    pairs = {-1: (("ip", "0", "180"), ("in", "180", "0")),
-             1:  (("qp", "90", "270"), ("qn", "270", "90"))}
+    # Both nets of a pair share one trunk line, the true net above the axis
+    # and the complement below it, as mirror images of each other. Each sees
+    # the same length, the same crossings and the same neighbours.
+    pairs = {-1: (("ip", "i_p"), ("in", "i_n")), 1: (("qp", "q_p"), ("qn", "q_n"))}
     for side, nets in pairs.items():
-        for (net, true_of, complement_of), offset in zip(nets, (NEAR_TRUNK, FAR_TRUNK)):
-            x = side * (span + offset)
-            start = div[net]
-            wire(top, kit.METAL2, centre(start)[0], centre(start)[1], x, centre(start)[1])
-            via(top, "Metal2", "Metal3", x, centre(start)[1])
-            ends = [centre(start)[1]]
-            for phase, port in ((true_of, "ip"), (complement_of, "in")):
-                target = buffers[phase][port]
-                y = centre(target)[1]
-                drop(top, target, "Metal2")
-                wire(top, kit.METAL2, x, y, centre(target)[0], y)
-                via(top, "Metal2", "Metal3", x, y)
-                ends.append(y)
-            low, high = min(ends), max(ends)
-            if offset == FAR_TRUNK:
-                low -= FAR_TRUNK - NEAR_TRUNK
-            wire(top, kit.METAL3, x, low, x, high)
-
-            if offset == NEAR_TRUNK:
-                guard = side * (span + INNER)
-                wire(top, kit.METAL3, guard, edge[1] + 0.5, guard, high)  # on the rail's via stack
+        x = side * (span + TRUNK)
+        for (net, label), port in zip(nets, ("ip", "in")):
+            start, target = centre(div[net]), centre(paths[side][port])
+            wire(top, kit.METAL2, start[0], start[1], x, start[1])
+            via(top, "Metal2", "Metal3", x, start[1])
+            wire(top, kit.METAL3, x, start[1], x, target[1])
+            via(top, "Metal2", "Metal3", x, target[1])
+            wire(top, kit.METAL2, x, target[1], target[0], target[1])
 
             # schematic name on the trunk, for probes and the start-up kick
-            label = net[0] + "_" + net[1]
-            top.shapes(layout.layer(*kit.METAL3_TEXT)).insert(pya.Text(label, um(x), um((low + high) / 2)))
+            top.shapes(layout.layer(*kit.METAL3_TEXT)).insert(
+                pya.Text(label, um(x), um((start[1] + target[1]) / 2)))
+
+        # from the rail's via stack, and as far above the axis as below
+        guard = side * (span + INNER)
+        wire(top, kit.METAL3, guard, edge[1] + 0.5, guard, -(edge[1] + 0.5))
 
     # ------------------------------------------------------------------------
-    # Bias line of the four buffers
+    # Bias line of the two paths
     # ------------------------------------------------------------------------
     below = edge[1] - BIAS_LINE
     for side in (-1, 1):
         x = side * (span + BIAS_TRUNK)
-        ends = [below]
-        for phase in (("0", "180") if side < 0 else ("90", "270")):
-            target = buffers[phase]["i_buf"]
-            y = centre(target)[1]
-            drop(top, target, "Metal2")
-            wire(top, kit.METAL2, x, y, centre(target)[0], y)
-            via(top, "Metal2", "Metal3", x, y)
-            ends.append(y)
-        wire(top, kit.METAL3, x, min(ends), x, max(ends))
+        target = centre(paths[side]["i_buf"])
+        wire(top, kit.METAL2, x, target[1], target[0], target[1])
+        via(top, "Metal2", "Metal3", x, target[1])
         via(top, "Metal2", "Metal3", x, below)
 
-        # i_buf is a high-impedance node shared by all four buffers, so what
-        # the divider outputs couple into it moves every buffer's edges. Run
-        # beside the far trunk, it took 0.55 fF more from in than from ip and
-        # cost 0.85 degrees of quadrature.
+        # i_buf is a high-impedance node shared by both paths, so what the
+        # divider outputs couple into it moves every path's edges. Run beside
+        # an output trunk, it took 0.55 fF more from in than from ip and cost
+        # 0.85 degrees of quadrature. The trunk and its shield therefore run
+        # as far above the axis as below it, so that the true and complement
+        # inputs cross them alike.
+        wire(top, kit.METAL3, x, below, x, -below)
         shield = side * (span + SHIELD)
-        wire(top, kit.METAL3, shield, min(ends), shield, max(ends))
-        via(top, "Metal1", "Metal3", shield, lift + 0.5)
+        wire(top, kit.METAL3, shield, below, shield, -below)
+        via(top, "Metal1", "Metal3", shield, 0)
 
     # Metal2 under the divider: on Metal4 the line sat nearer the ckp clock
     # row than the ckn one and took twice the coupling from it.
@@ -211,7 +197,7 @@ def draw(layout):
     for phase, flip in flips.items():
         mirror = pya.DTrans(flip)
         side = -1 if phase in ("0", "180") else 1
-        source, target = buffers[phase]["op"], taps[phase]["in"]
+        source, target = clocks[phase], taps[phase]["in"]
         jog = side * (outer + TAP_GAP / 2)
         drop(top, source, "Metal4")
         drop(top, target, "Metal4")
@@ -239,16 +225,19 @@ def draw(layout):
     # ------------------------------------------------------------------------
     # Supplies
     # ------------------------------------------------------------------------
-    # The buffer stubs cross the channel at heights set by the buffer, so the
-    # divider's rails rise to Metal5 next to the divider and jog over.
-    rows = {"vss": ([lift + 0.5], edge[1] + 0.5), "vdd": ([height - 0.5, -height + 0.5], edge[3] - 0.5)}
+    # The input lines cross the channel at heights set by the path, so the
+    # divider's rails rise to Metal5 next to the divider and jog over. The
+    # vss straps land on both sides of the axis, so that the true and
+    # complement inputs pass the same via stacks.
+    rows = {"vss": ([lift + 0.5, -lift - 0.5], edge[1] + 0.5),
+            "vdd": ([height - 0.5, -height + 0.5], edge[3] - 0.5)}
     for side in (-1, 1):
         for net, offset in (("vss", VSS_STRAP), ("vdd", VDD_STRAP)):
             x = side * (span + offset)
-            buffer_rails, divider_rail = rows[net]
-            ends = buffer_rails + [divider_rail]
+            path_rails, divider_rail = rows[net]
+            ends = path_rails + [divider_rail]
             wire(top, kit.METAL5, x, min(ends), x, max(ends), width=STRAP)
-            for y in buffer_rails:
+            for y in path_rails:
                 via(top, "Metal1", "Metal5", x, y, columns=2, rows=2)
             via(top, "Metal1", "Metal5", side * (span + RAIL_DROP), divider_rail)
             wire(top, kit.METAL5, side * (span + RAIL_DROP), divider_rail, x, divider_rail, width=STRAP)

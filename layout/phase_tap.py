@@ -10,13 +10,14 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sg13g2 as kit  # noqa: E402
 from sg13g2 import rect, um, via  # noqa: E402
-from cml2cmos import HEIGHT, LINK, RAIL, ROW_N, ROW_P, mos, strips, to_rail  # noqa: E402
+from phase_path import HEIGHT, LINK, RAIL, ROW_N, ROW_P, mos, strips, to_rail  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Floor plan (um)
 # ----------------------------------------------------------------------------
-# Rails, rows and the clock height are the buffer's, so the cells abut in
-# the phase generator with the input facing the buffer's output.
+# Rails, rows and the clock height are those of a phase path half, so the
+# cells line up in the phase generator with the input facing the path's
+# output.
 WIDTH  = 4.2
 CENTRE = 2.0
 GATE   = CENTRE - 0.705

@@ -17,7 +17,7 @@ from selvedge import noise  # noqa: E402
 from selvedge.runs import run_label  # noqa: E402
 
 LABELS = {"vco": "VCO core", "bias": "VCO bias", "pump": "pump", "resistor": "filter resistor",
-          "reference": "reference", "dividers": "tap and TSPC chain", "output_path": "CML divider and clk_0 buffer"}
+          "reference": "reference", "dividers": "tap and TSPC chain", "output_path": "CML divider and clk_0 path"}
 
 
 def read(source):

@@ -15,7 +15,7 @@ LEAF_CELLS = ["ref_buffer", "pfd", "window_detector", "bias_gen", "charge_pump",
               "cml_div2", "phase_gen", "tspc_div2"]
 
 # phase_gen.sp includes these by name
-PARTS = ["circuits/cml_div2.sp", "circuits/cml2cmos.sp", "circuits/phase_tap.sp"]
+PARTS = ["circuits/cml_div2.sp", "circuits/phase_path.sp", "circuits/phase_tap.sp"]
 
 
 # ----------------------------------------------------------------------------

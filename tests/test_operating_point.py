@@ -16,12 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 # the DC current of the idle core, in which the pairs, not the 46:1 mirror,
 # limit it at ss.
 DESIGN = {
-    "tt": {"bias_cp_ua": 50.5, "bias_vco_ua": 50.9, "bias_div_ua": 50.6, "bias_buf_ua": 50.5,
-           "pump_up_ua": 234, "pump_dn_ua": 254, "vco_tail_ma": 1.60, "div_tail_ua": 395, "buf_tail_ua": 275},
-    "ss": {"bias_cp_ua": 49.7, "bias_vco_ua": 50.2, "bias_div_ua": 49.9, "bias_buf_ua": 49.7,
-           "pump_up_ua": 229, "pump_dn_ua": 250, "vco_tail_ma": 1.02, "div_tail_ua": 369, "buf_tail_ua": 258},
-    "ff": {"bias_cp_ua": 51.1, "bias_vco_ua": 51.4, "bias_div_ua": 51.2, "bias_buf_ua": 51.0,
-           "pump_up_ua": 255, "pump_dn_ua": 258, "vco_tail_ma": 2.24, "div_tail_ua": 421, "buf_tail_ua": 283},
+    "tt": {"bias_cp_ua": 50.5, "bias_vco_ua": 50.9, "bias_div_ua": 50.6, "bias_buf_ua": 50.8,
+           "pump_up_ua": 234, "pump_dn_ua": 254, "vco_tail_ma": 1.60, "div_tail_ua": 395, "buf_tail_ua": 1113},
+    "ss": {"bias_cp_ua": 49.7, "bias_vco_ua": 50.2, "bias_div_ua": 49.9, "bias_buf_ua": 50.1,
+           "pump_up_ua": 229, "pump_dn_ua": 250, "vco_tail_ma": 1.02, "div_tail_ua": 369, "buf_tail_ua": 1016},
+    "ff": {"bias_cp_ua": 51.1, "bias_vco_ua": 51.4, "bias_div_ua": 51.2, "bias_buf_ua": 51.3,
+           "pump_up_ua": 255, "pump_dn_ua": 258, "vco_tail_ma": 2.24, "div_tail_ua": 421, "buf_tail_ua": 1196},
 }
 TOLERANCE = 0.2
 CASES = [(corner, name) for corner, values in DESIGN.items() for name in values]

@@ -185,7 +185,7 @@ def test_deck_takes_the_template_title_and_parameters_last(tmp_path):
 def test_netlist_reader_follows_includes(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".include {ROOT / 'circuits/phase_gen.sp'}\n")
-    assert {"phase_gen", "cml_div2", "cml2cmos", "phase_tap"} <= set(read_netlist(netlist))
+    assert {"phase_gen", "cml_div2", "phase_path", "phase_tap"} <= set(read_netlist(netlist))
 
 
 def test_labelled_flat_cell_gets_the_divider_kick(tmp_path):

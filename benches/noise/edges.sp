@@ -67,16 +67,15 @@ let q_p_v = v(xphase.q_p)
 let q_n_v = v(xphase.q_n)
 let ckp_v = v(xphase.xcml.ckp)
 let ckn_v = v(xphase.xcml.ckn)
-let prep_v = v(xphase.xbuf0.prep)
-let y_v = v(xphase.xbuf0.y)
-let z_v = v(xphase.xbuf0.z)
-let w_v = v(xphase.xbuf0.w)
+let cn_v = v(xphase.xpathi.cn)
+let a1_v = v(xphase.xpathi.a1)
+let a2_v = v(xphase.xpathi.a2)
 let clk_v = v(clk_0)
 let tap_v = v(tap)
 let div2_v = v(div2)
 let div4_v = v(div4)
 let div8_v = v(div8)
 let div16_v = v(div_out)
-wrdata edges.txt i_v i_p_v i_n_v q_p_v q_n_v ckp_v ckn_v prep_v y_v z_v w_v clk_v tap_v div2_v div4_v div8_v div16_v
+wrdata edges.txt i_v i_p_v i_n_v q_p_v q_n_v ckp_v ckn_v cn_v a1_v a2_v clk_v tap_v div2_v div4_v div8_v div16_v
 .endc
 .end
