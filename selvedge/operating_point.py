@@ -25,6 +25,12 @@ MIN_SPAN = 0.05
 BAND_RUN = (4e-9, 12e-9)
 LEVEL_RUN = (10e-9, 20e-9)
 
+# The loop runs go on past the window until div_out has risen three times.
+# Its first edge comes 7.3 to 8.6 ns after the start at tt, ss and ff, while
+# the phase paths' cross-coupled stages resolve, so at ss the third edge is
+# at 21.9 ns.
+LEVEL_STOP = 23e-9
+
 VCO_PROBES = ["v(outp)", "v(outn)"]
 LOOP_PROBES = ["v(xpll.vco_p)", "v(xpll.vco_n)", "v(xpll.vctrl)", "v(div_out)"]
 
@@ -154,7 +160,7 @@ def vco_deck(header, netlist, band, waves, vctrl="{vdd/2}"):
 
 
 def loop_params(band, vctrl, hold):
-    return {"tfirst": 1, "tenable": 1, "tstop": f"{LEVEL_RUN[1]:g}", "band": band, "vstart": f"{vctrl:.4f}",
+    return {"tfirst": 1, "tenable": 1, "tstop": f"{LEVEL_STOP:g}", "band": band, "vstart": f"{vctrl:.4f}",
             "vzero": f"{vctrl:.4f}", "hold": int(hold)}
 
 
