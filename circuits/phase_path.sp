@@ -13,8 +13,8 @@
 * cn falls when ip rises.
 XMB  i_buf i_buf vss  vss  sg13_lv_nmos w=2u   l=0.5u  ng=1     $ 25 uA, 1 um2
 XMT  tail  i_buf vss  vss  sg13_lv_nmos w=80u  l=0.5u  ng=16    $ 1 mA, 40x the diode
-XM1  cn    ip    tail vss  sg13_lv_nmos w=8u   l=0.13u ng=4     $ at 0.26 um the extracted divider stopped at ss
-XM2  cp    in    tail vss  sg13_lv_nmos w=8u   l=0.13u ng=4     $ matches XM1
+XM1  cn    ip    tail vss  sg13_lv_nmos w=6u   l=0.13u ng=3     $ larger pairs slow the extracted divider at ss
+XM2  cp    in    tail vss  sg13_lv_nmos w=6u   l=0.13u ng=3     $ matches XM1
 XR1  vdd   cn    vss       rppd         w=2u   l=6u    b=0      $ 800 Ohm
 XR2  vdd   cp    vss       rppd         w=2u   l=6u    b=0      $ matches XR1
 

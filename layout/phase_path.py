@@ -23,8 +23,8 @@ from sg13g2 import rect, um, via, wire  # noqa: E402
 SIZES = {
     "XMB":  dict(w=2,    l=0.5,  ng=1),
     "XMT":  dict(w=80,   l=0.5,  ng=16),
-    "XM1":  dict(w=8,    l=0.13, ng=4),
-    "XM2":  dict(w=8,    l=0.13, ng=4),
+    "XM1":  dict(w=6,    l=0.13, ng=3),
+    "XM2":  dict(w=6,    l=0.13, ng=3),
     "XR1":  dict(w=2,    l=6,    b=0),
     "XR2":  dict(w=2,    l=6,    b=0),
     "XCA":  dict(w=10,   l=10),

@@ -65,7 +65,13 @@ therefore drawn at 0.13 um with its 8 um kept (a8): the extracted divider
 divides at 6.0 GHz and not at 6.3 GHz at ss, and the phases bench at ss
 reads 0.18 degree matched with a duty cycle of 49.5 to 49.6 %. On the draw
 above the pair's share rose from 0.19 to 0.24 degree, and the two paths
-alone mismatched give 0.99 degree.
+alone mismatched give 0.99 degree. In the CI run of a8 the blocks bench
+found the extracted divider's highest input at ss to be 5.84 GHz (6.09 GHz
+failed) against the 5.34 GHz that the VCO reaches at the rail, 9.4 % against
+the 10 % rule. A divider with 640 Ohm loads and a quarter more current
+divided only below 5.84 GHz, while a 6 um pair (a9) let it divide at
+6.59 GHz on the same bench deck. a9's extracted cell reads 0.12, 0.17 and
+0.09 degree matched at tt, ss and ff with a duty cycle of 49.5 to 49.7 %.
 
 The following table gives a6's delay sigma with each group of devices
 mismatched alone and every other device matched (kit parameter mm_ok set
@@ -107,17 +113,17 @@ Cross-coupled pairs on a node that swings less than the rail hold it: on the
 first stage's output at ss, and at every stage when the stages were 0.26 um
 long. The pairs were therefore kept only where the swing is full.
 
-Of a8's 1.13 degree, the half-period errors are 1.29 (I) and 1.58 (Q)
-degrees rms and the skew of Q against I 1.08 degrees rms. The divider alone
+Of a9's 1.12 degree, the half-period errors are 1.25 (I) and 1.60 (Q)
+degrees rms and the skew of Q against I 1.05 degrees rms. The divider alone
 gives 0.34 degree, with 1.48 degrees worst of 30 by itself.
 
 What is left
 ------------
 
-The quadrature row stays open with a8's figure from the sign-off run. A
+The quadrature row stays open with a9's figure from the sign-off run. A
 duty-cycle loop on each path, sensing the mean of op against that of on and
 steering the first stage's inputs, would remove the half-period errors and
-leave the skew, about 2.3 degrees worst of 30 on the draw above (2.1 times
+leave the skew, about 2.2 degrees worst of 30 on the draw above (2.1 times
 its rms). Its sensing pair must hold its
 offset below 1 mV (about 20 um2 a device) because 1 mV there is 0.04 % of
 duty, and with a loop gain near 10 it settles within the bench's 10 ns only
