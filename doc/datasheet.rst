@@ -9,8 +9,9 @@ selvedge-clock is a 4.8 GHz integer-N charge-pump PLL for the transmitter of a
 9.6 Gb/s quarter-rate serial link in IHP SG13G2 at 1.2 V. A 147.5 to
 153.75 MHz reference is multiplied by 32. A complementary cross-coupled LC VCO
 with a 4-bit capacitor bank and two MOS varactor slices drives a CML
-divide-by-two, whose I and Q outputs are squared by four CML-to-CMOS buffers
-into the serializer's clk_0, clk_90, clk_180 and clk_270 at 2.4 GHz. The 0
+divide-by-two, whose I and Q output pairs are turned by two differential
+phase paths into the serializer's clk_0, clk_90, clk_180 and clk_270 at
+2.4 GHz. The 0
 degree phase is tapped by one inverter into four TSPC divide-by-two stages,
 which return div_out to a tri-state PFD and a current-steering charge pump.
 A window detector flags reference cycles whose UP and DN pulses differ by
@@ -20,15 +21,18 @@ reference, runs start-up, the band search and the lock detector.
 The macro's top level places the analog core beside the controller, which
 the kit's stock OpenROAD flow places and routes. The coil is the
 specification's pi model of a 2 nH inductor of Q 11 with estimated values.
-The phase generator (divider, buffers and taps) is drawn, and every
+The phase generator (divider, phase paths and taps) is drawn, and every
 transistor bench of the sign-off runs simulates its extracted netlist. The
 other blocks are simulated from their schematics.
 
-Every figure below names the run that made it. Unless a table says
-otherwise, the figures come from the sign-off runs (``make signoff``:
-signoff/phase_gen.toml, then signoff/pll.toml) of the CI run on a clean
-clone of commit fbdd3e6 on two cores (``taskset -c 0,1 bash .ci/run`` with
-an empty HOME, section 13). The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
+Every figure below names the run that made it. Sections 5 and 11 and the
+README's results table come from the sign-off runs
+(``make signoff``: signoff/phase_gen.toml, then signoff/pll.toml) of the CI
+run on a clean clone of commit 6aad0b2 on eight cores, with the differential
+phase paths. Unless a table says otherwise, the other sections' figures come
+from the CI run on a clean clone of commit fbdd3e6 on two cores
+(``taskset -c 0,1 bash .ci/run`` with an empty HOME, section 13), with the
+single-ended buffers, and were not redone. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
 passives) and ff (1.26 V, -40 C, bcs passives).
 
 2 Ports
@@ -112,6 +116,9 @@ transistor PFD, pump and filter, the fitted model (the linear loop model and
 the real-number SystemVerilog models fitted at the corner), the noise
 estimate (section 7), the logic in Icarus, or the flow's routed layout. The
 run column names the bench of the sign-off run (section 1) that printed it.
+The table is from the run on commit fbdd3e6, with the single-ended buffers.
+The same rows from the run on commit 6aad0b2 are in the README's results
+table.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +350,7 @@ another run.
      - 2.09 to 2.30 mA, 2.82 mW
      - 1.67 to 1.96 mA, 2.29 mW
      - 2.46 to 2.56 mA, 3.29 mW
-   * - cml_div2, highest input (extracted, with the buffers)
+   * - cml_div2, highest input (extracted, with the phase paths)
      - two AC-coupled CML latches, 800 Ohm loads
      - 8.47 GHz
      - 6.34 GHz
@@ -373,8 +380,8 @@ another run.
      - 0.484, 0.525 ns
      - 0.498, 0.556 ns
      - 0.479, 0.504 ns
-   * - cml2cmos, duty cycle (phases bench, extracted, matched)
-     - CML pre-stage, AC coupling from prep, self-biased inverter, two inverters, driver
+   * - phase_path, duty cycle (phases bench, extracted, matched)
+     - CML buffer, AC coupling, self-biased inverter, inverter, driver, cross-coupled pairs
      - 50.1 to 50.5 %
      - 48.3 to 50.8 %
      - 49.7 to 49.9 %
@@ -388,31 +395,43 @@ across a varactor (1.46, 1.40 and 1.50 V at tt, ss and ff). The VCO
 testbench loads the VCO with the drawn divider alone (section 13), and the
 divider's highest input is judged with the VCO's swing and common level at
 the rail from it. A step of vctrl reaches 97 to 98 % of its settled
-frequency change within 10 ns (note loop-model-agreement-ff). The cml2cmos
+frequency change within 10 ns (note loop-model-agreement-ff). The phase_path
 duty cycle comes from the sign-off run of signoff/phase_gen.toml (section 5).
 
 5 Phase generator
 =================
 
 The phase generator (circuits/phase_gen.sp) is the drawn block. It contains
-the CML divide-by-two, the four CML-to-CMOS buffers, the inverter that taps
-clk_0 for the TSPC chain and three dummy taps. Each dummy drives a copy of
-the first TSPC stage's clock gates, so the four phases see one load. Each
-buffer amplifies one divider output pair in a CML pre-stage, couples prep
-through 96 fF into a self-biased inverter and restores full swing in two
-inverters and a driver sized for the serializer input (40 fF of gate and
-30 fF of wire).
+the CML divide-by-two, two differential phase paths (circuits/phase_path.sp),
+the inverter that taps clk_0 for the TSPC chain and three dummy taps. Each
+dummy drives a copy of the first TSPC stage's clock gates, so the four
+phases see one load. The I path turns the divider's I pair into clk_0 and
+clk_180, the Q path its Q pair into clk_90 and clk_270.
 
-The layout is written by layout/phase_gen.py with klayout.db from the kit's
+Each path is a CML buffer (8 um pair, 1 mA tail mirrored 40:1 from a 25 uA
+diode on i_buf, 800 Ohm loads) whose two outputs are coupled through 150 fF
+into two inverter chains, one for each polarity. The first inverter of each
+chain is self-biased through 20 kOhm and drawn at 0.2 um. The second stage
+and the driver, sized for the serializer input (40 fF of gate and 30 fF of
+wire), are 0.13 um long, and quarter-width cross-coupled inverter pairs join
+the two chains after the second stage and at the outputs, so that each
+complementary pair crosses together. The first stage carries no pair,
+because at ss its partial swing could not overturn one. The note on
+differential phase paths and quadrature gives the variants that were run
+and why the plan's 0.26 um timing devices were not kept.
+
+The layout is written by layout/phase_gen.py, layout/phase_path.py,
+layout/cml_div2.py and layout/phase_tap.py with klayout.db from the kit's
 PCells (``make layout``). The divider lies in the middle, with its master
-latch on the I side and the slave latch mirrored on the Q side. The buffers
-of clk_0 and clk_180 lie on the I side and those of clk_90 and clk_270 on
-the Q side, each pair mirrored about the horizontal axis. vss shields run
-beside the links between the latches and beside the buffers' bias line. The
-configuration signoff/phase_gen.toml judges the drawn cell alone with DRC,
-LVS and the matched quadrature error at every corner. The planted fault
-that leaves the dummies' gate loads unconnected is caught by LVS (55 nets in
-the layout against 52 in the schematic).
+latch on the I side and the slave latch mirrored on the Q side. The I path
+lies left of the divider and the Q path right of it as its mirror image.
+Within a path the clk_180 chain is the clk_0 chain mirrored about the path's
+centre line, and the cross links of each stage change metal where they pass
+it, so both nets of a pair have the same length. The configuration
+signoff/phase_gen.toml judges the drawn cell alone with DRC, LVS and the
+matched quadrature error at every corner. The planted fault that leaves the
+dummies' gate loads unconnected is caught by LVS (45 nets in the layout
+against 42 in the schematic).
 
 .. image:: ../plots/phase_gen_layout.png
 
@@ -425,11 +444,11 @@ signoff/phase_gen.toml.
    * - Figure
      - Value
    * - size
-     - 126.6 um by 31.8 um
+     - 152.8 um by 31.8 um
    * - area (phase_gen.area_um2)
-     - 4056 um2
+     - 4866 um2
    * - wiring capacitance (phase_gen.wiring_fF)
-     - 279.6 fF
+     - 321.0 fF
    * - DRC (kit deck), LVS (Magic and netgen)
      - no errors, match
 
@@ -440,14 +459,17 @@ stage. After 10 ns of settling it reads four clk_0 cycles. Duty cycle and
 edges are taken at the serializer input's switching threshold, found in the
 same run from a copy of its inverter with input and output tied. The
 quadrature error is the worst deviation from 90 degrees of the four steps
-between adjacent rising edges in any cycle. Mismatch samples use the kit's
-mismatch models with fixed seeds 1 to 30.
+between adjacent rising edges in any cycle. The sign-off run's mismatch
+samples are numbered 1 to 30. The design was tuned on another draw (seed 1,
+samples 10001 to 10030, schematic), and the frozen cell was also run on a
+third draw (seed 2, samples 20001 to 20030, extracted).
 
 The following table gives quadrature and duty cycle, each the worse of the
 two ends of the range. The schematic figures come from ``signoff sim
-signoff/pll.toml phases --schematic`` on the same commit, and the extracted
-ones from the sign-off runs of signoff/phase_gen.toml (matched) and
-signoff/pll.toml (30 samples).
+signoff/pll.toml phases --schematic`` on this design, and the extracted ones
+from the sign-off runs of signoff/phase_gen.toml (matched) and
+signoff/pll.toml (30 samples), and from ``signoff sim signoff/pll.toml
+phases --corner tt --samples 30 --seed 2``.
 
 .. list-table::
    :header-rows: 1
@@ -458,46 +480,113 @@ signoff/pll.toml (30 samples).
      - Duty cycle, schematic (%)
      - Duty cycle, extracted (%)
    * - tt, matched
-     - 0.08
-     - 0.06
-     - 50.2 to 50.4
-     - 50.1 to 50.5
+     - 0.07
+     - 0.12
+     - 49.7 to 49.8
+     - 49.6 to 49.7
    * - ss, matched
-     - 0.05
-     - 0.18
-     - 51.6 to 51.8
-     - 48.3 to 50.8
-   * - ff, matched
      - 0.09
-     - 0.08
-     - 49.9 to 50.2
-     - 49.7 to 49.9
-   * - tt, 30 samples
-     - 1.81 to 8.35
-     - 1.30 to 6.18
-     - 48.8 to 52.4
-     - 48.7 to 51.8
+     - 0.17
+     - 49.5 to 49.6
+     - 49.5 to 49.7
+   * - ff, matched
+     - 0.05
+     - 0.09
+     - 49.6 to 49.7
+     - 49.5 to 49.6
+   * - tt, 30 samples, sign-off draw
+     - 0.32 to 3.71
+     - 0.26 to 4.43
+     - 48.8 to 50.6
+     - 48.9 to 50.5
+   * - tt, 30 samples, seed 2
+     - not run
+     - 0.58 to 3.99
+     - not run
+     - 48.8 to 50.5
    * - limit
      - 3 (0.5 matched, extracted)
      -
      - 47 to 53
      -
 
-With matched devices the extracted cell's error is at most 0.18 degree,
-within the 0.5 degree that the plan leaves to wiring. The duty cycle holds at every
-corner and over the samples. The quadrature error over the samples misses
-the 3 degree row. Each buffer's delay spreads by about 2.8 degrees sigma,
-mostly from threshold offsets read on slow partial-swing edges, against the
-plan's 1.0 degree share. The divider alone gives 0.05 to 1.50 degrees over
-ten samples against its 1.0 degree share. Ten buffer variants were run on
-mismatch samples without meeting the row (note cml2cmos-mismatch). The two
-netlists give different samples for the same seed, so the two columns are
-not comparable sample by sample.
+The extracted netlist carries one device for each finger, and each finger
+draws its own mismatch, while the schematic's multi-finger device draws
+once. The extracted spread is therefore smaller than the schematic's for
+the same kind of draw, and the two columns are not comparable sample by
+sample.
 
-The phase generator draws 5.6 mW at tt at the top of the range, from the
-phases bench's own supply (5.1 mW at the bottom), against the plan's 8.5 mW
-for the divider, buffers and serializer loads. It draws 4.4 mW at ss and
-6.4 mW at ff. The whole IP draws 9.08 mW at tt in the lock bench (section 11).
+With matched devices the extracted cell's error is at most 0.17 degree,
+within the 0.5 degree that the plan leaves to wiring. The duty cycle holds at
+every corner and over the samples. The quadrature error over the samples
+misses the 3 degree row, on the sign-off draw (3 of 30 samples above 3
+degrees, delay sigma 0.91 degree) and on the third draw (5 of 30, 0.96
+degree). The
+following table gives the delay sigma by stage, each group of devices
+mismatched alone on the schematic at tt (seed 1), against the plan's
+budget. The stage rows were run on the circuit before its CML pair was cut
+from 8 um at 0.26 um to 6 um at 0.13 um, the last change (note on
+differential phase paths and quadrature), and were not rerun on the circuit
+in use. The delay sigma is the rms over the four phases and 30 samples of
+each phase's offset from the mean of the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices mismatched
+     - Before the pair change (deg)
+     - In use (deg)
+     - Budget (deg)
+   * - every device of the bench
+     - 1.18
+     - 1.12
+     - 0.56
+   * - divider (cml_div2)
+     - 0.34
+     -
+     - 0.45
+   * - both phase paths
+     -
+     - 1.04
+     - 0.33
+   * - CML buffer (diode, tail, pair, loads)
+     - 0.19
+     -
+     -
+   * - coupling capacitors and self-bias resistors
+     - 0.02
+     -
+     -
+   * - first stage
+     - 0.47
+     -
+     -
+   * - second stage with its cross-coupled pair
+     - 0.52
+     -
+     -
+   * - driver with its cross-coupled pair
+     - 0.76
+     -
+     -
+   * - taps, dummy loads, serializer loads, TSPC stage
+     - 0.06
+     -
+     -
+
+The paths' own 1.04 degree is three times their 0.33 degree share. Most of
+it is duty error: the self-biased first stage turns its threshold offset
+into a duty error of about d / (vdd + pi A) for an input of amplitude A
+(0.2 V here), and the 0.13 um second stage and driver move their two edges
+apart by their own offsets and the kit's 2 nm length mismatch. A duty-cycle
+loop on each path is the next step and is not built (note on differential
+phase paths and quadrature).
+
+The phase generator draws 7.45 mW at tt at the top of the range, from
+the phases bench's own supply, against the plan's 14.5 mW for the divider
+(2.5 mW) and the two paths with their loads (12 mW). It draws 6.01 mW at ss
+and 8.63 mW at ff. The whole IP draws 10.94 mW at tt in the lock bench
+(section 11).
 
 6 Loop
 ======
@@ -1117,8 +1206,9 @@ The lock bench measures the supply power of the whole IP in lock, averaged
 over the last 16 of its 40 cycles, with the buffers driving the serializer's
 inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
 run from their own supply, so their own switching is not counted, while the
-buffers' charging of them is. The figure is 9.08 mW at tt against 36 mW,
-7.45 mW at ss (band 9) and 10.58 mW at ff.
+buffers' charging of them is. The figure is 10.94 mW at tt against 36 mW
+in the run on commit 6aad0b2 (9.08 mW with the single-ended buffers on
+fbdd3e6, 7.45 mW at ss and 10.58 mW at ff).
 
 The whole-loop run has one supply, so the share of each block comes from
 the benches that run it alone. The following table gives them at tt
@@ -1135,10 +1225,10 @@ against the plan's allocation.
      - 2.73 mW
      - noise bench
      - 3.0 mW
-   * - phase generator (CML divider, four buffers with the serializer loads, taps)
-     - 5.1 to 5.6 mW over the range
+   * - phase generator (CML divider, two phase paths with the serializer loads, taps)
+     - 6.95 to 7.45 mW over the range (commit 6aad0b2)
      - phases bench, extracted
-     - 8.5 mW
+     - 14.5 mW
    * - reference buffer, PFD, window detector, pump, bias, filter, TSPC chain
      - about 1 mW, the rest of 9.08 mW
      - lock bench, by difference

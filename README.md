@@ -5,7 +5,7 @@ CMOS). It multiplies a 147.5 to 153.75 MHz reference by 32 and hands a 9.6 Gb/s
 quarter-rate serializer four 2.4 GHz phases (clk_0, clk_90, clk_180, clk_270).
 The analog blocks are hand-written SPICE subcircuits on the kit's sg13_lv
 devices, rppd resistors and cap_cmim capacitors. The phase generator (CML
-divider, four buffers, tap and dummies) is drawn by a klayout.db script, and
+divider, two differential phase paths, tap and dummies) is drawn by a klayout.db script, and
 every bench simulates its extracted netlist. The 2 nH coil is the
 specification's pi model of Q 11 with estimated values, not a drawn inductor.
 A SystemVerilog controller clocked by the reference starts the macro,
@@ -17,7 +17,7 @@ analog core (circuits/pll.sp).
  ref_in -> [ref_buffer] -> [pfd] --up/dn--> [charge_pump] --> [loop_filter] --vctrl--> [vco] --4.8 GHz-->
                 |            |  `-> [window_detector] -> flag --.        ^ hold      band[3:0] ^       |
                 |            ^                                    |        |                   |       |
-                |            `--- div_out <- [tspc_div2 x4] <- tap <- [phase_gen: cml_div2, cml2cmos x4, taps] <-'
+                |            `--- div_out <- [tspc_div2 x4] <- tap <- [phase_gen: cml_div2, phase_path x2, taps] <-'
                 |                   |                                   `-> clk_0, clk_90, clk_180, clk_270
                 `-> clk_ref --> [pll_controller] <- flag, div_out, rst_n, reg_addr, reg_wdata, reg_we
                                   |-> en, pump_en, hold, band[3:0]
@@ -29,9 +29,10 @@ analog core (circuits/pll.sp).
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
 signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
-commit fbdd3e6, run on two cores (`taskset -c 0,1 bash .ci/run`, 89.2 minutes). The phase generator (divider, buffers, tap and dummies) is
-drawn, and every transistor bench simulates its extracted netlist (C only);
-the other blocks are simulated from their schematics. The source column says
+commit 6aad0b2, run on eight cores (`bash .ci/run` with an empty HOME). The
+phase generator (divider, phase paths, tap and dummies) is drawn, and every
+transistor bench simulates its extracted netlist (C only); the other blocks
+are simulated from their schematics. The source column says
 what each figure was computed on: the schematic (transistors in ngspice),
 the Verilog-A VCO and dividers around transistor PFD, pump and filter, the
 fitted model (the linear loop model and the real-number SystemVerilog
@@ -46,27 +47,27 @@ wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 | vco_range_low: lowest frequency of band 15 in the window | at most 4.72 GHz | 4.525 | 4.525 | 4.506 | schematic, phase generator extracted |
 | vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.234 | 5.309 | 5.120 | schematic, phase generator extracted |
 | band_overlap: least overlap of adjacent bands | at least 25 % | 67.5 | 62.4 | 71.6 | schematic, phase generator extracted |
-| divider_headroom: least margin of a divider stage | at least 10 % | 60.9 | 18.8 | 98.4 | schematic, phase generator extracted |
-| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.90 to 4.40 | 4.34 to 4.99 | 3.39 to 3.78 | model |
-| phase_margin: least over the channels | at least 55 deg | 59.8 | 56.9 | 60.2 | model |
+| divider_headroom: least margin of a divider stage | at least 10 % | 70.3 | 23.4 | 107.8 | schematic, phase generator extracted |
+| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.90 to 4.40 | 4.34 to 4.99 | 3.37 to 3.78 | model |
+| phase_margin: least over the channels | at least 55 deg | 59.9 | 57.0 | 60.3 | model |
 | lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.28 | 8.94 | 9.29 | model |
 | search_window: least vctrl margin after the search | at least 0 V | 0.189 | 0.156 | 0.221 | model |
 | ref_spur (slow corner only) | at most -42 dBc | | -75.7 | | model from schematic ripple |
-| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.447 | | | estimate, phase generator extracted |
-| quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 6.18 (missed) | | | phase generator extracted |
-| power: whole IP in lock, buffers included (typical only) | at most 36 mW | 9.08 | | | schematic, phase generator extracted |
-| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.780 | 0.806 | 0.756 | schematic, phase generator extracted |
+| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.442 | | | estimate, phase generator extracted |
+| quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 4.43 (missed) | | | phase generator extracted |
+| power: whole IP in lock, phase paths included (typical only) | at most 36 mW | 10.94 | | | schematic, phase generator extracted |
+| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.778 | 0.802 | 0.756 | schematic, phase generator extracted |
 | lock_typical_flags, lock_transistor_corners_flags: flags in the last 16 of 40 cycles | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 41.0 | 13.9 | 83.7 | schematic, phase generator extracted |
-| lock_corners_start: settling run's first error | at least 0.6 ns | 0.711 | 0.710 | 0.777 | Verilog-A |
+| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 42.6 | 8.66 | 71.8 | schematic, phase generator extracted |
+| lock_corners_start: settling run's first error | at least 0.6 ns | 0.709 | 0.711 | 0.778 | Verilog-A |
 | lock_corners_flags: flags in the last 64 cycles | 0 | 0 | 0 | 0 | Verilog-A |
-| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.76 | 6.84 | 8.98 | Verilog-A |
+| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.90 | 7.13 | 9.02 | Verilog-A |
 | lock_corners_count: cycles without exactly 32 VCO periods, 10 in lock | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
 | lock_corners_sign: correction of the wrong sign | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.85 | 6.34 | 18.88 | model and schematic, phase generator extracted |
-| duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 50.1 to 50.5 | 48.3 to 50.8 | 49.7 to 49.9 | phase generator extracted |
-| duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.7 to 51.8 | | | phase generator extracted |
-| quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.064 | 0.182 | 0.082 | phase generator extracted |
+| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.59 | 6.26 | 18.35 | model and schematic, phase generator extracted |
+| duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 49.6 to 49.7 | 49.5 to 49.7 | 49.5 to 49.6 | phase generator extracted |
+| duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.9 to 50.5 | | | phase generator extracted |
+| quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.120 | 0.169 | 0.093 | phase generator extracted |
 | logic_bench: failed checks of 67 cases | 0 | 0 | | | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed: detailed route violations of the controller | 0 | 0 | | | routed layout |
@@ -81,9 +82,12 @@ band search, loss of lock and failed calibration are shown by the controller
 on the fitted real-number models.
 
 The quadrature row is missed: over 30 mismatch samples at tt the worst
-error is 6.18 deg against 3 deg (1.30 deg at best), because the buffers'
-delays spread by about 2.8 deg sigma. Ten buffer variants were run without
-meeting it, and the row stays open with its best figure. The jitter is an
+error is 4.43 deg against 3 deg, with differential phase paths in place of
+the single-ended buffers (6.18 deg before). The paths' own spread, 1.04 deg
+sigma on the schematic against the plan's 0.33 deg, comes mostly from duty
+error in the self-biased first stage and the 0.13 um second stage and
+driver, and nine variants were run without meeting the row (note on
+differential phase paths and quadrature). The jitter is an
 estimate, because ngspice devices are silent in transient: the VCO's node
 sensitivities come from charge kicks and each device's noise from .noise at
 frozen points over one cycle, and the pump dominates (67 % of the variance).
