@@ -72,7 +72,7 @@ def path_lines(path, corner):
     return lines
 
 
-def write_summary(folder, setup, hold, ports, area, violations, parasitics):
+def write_summary(folder, setup, hold, ports, clocks, area, violations, parasitics):
     text = ["Controller through the stock OpenROAD flow, ihp-sg13g2", "",
             f"Detailed route violations: {violations}",
             f"Parasitics: {parasitics}",
@@ -83,6 +83,11 @@ def write_summary(folder, setup, hold, ports, area, violations, parasitics):
     text += [f"  {'':<24}" + "".join(f"{corner:>8}" for corner in ports)]
     for key in flow.PORT_KEYS:
         text.append(f"  {key:<24}" + "".join(f"{ports[corner][key]:>8.3f}" for corner in ports))
+    text += ["", "Worst slack of each clock's own path group, ns"]
+    text += [f"  {'':<24}" + "".join(f"{corner:>8}" for corner in clocks)]
+    for kind, clock in next(iter(clocks.values())):
+        row = "".join(f"{clocks[corner][kind, clock]:>8.3f}" for corner in clocks)
+        text.append(f"  {kind + ' ' + clock:<24}" + row)
     for title, (corner, path) in (("Worst setup path", setup), ("Worst hold path", hold)):
         text += ["", title] + [f"  {line}" for line in path_lines(path, corner)]
     (folder / "flow_summary.txt").write_text("\n".join(text) + "\n")
@@ -144,7 +149,7 @@ def main():
         area = flow.area(text)
 
         # ---- timing, one corner at a time
-        setup, hold, worst_setup, worst_hold, ports = {}, {}, {}, {}, {}
+        setup, hold, worst_setup, worst_hold, ports, clocks = {}, {}, {}, {}, {}, {}
         for corner, liberty in CORNERS.items():
             with ledger.part("timing"):
                 text = openroad(FLOW / "timing.tcl", folder, f"timing_{corner}.log", environment,
@@ -158,13 +163,15 @@ def main():
             worst_setup[corner] = flow.worst_path(text, "setup")
             worst_hold[corner] = flow.worst_path(text, "hold")
             ports[corner] = flow.port_slacks(text)
+            clocks[corner] = flow.clock_slacks(text)
             print(f"corner {corner}: setup {setup[corner]:.3f} ns at {worst_setup[corner].end}, "
                   f"hold {hold[corner]:.3f} ns at {worst_hold[corner].end}", flush=True)
 
         setup_corner, setup_slack = flow.worst_corner(setup)
         hold_corner, hold_slack = flow.worst_corner(hold)
         write_summary(folder, (setup_corner, worst_setup[setup_corner]), (hold_corner, worst_hold[hold_corner]),
-                      ports, area, violations, "OpenRCX on the routed layout with the platform's rules, at both corners")
+                      ports, clocks, area, violations,
+                      "OpenRCX on the routed layout with the platform's rules, at both corners")
     except (ToolError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("\n".join(ledger.lines()))
@@ -176,6 +183,8 @@ def main():
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+        for (kind, clock), slack in clocks[corner].items():
+            print(f"{kind}_slack_{clock}_{corner}_ns = {slack:.4f}")
     print(f"core_area_um2 = {area['core_area_um2']:.1f}")
     print(f"die_area_um2 = {area['die_area_um2']:.1f}")
     print(f"instance_area_um2 = {area['cell_area_um2']:.1f}")

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from selvedge import rnm  # noqa: E402
+from selvedge.controller import WATCHDOG_BOUND_CYCLES, WATCHDOG_QUIET_CYCLES  # noqa: E402
 from selvedge.spice import Ledger  # noqa: E402
 from selvedge.waves import MeasurementError  # noqa: E402
 
@@ -45,6 +46,16 @@ FLAG_CYCLES = 8
 
 # A count misses 2 x 256 x f / (32 fref) by less than one when div_out is square.
 COUNT_TOLERANCE = 1.0
+
+# Reference outages: reference cycles into each state before the stop, and the outage length in divided cycles.
+OUTAGE_STATES = {"START": (1, 40), "SEARCH": (2, 60), "ACQUIRE": (3, 20), "LOCKED": (4, 40)}
+OUTAGE_EDGES = 400
+SHORT_OUTAGE_EDGES = WATCHDOG_BOUND_CYCLES + 1
+NO_REFERENCE_S = 3e-6
+
+# A bench divider of 255.75 cycles a window gives sums of 511 and 512 in turn.
+TEAR_RATIO = 511.5 / 512
+TEAR_UPDATES = ((511, 512), (512, 511))
 
 
 class ToolError(Exception):
@@ -146,7 +157,9 @@ class Run:
 
 
 RECORD_KINDS = {"state", "window", "lock_lost", "cal_fail", "locked", "released", "result", "reset_check",
-                "reset_summary", "div_stopped", "flag_forced", "flag_released", "bench_divider", "parameter"}
+                "reset_summary", "div_stopped", "flag_forced", "flag_released", "bench_divider", "parameter",
+                "lock_lost_fell", "lock_lost_set", "ref_lost_set", "ref_lost_fell", "outage_released", "ref_stopped",
+                "outage", "ref_returned", "relocked", "cleared", "no_reference", "ref_started", "tear"}
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
@@ -237,8 +250,11 @@ class Case:
         return not self.problems
 
 
-def common_problems(run):
-    """What fails any case: a model assertion, an error line, an unknown output, no result."""
+def common_problems(run, outage=False):
+    """What fails any case: a model assertion, an error line, an unknown output, no result.
+
+    Outside an outage case the reference watchdog must never fire.
+    """
     problems = []
     if run.fatal:
         problems.append(f"model stopped the run: {run.fatal}")
@@ -248,6 +264,9 @@ def common_problems(run):
         problems.append("no result line")
     elif result.get("unknown", 0):
         problems.append(f"{result['unknown']} edges saw an unknown output")
+    fired = run.all("ref_lost_set")
+    if fired and not outage:
+        problems.append(f"the reference watchdog fired at cycle {fired[0]['cycle']} with the reference running")
     return problems, result
 
 
@@ -447,8 +466,140 @@ def judge_aperture(run, windows_wanted):
         problems.append("the sweep never put an enable edge inside an aperture")
     if result["unknown"]:
         problems.append(f"{result['unknown']} edges saw an unknown output")
+    if result.get("hits_watchdog", 0) == 0:
+        problems.append("the sweep never put a reference toggle inside the watchdog synchroniser's aperture")
+    if result.get("ref_lost_rises", 1):
+        problems.append(f"the reference watchdog fired {result.get('ref_lost_rises', 'an unknown number of')} times")
     return problems, (f"{result['windows']} windows over {result['swept_ps']} ps, whole {result['whole_min']} to "
-                      f"{result['whole_max']}, {result['hits_rise']} rising and {result['hits_fall']} falling hits")
+                      f"{result['whole_max']}, {result['hits_rise']} rising, {result['hits_fall']} falling and "
+                      f"{result.get('hits_watchdog', 0)} watchdog hits")
+
+
+def after(records, moment):
+    return [record for record in records if record["time"] > moment]
+
+
+def judge_outage(run, params, fref_hz, state, level, edges):
+    """Outputs in their outage state within the bound and for the whole outage, then a new search and lock.
+
+    Returns (problems, detail, latency in divided cycles or None).
+    """
+    problems, result = common_problems(run, outage=True)
+    stopped, outage, returned = run.first("ref_stopped"), run.first("outage"), run.first("ref_returned")
+    if result is None or stopped is None or outage is None:
+        return problems + ["the reference was never stopped"], "", None
+    parameter = run.first("parameter")
+    if parameter is None or parameter.get("watchdog_quiet_cycles") != WATCHDOG_QUIET_CYCLES:
+        problems.append(f"the watchdog counts {parameter.get('watchdog_quiet_cycles') if parameter else 'unknown'} "
+                        f"quiet cycles, not {WATCHDOG_QUIET_CYCLES}")
+    if stopped["state"] != state or stopped["level"] != level:
+        problems.append(f"stopped {'high' if stopped['level'] else 'low'} in {stopped['state']}")
+
+    # during the outage
+    latency = outage["latency"]
+    if latency < 0:
+        problems.append("hold, pump_en, locked and lock_lost never all reached their outage values")
+        latency = None
+    elif latency > WATCHDOG_BOUND_CYCLES:
+        problems.append(f"outputs moved at divided cycle {latency}, after {WATCHDOG_BOUND_CYCLES}")
+    if outage["broken"]:
+        problems.append(f"outputs left their outage values at {outage['broken']} divided edges")
+    if outage["unknown_bits"]:
+        problems.append(f"{outage['unknown_bits']} unknown output bits during the outage")
+    if outage["edges"] < edges:
+        problems.append(f"the outage lasted {outage['edges']} divided cycles, not {edges}")
+    shown = latency if latency is not None else "-"
+    if returned is None:
+        problems.append(f"the reference never returned, the run ended {result['outcome']}")
+        return problems, f"latency {shown} divided cycles", latency
+
+    # the sequencer sets lock_lost before the watchdog lets go of it
+    set_after = after(run.all("lock_lost_set"), returned["time"])
+    fell_after = after(run.all("ref_lost_fell"), returned["time"])
+    margin = None
+    if not set_after or not fell_after:
+        problems.append("the sequencer never set lock_lost or ref_lost never fell after the return")
+    else:
+        margin = fell_after[0]["time"] - set_after[0]["time"]
+        if margin <= 0:
+            problems.append(f"ref_lost fell {-margin * 1e9:.2f} ns before the sequencer set lock_lost")
+    cleared = run.first("cleared")
+    end = cleared["time"] if cleared else math.inf
+    early = [record for record in run.all("lock_lost_fell") if stopped["time"] < record["time"] < end]
+    if early:
+        problems.append(f"lock_lost fell at cycle {early[0]['cycle']}, before it was cleared")
+
+    # after the return
+    released = after(run.all("outage_released"), returned["time"])
+    if not released or released[0]["state"] != "SEARCH" or released[0]["timer"] != 0:
+        problems.append("the sequencer did not hold a new search at its start through the outage")
+    states = [record["to"] for record in after(run.all("state"), returned["time"])]
+    if states[-2:] != ["ACQUIRE", "LOCKED"] or any(name not in ("SEARCH", "ACQUIRE", "LOCKED") for name in states):
+        problems.append(f"states after the return: {' '.join(states) or 'none'}")
+    windows = [window for window in run.all("window") if window["state"] == "SEARCH"
+               and window["cycle"] > returned["cycle"]]
+    if len(windows) not in (4, 5):
+        problems.append(f"{len(windows)} search windows after the return, not 4 or 5")
+    problems += window_problems(run, params, fref_hz)
+    relocked = run.first("relocked")
+    if relocked is None or relocked["lock_lost"] != 1:
+        problems.append("lock_lost was not set when lock was declared again")
+    if result["outcome"] != "done" or result["state"] != "LOCKED" or result["locked"] != 1:
+        problems.append(f"ended {result['outcome']} in {result['state']}")
+    if result["lock_lost"] or result["cal_fail"] or result["register_errors"]:
+        problems.append(f"lock_lost {result['lock_lost']} cal_fail {result['cal_fail']} after the clear, "
+                        f"{result['register_errors']} register errors")
+    accepted = nearest_codes(params, fref_hz)
+    if result["band"] not in accepted:
+        problems.append(f"locked again on band {result['band']}, nearest {accepted}")
+    detail = (f"latency {shown} divided cycles over {outage['edges']}"
+              + (f", lock_lost set {margin * 1e9:.1f} ns before ref_lost fell" if margin else "")
+              + f", relocked on band {result['band']}")
+    return problems, detail, latency
+
+
+def judge_no_reference(run, params, fref_hz):
+    """Reset values and no unknown output while no reference runs, then a normal start-up and lock.
+
+    Returns (problems, detail, unknown output bits or None).
+    """
+    problems, result = common_problems(run)
+    quiet, started = run.first("no_reference"), run.first("ref_started")
+    if result is None or quiet is None or started is None:
+        return problems + ["the reset with no reference was not run to its end"], "", None
+    if quiet["samples"] == 0:
+        problems.append("the outputs were never sampled before the reference started")
+    if quiet["wrong"]:
+        problems.append(f"{quiet['wrong']} samples found outputs away from their reset values")
+    if quiet["div_edges"]:
+        problems.append(f"div_out ran {quiet['div_edges']} cycles with no reference")
+    states = [record["to"] for record in after(run.all("state"), started["time"])]
+    if states != ["START", "SEARCH", "ACQUIRE", "LOCKED"]:
+        problems.append(f"states after the reference started: {' '.join(states) or 'none'}")
+    if result["outcome"] != "done" or result["state"] != "LOCKED" or result["lock_lost"] or result["cal_fail"]:
+        problems.append(f"ended {result['outcome']} in {result['state']} with lock_lost {result['lock_lost']} "
+                        f"cal_fail {result['cal_fail']}")
+    locked = run.first("locked")
+    lock_time = locked["time"] - started["time"] if locked else None
+    detail = (f"{quiet['samples']} samples, {quiet['unknown_bits']} unknown bits"
+              + (f", locked {lock_time * 1e6:.2f} us after the reference started" if lock_time else ""))
+    return problems, detail, quiet["unknown_bits"]
+
+
+def judge_count_tear(run):
+    """Both bytes of the count read across an update belong to one window's count."""
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    tears = run.all("tear")
+    for tear in tears:
+        if tear["read"] not in (tear["old"], tear["new"]):
+            problems.append(f"read {tear['read']} across the update from {tear['old']} to {tear['new']}")
+    seen = {(tear["old"], tear["new"]) for tear in tears}
+    for old, new in TEAR_UPDATES:
+        if (old, new) not in seen:
+            problems.append(f"no update from {old} to {new} was straddled")
+    return problems, ", ".join(f"{tear['old']} to {tear['new']} read {tear['read']}" for tear in tears)
 
 
 # ----------------------------------------------------------------------------
@@ -565,11 +716,13 @@ def run_cases(icarus, param_sets):
             problems.append(f"counts {sorted(set(counts))} do not cross the target")
         add(f"{corner}.odd_counts.band{code:02d}", problems, f"counts {sorted(set(counts))}")
 
-    # ---- finding 2: locked div_out swept over a period with random resolution
+    # ---- finding 2: locked div_out swept over a period with random resolution, at both reference ends
     windows_wanted = 1000
-    result = icarus.run(aperture, "aperture_sweep", {"fref_hz": repr(REF_HIGH), "windows": windows_wanted,
-                                                     "per_step": 8, "step_s": "50e-12", "seed": 1})
-    add("aperture_sweep", *judge_aperture(result, windows_wanted))
+    for fref in (REF_LOW, REF_HIGH):
+        name = f"aperture_sweep.{fref / 1e6:.2f}mhz"
+        result = icarus.run(aperture, name, {"fref_hz": repr(fref), "windows": windows_wanted,
+                                             "per_step": 8, "step_s": "50e-12", "seed": 1})
+        add(name, *judge_aperture(result, windows_wanted))
 
     # ---- finding 3 and lock time: each model at both reference ends
     for corner, params in param_sets.items():
@@ -614,14 +767,36 @@ def run_cases(icarus, param_sets):
                      bench_ratio=repr(cycles / WINDOW_CYCLES))
         add(name, *judge_count_loss(result, must_see))
 
+    # ---- reference outages in every running state, stopped high and low
+    latencies = []
+    outages = [(corner, state, level, OUTAGE_EDGES) for corner in param_sets for state in OUTAGE_STATES
+               for level in (1, 0)]
+    outages.append(("tt", "LOCKED", 0, SHORT_OUTAGE_EDGES))
+    for corner, state, level, edges in outages:
+        code, delay = OUTAGE_STATES[state]
+        name = (f"{corner}.ref_outage.{state.lower()}.stopped_{'high' if level else 'low'}"
+                + (".short" if edges < OUTAGE_EDGES else ""))
+        result = run(corner, name, scenario="outage", fref_hz="150e6", outage_state=code, outage_delay=delay,
+                     outage_edges=edges, outage_bound=WATCHDOG_BOUND_CYCLES, stop_level=level, max_cycles=8000)
+        problems, detail, latency = judge_outage(result, param_sets[corner], 150e6, state, level, edges)
+        add(name, problems, detail)
+        latencies.append(latency)
+
     # ---- registers and reset
     result = run("tt", "tt.registers", scenario="registers", fref_hz="150e6", max_cycles=8000)
     add("tt.registers", *judge_registers(result))
+    result = run("tt", "tt.count_tear", scenario="count_tear", fref_hz="150e6", bench_ratio=repr(TEAR_RATIO),
+                 max_cycles=8000)
+    add("tt.count_tear", *judge_count_tear(result))
     result = run("tt", "tt.reset", scenario="reset", fref_hz="150e6")
     problems, detail, unknown = judge_reset(result)
     add("tt.reset", problems, detail)
     parameter = result.first("parameter")
-    return cases, lock_times, unknown, parameter
+    result = run("tt", "tt.no_reference", scenario="no_reference", fref_hz="150e6", ref_start_s=repr(NO_REFERENCE_S))
+    problems, detail, quiet_unknown = judge_no_reference(result, param_sets["tt"], 150e6)
+    add("tt.no_reference", problems, detail)
+    unknown = None if unknown is None or quiet_unknown is None else unknown + quiet_unknown
+    return cases, lock_times, unknown, parameter, latencies
 
 
 def main():
@@ -657,7 +832,7 @@ def main():
 
         icarus = Icarus(folder)
         with ledger.part("cases"):
-            cases, lock_times, unknown, parameter = run_cases(icarus, param_sets)
+            cases, lock_times, unknown, parameter, latencies = run_cases(icarus, param_sets)
 
         # ---- cal_fail bracket from the parameter sets
         lower, upper = cal_fail_bracket(list(param_sets.values()))
@@ -689,6 +864,9 @@ def main():
     print(f"cal_fail_bracket_high_counts = {upper:.3f}")
     if lock_times:
         print(f"lock_time_max_us = {max(lock_times) * 1e6:.3f}")
+    if latencies and None not in latencies:
+        print(f"watchdog_latency_max_cycles = {max(latencies)}")
+        print(f"watchdog_latency_min_cycles = {min(latencies)}")
     print(f"synth_cells = {cells}")
     print(f"synth_latches = {latches}")
     print(f"failures = {failures}")

@@ -77,11 +77,36 @@ set_false_path -hold -from [get_ports rst_n]
 # ============================================================================
 # The two clocks are asynchronous. Every crossing ends on a synchroniser's
 # first stage, on the count bus, which the edge counters hold steady from their
-# done toggle until the next window opens, or on the reset of the div_out
-# flops, whose inputs sit at their reset values when it is released. Each
+# done toggle until the next window opens, on the reset of the div_out flops,
+# whose inputs sit at their reset values when it is released, on a reset
+# synchroniser, or on the ports that the reference watchdog gates. Each
 # crossing is bounded to the faster period with clock latency left out, and its
 # hold check is cut.
 set_max_delay -ignore_clock_latency $divided_period -from [get_clocks clk_ref] -to [get_clocks div_out]
 set_max_delay -ignore_clock_latency $divided_period -from [get_clocks div_out] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks div_out]
 set_false_path -hold -from [get_clocks div_out] -to [get_clocks clk_ref]
+
+# ---- reference watchdog ----------------------------------------------------
+# The watchdog's crossings carry the same bound and cut hold checks as the
+# rest, named here one by one.
+set watchdog_toggle  [get_pins {watchdog.toggle$*/CLK}]
+set watchdog_samples [get_pins {watchdog.toggle_rise_sync.stage*/D watchdog.toggle_fall_sync.stage*/D}]
+set watchdog_lost    [get_pins {watchdog.ref_lost$*/CLK}]
+set divided_resets   [get_pins {watchdog.div_reset_sync.*/RESET_B}]
+set release_resets   [get_pins {watchdog.release_sync.*/RESET_B}]
+set watchdog_outputs [get_ports {hold pump_en locked lock_lost}]
+
+# reference toggle into the synchronisers on both div_out edges
+set_max_delay -ignore_clock_latency $divided_period -from $watchdog_toggle -to $watchdog_samples
+
+# release of the div_out reset synchroniser by the reference-side reset
+set_max_delay -ignore_clock_latency $divided_period -from [get_clocks clk_ref] -to $divided_resets
+
+# ref_lost into the clk_ref release synchroniser's reset
+set_max_delay -ignore_clock_latency $divided_period -from $watchdog_lost -to $release_resets
+
+# ref_lost through gates alone to the macro and status ports
+# clk_ref may be stopped when this path acts, so it is bounded from div_out,
+# the output budget included, and not timed against the reference.
+set_max_delay -ignore_clock_latency $divided_period -from $watchdog_lost -to $watchdog_outputs

@@ -31,10 +31,15 @@ module pll_controller #(
     logic [2:0] state;
     logic       override_enable, restart, lock_lost_clear;
     logic [3:0] override_code;
+    logic       pump_en_seq, hold_seq, locked_seq, lock_lost_seq;
+    logic       ref_lost, ref_down;
 
     // reset, asserted at once and released on clk_ref
-    // The div_out flops share it. Their inputs sit at their reset values when it
-    // is released, except the activity toggle, whose first value does not matter.
+    // The counters' and the activity monitor's div_out flops share it. Their
+    // inputs sit at their reset values when it is released, except the activity
+    // toggle, whose first value does not matter. The reference watchdog keeps
+    // counting while clk_ref is stopped, so its div_out flops are released
+    // through a synchroniser of their own.
     pll_sync reset_sync (.clk(clk_ref), .rst_n, .d(1'b1), .q(rst_sync_n));
 
     // ------------------------------------------------------------------------
@@ -55,18 +60,35 @@ module pll_controller #(
 
     pll_div_monitor monitor (.clk_ref, .rst_n(rst_sync_n), .div_out, .dead(div_dead));
 
+    pll_ref_watchdog watchdog (
+        .clk_ref, .rst_n, .rst_sync_n, .div_out, .ref_lost, .ref_down);
+
     // ------------------------------------------------------------------------
     // Sequencer and registers
     // ------------------------------------------------------------------------
     pll_sequencer #(.CAL_FAIL_COUNTS(CAL_FAIL_COUNTS)) sequencer (
-        .clk_ref, .rst_n(rst_sync_n), .flag, .div_dead, .en, .pump_en, .hold, .band,
-        .window_start, .window_abort, .window_idle, .window_valid, .window_timeout,
-        .count_sum, .count_whole, .override_enable, .override_code, .restart,
-        .lock_lost_clear, .state, .last_count, .locked, .lock_lost, .cal_fail);
+        .clk_ref, .rst_n(rst_sync_n), .flag, .div_dead, .ref_down, .en, .pump_en(pump_en_seq),
+        .hold(hold_seq), .band, .window_start, .window_abort, .window_idle, .window_valid,
+        .window_timeout, .count_sum, .count_whole, .override_enable, .override_code, .restart,
+        .lock_lost_clear, .state, .last_count, .locked(locked_seq), .lock_lost(lock_lost_seq), .cal_fail);
 
+    // The status register samples on clk_ref, so it sees ref_down and never
+    // ref_lost, which is asynchronous to it.
     pll_registers registers (
         .clk_ref, .rst_n(rst_sync_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .state, .band, .last_count, .locked, .lock_lost, .cal_fail,
+        .state, .band, .last_count, .locked(locked_seq && !ref_down),
+        .lock_lost(lock_lost_seq || ref_down), .cal_fail,
         .override_enable, .override_code, .restart, .lock_lost_clear);
+
+    // ------------------------------------------------------------------------
+    // Macro and status ports
+    // ------------------------------------------------------------------------
+    // These are gated by the watchdog through logic alone, because clk_ref may
+    // be stopped when it fires. ref_down keeps them in the outage state until
+    // the sequencer, running again, has set lock_lost and restarted the search.
+    assign hold      = hold_seq || ref_lost || ref_down;
+    assign pump_en   = pump_en_seq && !(ref_lost || ref_down);
+    assign locked    = locked_seq && !(ref_lost || ref_down);
+    assign lock_lost = lock_lost_seq || ref_lost;
 
 endmodule

@@ -36,6 +36,7 @@ module pll_registers (
                            ADDR_COUNT_HIGH = 4'h6;
 
     logic [7:0] read_value, count_low, count_high;
+    logic [9:0] count_copy;
 
     // writes
     always_ff @(posedge clk_ref or negedge rst_n)
@@ -53,9 +54,19 @@ module pll_registers (
             end
         end
 
+    // count copy
+    // The whole count is copied on every edge that reads its low byte, and the
+    // high byte is served from the copy, so the two bytes always belong to the
+    // same window even when an update falls between the two reads.
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n)
+            count_copy <= '0;
+        else if (reg_addr == ADDR_COUNT_LOW)
+            count_copy <= last_count;
+
     // reads, one cycle after the address
     assign count_low  = last_count[7:0];
-    assign count_high = {6'd0, last_count[9:8]};
+    assign count_high = {6'd0, count_copy[9:8]};
 
     always_comb
         case (reg_addr)

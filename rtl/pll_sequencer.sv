@@ -10,6 +10,7 @@ module pll_sequencer #(
     // analog side
     input  logic       flag,
     input  logic       div_dead,
+    input  logic       ref_down,
     output logic       en,
     output logic       pump_en,
     output logic       hold,
@@ -72,7 +73,7 @@ module pll_sequencer #(
     logic [9:0] timer, timer_next;
     logic [6:0] lock_count, lock_count_next;
     logic [3:0] flag_count, flag_count_next;
-    logic       flag_q;
+    logic       flag_q, ref_down_q;
     logic       retried, retried_next;
 
     logic [1:0] step_kind, step_kind_next;
@@ -94,7 +95,7 @@ module pll_sequencer #(
     // Next state
     // ------------------------------------------------------------------------
     always_comb begin
-        logic       enter_search, from_start, fail, choose, lose;
+        logic       enter_search, from_start, fail, missed, choose, lose, outage;
         logic [3:0] code_a, code_b, chosen_code;
         logic [9:0] count_a, count_b, chosen_count;
         logic       two_candidates;
@@ -123,7 +124,9 @@ module pll_sequencer #(
 
         enter_search   = 1'b0;
         from_start     = (state == START);
+        outage         = ref_down_q && state != RESET;
         fail           = 1'b0;
+        missed         = 1'b0;
         choose         = 1'b0;
         lose           = 1'b0;
         code_a         = kept_code;
@@ -265,7 +268,7 @@ module pll_sequencer #(
             end
             band_next = chosen_code;
             if (miss(chosen_count) > MISS_ALLOWED)
-                fail = 1'b1;
+                missed = 1'b1;
             else begin
                 state_next      = ACQUIRE;
                 timer_next      = '0;
@@ -281,12 +284,16 @@ module pll_sequencer #(
         end else if (lock_lost_clear)
             lock_lost_next = 1'b0;
 
-        if (fail) begin
+        // A band that misses is chosen only as its window completes, so the
+        // window is idle already and is not aborted. This keeps the choice's
+        // arithmetic off the abort, which reaches every window register.
+        if (fail || missed) begin
             state_next    = FAILED;
             cal_fail_next = 1'b1;
-            window_abort  = 1'b1;
             counting_next = 1'b0;
         end
+        if (fail)
+            window_abort = 1'b1;
 
         // a restart outranks whatever else this cycle holds
         if (restart && state != RESET && state != START) begin
@@ -297,14 +304,31 @@ module pll_sequencer #(
             retried_next  = 1'b0;
         end
 
+        // reference outage, a restart held until the reference is back
+        // On the reference's return lock_lost is set here on its second rising
+        // edge. ref_lost, which holds the lock_lost port until then, falls no
+        // sooner than two divided cycles after the first falling edge, which is
+        // later at every div_out the VCO can give. The copy of ref_down is
+        // cleared in RESET, because ref_down can leave reset one edge after
+        // rst_sync_n when rst_n is released close to a clk_ref edge.
+        if (outage) begin
+            enter_search   = 1'b1;
+            window_abort   = 1'b1;
+            window_start   = 1'b0;
+            lock_lost_next = 1'b1;
+            cal_fail_next  = 1'b0;
+            retried_next   = 1'b0;
+        end
+
         // After the pump has run, C1 still holds the old control voltage and
         // follows the hold through R with a time constant near 0.25 us, so the
-        // first window of such a search waits as long as START.
+        // first window of such a search waits as long as START. After an outage
+        // the VCO has run free on the hold, so it waits as long from START too.
         if (enter_search) begin
             state_next         = SEARCH;
             timer_next         = '0;
             counting_next      = 1'b0;
-            first_step_next    = !from_start;
+            first_step_next    = !from_start || outage;
             have_kept_next     = 1'b0;
             have_rejected_next = 1'b0;
             kept_code_next     = 4'd0;
@@ -330,6 +354,7 @@ module pll_sequencer #(
             lock_count     <= '0;
             flag_count     <= '0;
             flag_q         <= 1'b0;
+            ref_down_q     <= 1'b0;
             retried        <= 1'b0;
             step_kind      <= BINARY;
             bit_index      <= 2'd3;
@@ -355,6 +380,7 @@ module pll_sequencer #(
             lock_count     <= lock_count_next;
             flag_count     <= flag_count_next;
             flag_q         <= flag;
+            ref_down_q     <= ref_down && state != RESET;
             retried        <= retried_next;
             step_kind      <= step_kind_next;
             bit_index      <= bit_index_next;

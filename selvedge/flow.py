@@ -10,6 +10,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.M)
 SLACK_LINE = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 KINDS = {"setup": "max", "hold": "min"}
+CLOCKS = ("clk_ref", "div_out")
 AREA_KEYS = ("core_area_um2", "die_area_um2", "cells", "flip_flops", "fill_cells", "cell_area_um2")
 PORT_KEYS = ("register_input_setup", "register_input_hold", "register_output_setup", "register_output_hold")
 
@@ -115,6 +116,19 @@ def worst_path(text, kind):
     if abs(least.slack - stated) > 0.0015:
         raise MeasurementError(f"worst {kind} path has {least.slack} ns against a worst slack of {stated} ns")
     return least
+
+
+def group_slack(text, kind, group):
+    """Worst setup or hold slack of one path group, in ns, from the path that report_checks printed for it."""
+    found = [path.slack for path in paths(text, kind) if path.group == group]
+    if not found:
+        raise MeasurementError(f"the {kind} section reports no path in group {group}")
+    return min(found)
+
+
+def clock_slacks(text):
+    """{(kind, clock): worst slack} of each clock's own path group, setup and hold, in ns."""
+    return {(kind, clock): group_slack(text, kind, clock) for kind in KINDS for clock in CLOCKS}
 
 
 def worst_corner(slacks):

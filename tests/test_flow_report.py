@@ -42,6 +42,23 @@ def test_paths_are_read_in_both_groups():
     assert [(path.group, path.slack) for path in found] == [("asynchronous", 2.453), ("clk_ref", 0.503)]
 
 
+def test_each_clock_has_its_own_worst_slack():
+    # the slow corner of a routed run with the reference watchdog in place
+    text = case("timing_two_clocks.log")
+    assert [path.group for path in flow.paths(text, "setup")] == ["asynchronous", "path delay", "clk_ref", "div_out"]
+    assert flow.clock_slacks(text) == pytest.approx({
+        ("setup", "clk_ref"): 0.003, ("setup", "div_out"): 1.483,
+        ("hold", "clk_ref"): 0.184, ("hold", "div_out"): 0.220})
+    assert flow.worst_slack(text, "setup") == pytest.approx(0.0029)
+
+
+def test_a_clock_without_a_path_fails():
+    with pytest.raises(MeasurementError, match="no path in group div_out"):
+        flow.group_slack(case("timing_slow.log"), "setup", "div_out")
+    with pytest.raises(MeasurementError, match="no path in group div_out"):
+        flow.clock_slacks(case("timing_slow.log"))
+
+
 @pytest.mark.parametrize("slacks, expected", [
     ({"slow": 0.503, "fast": 1.414}, ("slow", 0.503)),
     ({"fast": 1.414, "slow": 0.503}, ("slow", 0.503)),

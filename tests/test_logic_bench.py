@@ -164,12 +164,12 @@ def test_count_loss_judge_in_both_directions():
     assert bench.judge_count_loss(run_of(lost_at_254), (258, True))[0] != []
 
 
-def aperture_text(**fields):
+def aperture_text(drop=(), **fields):
     base = {"outcome": "done", "windows": 1048, "swept_ps": 6550, "losses": 0, "lock_lost": 0, "whole_min": 255,
             "whole_max": 257, "off_nominal": 7, "hits_rise": 32, "hits_fall": 33, "hits_reference": 4239,
-            "unknown": 0, "state": 4}
+            "hits_watchdog": 8408, "ref_lost_rises": 0, "unknown": 0, "state": 4}
     base.update(fields)
-    return "result " + " ".join(f"{key}={item}" for key, item in base.items()) + "\n"
+    return "result " + " ".join(f"{key}={item}" for key, item in base.items() if key not in drop) + "\n"
 
 
 def test_aperture_judge_refuses_a_sweep_that_hit_nothing():
@@ -180,6 +180,15 @@ def test_aperture_judge_refuses_a_sweep_that_hit_nothing():
     assert bench.judge_aperture(run_of(aperture_text(windows=999)), 1000)[0] != []
 
 
+def test_aperture_judge_needs_watchdog_hits_and_no_firing():
+    assert bench.judge_aperture(run_of(aperture_text(hits_watchdog=0)), 1000)[0] != []
+    assert any("fired 3 times" in problem
+               for problem in bench.judge_aperture(run_of(aperture_text(ref_lost_rises=3)), 1000)[0])
+    # a bench that does not print the watchdog fields fails
+    assert bench.judge_aperture(run_of(aperture_text(drop=("hits_watchdog",))), 1000)[0] != []
+    assert bench.judge_aperture(run_of(aperture_text(drop=("ref_lost_rises",))), 1000)[0] != []
+
+
 def test_reset_judge_counts_unknown_bits():
     checks = "".join(f"reset_check when=w{k} unknown_bits={bits}\n" for k, bits in enumerate([0, 2, 0, 1, 0]))
     text = checks + "reset_summary unknown_bits=3 wrong=2 relocked=1\n" + result_line(scenario="reset", state="LOCKED")
@@ -188,6 +197,125 @@ def test_reset_judge_counts_unknown_bits():
     assert problems != []
     problems, _, unknown = bench.judge_reset(run_of(checks[:2 * len(checks) // 5]))
     assert problems != [] and unknown is None
+
+
+def test_watchdog_firing_fails_any_other_case(tt):
+    good = search_text([(8, 510), (4, 525), (6, 518), (7, 514)])
+    fired = "ref_lost_set cycle=700 time=4.7e-06\n" + good
+    assert bench.judge_search(run_of(good), tt, 150e6, [7])[0] == []
+    assert any("watchdog fired at cycle 700" in problem
+               for problem in bench.judge_search(run_of(fired), tt, 150e6, [7])[0])
+
+
+# ----------------------------------------------------------------------------
+# Reference outage, reset with no reference, count copy
+# ----------------------------------------------------------------------------
+# The .log records are the testbench's output from benches/logic.py's scenarios
+# on the stand-in tt parameters, with the path of the $finish line shortened.
+# count_tear_torn.log was made the same way with the high count byte served
+# from last_count instead of its copy, and outage_pump_ungated.log with the
+# planted fault tests/faults/logic_watchdog_pump.patch applied.
+def record(name):
+    return (CASES / name).read_text()
+
+
+def outage(text, tt, state="LOCKED", level=0, edges=400):
+    return bench.judge_outage(run_of(text), tt, 150e6, state, level, edges)
+
+
+def test_outage_judge_passes_the_recorded_runs(tt):
+    problems, detail, latency = outage(record("outage_locked_low.log"), tt)
+    assert problems == [] and latency == 12
+    assert "latency 12 divided cycles over 400" in detail
+    problems, _, latency = outage(record("outage_search_high.log"), tt, "SEARCH", 1)
+    assert problems == [] and latency == 10
+
+
+def test_outage_judge_holds_the_bound_from_the_controller_constants(tt):
+    text = record("outage_locked_low.log")
+    bound = bench.WATCHDOG_BOUND_CYCLES
+    late = text.replace("latency=12", f"latency={bound + 1}")
+    assert any(f"after {bound}" in problem for problem in outage(late, tt)[0])
+    never = text.replace("latency=12", "latency=-1")
+    problems, _, latency = outage(never, tt)
+    assert latency is None and any("never all reached" in problem for problem in problems)
+    wrong_count = text.replace("watchdog_quiet_cycles=8", "watchdog_quiet_cycles=16")
+    assert any("16 quiet cycles" in problem for problem in outage(wrong_count, tt)[0])
+
+
+def test_outage_judge_fails_a_pump_left_on(tt):
+    # the testbench ends such a run at the bound instead of running out the outage
+    problems, detail, latency = outage(record("outage_pump_ungated.log"), tt)
+    assert latency is None and detail == "latency - divided cycles"
+    assert problems == ["hold, pump_en, locked and lock_lost never all reached their outage values",
+                        "the outage lasted 12 divided cycles, not 400",
+                        "the reference never returned, the run ended outage_failed"]
+
+
+def test_outage_judge_catches_outputs_that_move_back_or_are_unknown(tt):
+    text = record("outage_locked_low.log")
+    assert outage(text.replace("broken=0", "broken=3"), tt)[0] != []
+    assert outage(text.replace("unknown_bits=0", "unknown_bits=2"), tt)[0] != []
+    assert outage(text.replace("edges=400", "edges=120"), tt)[0] != []
+    assert outage(text, tt, state="ACQUIRE")[0] != []
+    assert outage(text, tt, level=1)[0] != []
+
+
+def test_outage_judge_checks_the_release_race(tt):
+    text = record("outage_locked_low.log")
+    # ref_lost falling before the sequencer has set lock_lost
+    early = text.replace("ref_lost_fell cycle=1677 time=1.387664e-05", "ref_lost_fell cycle=1675 time=1.386000e-05")
+    assert any("before the sequencer set lock_lost" in problem for problem in outage(early, tt)[0])
+    # the lock_lost port dropping before it was cleared
+    gap = text.replace("outage_released cycle=1680", "lock_lost_fell cycle=1677 time=1.387664e-05\n"
+                                                      "outage_released cycle=1680")
+    assert any("before it was cleared" in problem for problem in outage(gap, tt)[0])
+    unset = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("lock_lost_set"))
+    assert outage(unset, tt)[0] != []
+
+
+def test_outage_judge_needs_a_new_search_and_lock(tt):
+    text = record("outage_locked_low.log")
+    lines = text.splitlines(keepends=True)
+    returned = next(k for k, line in enumerate(lines) if line.startswith("ref_returned"))
+    no_windows = "".join(lines[:returned] + [line for line in lines[returned:] if not line.startswith("window")])
+    assert any("0 search windows" in problem for problem in outage(no_windows, tt)[0])
+    held = text.replace("outage_released cycle=1680 time=1.389528e-05 state=SEARCH timer=0",
+                        "outage_released cycle=1680 time=1.389528e-05 state=LOCKED timer=7")
+    assert outage(held, tt)[0] != []
+    kept_clear = text.replace("relocked cycle=3023 time=2.284862e-05 lock_lost=1",
+                              "relocked cycle=3023 time=2.284862e-05 lock_lost=0")
+    assert any("not set when lock was declared" in problem for problem in outage(kept_clear, tt)[0])
+    never_returned = "".join(line for line in lines if not line.startswith("ref_returned"))
+    assert outage(never_returned, tt)[0] == ["the reference never returned, the run ended done"]
+    never_stopped = "".join(line for line in lines if not line.startswith("ref_stopped"))
+    assert outage(never_stopped, tt)[0] == ["the reference was never stopped"]
+
+
+def test_no_reference_judge(tt):
+    text = record("no_reference.log")
+    problems, detail, unknown = bench.judge_no_reference(run_of(text), tt, 150e6)
+    assert problems == [] and unknown == 0
+    assert "298 samples" in detail
+    running = text.replace("wrong=0 div_edges=0", "wrong=3 div_edges=12")
+    problems, _, _ = bench.judge_no_reference(run_of(running), tt, 150e6)
+    assert len(problems) == 2
+    unknown_text = text.replace("unknown_bits=0", "unknown_bits=5")
+    assert bench.judge_no_reference(run_of(unknown_text), tt, 150e6)[2] == 5
+    cut = text.split("ref_started")[0]
+    problems, _, unknown = bench.judge_no_reference(run_of(cut), tt, 150e6)
+    assert problems != [] and unknown is None
+
+
+def test_count_tear_judge_on_the_copy_and_without_it():
+    problems, detail = bench.judge_count_tear(run_of(record("count_tear.log")))
+    assert problems == [] and detail == "511 to 512 read 511, 512 to 511 read 512"
+    problems, _ = bench.judge_count_tear(run_of(record("count_tear_torn.log")))
+    assert any("read 767" in problem for problem in problems)
+    assert any("read 256" in problem for problem in problems)
+    one_way = "".join(line for line in record("count_tear.log").splitlines(keepends=True)
+                      if "old=512" not in line)
+    assert any("from 512 to 511" in problem for problem in bench.judge_count_tear(run_of(one_way))[0])
 
 
 # ----------------------------------------------------------------------------

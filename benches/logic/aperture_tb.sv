@@ -54,59 +54,42 @@ module aperture_tb;
     // until its next clock, as a metastable flop may resolve either way.
     logic div_out_n;
     logic upset_rise, upset_fall, upset_toggle, upset_done_rise, upset_done_fall;
-    int   hits_rise = 0, hits_fall = 0, hits_reference = 0;
+    logic upset_watchdog_rise, upset_watchdog_fall;
+    int   hits_rise = 0, hits_fall = 0, hits_reference = 0, hits_watchdog = 0;
 
     assign div_out_n = !div_out;
 
-    aperture_watch watch_rise      (.clk(div_out),   .d(dut.window_en),      .upset(upset_rise));
-    aperture_watch watch_fall      (.clk(div_out_n), .d(dut.window_en),      .upset(upset_fall));
-    aperture_watch watch_toggle    (.clk(clk_ref),   .d(dut.monitor.toggle), .upset(upset_toggle));
-    aperture_watch watch_done_rise (.clk(clk_ref),   .d(dut.done_rise),      .upset(upset_done_rise));
-    aperture_watch watch_done_fall (.clk(clk_ref),   .d(dut.done_fall),      .upset(upset_done_fall));
+    aperture_watch watch_rise          (.clk(div_out),   .d(dut.window_en),       .upset(upset_rise));
+    aperture_watch watch_fall          (.clk(div_out_n), .d(dut.window_en),       .upset(upset_fall));
+    aperture_watch watch_toggle        (.clk(clk_ref),   .d(dut.monitor.toggle),  .upset(upset_toggle));
+    aperture_watch watch_done_rise     (.clk(clk_ref),   .d(dut.done_rise),       .upset(upset_done_rise));
+    aperture_watch watch_done_fall     (.clk(clk_ref),   .d(dut.done_fall),       .upset(upset_done_fall));
+    aperture_watch watch_watchdog_rise (.clk(div_out),   .d(dut.watchdog.toggle), .upset(upset_watchdog_rise));
+    aperture_watch watch_watchdog_fall (.clk(div_out_n), .d(dut.watchdog.toggle), .upset(upset_watchdog_fall));
 
     function automatic logic resolve();
         return 1'($random(seed));
     endfunction
 
-    always @(upset_rise) begin
-        hits_rise++;
-        #0.1e-12;
-        if (resolve()) force dut.counter_rise.window_sync.stage = 1'b1;
-        else           force dut.counter_rise.window_sync.stage = 1'b0;
-        #0.1e-12 release dut.counter_rise.window_sync.stage;
+    // one upset: the first stage forced to a random level for a moment
+`define RESOLVE_ON(upset, hits, stage) \
+    always @(upset) begin \
+        hits++; \
+        #0.1e-12; \
+        if (resolve()) force stage = 1'b1; \
+        else           force stage = 1'b0; \
+        #0.1e-12 release stage; \
     end
 
-    always @(upset_fall) begin
-        hits_fall++;
-        #0.1e-12;
-        if (resolve()) force dut.counter_fall.window_sync.stage = 1'b1;
-        else           force dut.counter_fall.window_sync.stage = 1'b0;
-        #0.1e-12 release dut.counter_fall.window_sync.stage;
-    end
+    `RESOLVE_ON(upset_rise, hits_rise, dut.counter_rise.window_sync.stage)
+    `RESOLVE_ON(upset_fall, hits_fall, dut.counter_fall.window_sync.stage)
+    `RESOLVE_ON(upset_toggle, hits_reference, dut.monitor.toggle_sync_cell.stage)
+    `RESOLVE_ON(upset_done_rise, hits_reference, dut.window.rise_done_sync.stage)
+    `RESOLVE_ON(upset_done_fall, hits_reference, dut.window.fall_done_sync.stage)
+    `RESOLVE_ON(upset_watchdog_rise, hits_watchdog, dut.watchdog.toggle_rise_sync.stage)
+    `RESOLVE_ON(upset_watchdog_fall, hits_watchdog, dut.watchdog.toggle_fall_sync.stage)
 
-    always @(upset_toggle) begin
-        hits_reference++;
-        #0.1e-12;
-        if (resolve()) force dut.monitor.toggle_sync_cell.stage = 1'b1;
-        else           force dut.monitor.toggle_sync_cell.stage = 1'b0;
-        #0.1e-12 release dut.monitor.toggle_sync_cell.stage;
-    end
-
-    always @(upset_done_rise) begin
-        hits_reference++;
-        #0.1e-12;
-        if (resolve()) force dut.window.rise_done_sync.stage = 1'b1;
-        else           force dut.window.rise_done_sync.stage = 1'b0;
-        #0.1e-12 release dut.window.rise_done_sync.stage;
-    end
-
-    always @(upset_done_fall) begin
-        hits_reference++;
-        #0.1e-12;
-        if (resolve()) force dut.window.fall_done_sync.stage = 1'b1;
-        else           force dut.window.fall_done_sync.stage = 1'b0;
-        #0.1e-12 release dut.window.fall_done_sync.stage;
-    end
+`undef RESOLVE_ON
 
     // ------------------------------------------------------------------------
     // Sweep
@@ -117,6 +100,9 @@ module aperture_tb;
     always @(posedge clk_ref) if (rst_n) cycle <= cycle + 1;
 
     always @(posedge lock_lost) losses++;
+
+    int ref_lost_rises = 0;
+    always @(posedge dut.ref_lost) ref_lost_rises++;
 
     always @(negedge clk_ref)
         if (rst_n !== 1'b1 ? 1'b0 : (^{en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail}) === 1'bx)
@@ -156,9 +142,9 @@ module aperture_tb;
             end
             if (cycle > 2000000) break;
         end
-        $display("result outcome=done windows=%0d swept_ps=%.0f losses=%0d lock_lost=%b whole_min=%0d whole_max=%0d off_nominal=%0d hits_rise=%0d hits_fall=%0d hits_reference=%0d unknown=%0d state=%0d",
+        $display("result outcome=done windows=%0d swept_ps=%.0f losses=%0d lock_lost=%b whole_min=%0d whole_max=%0d off_nominal=%0d hits_rise=%0d hits_fall=%0d hits_reference=%0d hits_watchdog=%0d ref_lost_rises=%0d unknown=%0d state=%0d",
                  windows, swept_s * 1e12, losses, lock_lost, whole_min, whole_max, off_nominal, hits_rise, hits_fall,
-                 hits_reference, unknown, dut.state);
+                 hits_reference, hits_watchdog, ref_lost_rises, unknown, dut.state);
         $finish;
     end
 

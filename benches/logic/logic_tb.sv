@@ -15,6 +15,12 @@ module logic_tb;
     int     hold_windows;
     int     flag_cycles;
     real    bench_ratio;
+    int     outage_state;
+    int     outage_delay;
+    int     outage_edges;
+    int     outage_bound;
+    int     stop_level;
+    real    ref_start_s;
 
     localparam int RESET = 0, START = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
 
@@ -65,9 +71,26 @@ module logic_tb;
     // ------------------------------------------------------------------------
     // Reference and bench divider
     // ------------------------------------------------------------------------
+    // The reference can start late, and it stops at ref_stop_level once
+    // ref_stop_request is set, until ref_resume.
+    bit   ref_stop_request = 1'b0;
+    logic ref_stop_level   = 1'b0;
+    bit   ref_stopped      = 1'b0;
+    event ref_resume;
+
     initial begin
         if (!$value$plusargs("fref_hz=%f", fref_hz)) fref_hz = 150e6;
-        forever #(0.5 / fref_hz) ref_in = !ref_in;
+        if (!$value$plusargs("ref_start_s=%f", ref_start_s)) ref_start_s = 0.0;
+        if (ref_start_s > 0.0) #(ref_start_s);
+        forever begin
+            #(0.5 / fref_hz) ref_in = !ref_in;
+            if (ref_stop_request && ref_in == ref_stop_level) begin
+                ref_stopped = 1'b1;
+                @(ref_resume);
+                ref_stopped      = 1'b0;
+                ref_stop_request = 1'b0;
+            end
+        end
     end
 
     // A square wave at bench_ratio times the reference, started on demand.
@@ -123,7 +146,53 @@ module logic_tb;
                      state_name(dut.state), dut.band, dut.count_sum, dut.count_whole);
 
     always @(posedge lock_lost) $display("lock_lost cycle=%0d", cycle);
+    always @(negedge lock_lost) if (rst_n === 1'b1) $display("lock_lost_fell cycle=%0d time=%.6e", cycle, $realtime);
     always @(posedge cal_fail)  $display("cal_fail cycle=%0d", cycle);
+
+    // watchdog and the sequencer's own response
+    always @(posedge dut.ref_lost) $display("ref_lost_set cycle=%0d time=%.6e", cycle, $realtime);
+    always @(negedge dut.ref_lost) if (rst_n === 1'b1) $display("ref_lost_fell cycle=%0d time=%.6e", cycle, $realtime);
+    always @(posedge dut.lock_lost_seq) $display("lock_lost_set cycle=%0d time=%.6e", cycle, $realtime);
+    always @(negedge dut.sequencer.ref_down_q)
+        if (rst_n === 1'b1)
+            $display("outage_released cycle=%0d time=%.6e state=%s timer=%0d", cycle, $realtime,
+                     state_name(dut.state), dut.sequencer.timer);
+
+    // ------------------------------------------------------------------------
+    // Reference outage
+    // ------------------------------------------------------------------------
+    // clk_ref is stopped, so the outputs are sampled just after every rising
+    // edge of div_out, which are counted from the last rising reference edge.
+    int div_edges_since_ref = 0;
+    bit outage_watch        = 1'b0;
+    int outage_latency      = -1;
+    int outage_broken       = 0;
+    int outage_unknown      = 0;
+    int outage_samples      = 0;
+
+    always @(posedge ref_in) div_edges_since_ref = 0;
+    always @(posedge div_in) div_edges_since_ref++;
+
+    task automatic outage_sample();
+        bit moved;
+        outage_samples++;
+        outage_unknown += unknown_bits({en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail});
+        moved = hold === 1'b1 && pump_en === 1'b0 && locked === 1'b0 && lock_lost === 1'b1;
+        if (moved && outage_latency < 0)
+            outage_latency = div_edges_since_ref;
+        else if (!moved && outage_latency >= 0) begin
+            if (outage_broken < 4)
+                $display("error: outputs left the outage state after %0d divided cycles: hold %b pump_en %b locked %b lock_lost %b",
+                         div_edges_since_ref, hold, pump_en, locked, lock_lost);
+            outage_broken++;
+        end
+    endtask
+
+    always @(posedge div_in)
+        if (outage_watch) begin
+            #1e-12;
+            if (outage_watch) outage_sample();
+        end
 
     // ------------------------------------------------------------------------
     // Register port
@@ -147,6 +216,10 @@ module logic_tb;
     endtask
 
     int register_errors = 0;
+
+    // count updates that a read straddles
+    int tear_old [2] = '{511, 512};
+    int tear_new [2] = '{512, 511};
 
     task automatic expect_read(input logic [3:0] address, input logic [7:0] mask, input logic [7:0] want);
         logic [7:0] data;
@@ -176,6 +249,18 @@ module logic_tb;
             @(posedge clk_ref);
             while (!dut.window_valid) @(posedge clk_ref);
         end
+    endtask
+
+    // after lock and one window, div_out from the bench's own divider
+    task automatic lock_then_bench_divider();
+        bit reached;
+        wait_state(LOCKED, max_cycles, reached);
+        if (!reached) finish("not_locked");
+        wait_windows(1);
+        -> bench_divider_start;
+        @(posedge div_bench);
+        div_source = FROM_BENCH;
+        $display("bench_divider cycle=%0d ratio=%.6f", cycle, bench_ratio);
     endtask
 
     task automatic finish(input string outcome);
@@ -219,6 +304,11 @@ module logic_tb;
         if (!$value$plusargs("hold_windows=%d", hold_windows)) hold_windows = 4;
         if (!$value$plusargs("flag_cycles=%d", flag_cycles)) flag_cycles = 8;
         if (!$value$plusargs("bench_ratio=%f", bench_ratio)) bench_ratio = 1.0;
+        if (!$value$plusargs("outage_state=%d", outage_state)) outage_state = LOCKED;
+        if (!$value$plusargs("outage_delay=%d", outage_delay)) outage_delay = 40;
+        if (!$value$plusargs("outage_edges=%d", outage_edges)) outage_edges = 400;
+        if (!$value$plusargs("outage_bound=%d", outage_bound)) outage_bound = 12;
+        if (!$value$plusargs("stop_level=%d", stop_level)) stop_level = 0;
 
         if (scenario == "div_stuck") div_source = STUCK_LOW;
         if (scenario == "acquire_timeout") flag_source = STUCK_HIGH;
@@ -232,7 +322,8 @@ module logic_tb;
         if (scenario == "reset") check_reset_outputs("held");
         rst_n = 1'b1;
         $display("released cycle=%0d time=%.6e", cycle, $realtime);
-        $display("parameter cal_fail_counts=%0d", dut.CAL_FAIL_COUNTS);
+        $display("parameter cal_fail_counts=%0d watchdog_quiet_cycles=%0d", dut.CAL_FAIL_COUNTS,
+                 dut.watchdog.QUIET_CYCLES);
 
         if (override_code >= 0) begin
             // written in START, so the search takes it
@@ -289,13 +380,7 @@ module logic_tb;
             #1e-12;
             finish(reached ? "relocked" : "not_relocked");
         end else if (scenario == "count_loss") begin
-            wait_state(LOCKED, max_cycles, reached);
-            if (!reached) finish("not_locked");
-            wait_windows(1);
-            -> bench_divider_start;
-            @(posedge div_bench);
-            div_source = FROM_BENCH;
-            $display("bench_divider cycle=%0d ratio=%.6f", cycle, bench_ratio);
+            lock_then_bench_divider();
             start_cycle = cycle;
             while (cycle < start_cycle + hold_windows * 270 && dut.state == LOCKED) @(posedge clk_ref);
             #1e-12;
@@ -405,6 +490,108 @@ module logic_tb;
             wait_state(LOCKED, max_cycles, reached);
             $display("reset_summary unknown_bits=%0d wrong=%0d relocked=%b", reset_unknown, reset_wrong, reached);
             finish(reached ? "done" : "not_relocked");
+        end else if (scenario == "outage") begin
+            wait_state(outage_state, max_cycles, reached);
+            if (!reached) finish("state_not_reached");
+            if (outage_state == LOCKED) wait_windows(1);
+            repeat (outage_delay) @(posedge clk_ref);
+
+            // stop, and hold the stop for outage_edges divided cycles
+            ref_stop_level   = 1'(stop_level);
+            ref_stop_request = 1'b1;
+            wait (ref_stopped);
+            outage_watch = 1'b1;
+            $display("ref_stopped cycle=%0d time=%.6e level=%0d state=%s", cycle, $realtime, stop_level,
+                     state_name(dut.state));
+            // A case already failed ends here, because a pump left on makes the
+            // filter model step finely for the rest of the outage. The check
+            // waits for the sample taken 1 ps after the edge.
+            while (div_edges_since_ref < outage_edges) begin
+                @(posedge div_in);
+                #2e-12;
+                if (outage_broken || div_edges_since_ref >= outage_bound && outage_latency < 0) break;
+            end
+            #(0.3 / fref_hz);
+            outage_watch = 1'b0;
+            outage_sample();
+            $display("outage edges=%0d latency=%0d broken=%0d unknown_bits=%0d samples=%0d",
+                     div_edges_since_ref, outage_latency, outage_broken, outage_unknown, outage_samples);
+            if (div_edges_since_ref < outage_edges) finish("outage_failed");
+
+            // return, search and lock, lock_lost kept until cleared
+            -> ref_resume;
+            $display("ref_returned cycle=%0d time=%.6e", cycle, $realtime);
+            wait_state(SEARCH, 20, reached);
+            if (!reached) finish("no_search");
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_relocked");
+            $display("relocked cycle=%0d time=%.6e lock_lost=%b", cycle, $realtime, lock_lost);
+            wait_windows(1);
+            expect_read(4'h1, 8'hff, 8'b011);
+            $display("cleared cycle=%0d time=%.6e", cycle, $realtime);
+            reg_write(4'h1, 8'h02);
+            expect_read(4'h1, 8'hff, 8'b001);
+            #1e-12;
+            finish("done");
+        end else if (scenario == "no_reference") begin
+            int samples, wrong, unknown, div_edges;
+            logic [17:0] outputs;
+            samples = 0;
+            wrong = 0;
+            unknown = 0;
+            div_edges = 0;
+            fork
+                begin : edges
+                    forever @(posedge div_model) div_edges++;
+                end
+            join_none
+            while ($realtime < ref_start_s) begin
+                #10e-9;
+                outputs = {en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail};
+                unknown += unknown_bits(outputs);
+                if (outputs !== {1'b0, 1'b0, 1'b1, 4'b1000, 8'd0, 3'b000}) begin
+                    if (wrong < 4)
+                        $display("error: outputs %b %b %b %b %b %b%b%b with no reference, not their reset values",
+                                 en, pump_en, hold, band, reg_rdata, locked, lock_lost, cal_fail);
+                    wrong++;
+                end
+                samples++;
+            end
+            $display("no_reference samples=%0d unknown_bits=%0d wrong=%0d div_edges=%0d", samples, unknown, wrong,
+                     div_edges);
+            @(posedge ref_in);
+            $display("ref_started cycle=%0d time=%.6e", cycle, $realtime);
+            wait_state(LOCKED, max_cycles, reached);
+            if (!reached) finish("not_locked");
+            $display("locked cycle=%0d time=%.6e", cycle, $realtime);
+            wait_windows(1);
+            #1e-12;
+            finish("done");
+        end else if (scenario == "count_tear") begin
+            logic [7:0] low, high;
+            int         seen;
+            lock_then_bench_divider();
+
+            // the low byte read on the edge that takes the new count, the high byte on the next
+            foreach (tear_old[k]) begin
+                seen = 0;
+                while (!seen && cycle < max_cycles) begin
+                    @(negedge clk_ref);
+                    seen = dut.window_valid && dut.last_count == 10'(tear_old[k]) && dut.count_sum == 10'(tear_new[k]);
+                end
+                if (!seen) continue;
+                reg_addr = 4'h5;
+                reg_we   = 1'b0;
+                @(negedge clk_ref);
+                low      = reg_rdata;
+                reg_addr = 4'h6;
+                @(negedge clk_ref);
+                high     = reg_rdata;
+                $display("tear cycle=%0d old=%0d new=%0d low=%0d high=%0d read=%0d after=%0d", cycle, tear_old[k],
+                         tear_new[k], low, high, {high[1:0], low}, dut.last_count);
+            end
+            #1e-12;
+            finish("done");
         end else begin
             $display("error: no scenario %s", scenario);
             finish("unknown_scenario");
