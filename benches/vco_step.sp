@@ -2,6 +2,7 @@
 * ----------------------------------------------------------------------------
 * vco_step.sp  Tuning step of vctrl, stepped and held runs
 * ----------------------------------------------------------------------------
+.include bias_gen.sp
 .include vco_bias.sp
 .include vco.sp
 .include cml_div2.sp
@@ -18,15 +19,17 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The core and the bias have their own sources so that the tail current can be
-* read from the core supply alone.
+* Every block has a source of its own, so that the tail current is read from
+* the core supply alone. The power counts the core and vco_bias, and leaves out
+* the bias generator, which sources the 50 uA into vco_bias, and the divider.
 Vcore vdd_core 0 {vdd}
 Vbias vdd_bias 0 {vdd}
+Vgen  vdd_gen  0 {vdd}
 Vdiv  vdd_div  0 {vdd}
 
-* bias current
-Ivco  vdd_bias i_vco 50u
-Rivco vdd_bias i_vco 1meg
+* reference current
+Iref  vdd_gen ibias 50u
+Rref  vdd_gen ibias 1meg
 
 * enable
 Ven   en_src 0 {vdd}
@@ -54,8 +57,16 @@ XC2   vctrl 0 cap_cmim w=14u l=14u
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
+Xgen  ibias en i_cp i_vco i_div i_buf vdd_gen 0 bias_gen
 Xbias i_vco en tail_gate vdd_bias 0 vco_bias
 Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
+
+* pump and phase path references
+* i_cp goes into a unit of the pump's input mirror and i_buf into the diodes of
+* the two phase paths, as in the PLL.
+XMcp  i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMbi  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
+XMbq  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
 
 * divider load and wire
 * The drawn divider, extracted alone, is the VCO's load. The buffers, taps
@@ -63,8 +74,6 @@ Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
 * each divider output carries their input pairs and its channel trunk as one
 * capacitance: 6 fF of trunk (the phase generator's extraction less the
 * divider's own) and about 6 fF of two input gates whose sources follow.
-Idiv  vdd_div i_div 50u
-Ridiv vdd_div i_div 1meg
 Xdiv  outp outn i_p i_n q_p q_n i_div vdd_div 0 cml_div2
 XCip  i_p 0 cparasitic c=12f
 XCin  i_n 0 cparasitic c=12f

@@ -296,7 +296,7 @@ class VcoCase:
         times, values = self.sine()
         outp = [(seconds(time), f"{self.common + value:.9g}") for time, value in zip(times, values)]
         outn = [(seconds(time), f"{self.common + self.offset - value:.9g}") for time, value in zip(times, values)]
-        lines = [f"Rbias_load i_vco 0 {BIAS_LOAD:g}",
+        lines = [f"Rgen_load ibias 0 {BIAS_LOAD:g}", f"Rbias_load vdd_bias 0 {BIAS_LOAD:g}",
                  "Xvco vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco_known",
                  ".subckt vco_known vctrl band0 band1 band2 band3 tail_gate outp outn vdd vss",
                  "rtail_gate tail_gate vss 1meg",
@@ -327,8 +327,8 @@ class VcoCase:
         first, last = rising[0], rising[20]
         inside = (times > first) & (times < last)
         peak = difference[inside].max()
-        ivco = (50e-6 + VDD / 1e6) / (1 / BIAS_LOAD + 1e-6)
-        bias_a = 50e-6 + (VDD - ivco) / 1e6
+        # The bias generator's supply, which feeds Rgen_load, is left out of the power.
+        bias_a = VDD / BIAS_LOAD
         core = max(np.abs(difference[inside]).max(), *(np.abs(wave[inside] - level).max()
                                                         for wave in (outp, outn) for level in (self.tail, VDD)))
         return {"freq_ghz": 20 / (last - first) / 1e9, "swing": outp[inside].max() - outp[inside].min(),

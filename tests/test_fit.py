@@ -94,7 +94,7 @@ def test_operating_band_nearest_mid_rail():
 # A sine whose frequency and varactor gate level follow band and vctrl stands
 # in for the VCO, its bias and the divider load, so a point that kept the
 # parameters of the one before it shows in every figure.
-SWEEP_STUB = """Rbias_load i_vco 0 10k
+SWEEP_STUB = """Rbias_load ibias 0 10k
 Xvco vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco_known
 .subckt vco_known vctrl band0 band1 band2 band3 tail_gate outp outn vdd vss
 rtail_gate tail_gate vss 1meg

@@ -80,7 +80,7 @@ class TuningCase:
         the deck moves vctrl."""
         middle = 0.6 + self.vstep / 2
         sign = 1 if self.vstep > 0 else -1
-        lines = [f"Rbias_load i_vco 0 {measures.BIAS_LOAD:g}",
+        lines = [f"Rbias_load ibias 0 {measures.BIAS_LOAD:g}",
                  "Xvco vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco_known",
                  ".subckt vco_known vctrl band0 band1 band2 band3 tail_gate outp outn vdd vss",
                  "rtail_gate tail_gate vss 1meg"]

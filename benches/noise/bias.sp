@@ -1,10 +1,12 @@
 * vco bias noise testbench: tail gate noise of vco_bias at its operating point
 * ----------------------------------------------------------------------------
-* bias.sp  Tail gate noise of the bias filter and the tail device
+* bias.sp  Tail gate noise of the bias chain and the tail device
 * ----------------------------------------------------------------------------
 * selvedge/isf.py adds two copies of the VCO's tail device: one loads the
 * filter's output as the tail does, and one sits alone between DC sources so
-* that its own noise can be referred to its gate.
+* that its own noise can be referred to its gate. The bias generator feeds
+* vco_bias, so the tail gate carries its mirrors' noise as well as the filter's.
+.include bias_gen.sp
 .include vco_bias.sp
 
 * KLU breaks .noise, so this deck selects the Sparse solver.
@@ -22,16 +24,23 @@
 * Supplies and inputs
 * ----------------------------------------------------------------------------
 Vbias vdd_bias 0 dc {vdd} ac 1
-Ivco  vdd_bias i_vco 50u
-Rivco vdd_bias i_vco 1meg
+Iref  vdd_bias ibias 50u
+Rref  vdd_bias ibias 1meg
 Ven   en_src 0 {vdd}
 Ren   en_src en 1k
 
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
+Xgen  ibias en i_cp i_vco i_div i_buf vdd_bias 0 bias_gen
 Xbias i_vco en tail_gate vdd_bias 0 vco_bias
 Vload d_load 0 {vtail}
+
+* pump, divider and phase path references, as in the PLL
+XMcp  i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMdiv i_div i_div 0 0 sg13_lv_nmos w=3u  l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMbi  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u  ng=1
+XMbq  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u  ng=1
 
 * tail device alone
 Vd_copy d_copy 0 {vtail}

@@ -2,6 +2,7 @@
 * ----------------------------------------------------------------------------
 * kick.sp  Charge kicks into the running VCO
 * ----------------------------------------------------------------------------
+.include bias_gen.sp
 .include vco_bias.sp
 .include vco.sp
 .include cml_div2.sp
@@ -19,13 +20,15 @@
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
+* The power counts the core and vco_bias, as in the VCO testbench.
 Vcore vdd_core 0 {vdd}
 Vbias vdd_bias 0 {vdd}
+Vgen  vdd_gen  0 {vdd}
 Vdiv  vdd_div  0 {vdd}
 
-* bias current
-Ivco  vdd_bias i_vco 50u
-Rivco vdd_bias i_vco 1meg
+* reference current
+Iref  vdd_gen ibias 50u
+Rref  vdd_gen ibias 1meg
 
 * enable
 Ven   en_src 0 {vdd}
@@ -49,15 +52,20 @@ XC2    vctrl 0 cap_cmim w=14u l=14u
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
+Xgen  ibias en i_cp i_vco i_div i_buf vdd_gen 0 bias_gen
+
 * Vgate offsets the tail gate from the filter's output to read the frequency
 * gain from the gate. It is 0 V in every other run.
 Xbias i_vco en bias_gate vdd_bias 0 vco_bias
 Vgate tail_gate bias_gate {gate_offset}
 Xvco  vctrl band0 band1 band2 band3 tail_gate outp outn vdd_core 0 vco
 
+* pump and phase path references, as in the VCO testbench
+XMcp  i_cp  i_cp  0 0 sg13_lv_nmos w=10u l=1u   ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMbi  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
+XMbq  i_buf i_buf 0 0 sg13_lv_nmos w=2u  l=0.5u ng=1
+
 * divider load and wire, as in the VCO testbench
-Idiv  vdd_div i_div 50u
-Ridiv vdd_div i_div 1meg
 Xdiv  outp outn i_p i_n q_p q_n i_div vdd_div 0 cml_div2
 XCip  i_p 0 cparasitic c=12f
 XCin  i_n 0 cparasitic c=12f
