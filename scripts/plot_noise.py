@@ -17,7 +17,13 @@ from selvedge import noise  # noqa: E402
 from selvedge.runs import run_label  # noqa: E402
 
 LABELS = {"vco": "VCO core", "bias": "VCO bias", "pump": "pump", "resistor": "filter resistor",
-          "reference": "reference", "dividers": "tap and TSPC chain", "output_path": "CML divider and clk_0 path"}
+          "reference": "reference", "reference_buffer": "reference buffer", "pfd": "PFD flip-flops",
+          "dividers": "tap and TSPC output inverters", "tspc_latches": "TSPC latches",
+          "output_path": "CML divider and clk_0 path"}
+
+# The reference-side edge sources share one shape in band, so they are told
+# apart by their line style as well as their colour.
+STYLES = {"reference_buffer": (0, (4, 1)), "pfd": "-.", "dividers": ":", "tspc_latches": (0, (5, 1, 1, 1, 1, 1))}
 
 
 def read(source):
@@ -49,7 +55,7 @@ def main(source, target, name=None):
     for key, density in columns.items():
         if np.any(density > 0):
             axes.semilogx(frequency, 10 * np.log10(np.maximum(density, 1e-30) / 2), linewidth=1.0,
-                          label=LABELS.get(key, key))
+                          linestyle=STYLES.get(key, "-"), label=LABELS.get(key, key))
     axes.semilogx(frequency, 10 * np.log10(free / 2), "--", color="grey", linewidth=0.9, label="VCO free-running")
     axes.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.8, label="total")
     axes.set_xlim(frequency[0], frequency[-1])

@@ -252,6 +252,80 @@ def timing_to_phase(timing_s2_per_hz, carrier_hz):
     return (2 * np.pi * finite_number(carrier_hz, "carrier", positive=True)) ** 2 * np.asarray(timing_s2_per_hz)
 
 
+def reference_edge_phase(sigma_s, fref_hz):
+    """S_phi = 2 (2 pi f_ref)^2 sigma^2 / f_ref at the reference, for one edge error a reference period."""
+    return timing_to_phase(edge_timing_psd(sigma_s, fref_hz), fref_hz)
+
+
+def noise_grid(frequency_hz, density, what):
+    frequency = finite_array(frequency_hz, f"{what} frequencies")
+    density = finite_array(density, f"{what} density")
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise ValueError(f"{what} needs two points or more, one density a frequency")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{what} frequencies must be positive and rise")
+    if np.any(density <= 0):
+        raise ValueError(f"{what} density must be positive to be taken as a power law between points")
+    return frequency, density
+
+
+def power_law_interpolate(frequency_hz, density, at_hz):
+    """S(f) at the offsets at_hz, straight between neighbouring samples on log-log axes.
+
+    A white or 1/f density comes back exactly from ten points a decade, where
+    straight lines on linear axes read 1/f up to 1.3 % high between points."""
+    frequency, density = noise_grid(frequency_hz, density, "interpolated noise")
+    wanted = finite_array(at_hz, "interpolation offsets")
+    if np.any(wanted < frequency[0] * (1 - 1e-12)) or np.any(wanted > frequency[-1] * (1 + 1e-12)):
+        raise ValueError(f"offsets {wanted.min():.4g} to {wanted.max():.4g} Hz leave the noise grid "
+                         f"{frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    return np.exp(np.interp(np.log(wanted), np.log(frequency), np.log(density)))
+
+
+def power_law_integral(frequency_hz, density, start_hz):
+    """Integral of S df from start_hz to the last sample, each interval the power law through its two ends."""
+    frequency, density = noise_grid(frequency_hz, density, "integrated noise")
+    start = finite_number(start_hz, "integration start", positive=True)
+    if not frequency[0] <= start < frequency[-1]:
+        raise ValueError(f"integration start {start:.4g} Hz is outside the noise grid "
+                         f"{frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    above = frequency > start
+    low_f = np.concatenate([[start], frequency[above][:-1]])
+    low_s = np.concatenate([power_law_interpolate(frequency, density, [start]), density[above][:-1]])
+    high_f, high_s = frequency[above], density[above]
+
+    # S = S1 (f / f1)^a on each interval, with a = -1 (a logarithm) apart
+    ratio = high_f / low_f
+    slope = np.log(high_s / low_s) / np.log(ratio)
+    power = slope + 1
+    near_log = np.abs(power) < 1e-9
+    safe = np.where(near_log, 1.0, power)
+    pieces = np.where(near_log, low_s * low_f * np.log(ratio), low_s * low_f * (ratio ** safe - 1) / safe)
+    return float(np.sum(pieces))
+
+
+def coloured_edge_timing(frequency_hz, noise_frequency_hz, density_v2_per_hz, slew_v_per_s, edge_rate_hz):
+    """S_t(f) in s^2/Hz at the offsets of an edge whose stage has the output noise S_v, sampled at f_s.
+
+    S_t = S_v(f) / slew^2 + (2 / f_s) (integral of S_v above f_s / 2) / slew^2.
+
+    The stage's noise is read once an edge, so below f_s / 2 the edge error
+    keeps the stage's own spectrum and its flicker part stays at low offsets.
+    The noise above f_s / 2 aliases into 0 to f_s / 2 and is spread there
+    evenly. A white S_v gives edge_timing_psd of its integrated jitter. Every
+    offset must lie on the stage's noise grid and at most at f_s / 2."""
+    slew = finite_number(slew_v_per_s, "edge slew", positive=True)
+    rate = finite_number(edge_rate_hz, "edge rate", positive=True)
+    frequency, density = noise_grid(noise_frequency_hz, density_v2_per_hz, "stage noise")
+    offsets = finite_array(frequency_hz, "offsets")
+    if np.any(offsets > rate / 2 * (1 + 1e-12)):
+        raise ValueError(f"offsets reach {offsets.max():.4g} Hz, above half the edge rate {rate / 2:.4g} Hz")
+    if frequency[-1] <= rate / 2:
+        raise ValueError(f"the stage noise stops at {frequency[-1]:.4g} Hz, below half the edge rate")
+    folded = 2 / rate * power_law_integral(frequency, density, rate / 2)
+    return (power_law_interpolate(frequency, density, offsets) + folded) / slew ** 2
+
+
 def fit_white_and_flicker(frequency_hz, density):
     """(W, K) of S(f) = W + K / f by least squares, each weighted by 1 / S so that every decade counts."""
     frequency = finite_array(frequency_hz, "noise frequencies")
@@ -316,16 +390,22 @@ def largest(shares):
     return name, shares[name]
 
 
-def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divider_sigma_s, output_sigma_s,
-           reference_s_phi=REFERENCE_S_PHI, device_sources=None):
+def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divider_timing, output_timing,
+           reference_s_phi=REFERENCE_S_PHI, device_sources=None, reference_edges=None):
     """{source: S_phi at the VCO output} of every source through the loop.
 
-    pump is (white A^2/Hz, flicker A^2, duty). divider_sigma_s is the rms
-    jitter of each div_out edge from the tap and the TSPC chain, one edge a
-    reference period. output_sigma_s is that of each clk_0 edge from the CML
-    divider and the clk_0 buffer, one edge a 2.4 GHz period. clk_0 also clocks
-    the tap, so the loop sees the output path's jitter as it sees the VCO's
-    and returns it through 1 / (1 + L)."""
+    pump is (white A^2/Hz, flicker A^2, duty). divider_timing is the error of
+    each div_out edge from the tap and the TSPC output inverters, one edge a
+    reference period. reference_edges is {source: error} of further stages
+    that move the PFD's edges once a reference period (the reference buffer,
+    the PFD's flip-flops, the TSPC latches), each taken as the dividers are.
+    output_timing is the error of each clk_0 edge from the CML divider and the
+    clk_0 path, one edge a 2.4 GHz period. clk_0 also clocks the tap, so the
+    loop sees the output path's error as it sees the VCO's and returns it
+    through 1 / (1 + L).
+
+    An edge error is either an rms jitter in s, spread evenly up to half its
+    edge rate, or S_t in s^2/Hz on the offsets (coloured_edge_timing)."""
     frequency = finite_array(frequency_hz, "offsets")
     if np.any(frequency <= 0):
         raise ValueError("offsets must be positive")
@@ -338,6 +418,17 @@ def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divi
     def summed(names):
         return sum((vco[name] for name in names), np.zeros_like(frequency))
 
+    def edge_timing(error, rate, name):
+        if error is not None and np.ndim(error) == 0:
+            return edge_timing_psd(error, rate)
+        timing = finite_array(error, f"edge timing of {name}")
+        if timing.shape != frequency.shape or np.any(timing < 0):
+            raise ValueError(f"edge timing of {name} must be one density an offset, none negative")
+        return timing
+
+    def reference_edge(error, name):
+        return timing_to_phase(edge_timing(error, loop.fref_hz, name), loop.fref_hz) * to_reference
+
     sources = {
         "vco": summed([name for name in vco if name not in bias_names]) * to_vco,
         "bias": summed([name for name in vco if name in bias_names]) * to_vco,
@@ -345,9 +436,13 @@ def budget(loop, vco_data, frequency_hz, pump, resistor_ohm, temperature_c, divi
         "resistor": resistor_voltage_psd(resistor_ohm, temperature_c)
                     * np.abs(loop_model.resistor_to_output(loop, frequency)) ** 2,
         "reference": finite_number(reference_s_phi, "reference noise") * to_reference,
-        "dividers": timing_to_phase(edge_timing_psd(divider_sigma_s, loop.fref_hz), loop.fref_hz) * to_reference,
-        "output_path": timing_to_phase(edge_timing_psd(output_sigma_s, carrier / 2), carrier) * to_vco,
+        "dividers": reference_edge(divider_timing, "dividers"),
+        "output_path": timing_to_phase(edge_timing(output_timing, carrier / 2, "output_path"), carrier) * to_vco,
     }
+    for name, error in (reference_edges or {}).items():
+        if name in sources:
+            raise ValueError(f"edge source {name} has the name of a source already in the budget")
+        sources[name] = reference_edge(error, name)
     return sources
 
 
@@ -393,33 +488,61 @@ def read_vco_data(path):
 
 
 # ----------------------------------------------------------------------------
-# Edge jitter of the dividers and buffers
+# Edge jitter of the dividers, buffers and detector
 # ----------------------------------------------------------------------------
-def edge_slopes(time_s, values, level, after_s=0.0):
-    """(rising, falling) slopes in V/s at every crossing of level after after_s, from the two samples around it."""
+EDGES = ("both", "rise", "fall")
+
+
+def crossings_of(time_s, values, level, after_s=0.0):
+    """(instants, slopes in V/s) of every crossing of level after after_s, each from the two samples around it."""
     time = finite_array(time_s, "edge times")
     values = finite_array(values, "edge waveform")
     if time.shape != values.shape:
         raise ValueError("edge times and waveform differ in length")
     above = values > level
     index = np.nonzero(above[:-1] != above[1:])[0]
-    index = index[time[index] >= after_s]
     steps = time[index + 1] - time[index]
-    keep = steps > 0
-    slopes = (values[index + 1] - values[index])[keep] / steps[keep]
+    index = index[steps > 0]
+    slopes = (values[index + 1] - values[index]) / (time[index + 1] - time[index])
+    instants = time[index] + (level - values[index]) / slopes
+    late = instants >= after_s
+    return instants[late], slopes[late]
+
+
+def edge_slopes(time_s, values, level, after_s=0.0):
+    """(rising, falling) slopes in V/s at every crossing of level after after_s, from the two samples around it."""
+    _, slopes = crossings_of(time_s, values, level, after_s)
     return slopes[slopes > 0], slopes[slopes < 0]
 
 
-def edge_slew(time_s, values, level, after_s=0.0, least=1):
-    """|dv/dt| at the crossings of level: the smaller of the median rising and median falling slope."""
+def edge_slew(time_s, values, level, after_s=0.0, least=1, edge="both"):
+    """|dv/dt| at the crossings of level: the median slope of the edge named, or the smaller of both medians."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
     rising, falling = edge_slopes(time_s, values, level, after_s)
+    if edge == "rise":
+        falling = -rising
+    elif edge == "fall":
+        rising = -falling
     if len(rising) < least or len(falling) < least:
-        raise ValueError(f"{len(rising)} rising and {len(falling)} falling crossings of {level:.4g} V, "
-                         f"fewer than {least} each")
+        counted = f"{len(rising)} rising and {len(falling)} falling" if edge == "both" else f"{len(rising)} {edge}"
+        raise ValueError(f"{counted} crossings of {level:.4g} V, fewer than {least}")
     return float(min(np.median(rising), -np.median(falling)))
 
 
+def last_crossing(time_s, values, level, after_s=0.0, edge="both"):
+    """Instant of the last crossing of level after after_s, in the direction named, between samples."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
+    instants, slopes = crossings_of(time_s, values, level, after_s)
+    if edge != "both":
+        instants = instants[slopes > 0] if edge == "rise" else instants[slopes < 0]
+    if not len(instants):
+        raise ValueError(f"no {'' if edge == 'both' else edge + ' '}crossing of {level:.4g} V after {after_s:.4g} s")
+    return float(instants[-1])
+
+
 def edge_jitter_s(frequency_hz, density_v2_per_hz, slew_v_per_s):
-    """sigma_t = sqrt(integral S_v df) / slew, the output noise of the stage frozen at its threshold."""
+    """sigma_t = sqrt(integral S_v df) / slew, the output noise of the stage frozen at its crossing."""
     slew = finite_number(slew_v_per_s, "edge slew", positive=True)
     return math.sqrt(integrate(frequency_hz, density_v2_per_hz)) / slew

@@ -8,11 +8,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from modules import load
 from selvedge import noise
 from selvedge.loop_model import Loop
 from selvedge.noise_data import BiasNoise, DeviceNoise, NodeIsf, VcoNoiseData
 
 CASES = Path(__file__).parent / "cases" / "noise"
+BENCH = load("benches/noise.py", "noise_bench")
 PLAN = Loop(r_ohm=16e3, c1_f=12.9e-12, c2_f=0.54e-12, icp_a=250e-6, kvco_hz_per_v=200e6, fref_hz=150e6)
 Q_MAX = 4e-13
 WHITE = 2e-22
@@ -221,13 +223,13 @@ def test_white_and_flicker_fit():
 def plan_budget(**change):
     arguments = dict(loop=PLAN, vco_data=vco(), frequency_hz=noise.offset_grid(per_decade=50),
                      pump=(1e-22, 1e-16, 0.05), resistor_ohm=16e3, temperature_c=27,
-                     divider_sigma_s=300e-15, output_sigma_s=200e-15)
+                     divider_timing=300e-15, output_timing=200e-15)
     return noise.budget(**(arguments | change))
 
 
 def test_budget_sources_are_positive_and_named():
-    sources = plan_budget()
-    assert set(sources) == {"vco", "bias", "pump", "resistor", "reference", "dividers", "output_path"}
+    sources = plan_budget(reference_edges={"pfd": 100e-15})
+    assert set(sources) == {"vco", "bias", "pump", "resistor", "reference", "dividers", "output_path", "pfd"}
     for name, density in sources.items():
         assert np.all(np.isfinite(density)) and np.all(density >= 0), name
 
@@ -250,8 +252,8 @@ def test_pump_and_reference_share_one_transfer():
 
 
 @pytest.mark.parametrize("change, source, factor", [
-    ({"divider_sigma_s": 600e-15}, "dividers", 4),
-    ({"output_sigma_s": 400e-15}, "output_path", 4),
+    ({"divider_timing": 600e-15}, "dividers", 4),
+    ({"output_timing": 400e-15}, "output_path", 4),
     ({"pump": (2e-22, 2e-16, 0.05)}, "pump", 2),
     ({"reference_s_phi": 4e-15}, "reference", 2),
 ])
@@ -356,7 +358,7 @@ def test_missing_vco_data_raises():
 
 def test_negative_or_infinite_loop_inputs_raise():
     with pytest.raises(ValueError):
-        plan_budget(divider_sigma_s=float("inf"))
+        plan_budget(divider_timing=float("inf"))
     with pytest.raises(ValueError):
         plan_budget(pump=(1e-22, 1e-16, 0.0))
     with pytest.raises(ValueError):
@@ -441,3 +443,259 @@ def test_source_node_with_its_own_q_max():
     tail = NodeIsf(node="tail", phase_rad=x, gamma=np.full(256, 0.4), q_max_c=2 * Q_MAX)
     data = vco(nodes=[cosine_node(offset=0.2), tail], devices=[steady_device(white=0.0)])
     assert noise.vco_sources(data, 1e6, {"device": "tail"})["device"] == pytest.approx(0.0, abs=1e-30)
+
+
+# ----------------------------------------------------------------------------
+# Frozen-stage conversion
+# ----------------------------------------------------------------------------
+FROZEN_GRID = np.logspace(4, 11, 71)      # ngspice's dec 10 from 10 kHz to 100 GHz
+
+
+def test_white_stage_noise_on_the_frozen_grid():
+    density, slew = 2e-17, 1.5e10
+    expected = math.sqrt(density * (1e11 - 1e4)) / slew
+    got = noise.edge_jitter_s(FROZEN_GRID, np.full_like(FROZEN_GRID, density), slew)
+    assert got == pytest.approx(expected, rel=1e-9)
+    assert got == pytest.approx(94.28e-15, rel=1e-3)
+    assert noise.edge_jitter_s(FROZEN_GRID, np.full_like(FROZEN_GRID, 4 * density), slew) == pytest.approx(2 * got)
+
+
+def test_one_pole_stage_noise_gives_kt_over_c():
+    # 4 k T R into C, pole at 1 GHz: (kT/C) (2/pi) (atan(f2/fp) - atan(f1/fp)) between f1 and f2
+    kelvin, capacitance, pole = 300.0, 10e-15, 1e9
+    resistance = 1 / (2 * np.pi * pole * capacitance)
+    density = 4 * noise.BOLTZMANN * kelvin * resistance / (1 + (FROZEN_GRID / pole) ** 2)
+    variance = noise.BOLTZMANN * kelvin / capacitance * 2 / np.pi * (np.arctan(1e11 / pole) - np.arctan(1e4 / pole))
+    slew = 2e10
+    got = noise.edge_jitter_s(FROZEN_GRID, density, slew)
+    # Ten points a decade over-read the one-pole tail by trapezoids, by under 3 %.
+    assert got == pytest.approx(math.sqrt(variance) / slew, rel=0.03)
+    assert got > math.sqrt(variance) / slew
+
+
+def edge_wave(rise_s, fall_s, period_s=1e-9, cycles=4, steps=40000):
+    time = np.linspace(0, cycles * period_s, steps + 1)
+    phase = np.mod(time, period_s)
+    wave = np.interp(phase, [0, rise_s, 0.5 * period_s, 0.5 * period_s + fall_s, period_s], [0, 1.2, 1.2, 0, 0])
+    return time, wave
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1e-9, 0.2e-9), (0.2e-9, 0.1e-9)])
+def test_slew_of_one_edge_in_both_orders(rise, fall):
+    time, wave = edge_wave(rise, fall)
+    assert noise.edge_slew(time, wave, 0.6, edge="rise") == pytest.approx(1.2 / rise, rel=1e-3)
+    assert noise.edge_slew(time, wave, 0.6, edge="fall") == pytest.approx(1.2 / fall, rel=1e-3)
+    assert noise.edge_slew(time, wave, 0.6) == pytest.approx(1.2 / max(rise, fall), rel=1e-3)
+
+
+def test_slew_of_a_missing_edge_raises():
+    time, wave = edge_wave(0.1e-9, 0.2e-9)
+    early = time < 0.3e-9
+    with pytest.raises(ValueError):
+        noise.edge_slew(time[early], wave[early], 0.6, edge="fall")
+    assert noise.edge_slew(time[early], wave[early], 0.6, edge="rise") == pytest.approx(1.2e10, rel=1e-3)
+    with pytest.raises(ValueError):
+        noise.edge_slew(time, wave, 0.6, edge="up")
+
+
+def test_last_crossing_between_samples():
+    time = np.linspace(0, 3e-9, 301)
+    wave = 0.6 + 0.5 * np.sin(2 * np.pi * 1e9 * time - 0.3)
+    rising = (0.3 / (2 * np.pi) + 2) * 1e-9
+    falling = ((0.3 + np.pi) / (2 * np.pi) + 2) * 1e-9
+    assert noise.last_crossing(time, wave, 0.6, edge="rise") == pytest.approx(rising, abs=1e-13)
+    assert noise.last_crossing(time, wave, 0.6, edge="fall") == pytest.approx(falling, abs=1e-13)
+    assert noise.last_crossing(time, wave, 0.6) == pytest.approx(max(rising, falling), abs=1e-13)
+    assert noise.last_crossing(time, -wave, -0.6, edge="rise") == pytest.approx(falling, abs=1e-13)
+    with pytest.raises(ValueError):
+        noise.last_crossing(time, wave, 0.6, after_s=2.9e-9, edge="rise")
+
+
+# ----------------------------------------------------------------------------
+# Reference-side edges through the loop
+# ----------------------------------------------------------------------------
+def test_reference_edge_phase_noise():
+    # L = S_phi / 2 = (2 pi f_ref)^2 sigma^2 / f_ref for one edge a reference period
+    sigma, fref = 0.5e-12, 150e6
+    s_phi = noise.reference_edge_phase(sigma, fref)
+    assert s_phi == pytest.approx(2 * (2 * np.pi * fref) ** 2 * sigma ** 2 / fref, rel=1e-12)
+    assert 10 * math.log10(s_phi / 2) == pytest.approx(-148.30, abs=0.01)
+    assert noise.reference_edge_phase(2 * sigma, fref) == pytest.approx(4 * s_phi, rel=1e-12)
+    assert noise.reference_edge_phase(sigma, 2 * fref) == pytest.approx(2 * s_phi, rel=1e-12)
+
+
+def test_reference_edges_in_band_and_integrated():
+    sigma = 400e-15
+    frequency = noise.offset_grid(10e3, 20e3, 200)
+    sources = plan_budget(frequency_hz=frequency, reference_edges={"reference_buffer": sigma})
+    # In band the loop passes N times the reference phase, so the VCO sees the edge's own timing error.
+    at_vco = noise.timing_to_phase(2 * sigma ** 2 / PLAN.fref_hz, 32 * PLAN.fref_hz)
+    assert sources["reference_buffer"] == pytest.approx(np.full_like(frequency, at_vco), rel=2e-3)
+    jitter = noise.jitter_rms_s(frequency, sources["reference_buffer"], 32 * PLAN.fref_hz)
+    assert jitter == pytest.approx(math.sqrt(2 * sigma ** 2 / PLAN.fref_hz * 10e3), rel=1e-3)
+
+
+def test_an_edge_of_0_41_ps_matches_the_reference():
+    # sigma = sqrt(S_phi f_ref / 2) / (2 pi f_ref) carries the -150 dBc/Hz reference's variance.
+    sigma = math.sqrt(noise.REFERENCE_S_PHI * 150e6 / 2) / (2 * np.pi * 150e6)
+    assert sigma == pytest.approx(0.4109e-12, rel=1e-3)
+    frequency = noise.offset_grid(per_decade=50)
+    sources = plan_budget(reference_edges={"pfd": sigma, "tspc_latches": 2 * sigma})
+    variances = {name: noise.integrate(frequency, density) for name, density in sources.items()}
+    assert variances["pfd"] == pytest.approx(variances["reference"], rel=1e-9)
+    assert variances["tspc_latches"] == pytest.approx(4 * variances["reference"], rel=1e-9)
+    assert sources["dividers"] == pytest.approx((300e-15 / sigma) ** 2 * sources["pfd"], rel=1e-9)
+
+
+def test_reference_edges_leave_the_other_sources_alone():
+    base, added = plan_budget(), plan_budget(reference_edges={"pfd": 200e-15})
+    for name in base:
+        assert added[name] == pytest.approx(base[name], rel=1e-12)
+
+
+@pytest.mark.parametrize("edges", [{"dividers": 1e-13}, {"pfd": -1e-13}, {"pfd": float("nan")}, {"pfd": None}])
+def test_bad_reference_edges_raise(edges):
+    with pytest.raises(ValueError):
+        plan_budget(reference_edges=edges)
+
+
+# ----------------------------------------------------------------------------
+# Stages of the noise bench
+# ----------------------------------------------------------------------------
+def test_frozen_runs_hold_no_stage_output():
+    BENCH.check_runs()
+    names = [(stage.name, stage.edge) for stage in BENCH.STAGES]
+    assert len(names) == len(set(names))
+    groups = {stage.group for stage in BENCH.STAGES}
+    assert groups == {"output_path", "dividers", "reference_buffer", "pfd", "tspc_latches"}
+    assert sum(stage.group == "tspc_latches" for stage in BENCH.STAGES) == 24
+    assert sum(stage.group == "pfd" for stage in BENCH.STAGES) == 8
+
+
+def test_a_run_that_holds_a_stage_output_is_refused():
+    stages = [stage._replace(run=0) if stage.name == "pfd_ref_clock_second" else stage for stage in BENCH.STAGES]
+    with pytest.raises(ValueError, match="output of pfd_ref_clock_first"):
+        BENCH.check_runs(stages)
+
+
+def test_a_node_held_twice_is_refused():
+    spectators = {run: list(nodes) for run, nodes in BENCH.SPECTATORS.items()}
+    spectators[0].append("ref_in")
+    with pytest.raises(ValueError, match="ref_in"):
+        BENCH.check_runs(spectators=spectators)
+
+
+def row(stage, group, sigma, edge="both", reference="sine"):
+    return BENCH.EdgeRow(stage, group, 0, edge, reference, 0.6, sigma, 1e10)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-14, 4e-14), (4e-14, 3e-14)])
+def test_a_latch_counts_at_its_worse_crossing(rise, fall):
+    rows = [row("tspc_1_q", "tspc_latches", rise, "rise"), row("tspc_1_q", "tspc_latches", fall, "fall"),
+            row("tspc_2_q", "tspc_latches", 3e-14, "rise"), row("tspc_2_q", "tspc_latches", 0.0, "fall"),
+            row("tap", "dividers", 1e-13), row("buffer_first", "reference_buffer", 1e-13)]
+    rows += [row("buffer_first", "reference_buffer", 2e-13, reference="pulse")]
+    terms, _, counted = BENCH.edge_terms(rows)
+    assert terms["tspc_latches"] == pytest.approx(5e-14, rel=1e-12)
+    assert terms["dividers"] == pytest.approx(1e-13)
+    assert [item.sigma_s for item in counted if item.stage == "tspc_1_q"] == [4e-14]
+
+
+@pytest.mark.parametrize("sine, pulse", [(3e-13, 1e-13), (1e-13, 3e-13)])
+def test_the_buffer_counts_behind_its_worse_reference(sine, pulse):
+    rows = [row("buffer_first", "reference_buffer", sine), row("buffer_second", "reference_buffer", 4e-13),
+            row("buffer_first", "reference_buffer", pulse, reference="pulse"),
+            row("buffer_second", "reference_buffer", 4e-13, reference="pulse")]
+    terms, buffer, counted = BENCH.edge_terms(rows)
+    assert buffer == pytest.approx({"sine": math.hypot(sine, 4e-13), "pulse": math.hypot(pulse, 4e-13)})
+    assert terms["reference_buffer"] == pytest.approx(5e-13)
+    worse = "sine" if sine > pulse else "pulse"
+    assert {item.reference for item in counted if item.group == "reference_buffer"} == {worse}
+
+
+# ----------------------------------------------------------------------------
+# Coloured edge timing
+# ----------------------------------------------------------------------------
+FROZEN = np.logspace(4, 11, 71)
+SLEW = 2e10
+
+
+def test_white_stage_noise_matches_the_flat_conversion():
+    density = np.full_like(FROZEN, 3e-16)
+    frequency = noise.offset_grid(per_decade=50)
+    sigma = noise.edge_jitter_s(FROZEN, density, SLEW)
+    timing = noise.coloured_edge_timing(frequency, FROZEN, density, SLEW, PLAN.fref_hz)
+    # The coloured density also covers 0 to 10 kHz, which the frozen run leaves out.
+    assert timing == pytest.approx(np.full_like(frequency, noise.edge_timing_psd(sigma, PLAN.fref_hz)), rel=1e-6)
+    flat = plan_budget(reference_edges={"pfd": sigma})["pfd"]
+    coloured = plan_budget(reference_edges={"pfd": timing})["pfd"]
+    assert coloured == pytest.approx(flat, rel=1e-6)
+
+
+def test_flicker_stage_noise_keeps_its_offsets():
+    flicker, fref = 4e-9, PLAN.fref_hz
+    frequency = noise.offset_grid(per_decade=50)
+    timing = noise.coloured_edge_timing(frequency, FROZEN, flicker / FROZEN, SLEW, fref)
+    floor = 2 / fref * flicker * math.log(1e11 / (fref / 2)) / SLEW ** 2
+    assert timing == pytest.approx(flicker / frequency / SLEW ** 2 + floor, rel=1e-9)
+    inside = flicker * math.log(75e6 / 10e3) / SLEW ** 2 + floor * (75e6 - 10e3)
+    assert noise.integrate(frequency, timing) == pytest.approx(inside, rel=1e-3)
+
+    # In band the loop passes N times the reference phase, so the VCO sees the edge's own timing error.
+    low = noise.offset_grid(10e3, 20e3, 200)
+    sources = plan_budget(frequency_hz=low, reference_edges={"pfd": noise.coloured_edge_timing(
+        low, FROZEN, flicker / FROZEN, SLEW, fref)})
+    expected = noise.timing_to_phase(flicker / low / SLEW ** 2 + floor, 32 * fref)
+    assert sources["pfd"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_above_half_the_rate_folds_flat():
+    # S_v = K / f^2 leaves K (2 / f_ref - 1 / 100 GHz) above f_ref / 2.
+    fref, scale = PLAN.fref_hz, 1e3
+    density = scale / FROZEN ** 2
+    above = scale * (2 / fref - 1 / 1e11)
+    assert noise.power_law_integral(FROZEN, density, fref / 2) == pytest.approx(above, rel=1e-9)
+    frequency = noise.offset_grid()
+    folded = noise.coloured_edge_timing(frequency, FROZEN, density, SLEW, fref) - scale / frequency ** 2 / SLEW ** 2
+    assert folded == pytest.approx(np.full_like(frequency, 2 / fref * above / SLEW ** 2), rel=1e-9)
+    assert float(folded[0]) * fref / 2 == pytest.approx(above / SLEW ** 2, rel=1e-9)
+
+
+def test_power_law_interpolation_is_exact_between_points():
+    between = np.sqrt(FROZEN[:-1] * FROZEN[1:])
+    assert noise.power_law_interpolate(FROZEN, 5e-9 / FROZEN, between) == pytest.approx(5e-9 / between, rel=1e-9)
+    assert noise.power_law_integral(FROZEN, 5e-9 / FROZEN, 2e4) == pytest.approx(5e-9 * math.log(1e11 / 2e4), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"frequency_hz": noise.offset_grid(10e3, 150e6)},
+                                    {"frequency_hz": noise.offset_grid(5e3, 75e6)},
+                                    {"noise_frequency_hz": np.logspace(4, 7, 31)},
+                                    {"density_v2_per_hz": np.concatenate([[0.0], np.full(70, 1e-16)])},
+                                    {"slew_v_per_s": 0.0}])
+def test_bad_coloured_timing_raises(change):
+    arguments = dict(frequency_hz=noise.offset_grid(), noise_frequency_hz=FROZEN,
+                     density_v2_per_hz=np.full_like(FROZEN, 1e-16), slew_v_per_s=SLEW, edge_rate_hz=150e6)
+    with pytest.raises(ValueError):
+        noise.coloured_edge_timing(**(arguments | change))
+
+
+@pytest.mark.parametrize("timing", [np.full(3, 1e-30), -np.full(len(noise.offset_grid(per_decade=50)), 1e-30)])
+def test_bad_edge_timing_in_the_budget_raises(timing):
+    with pytest.raises(ValueError):
+        plan_budget(reference_edges={"pfd": timing})
+
+
+def test_the_bench_adds_coloured_edges_by_group():
+    density = np.full_like(FROZEN, 1e-16)
+    rows = [BENCH.EdgeRow(name, group, 0, "both", "sine", 0.6, 1e-13, SLEW, FROZEN, density)
+            for name, group in [("tap", "dividers"), ("tspc_1", "dividers"), ("cml_divider", "output_path"),
+                                ("buffer_first", "reference_buffer"), ("pfd_ref_slave", "pfd"),
+                                ("tspc_1_q", "tspc_latches")]]
+    frequency = noise.offset_grid()
+    timing = BENCH.edge_timing(rows, frequency, 4.8e9)
+    one = noise.coloured_edge_timing(frequency, FROZEN, density, SLEW, BENCH.FREF_HZ)
+    assert timing["dividers"] == pytest.approx(2 * one, rel=1e-12)
+    assert timing["pfd"] == pytest.approx(one, rel=1e-12)
+    assert timing["output_path"] == pytest.approx(noise.coloured_edge_timing(frequency, FROZEN, density, SLEW, 2.4e9))
+    with pytest.raises(BENCH.MeasurementError):
+        BENCH.edge_timing(rows[:2], frequency, 4.8e9)
