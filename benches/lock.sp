@@ -6,9 +6,14 @@
 * controller's search, and is enabled at tenable, one reference cycle before
 * the first counted edge. benches/lock.py first runs the deck with the pump
 * off to find the band and vctrl of the corner (hold high, then vctrl preset
-* by initial condition), then once more to find the divided edges, and last
-* with the reference placed so that div leads it by the start error at the
+* by initial condition), and then once in pauses: the divided edges are found,
+* and the reference is placed so that div leads it by the start error at the
 * first counted edge.
+*
+* The same run then goes on into a reference outage. The reference is held
+* at its level, and hold and pump_en are driven by the bench, not by the
+* controller, at the reference watchdog's stated latency (vhold and vpump are
+* PWL sources so that they change with real edges).
 
 .include circuits/pll.sp
 .include benches/serializer_load.sp
@@ -49,7 +54,7 @@ ven     en_src 0 {vdd}
 ren     en_src en 1k
 vpump   pump_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 rpump   pump_src pump_en 1k
-vhold   hold_src 0 {vdd*hold}
+vhold   hold_src 0 pwl(0 {vdd*hold} 1 {vdd*hold})
 rhold   hold_src hold 1k
 
 * ---- macro and serializer loads -------------------------------------------
@@ -75,4 +80,10 @@ cflag   flag 0 5f
 .tran 2p {tstop} 0 4p
 .save v(clk_ref) v(div_out) v(flag) v(xpll.vctrl) v(vdd) i(vdd) v(clk_0) v(clk_90)
 + v(xpll.vco_p) v(xpll.vco_n)
+
+* outage stress and the controller's ports
+.save v(hold) v(pump_en) v(band0) v(band1) v(band2) v(band3)
++ v(xpll.xvco.gate1p) v(xpll.xvco.gate1n) v(xpll.xvco.gate2p) v(xpll.xvco.gate2n)
++ v(xpll.xvco.bank0p) v(xpll.xvco.bank0n) v(xpll.xvco.bank1p) v(xpll.xvco.bank1n)
++ v(xpll.xvco.bank2p) v(xpll.xvco.bank2n) v(xpll.xvco.bank3p) v(xpll.xvco.bank3n)
 .end

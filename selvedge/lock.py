@@ -22,6 +22,21 @@ FLAG_NEVER = 0.4e-9
 # that started nearly settled.
 SECOND_CYCLE_SHARE = 0.5
 
+# reference outage
+RATING_V      = 1.26      # lv devices, 1.2 V + 5 %
+SETTLE_BAND_V = 0.05      # vctrl back around vdd/2
+SETTLED_FOR   = 20e-9     # least time in the band before the record ends
+HOLD_LATE     = 0.5e-9    # hold at vdd/2 at most this long after the bound edge
+LOCKED_SPAN   = 2         # reference periods before the outage that give the locked stress
+
+# The stress peaks once a VCO cycle. Gaps shorter than this between the peaks
+# above the rating count as one span.
+SPAN_GAP = 1e-9
+
+# vctrl carries about 45 mV of ripple from the varactors at tt, so its return
+# to vdd/2 is judged on its mean over this span, centred.
+MEAN_SPAN = 2e-9
+
 
 @dataclasses.dataclass
 class LockRun:
@@ -126,6 +141,148 @@ def lock_run(waves, vdd, period, cycles=40, start=0.0):
                    flagged_cycles_last16=int(np.sum(flags[-16:])),
                    final_phase_error_ps=float(np.mean(np.abs(errors[-4:]))) * 1e12,
                    power_mw=power * 1e3)
+
+
+@dataclasses.dataclass
+class OutageRun:
+    """Figures of a reference outage, from the last rising reference edge to the end of the record."""
+
+    last_ref: float
+    bound_edge: float
+    hold: float
+    vctrl_min_v: float
+    varactor_v: float
+    switch_v: float
+    locked_varactor_v: float
+    locked_switch_v: float
+    over_rating_in_lock: list
+    over_rating_ns: float
+    dwell_over_rating_ns: float
+    stress_end_after_hold_ns: float
+    hold_latency_ns: float
+    hold_after_edge_ps: float
+    recovery_ns: float
+    vctrl_end_v: float
+
+
+# ----------------------------------------------------------------------------
+# Outage
+# ----------------------------------------------------------------------------
+def intervals_above(time, value, level, start):
+    """(begin, end) of each stretch after start in which value is above level, ends interpolated."""
+    inside = time >= start
+    value = np.concatenate([np.interp([start], time, value), value[inside]])
+    time = np.concatenate([[start], time[inside]])
+    rises = list(crossings(time, value, level))
+    falls = list(crossings(time, value, level, rising=False))
+    if value[0] > level:
+        rises.insert(0, time[0])
+    if value[-1] > level:
+        falls.append(time[-1])
+    return list(zip(rises, falls))
+
+
+def centred_mean(time, value, span):
+    """Mean of value over span centred on each sample, the window cut at the ends of the record."""
+    area = np.concatenate([[0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
+    early = np.clip(time - span / 2, time[0], time[-1])
+    late = np.clip(time + span / 2, time[0], time[-1])
+    return (np.interp(late, time, area) - np.interp(early, time, area)) / (late - early)
+
+
+def merge_spans(spans, gap):
+    """Stretches closer than gap joined into one."""
+    merged = []
+    for begin, end in spans:
+        if merged and begin - merged[-1][1] < gap:
+            merged[-1] = (merged[-1][0], end)
+        else:
+            merged.append((begin, end))
+    return merged
+
+
+def outage_run(waves, vdd, period, bound):
+    """Figures of a run in which the reference stops and hold and pump_en follow at the bound-th divided edge.
+
+    waves holds time, ref (the PFD's reference input), div, vctrl, hold and pump_en (the macro's
+    ports), varactors {name: gate wave} and switches {name: (node wave, gate wave)}. A varactor's
+    channel is on vctrl. The switches are every bank switch, closed or open, one entry a node. The
+    outage starts at the last rising reference edge, and the LOCKED_SPAN periods before it give each
+    node's stress in lock. A node already above RATING_V in lock is listed in over_rating_in_lock
+    and left out of the time over the rating, which is the outage's own. Recovery is the time from
+    hold at vdd/2 to the last exit of vctrl's centred mean from SETTLE_BAND_V around vdd/2, and the
+    record must stay in the band for SETTLED_FOR after it. A divided clock that stops, a hold away
+    from the bound edge, or a stress that lasts to the end of the record fails.
+    """
+    time = waves["time"]
+    refs = crossings(time, waves["ref"], vdd / 2)
+    if not len(refs):
+        raise MeasurementError("no rising reference edge in the record")
+    last_ref = refs[-1]
+
+    divided = crossings(time, waves["div"], vdd / 2)
+    divided = divided[divided > last_ref]
+    if len(divided) < bound:
+        raise MeasurementError(f"{len(divided)} divided edges after the last reference edge, where {bound} are needed")
+    gaps = np.diff(np.concatenate([divided, [time[-1]]]))
+    if np.any(gaps > 1.5 * period):
+        stopped = divided[np.argmax(gaps > 1.5 * period)]
+        raise MeasurementError(f"the divided clock stops after its edge at {stopped * 1e9:.3f} ns")
+    bound_edge = divided[bound - 1]
+
+    holds = crossings(time, waves["hold"], vdd / 2)
+    holds = holds[holds > last_ref]
+    releases = crossings(time, waves["pump_en"], vdd / 2, rising=False)
+    releases = releases[releases > last_ref]
+    if not len(holds) or not len(releases):
+        raise MeasurementError("hold does not rise or pump_en does not fall after the last reference edge")
+    hold = holds[0]
+    for name, when in (("hold", hold), ("pump_en", releases[0])):
+        if not 0 <= when - bound_edge <= HOLD_LATE:
+            raise MeasurementError(f"{name} changes {(when - bound_edge) * 1e12:.0f} ps from divided edge {bound}, "
+                                   f"not within {HOLD_LATE * 1e12:.0f} ps after it")
+
+    outage = time >= last_ref
+    locked = (time >= last_ref - LOCKED_SPAN * period) & ~outage
+    if time[0] > last_ref - LOCKED_SPAN * period:
+        raise MeasurementError(f"the record starts less than {LOCKED_SPAN} periods before the last reference edge")
+    vctrl = waves["vctrl"]
+    stresses = {name: np.abs(gate - vctrl) for name, gate in waves["varactors"].items()}
+    stresses |= {name: np.abs(node - gate) for name, (node, gate) in waves["switches"].items()}
+    varactor = np.max([stresses[name] for name in waves["varactors"]], axis=0)
+    switch = np.max([stresses[name] for name in waves["switches"]], axis=0)
+    in_lock = sorted(name for name, wave in stresses.items() if np.max(wave[locked]) > RATING_V)
+    counted = [wave for name, wave in stresses.items() if name not in in_lock]
+    stress = np.max(counted, axis=0) if counted else np.zeros_like(time)
+    above = intervals_above(time, stress, RATING_V, last_ref)
+    if above and above[-1][1] >= time[-1]:
+        raise MeasurementError(f"the stress is still above {RATING_V} V at the end of the record")
+    spans = merge_spans(above, SPAN_GAP)
+
+    after = time[time >= hold]
+    mean = centred_mean(time, vctrl, MEAN_SPAN)
+    offset = np.abs(mean[time >= hold] - vdd / 2)
+    if offset[-1] > SETTLE_BAND_V:
+        raise MeasurementError(f"vctrl is {mean[-1]:.3f} V at the end, not within {SETTLE_BAND_V * 1e3:g} mV of vdd/2")
+    back = hold
+    if np.any(offset > SETTLE_BAND_V):
+        last = np.nonzero(offset > SETTLE_BAND_V)[0][-1]
+        share = (offset[last] - SETTLE_BAND_V) / (offset[last] - offset[last + 1])
+        back = after[last] + share * (after[last + 1] - after[last])
+    if time[-1] - back < SETTLED_FOR:
+        raise MeasurementError(f"vctrl is back near vdd/2 only {(time[-1] - back) * 1e9:.1f} ns before the end, "
+                               f"less than {SETTLED_FOR * 1e9:g} ns")
+
+    return OutageRun(last_ref=last_ref, bound_edge=bound_edge, hold=hold,
+                     vctrl_min_v=float(np.min(vctrl[outage])),
+                     varactor_v=float(np.max(varactor[outage])), switch_v=float(np.max(switch[outage])),
+                     locked_varactor_v=float(np.max(varactor[locked])), locked_switch_v=float(np.max(switch[locked])),
+                     over_rating_in_lock=in_lock,
+                     over_rating_ns=sum(end - begin for begin, end in spans) * 1e9,
+                     dwell_over_rating_ns=sum(end - begin for begin, end in above) * 1e9,
+                     stress_end_after_hold_ns=((above[-1][1] - hold) * 1e9 if above else 0.0),
+                     hold_latency_ns=(hold - last_ref) * 1e9, hold_after_edge_ps=(hold - bound_edge) * 1e12,
+                     recovery_ns=(back - hold) * 1e9, vctrl_end_v=float(mean[-1]))
 
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from selvedge import runs
-from selvedge.lock import lock_run, netlist_source
+from selvedge.lock import MEAN_SPAN, centred_mean, intervals_above, lock_run, merge_spans, netlist_source, outage_run
 from selvedge.waves import MeasurementError, read_wrdata
 
 from modules import load
@@ -452,3 +452,232 @@ def test_netlist_source_names_extracted_cells(tmp_path):
     assert netlist_source(tmp_path / "cells.spice") == "schematic, cell_a extracted"
     (tmp_path / "drawn.spice").write_text("* nothing drawn\n")
     assert netlist_source(tmp_path / "cells.spice") == "schematic"
+
+
+# ----------------------------------------------------------------------------
+# Outage timing
+# ----------------------------------------------------------------------------
+FLOOR = 7.1e-9
+
+
+def test_bound_edge_counts_the_paired_edge_when_it_follows_the_reference():
+    # Paired 20 ps after the reference: edge 1 is the paired edge, edge 2 turns DN on.
+    bound = bench.predict_bound_edge(START, START + 20e-12, PERIOD, FLOOR, 12)
+    assert bound == pytest.approx(START + 20e-12 + PERIOD + 10 * FLOOR, abs=1e-15)
+
+
+def test_bound_edge_skips_the_paired_edge_before_the_reference():
+    bound = bench.predict_bound_edge(START, START - 20e-12, PERIOD, FLOOR, 12)
+    assert bound == pytest.approx(START - 20e-12 + PERIOD + 11 * FLOOR, abs=1e-15)
+
+
+def test_bound_edge_of_an_unpaired_edge_fails():
+    with pytest.raises(MeasurementError, match="not paired"):
+        bench.predict_bound_edge(START, START + 0.6 * PERIOD, PERIOD, FLOOR, 12)
+
+
+class RecordingSession:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, *lines):
+        self.lines += lines
+        return ""
+
+
+@pytest.mark.parametrize("level, delay", [("low", 1.0), ("high", START + 41 * PERIOD)])
+def test_reference_stops_at_its_level(level, delay):
+    # The pulse's first value holds until its delay: the low level for ever, or
+    # until one more rising edge after which its width keeps it high.
+    session = RecordingSession()
+    last = bench.stop_reference(session, VDD, level, START, PERIOD)
+    assert last == pytest.approx(START + (40 if level == "low" else 41) * PERIOD)
+    words = session.lines[-1].split("= [")[1].split()
+    assert words[0] == "0" and float(words[1]) == VDD
+    assert float(words[2]) == pytest.approx(delay, rel=1e-6)
+    if level == "high":
+        assert float(words[5]) >= 1
+
+
+# ----------------------------------------------------------------------------
+# Reference outage
+# ----------------------------------------------------------------------------
+VCO = 4.8e9
+BOUND = 12
+GATE_LEVEL, GATE_SWING = 1.0, 0.45
+VCTRL_FLOOR = 0.05
+FALL, RISE = 2e-9, 2e-9
+
+
+def outage_edges(stretch=1.06, count=16):
+    """Divided edges after a last reference edge at START: paired 20 ps late, then one period, then stretched."""
+    steps = np.r_[PERIOD, np.full(count - 2, stretch * PERIOD)]
+    return START + 20e-12 + np.r_[0, np.cumsum(steps)]
+
+
+def outage(stretch=1.06, hold_edge=BOUND, hold_delay=0.0, run_on=60e-9, floor=VCTRL_FLOOR, settle=0.6,
+           divided=None, switch=None, ripple=0.0):
+    """A synthetic outage: the reference's last rise at START, div paired 20 ps after it and then slower.
+
+    vctrl falls linearly by FALL from the second divided edge to floor, and from hold at vdd/2 rises
+    towards settle with time constant RISE. Each varactor gate swings GATE_SWING about GATE_LEVEL. The
+    closed bank switch's nodes ripple 30 mV about 0 V under a gate at vdd, the open one's 0.6 V about
+    0.54 V under a gate at 0 V. hold and pump_en ramp over 100 ps from hold_delay after divided edge
+    hold_edge. vctrl carries ripple at twice the VCO's frequency.
+    """
+    rises = outage_edges(stretch, count=40) if divided is None else divided
+    start = rises[hold_edge - 1] + 25e-12 + hold_delay
+    hold = start + 50e-12
+    time = np.arange(START - 3 * PERIOD, hold + run_on, 2e-12)
+    references = START - PERIOD * np.arange(3)
+    ramp = np.clip((time - start) / 100e-12, 0, 1)
+    fall = np.clip((time - rises[1] - 25e-12) / FALL, 0, 1)
+    vctrl = 0.6 - (0.6 - floor) * fall
+    vctrl = np.where(time < hold, vctrl, settle - (settle - floor) * np.exp(-(time - hold) / RISE))
+    swing = np.sin(2 * np.pi * VCO * time)
+    vctrl = vctrl + ripple * np.sin(4 * np.pi * VCO * time)
+    closed = 0.03 * swing if switch is None else switch(time, swing)
+    return {"time": time, "ref": square(time, references, 0.5), "div": square(time, rises[rises < time[-1]], 0.5),
+            "vctrl": vctrl, "hold": VDD * ramp, "pump_en": VDD * (1 - ramp),
+            "varactors": {"gate1p": GATE_LEVEL + GATE_SWING * swing, "gate1n": GATE_LEVEL - GATE_SWING * swing},
+            "switches": {"bank3p": (closed, np.full_like(time, VDD)), "bank3n": (-closed, np.full_like(time, VDD)),
+                         "bank0p": (0.54 + 0.6 * swing, np.zeros_like(time))}}, hold
+
+
+def test_known_outage():
+    waves, hold = outage()
+    run = outage_run(waves, VDD, PERIOD, BOUND)
+    last_ref = START + 25e-12
+    edges = outage_edges(count=40) + 25e-12
+    assert run.last_ref == pytest.approx(last_ref, abs=2e-12)
+    assert run.bound_edge == pytest.approx(edges[BOUND - 1], abs=2e-12)
+    assert run.hold_latency_ns == pytest.approx((hold - last_ref) * 1e9, abs=0.005)
+    assert run.hold_after_edge_ps == pytest.approx(50, abs=2)
+    assert run.vctrl_min_v == pytest.approx(VCTRL_FLOOR, abs=1e-3)
+    assert run.varactor_v == pytest.approx(GATE_LEVEL + GATE_SWING - VCTRL_FLOOR, abs=2e-3)
+    assert run.switch_v == pytest.approx(1.23, abs=2e-3)
+    # Above 1.26 V while vctrl is below 0.19 V: from 1.491 ns into the fall
+    # to 0.588 ns into the rise, to within a VCO period at each end.
+    threshold = GATE_LEVEL + GATE_SWING - 1.26
+    begin = edges[1] + FALL * (0.6 - threshold) / (0.6 - VCTRL_FLOOR)
+    end = hold + RISE * np.log((0.6 - VCTRL_FLOOR) / (0.6 - threshold))
+    assert run.over_rating_ns == pytest.approx((end - begin) * 1e9, abs=0.25)
+    assert run.stress_end_after_hold_ns == pytest.approx((end - hold) * 1e9, abs=0.25)
+    # Two gates in antiphase: each peak above 1.26 V lasts 25.8 % of a VCO period, twice a period.
+    assert run.dwell_over_rating_ns == pytest.approx(0.516 * (end - begin) * 1e9, rel=0.03)
+    # The centred mean of the exponential over 2 ns is 2 sinh(0.5) times its middle value.
+    assert run.recovery_ns == pytest.approx(RISE * np.log((0.6 - VCTRL_FLOOR) * 2 * np.sinh(0.5) / 0.05) * 1e9,
+                                            abs=0.01)
+    assert run.vctrl_end_v == pytest.approx(0.6, abs=1e-3)
+
+
+def test_ripple_on_vctrl_leaves_the_recovery():
+    # 45 mV of ripple, peak to peak, would keep the waveform itself outside 50 mV for long after its mean.
+    smooth = outage_run(outage()[0], VDD, PERIOD, BOUND)
+    rippled = outage_run(outage(ripple=0.0225)[0], VDD, PERIOD, BOUND)
+    assert rippled.recovery_ns == pytest.approx(smooth.recovery_ns, abs=0.02)
+    assert rippled.vctrl_end_v == pytest.approx(smooth.vctrl_end_v, abs=2e-3)
+    assert rippled.vctrl_min_v == pytest.approx(VCTRL_FLOOR - 0.0225, abs=1e-3)
+
+
+def test_centred_mean():
+    time = np.linspace(0, 10e-9, 10001)
+    ramp = centred_mean(time, time * 1e9, MEAN_SPAN)
+    assert ramp[5000] == pytest.approx(5.0, abs=1e-9)
+    assert ramp[0] == pytest.approx(0.5, abs=1e-3)
+    sine = centred_mean(time, np.sin(2 * np.pi * 1e9 * time), MEAN_SPAN)
+    assert np.max(np.abs(sine[2000:8000])) < 1e-4
+
+
+def test_closed_switch_above_the_rating_counts():
+    # The closed switch's nodes dip to -0.1 V for 3 ns after the hold, 1.3 V from its gate.
+    def switch(time, swing):
+        return np.where((time > hold_guess + 10e-9) & (time < hold_guess + 13e-9), -0.1, 0.03 * swing)
+
+    hold_guess = outage()[1]
+    waves, hold = outage(switch=switch)
+    run = outage_run(waves, VDD, PERIOD, BOUND)
+    assert run.switch_v == pytest.approx(1.3, abs=1e-3)
+    assert run.stress_end_after_hold_ns == pytest.approx((hold_guess + 13e-9 - hold) * 1e9, abs=0.01)
+    assert run.over_rating_ns > outage_run(outage()[0], VDD, PERIOD, BOUND).over_rating_ns + 2.9
+
+
+def test_switch_above_the_rating_in_lock_is_listed_not_timed():
+    # At the top of the supply a closed switch node sits 1.3 V from its gate before the outage too.
+    waves, _ = outage(switch=lambda time, swing: -0.1 + 0.0 * swing)
+    run = outage_run(waves, VDD, PERIOD, BOUND)
+    assert run.over_rating_in_lock == ["bank3p"]
+    assert run.locked_switch_v == pytest.approx(1.3, abs=1e-3)
+    assert run.switch_v == pytest.approx(1.3, abs=1e-3)
+    assert run.over_rating_ns == pytest.approx(outage_run(outage()[0], VDD, PERIOD, BOUND).over_rating_ns, abs=1e-3)
+
+
+def test_locked_stress_is_read_before_the_outage():
+    run = outage_run(outage()[0], VDD, PERIOD, BOUND)
+    assert run.locked_varactor_v == pytest.approx(GATE_LEVEL + GATE_SWING - 0.6, abs=2e-3)
+    assert run.over_rating_in_lock == []
+
+
+def test_record_without_the_locked_cycles_fails():
+    waves = outage()[0]
+    keep = waves["time"] > START - PERIOD
+    cut = {key: value[keep] for key, value in waves.items() if key not in ("varactors", "switches")}
+    cut["varactors"] = {name: wave[keep] for name, wave in waves["varactors"].items()}
+    cut["switches"] = {name: (node[keep], gate[keep]) for name, (node, gate) in waves["switches"].items()}
+    with pytest.raises(MeasurementError, match="periods before"):
+        outage_run(cut, VDD, PERIOD, BOUND)
+
+
+def test_hold_one_edge_early_fails():
+    with pytest.raises(MeasurementError, match="hold changes"):
+        outage_run(outage(hold_edge=BOUND - 1)[0], VDD, PERIOD, BOUND)
+
+
+def test_hold_late_fails():
+    with pytest.raises(MeasurementError, match="hold changes"):
+        outage_run(outage(hold_delay=1e-9)[0], VDD, PERIOD, BOUND)
+
+
+def test_no_hold_fails():
+    waves = outage()[0]
+    waves["hold"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasurementError, match="does not rise"):
+        outage_run(waves, VDD, PERIOD, BOUND)
+
+
+def test_stress_to_the_end_fails():
+    with pytest.raises(MeasurementError, match="still above"):
+        outage_run(outage(settle=VCTRL_FLOOR)[0], VDD, PERIOD, BOUND)
+
+
+def test_vctrl_short_of_mid_rail_fails():
+    with pytest.raises(MeasurementError, match="not within 50 mV"):
+        outage_run(outage(settle=0.52)[0], VDD, PERIOD, BOUND)
+
+
+def test_vctrl_back_too_late_fails():
+    with pytest.raises(MeasurementError, match="before the end"):
+        outage_run(outage(run_on=20e-9)[0], VDD, PERIOD, BOUND)
+
+
+def test_stopped_divider_fails():
+    divided = outage_edges(count=40)[:BOUND + 2]
+    with pytest.raises(MeasurementError, match="divided clock stops"):
+        outage_run(outage(divided=divided)[0], VDD, PERIOD, BOUND)
+
+
+def test_too_few_divided_edges_fail():
+    divided = outage_edges(count=40)[:BOUND - 1]
+    waves = outage()[0]
+    waves["div"] = square(waves["time"], divided, 0.5)
+    with pytest.raises(MeasurementError, match="where 12 are needed"):
+        outage_run(waves, VDD, PERIOD, BOUND)
+
+
+def test_intervals_above_and_spans():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 3), 2.0, 0.0) + np.where(time > 8, 2.0, 0.0)
+    found = intervals_above(time, value, 1.0, 2.5)
+    assert [tuple(np.round(pair, 2)) for pair in found] == [(2.5, 3.0), (8.0, 10.0)]
+    assert merge_spans([(0, 1), (1.5, 2), (4, 5)], 1.0) == [(0, 2), (4, 5)]
+
