@@ -25,11 +25,13 @@ The phase generator (divider, phase paths and taps) is drawn, and every
 transistor bench of the sign-off runs simulates its extracted netlist. The
 other blocks are simulated from their schematics.
 
-Every figure below names the run that made it. Sections 5 and 11 and the
+Every figure below names the run that made it. Sections 7 and 8 and the
 README's results table come from the sign-off runs
 (``make signoff``: signoff/phase_gen.toml, then signoff/pll.toml) of the CI
-run on a clean clone of commit 6aad0b2 on eight cores, with the differential
-phase paths. Unless a table says otherwise, the other sections' figures come
+run on a clean clone of commit 59e3bed on eight cores, with the reference
+watchdog and the bias generator feeding every VCO testbench. Sections 5 and
+11 come from the same runs of the CI run on commit 6aad0b2, with the
+differential phase paths. Unless a table says otherwise, the other sections' figures come
 from the CI run on a clean clone of commit fbdd3e6 on two cores
 (``taskset -c 0,1 bash .ci/run`` with an empty HOME, section 13), with the
 single-ended buffers, and were not redone. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
@@ -635,32 +637,50 @@ and device noise, made by the noise bench (benches/noise.py) at tt. The
 budget (selvedge/noise.py) follows the impulse-sensitivity-function method
 of LC Oscillators and Phase Noise, Section 11.7 (RFIC Design with
 Open-Source Tools, Chapter 11). The VCO is run at the operating band and
-vctrl of the fitted tt parameters (band 9, 0.596 V, 4.79 GHz) with the drawn
-divider as its load, as in the VCO testbench (section 13).
+vctrl of the fitted tt parameters (band 9, 0.597 V, 4.79 GHz) with the drawn
+divider as its load, as in the VCO testbench (section 13). Every testbench
+of the VCO and its bias feeds vco_bias and the CML divider from the bias
+generator, as the macro does, so the generator's mirror noise reaches the
+tail.
 
 The ISF of outp and outn comes from 20 kicks of 5 fC in one transient a
 node, 3.34 ns apart (the amplitude settles with 0.25 ns), at 1 ps steps.
-Doubling the kick moves the ISF by 2.3 % rms. The tail node's sensitivity
-comes from a steady injection. Each core device's drain noise comes from
-.noise at 32 frozen operating points over one cycle, split into white and
-flicker parts, and each is weighted by the ISF of the nodes it connects. The
-tank's loss is entered as its own noise source. The bias filter's noise at
-the tail gate is read by .noise of vco_bias, with its pole (1.17 MHz), and
-turned into frequency noise by the measured tail-gate gain of -1.29 GHz/V.
-The pump's output noise is simulated with both sides on and weighted by the
-4.0 % of the reference period in which it conducts in lock (the PFD's reset
-width and a 60 ps turn-on). The filter resistor adds 4kTR, and the
-reference is taken as -150 dBc/Hz flat. The jitter of each divider and
-buffer edge is estimated from the stage's output noise at its switching
-threshold over the edge's slew, which errs high. Every source then passes
-through the linear loop at the measured R, C1, C2, Icp and KVCO (4.13 MHz
-bandwidth). The output path (CML divider and clk_0 buffer) is returned
-through the loop like the VCO, because clk_0 also clocks the tap.
+The tail node's sensitivity comes from a steady injection. Each core
+device's drain noise comes from .noise at 32 frozen operating points over
+one cycle, split into white and flicker parts, and each is weighted by the
+ISF of the nodes it connects. The tank's loss is entered as its own noise
+source. The noise of the bias generator and the bias filter at the tail
+gate is read by .noise of vco_bias fed from the generator, with the
+filter's pole (1.14 MHz), and turned into frequency noise by the measured
+tail-gate gain. The pump's output noise is simulated with both sides on and
+weighted by the 4.0 % of the reference period in which it conducts in lock
+(the PFD's reset width and a 60 ps turn-on). The filter resistor adds 4kTR,
+and the reference is taken as -150 dBc/Hz flat.
+
+The jitter of every edge on the way from the reference pin to the pump, and
+from the VCO to the serializer, is estimated by freezing its stage at the
+instant of its crossing. The stage's inputs are held by sources at their
+levels at that instant, .noise gives its output noise, and the noise over
+the edge's slew is that edge's timing noise. A frozen stage keeps its full
+gain for as long as the noise lasts, so the estimate errs high. The stages
+are the reference buffer's two inverters, behind a full-swing 150 MHz sine
+and behind a pulse with 150 ps edges through 50 Ohm and the pad's 150 fF
+(the sine is worse and is taken), the four stages on the clock-to-output
+path of each PFD flip-flop, the tap and every TSPC stage's output inverter
+and its three latch nodes, and the CML divider and each stage of the clk_0
+path. The TSPC latches settle at a rail when frozen, and all three are
+counted, which errs high again. Each edge's timing noise is kept at its own
+offsets below half its rate, and the part above is folded flat into that
+band, as sampling at the edge does. The reference-side edges pass through
+the loop's reference transfer, and the clk_0 path is returned through the
+loop like the VCO, because clk_0 also clocks the tap. Every source passes
+through the linear loop at the measured R, C1, C2, Icp and KVCO (4.14 MHz
+bandwidth).
 
 The following table gives each source's share of the I clock's jitter
-variance from 10 kHz to 75 MHz, from the noise bench of ``signoff sim
-signoff/pll.toml noise --corner tt``, now from the noise bench of the sign-off
-run of section 1.
+variance from 10 kHz to 75 MHz, from the noise bench of the sign-off run
+of commit 59e3bed (noise estimate, schematic, section 1). The rms jitter
+column is the square root of each share of the total variance.
 
 .. list-table::
    :header-rows: 1
@@ -668,59 +688,81 @@ run of section 1.
    * - Source
      - Share of variance
      - rms jitter
+   * - reference buffer, behind the sine
+     - 36.6 %
+     - 0.44 ps
    * - charge pump
-     - 67.2 %
+     - 25.0 %
      - 0.37 ps
+   * - PFD flip-flops
+     - 17.7 %
+     - 0.31 ps
+   * - VCO tail bias (bias generator, filter and tail device)
+     - 6.4 %
+     - 0.19 ps
+   * - tap and TSPC output inverters
+     - 6.0 %
+     - 0.18 ps
    * - reference
-     - 10.3 %
+     - 3.9 %
      - 0.14 ps
-   * - VCO tail bias (filter and tail device)
-     - 7.1 %
-     - 0.12 ps
-   * - tap and TSPC chain
-     - 5.9 %
-     - 0.11 ps
    * - VCO core (pairs and tank)
-     - 3.8 %
+     - 1.4 %
      - 0.09 ps
-   * - CML divider and clk_0 buffer
-     - 2.8 %
+   * - TSPC latches
+     - 1.3 %
      - 0.08 ps
    * - filter resistor
-     - 2.8 %
+     - 1.1 %
      - 0.08 ps
+   * - CML divider and clk_0 path
+     - 0.7 %
+     - 0.06 ps
    * - total
      - 100 %
-     - 0.447 ps, against 1.5 ps
+     - 0.733 ps, against 1.5 ps
 
 .. image:: ../plots/phase_noise.png
 
-The pump and filter resistor exceed the plan's 0.2 ps share, while the VCO,
-reference and dividers stay within theirs, and the total holds the row with
-1.05 ps to spare. The pump's noise is 22.5 pA/rtHz with a flicker corner of
-1.17 MHz.
+The rms jitter of one edge is 803 fs for the reference buffer behind the
+sine (133 fs behind the pulse), 471 fs for the PFD, 305 fs for the tap and
+output inverters, 240 fs for the latches and 165 fs for the clk_0 path.
+These sit on every reference edge, and the loop passes them in band with
+the gain of 32 in phase, so the reference buffer and the PFD outweigh the
+reference itself. The edge sources together give 0.58 ps against the
+plan's 0.15 ps for dividers and buffers, and the pump and filter resistor
+0.37 ps against 0.2 ps (open items jitter-edge-allocation and
+jitter-pump-allocation). The total holds the row with 0.77 ps to spare.
+Before the in-band sources were added and the bias was fed from the
+generator, the estimate was 0.442 ps (CI run on commit 6aad0b2).
 
-The free-running VCO has -101.8 dBc/Hz at 1 MHz and a figure of merit of
-171.0 dB at 2.73 mW. The course VCO of LC Oscillators and Phase Noise,
-Sections 11.7 and 11.8, reaches -116.7 dBc/Hz at 1 MHz and 191.6 dB at
-0.766 mW. Most of the difference is the tail bias. In this VCO the
-frequency moves by about 150 MHz per mA of tail current, against the course
-VCO's 25.4 MHz/mA, so the bias filter's noise sets -102.4 dBc/Hz at 1 MHz
-on its own. The pairs and the tank alone give -110.7 dBc/Hz and 179.9 dB
-(``python3 -m selvedge.isf --corner tt``, schematic load). The rest is the
-lower tank Q (8.4 with the specification's coil of Q 11, against 14.9) and
-the larger current that the rail-to-rail swing and the divider's input need.
-Inside the loop's bandwidth the loop suppresses the VCO's noise, so the
-VCO's share of the jitter is 11 %. The tail-gate gain is -0.39 GHz/V at ss
-and -4.41 GHz/V at ff by the same measurement run outside the sign-off, so the VCO's close-in noise
-is worst at ff. The noise bench runs at tt only, as the row asks.
+The free-running VCO has -98.0 dBc/Hz at 1 MHz and a figure of merit of
+167.3 dB at 2.67 mW (noise bench of the same run). The course VCO of LC
+Oscillators and Phase Noise, Sections 11.7 and 11.8, reaches -116.7 dBc/Hz
+at 1 MHz and 191.6 dB at 0.766 mW. Most of the difference is the tail bias.
+In this VCO the frequency moves by about 150 MHz per mA of tail current,
+against the course VCO's 25.4 MHz/mA, and the bias generator's mirror raises
+the tail-gate noise by 4.3 dB at 1 MHz over an ideal feed (vco_bias noise
+testbench at tt, generator against an ideal 50 uA source), so the tail
+bias alone sets -98.2 dBc/Hz at 1 MHz, 94 % of the VCO's noise there (the
+bench's VCO measurement run alone at tt, outside the sign-off). The pairs
+and the tank alone gave -110.7 dBc/Hz and 179.9 dB with the ideal feed
+(``python3 -m selvedge.isf --corner tt``, schematic load, not rerun). The
+rest is the lower tank Q (8.4 with the specification's coil of Q 11,
+against 14.9) and the larger current that the rail-to-rail swing and the
+divider's input need. Inside the loop's bandwidth the loop suppresses the
+VCO's noise, so the VCO core and its bias give 7.9 % of the jitter. The
+tail-gate gain is -0.39 GHz/V at ss and -4.41 GHz/V at ff by the same
+measurement run outside the sign-off, so the VCO's close-in noise is worst
+at ff. The noise bench runs at tt only, as the row asks.
 
 8 Controller
 ============
 
 The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
 by clk_ref. It starts the macro, chooses the band, closes the loop and
-watches lock. Its reset is asserted at once and released on clk_ref.
+watches lock. Its reset is asserted at once and released on clk_ref. The
+window counters and the reference watchdog (section 8.4) run on div_out.
 
 The controller's ports are given below. The register port and the status
 outputs are ports of the macro (section 2), and the others connect to the
@@ -734,7 +776,7 @@ analog core inside it.
      - Description
    * - clk_ref
      - input
-     - buffered reference, the controller's only clock
+     - buffered reference, the controller's main clock
    * - rst_n
      - input
      - reset, active low, asserted at once and released on clk_ref
@@ -795,6 +837,9 @@ The states below are read from the STATE register.
      - cal_fail high, hold high, pump off
      - a restart through the CONTROL register
 
+A reference outage (section 8.4) sends every state but RESET to SEARCH once
+the reference returns, and sets lock_lost.
+
 The search counts the rising and the falling edges of div_out, each on its
 own counter, over a window of 256 reference cycles, so the target sum is 512
 and one count is 9.375 MHz at the VCO. The window is opened on the falling
@@ -805,7 +850,17 @@ to the slower band. When every bit is rejected, code 0 is counted on its
 own. The first window waits 128 cycles after a restart from ACQUIRE or
 LOCKED, because C1 follows the hold through R with a time constant near
 0.25 us, and later windows wait 16 cycles. A band override replaces the
-search by one window at the given code.
+search by one window at the given code. The override is read when a search
+begins, so one written while the loop runs or is locked takes effect at the
+next search (a restart through the CONTROL register, a loss of lock or a
+reference outage), not at once.
+
+The controller does not check the reference frequency. cal_fail is set only
+when the chosen band misses the target by more than 4 counts (37.5 MHz at
+the VCO), so a reference outside 147.5 to 153.75 MHz whose 32nd harmonic a
+band reaches from mid-rail within that margin is searched, acquired and
+locked like one inside the range. The specification's figures hold only
+inside the range.
 
 Without a retry, the sequence from reset to LOCKED is at most 128 cycles of
 START, five windows of 256 cycles each after 16 cycles of settling, and 512
@@ -818,11 +873,15 @@ both reference ends, odd and even counts across a boundary, a locked div_out
 swept over one period with a random sampling aperture over 1000 windows,
 bands that cannot reach the target, div_out stuck and stopping, an
 unreachable override, a calibration that cannot succeed, loss of lock by
-flags and by count on both sides of each bound, the registers and reset. In
-the sign-off run its 67 cases passed, the longest lock took 9.47 us, and no
-output was unknown after reset. Yosys synthesises the controller to 1099
-cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
-of 3.31 to 5.55 counts that the fitted bands allow.
+flags and by count on both sides of each bound, the registers, a read of
+the count that straddles an update, and reset. The reference outage cases
+of section 8.4 and a reset released with no reference at all run there too,
+and the sweep of div_out over one period runs at both ends of the reference
+range. In the sign-off run of commit 59e3bed its 95 cases passed, the
+longest lock took 8.96 us, and no output was unknown after reset. Yosys
+synthesises the controller to 1153 cells with no latch. The cal_fail bound
+of 4 counts lies inside the bracket of 3.30 to 5.53 counts that the fitted
+bands allow.
 
 8.2 Registers
 -------------
@@ -870,6 +929,10 @@ one cycle after the address.
      - read
      - 0
 
+A read of COUNT at 0x5 takes a copy of the whole sum, and 0x6 returns the
+upper bits of that copy, so the low byte must be read first. Two reads that
+straddle an update then return one whole value.
+
 The register port is timed against the clk_ref port with the values below,
 which the flow takes as its I/O constraints (section 8.3).
 
@@ -903,17 +966,20 @@ clk_ref is constrained at 6.504 ns, the period at 153.75 MHz. div_out is a
 clock of its own at 6.0 ns, because during the search it follows the band
 under trial, up to 5.318 GHz at ss, or 166 MHz after the divider. The two
 clocks are asynchronous. Each crossing ends on a synchroniser's first stage,
-on the count bus that the handshake holds steady, or on the div_out flops'
-reset, and is bounded by a 6.0 ns maximum delay. Inputs are driven by
+on the count bus that the handshake holds steady, on the div_out flops'
+reset, on the reset of a reset synchroniser, or, for the reference
+watchdog's output, on the ports that it gates, and is bounded by a 6.0 ns
+maximum delay. The watchdog's path to the ports is bounded from div_out with
+the output budget included, because clk_ref may be stopped when it acts. Inputs are driven by
 sg13g2_buf_4 and outputs carry 10 fF. The analog core's outputs into the
 controller (flag) and the controller's outputs to it (en, pump_en, hold and
 band) get half a period and the status outputs' budget, because the core's
 own clock-to-output delays are not characterised. rst_n is timed for
 recovery.
 
-The following table gives the flow's figures from ``signoff sim
-signoff/pll.toml flow`` on the branch that added it, repeated with ``make
-flow`` on the commit that merged it, with the same figures.
+The following table gives the flow's figures from the flow bench of the
+sign-off run of commit 59e3bed. A run of benches/flow.py on the same
+sources before the commit gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -923,25 +989,133 @@ flow`` on the commit that merged it, with the same figures.
    * - detailed route violations (row logic_routed)
      - 0
    * - worst setup slack, slow and fast (row logic_setup)
-     - 0.394 ns and 1.412 ns
+     - 0.502 ns and 1.413 ns
    * - worst hold slack, slow and fast (row logic_hold)
-     - 0.133 ns and 0.065 ns
+     - 0.150 ns and 0.062 ns
+   * - setup slack of clk_ref and of div_out paths, slow corner
+     - 0.502 ns and 1.485 ns
+   * - hold slack of clk_ref and of div_out paths, fast corner
+     - 0.065 ns and 0.062 ns
    * - register port setup and hold slack, worst corner
-     - 0.806 ns and 0.133 ns
+     - 0.816 ns and 0.150 ns
    * - register and status output slack, valid and held, worst corner
-     - 1.231 ns and 0.327 ns
+     - 1.133 ns and 0.326 ns
    * - core and die area
-     - 41062 um2 and 57831 um2
+     - 43909 um2 and 60821 um2
    * - cells (flip-flops), cell area
-     - 1379 (176), 21207 um2
+     - 1443 (195), 22337 um2
 
-The worst setup path runs at the slow corner from window.valid to
-count_sum[9] of the window block, in clk_ref, arriving at 6.253 ns against
-6.646 ns. The worst hold path is at the fast corner between the two stages
-of the synchroniser of the falling-edge counter's window, in div_out. The
-flow's own estimate after global routing ended 0.013 ns short of setup, and
-the extracted layout gives the 0.394 ns above, so the difference comes from
-the global-route RC estimate.
+The worst setup path runs at the slow corner into the sequencer's hold
+flop, in clk_ref, arriving at 6.131 ns against 6.633 ns. The worst hold
+path is at the fast corner between the two stages of the synchroniser of
+the falling-edge counter's window, in div_out. With the watchdog added, the
+path from the band choice's arithmetic through the window abort to the
+window's count registers left 0.003 ns at the slow corner (a run of
+benches/flow.py before the change below). A band that
+misses is chosen only as its window completes, when the window is idle
+already, so that choice no longer aborts the window, and the slack came
+back to 0.502 ns.
+
+8.4 Reference outage
+--------------------
+
+The controller is clocked by the reference and cannot see it stop. With the
+reference stopped, the PFD's DN side stays on and the pump drives vctrl
+towards ground, where a varactor sees up to 1.5 V from gate to channel. The
+reference watchdog (rtl/pll_ref_watchdog.sv) is clocked by div_out, which
+keeps running from the VCO. A toggle launched on every falling clk_ref edge
+is synchronised on both edges of div_out, and the watchdog fires after 8
+divided cycles with no change. Its output is a flop of its own and reaches
+hold, pump_en, locked and lock_lost through gates alone, so the macro is
+held while clk_ref is stopped.
+
+The outputs during and after an outage are given below, in divided cycles
+counted from the last rising reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - When
+     - Outputs
+   * - by the 12th rising div_out edge
+     - hold high, pump_en low, locked low, lock_lost high
+   * - for as long as the reference is stopped
+     - the same, with en and band as they were
+   * - second clk_ref edge after the watchdog sees the reference again
+     - the hold is released through a reset synchroniser on clk_ref, and
+       the sequencer, which has set lock_lost on the second returning
+       edge, starts a new search
+   * - about 9 us after the return
+     - locked high again, lock_lost still set until cleared
+
+The search after an outage waits 128 cycles before its first window, as
+after a loss of lock, because the VCO has run on the hold. An outage in
+FAILED also starts a new search and clears cal_fail. A stopped div_out
+freezes the watchdog and is caught by the div_out activity watchdog instead
+(section 8.1). A div_out slower than about half the reference would read as
+a lost reference. The VCO's range keeps div_out above 0.92 times the
+reference, so this cannot arise in any band.
+
+The lock bench (benches/lock.py) goes on from its 40 locked cycles into an
+outage of the whole transistor loop, with the phase generator extracted.
+The reference is held low after a falling edge. The controller is not in
+this run: the bench drives hold high and pump_en low through 1 kOhm with
+100 ps edges at the watchdog's bound, the 12th rising div_out edge after the
+last rising reference edge, predicted from the locked divided period
+stretched by the VCO's tuning down to the pump's floor. The table gives the
+figures of the sign-off run of commit 59e3bed. Stress is the largest
+gate-to-channel voltage of any varactor, or gate-to-node voltage of any
+closed bank switch, and the time above 1.26 V spans the first to the last
+instant above it, over the swing's cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - hold asserted after the last reference edge
+     - 74.9 ns
+     - 74.6 ns
+     - 74.6 ns
+   * - lowest vctrl during the outage
+     - 7 mV
+     - 9 mV
+     - 1 mV
+   * - largest varactor stress
+     - 1.44 V
+     - 1.38 V
+     - 1.49 V
+   * - largest closed bank switch stress
+     - 1.24 V
+     - 1.19 V
+     - 1.29 V
+   * - time above 1.26 V
+     - 67.0 ns
+     - 66.1 ns
+     - 67.3 ns
+   * - stress ends after the hold
+     - 1.8 ns
+     - 1.7 ns
+     - 1.8 ns
+   * - vctrl back within 50 mV of vdd/2 after the hold
+     - 8.4 ns
+     - 12.4 ns
+     - 9.3 ns
+
+The pump pulls vctrl to the floor within a few reference periods, so the
+varactors are stressed above their rating for about 67 ns of each outage,
+and the hold ends it within 2 ns. At ff a closed bank switch sees 1.29 V in
+lock as well (open item vco-switch-stress), and those switches are left out
+of the outage's time above 1.26 V. The sign-off run holds the reference
+low. Runs of the bench with it held high (``--stop high``, schematic, at
+tt, ss and ff outside the sign-off) gave the same figures within 0.1 %.
+In the controller a reference held high leaves the toggle's last change
+half a period earlier, so the watchdog fires up to half a divided cycle
+sooner than the bench assumes. The bench's ngspice run cannot be paused
+once the loop has run, so the hold's instant is predicted and then checked
+against the run's own 12th edge (note lock-outage-resume).
 
 9 Models
 ========

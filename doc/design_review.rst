@@ -574,36 +574,48 @@ to Q4 the plan's. A row marked no has its open item in signoff/pending.
        shows locked.
      - high
      - A reference watchdog clocked by div_out holds the loop, disables the
-       pump and reports the outage within 8 divided cycles.
-     - Logic bench cases of a stopped reference; a transistor run of an
-       outage. Open item review-reference-watchdog.
-     - no
+       pump and reports the outage after 8 divided cycles with no reference
+       edge, by the 12th divided cycle after the last one.
+     - Logic bench: 24 outage cases (reference stopped high and low in
+       START, SEARCH, ACQUIRE and LOCKED, tt, ss and ff models), a short
+       outage, a reset with no reference, and the aperture sweep at both
+       reference ends with the watchdog's synchronisers in it; planted fault
+       logic_watchdog_pump. The lock bench's outage run at tt, ss and ff
+       (datasheet, section 8.4).
+     - yes
    * - R2
      - The VCO, ISF and bias-noise testbenches feed vco_bias from ideal
        50 uA sources, so the bias mirror's own noise is missing from the
        jitter estimate.
      - medium
      - Feed vco_bias from bias_gen in every bench.
-     - Noise bench redone. Open item review-bias-noise.
-     - no
+     - benches/vco.sp, benches/vco_step.sp, benches/noise/kick.sp and
+       benches/noise/bias.sp feed vco_bias and the CML divider from the
+       bias generator; fitted parameters regenerated. The tail-gate noise at
+       tt rose by 4.3 dB at 1 MHz, and the noise bench of the sign-off run
+       gives the free-running VCO -98.0 dBc/Hz at 1 MHz (-101.8 before).
+     - yes
    * - R3
      - The jitter budget has no term for the reference buffer, the PFD
        flip-flops or the TSPC latches, whose jitter reaches the output
        multiplied by 32.
      - medium
      - Frozen-stage runs of those stages, referred through the loop.
-     - Noise bench, one term a stage, and a known-answer test of the
-       conversion. Open item review-in-band-noise.
-     - no
+     - Noise bench: terms reference_buffer, pfd and tspc_latches, each edge's
+       noise kept at its own offsets; known-answer tests of the conversion
+       in tests/test_noise.py. In the sign-off run they give 36.6, 17.7 and
+       1.3 % of the 0.733 ps total, which still meets the row; the plan's
+       share for edges is missed (open item jitter-edge-allocation).
+     - yes
    * - R4
      - The window count's two bytes are read separately, so a read that
        straddles an update at 512 returns 767 or 256.
      - medium
      - The low-byte read takes a copy of the whole count, and the high byte
        is served from it.
-     - Logic bench case with the reads straddling an update. Open item
-       review-torn-count.
-     - no
+     - Logic bench case tt.count_tear: the reads straddle an update from 511
+       to 512 and from 512 to 511 and return 511 and 512.
+     - yes
    * - R5
      - The single-ended phase buffers cannot reach 3 degrees: 6.18 degrees
        worst of 30 samples. The row reads "with no trim", so a per-phase trim

@@ -56,7 +56,7 @@ def main(source, target, name=None):
         if np.any(density > 0):
             axes.semilogx(frequency, 10 * np.log10(np.maximum(density, 1e-30) / 2), linewidth=1.0,
                           linestyle=STYLES.get(key, "-"), label=LABELS.get(key, key))
-    axes.semilogx(frequency, 10 * np.log10(free / 2), "--", color="grey", linewidth=0.9, label="VCO free-running")
+    axes.semilogx(frequency, 10 * np.log10(free / 2), "--", color="black", linewidth=0.8, label="VCO free-running")
     axes.semilogx(frequency, 10 * np.log10(total / 2), color="black", linewidth=1.8, label="total")
     axes.set_xlim(frequency[0], frequency[-1])
     axes.set_ylim(max(-190, 10 * np.log10(total.min() / 2) - 40), 10 * np.log10(max(total.max(), free.max()) / 2) + 5)

@@ -9,7 +9,8 @@ divider, two differential phase paths, tap and dummies) is drawn by a klayout.db
 every bench simulates its extracted netlist. The 2 nH coil is the
 specification's pi model of Q 11 with estimated values, not a drawn inductor.
 A SystemVerilog controller clocked by the reference starts the macro,
-searches the band and watches lock. It goes through the kit's stock OpenROAD
+searches the band and watches lock, and a watchdog clocked by div_out holds
+the loop when the reference stops. It goes through the kit's stock OpenROAD
 flow, and the macro's top level (rtl/selvedge_clock.sv) places it beside the
 analog core (circuits/pll.sp).
 
@@ -29,7 +30,7 @@ analog core (circuits/pll.sp).
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
 signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
-commit 6aad0b2, run on eight cores (`bash .ci/run` with an empty HOME). The
+commit 59e3bed, run on eight cores (`bash .ci/run` with an empty HOME). The
 phase generator (divider, phase paths, tap and dummies) is drawn, and every
 transistor bench simulates its extracted netlist (C only); the other blocks
 are simulated from their schematics. The source column says
@@ -48,30 +49,30 @@ wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 | vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.234 | 5.309 | 5.120 | schematic, phase generator extracted |
 | band_overlap: least overlap of adjacent bands | at least 25 % | 67.5 | 62.4 | 71.6 | schematic, phase generator extracted |
 | divider_headroom: least margin of a divider stage | at least 10 % | 70.3 | 23.4 | 107.8 | schematic, phase generator extracted |
-| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.90 to 4.40 | 4.34 to 4.99 | 3.37 to 3.78 | model |
+| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.86 to 4.40 | 4.29 to 4.99 | 3.41 to 3.77 | model |
 | phase_margin: least over the channels | at least 55 deg | 59.9 | 57.0 | 60.3 | model |
-| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.28 | 8.94 | 9.29 | model |
-| search_window: least vctrl margin after the search | at least 0 V | 0.189 | 0.156 | 0.221 | model |
-| ref_spur (slow corner only) | at most -42 dBc | | -75.7 | | model from schematic ripple |
-| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.442 | | | estimate, phase generator extracted |
+| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.25 | 9.01 | 9.28 | model |
+| search_window: least vctrl margin after the search | at least 0 V | 0.181 | 0.153 | 0.217 | model |
+| ref_spur (slow corner only) | at most -42 dBc | | -75.5 | | model from schematic ripple |
+| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.733 | | | estimate, phase generator extracted |
 | quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 4.43 (missed) | | | phase generator extracted |
 | power: whole IP in lock, phase paths included (typical only) | at most 36 mW | 10.94 | | | schematic, phase generator extracted |
 | lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.778 | 0.802 | 0.756 | schematic, phase generator extracted |
 | lock_typical_flags, lock_transistor_corners_flags: flags in the last 16 of 40 cycles | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
 | lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 42.6 | 8.66 | 71.8 | schematic, phase generator extracted |
-| lock_corners_start: settling run's first error | at least 0.6 ns | 0.709 | 0.711 | 0.778 | Verilog-A |
+| lock_corners_start: settling run's first error | at least 0.6 ns | 0.710 | 0.711 | 0.777 | Verilog-A |
 | lock_corners_flags: flags in the last 64 cycles | 0 | 0 | 0 | 0 | Verilog-A |
-| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.90 | 7.13 | 9.02 | Verilog-A |
+| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.89 | 7.14 | 8.97 | Verilog-A |
 | lock_corners_count: cycles without exactly 32 VCO periods, 10 in lock | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
 | lock_corners_sign: correction of the wrong sign | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.59 | 6.26 | 18.35 | model and schematic, phase generator extracted |
+| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.58 | 6.14 | 18.18 | model and schematic, phase generator extracted |
 | duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 49.6 to 49.7 | 49.5 to 49.7 | 49.5 to 49.6 | phase generator extracted |
 | duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.9 to 50.5 | | | phase generator extracted |
 | quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.120 | 0.169 | 0.093 | phase generator extracted |
-| logic_bench: failed checks of 67 cases | 0 | 0 | | | logic |
+| logic_bench: failed checks of 95 cases | 0 | 0 | | | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed: detailed route violations of the controller | 0 | 0 | | | routed layout |
-| logic_setup, logic_hold: worst slack over the slow and fast Liberty, 5 % derate | at least 0 ns | 0.394, 0.065 | | | routed layout |
+| logic_setup, logic_hold: worst slack over the slow and fast Liberty, 5 % derate | at least 0 ns | 0.502, 0.062 | | | routed layout |
 
 The transistor runs do not show acquisition. Each settles from a band and
 vctrl that the bench finds at its own corner (the controller's search on the
@@ -90,7 +91,9 @@ driver, and nine variants were run without meeting the row (note on
 differential phase paths and quadrature). The jitter is an
 estimate, because ngspice devices are silent in transient: the VCO's node
 sensitivities come from charge kicks and each device's noise from .noise at
-frozen points over one cycle, and the pump dominates (67 % of the variance).
+frozen points over one cycle, and each edge from the reference pin to the
+pump is frozen at its crossing. The reference buffer (37 % of the variance),
+the pump (25 %) and the PFD (18 %) dominate.
 signoff/phase_gen.toml, which judges the drawn cell alone (DRC, LVS and its
 matched quadrature error), ends SIGNOFF PASS, and signoff/pll.toml ends
 SIGNOFF OPEN with the quadrature row open. The budgets of the plan that the
@@ -107,7 +110,7 @@ crossings and the run time.
 
 ![Phase generator layout](plots/phase_gen_layout.png)
 
-The lock transient is the tt record of the 2-core CI run on commit fbdd3e6,
+The lock transient is the tt record of the CI run on commit 59e3bed,
 drawn by scripts/plot_lock.py, and the phase noise by source comes from the
 noise bench of the same run, drawn by scripts/plot_noise.py; each prints the
 configuration, bench, corner and commit of its run under the plot. The tuning curves
