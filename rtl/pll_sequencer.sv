@@ -296,29 +296,22 @@ module pll_sequencer #(
             window_abort = 1'b1;
 
         // a restart outranks whatever else this cycle holds
-        if (restart && state != RESET && state != START) begin
-            enter_search  = 1'b1;
-            window_abort  = 1'b1;
-            window_start  = 1'b0;
-            cal_fail_next = 1'b0;
-            retried_next  = 1'b0;
-        end
-
-        // reference outage, a restart held until the reference is back
+        // A reference outage is a restart held until the reference is back.
         // On the reference's return lock_lost is set here on its second rising
         // edge. ref_lost, which holds the lock_lost port until then, falls no
         // sooner than two divided cycles after the first falling edge, which is
         // later at every div_out the VCO can give. The copy of ref_down is
         // cleared in RESET, because ref_down can leave reset one edge after
         // rst_sync_n when rst_n is released close to a clk_ref edge.
-        if (outage) begin
-            enter_search   = 1'b1;
-            window_abort   = 1'b1;
-            window_start   = 1'b0;
-            lock_lost_next = 1'b1;
-            cal_fail_next  = 1'b0;
-            retried_next   = 1'b0;
+        if (restart && state != RESET && state != START || outage) begin
+            enter_search  = 1'b1;
+            window_abort  = 1'b1;
+            window_start  = 1'b0;
+            cal_fail_next = 1'b0;
+            retried_next  = 1'b0;
         end
+        if (outage)
+            lock_lost_next = 1'b1;
 
         // After the pump has run, C1 still holds the old control voltage and
         // follows the hold through R with a time constant near 0.25 us, so the
