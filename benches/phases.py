@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from selvedge.phases import BENCH_CELLS, PHASES, STEPS, deck, has_divider_nets, measure, settled_level  # noqa: E402
+from selvedge.phases import (BENCH_CELLS, COMPLEMENTS, PHASES, STEPS, WINDOWS, deck, has_divider_nets,  # noqa: E402
+                             measure, range_figures, settled_level)
 from selvedge.runs import own_setup, relative, signoff_setup  # noqa: E402
 from selvedge.spice import Ledger, print_figures, read_netlist, simulate  # noqa: E402
 from selvedge.waves import MeasurementError, mean_over, read_wrdata  # noqa: E402
@@ -108,24 +109,19 @@ def main():
                          f"threshold {threshold:.4f} V, power {power * 1e3:.3f} mW\n")
         writer = csv.writer(handle)
         writer.writerow(["end", "cycle", "period_ps", *(f"step_{step}_deg" for step in STEPS),
-                         *(f"duty_{phase}_pct" for phase in PHASES)])
+                         *(f"fall_step_{step}_deg" for step in STEPS), *(f"window_{pair}_deg" for pair in WINDOWS),
+                         *(f"miss_{pair}_deg" for pair in COMPLEMENTS), *(f"duty_{phase}_pct" for phase in PHASES)])
         for name, (_, result, _) in results.items():
             for cycle, period in enumerate(result.periods_s):
+                angles = (result.steps_deg, result.fall_steps_deg, result.windows_deg, result.misses_deg)
                 writer.writerow([name, cycle, f"{period * 1e12:.3f}",
-                                 *(f"{step:.4f}" for step in result.steps_deg[cycle]),
+                                 *(f"{angle:.4f}" for table in angles for angle in table[cycle]),
                                  *(f"{result.duty_pct[phase][cycle]:.4f}" for phase in PHASES)])
 
     # ---- figures ----
-    figures = {}
-    for name, (_, result, power) in results.items():
-        figures |= {f"quadrature_error_{name}_deg": result.quadrature_error_deg,
-                    f"duty_min_{name}_pct": result.duty_min_pct, f"duty_max_{name}_pct": result.duty_max_pct,
-                    f"fout_{name}_ghz": result.frequency_hz / 1e9, f"power_{name}_mw": power * 1e3}
-    measured = [result for _, result, _ in results.values()]
-    figures |= {"quadrature_error_deg": max(result.quadrature_error_deg for result in measured),
-                "duty_min_pct": min(result.duty_min_pct for result in measured),
-                "duty_max_pct": max(result.duty_max_pct for result in measured),
-                "power_mw": max(power for _, _, power in results.values()) * 1e3,
+    figures = range_figures({name: result for name, (_, result, _) in results.items()})
+    figures |= {f"power_{name}_mw": power * 1e3 for name, (_, _, power) in results.items()}
+    figures |= {"power_mw": max(power for _, _, power in results.values()) * 1e3,
                 "serializer_threshold_v": float(np.mean(thresholds))}
     print_figures(figures, ledger)
     return 0

@@ -459,9 +459,20 @@ transistor VCO at both ends of its range, band 15 at vctrl 0.3 V and band 0
 at vdd - 0.3 V, with bias_gen, the serializer loads and the first TSPC
 stage. After 10 ns of settling it reads four clk_0 cycles. Duty cycle and
 edges are taken at the serializer input's switching threshold, found in the
-same run from a copy of its inverter with input and output tied. The
-quadrature error is the worst deviation from 90 degrees of the four steps
-between adjacent rising edges in any cycle. The sign-off run's mismatch
+same run from a copy of its inverter with input and output tied. In every
+cycle the bench takes the four steps between adjacent rising edges, the four
+steps between the falling edges and the four windows in which two adjacent
+phases are both high (from the rise of clk_90 to the fall of clk_0, and so
+on round), each in degrees of that cycle's period. These windows are the
+serializer's unit intervals. The quadrature error (quadrature_error_deg) is
+the worst deviation from 90 degrees of any of the twelve, so a phase with
+its duty cycle off fails even when every rising step is exact. The rising,
+falling and window figures are also printed alone (quadrature_rise_deg,
+quadrature_fall_deg and quadrature_window_deg). The complement miss is each
+output's rise less its complement's fall (clk_0 against clk_180), positive
+when the rise is late, and is printed as its worst magnitude
+(complement_miss_deg) and its mean (complement_miss_mean_deg). The four
+windows sum to 360 degrees less the four misses. The sign-off run's mismatch
 samples are numbered 1 to 30. The design was tuned on another draw (seed 1,
 samples 10001 to 10030, schematic), and the frozen cell was also run on a
 third draw (seed 2, samples 20001 to 20030, extracted).

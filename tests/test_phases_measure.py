@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from selvedge import phases
-from selvedge.phases import PHASES, deck, measure, read_netlist
+from selvedge.phases import PHASES, deck, measure, range_figures, read_netlist
 from selvedge.runs import STDCELLS
 from selvedge.waves import MeasurementError
 
@@ -16,7 +16,7 @@ CASES = ROOT / "tests/cases/phases"
 TEMPLATE = ROOT / "benches/phases/phases.sp"
 
 VDD = 1.2
-THRESHOLD = 0.55
+THRESHOLD = VDD / 2
 PERIOD = 1 / 2.4e9
 EDGE = 30e-12
 START = 1e-9
@@ -56,31 +56,97 @@ def clocks(skew_deg=(0, 0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5), missing=None, fall=
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
+def read(skew_deg=(0, 0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5), threshold=THRESHOLD):
+    time, waves = clocks(skew_deg, duty)
+    return measure(time, waves, threshold, START, CYCLES)
+
+
+def rows(values):
+    return np.tile(np.asarray(values, dtype=float), (CYCLES, 1))
+
+
 def test_ideal_phases_read_zero():
-    time, waves = clocks()
-    result = measure(time, waves, THRESHOLD, START, CYCLES)
-    assert result.quadrature_error_deg == pytest.approx(0, abs=1e-6)
+    result = read()
+    for name in ("rise", "fall", "window", "error"):
+        assert getattr(result, f"quadrature_{name}_deg") == pytest.approx(0, abs=1e-6)
+    assert result.complement_miss_deg == pytest.approx(0, abs=1e-6)
+    assert result.complement_miss_mean_deg == pytest.approx(0, abs=1e-6)
+    assert result.windows_deg == pytest.approx(rows([90] * 4), abs=1e-6)
     assert result.frequency_hz == pytest.approx(2.4e9, rel=1e-6)
-    assert result.steps_deg.shape == (CYCLES, 4)
+    for table in (result.steps_deg, result.fall_steps_deg, result.windows_deg, result.misses_deg):
+        assert table.shape == (CYCLES, 4)
 
 
 def test_known_skew_read_back():
-    time, waves = clocks(skew_deg=(0, 2.0, 0, 0))
-    result = measure(time, waves, THRESHOLD, START, CYCLES)
-    assert result.quadrature_error_deg == pytest.approx(2.0, rel=0.01)
-    assert result.steps_deg[:, 0] == pytest.approx(np.full(CYCLES, 92.0), rel=0.01)
-    assert result.steps_deg[:, 1] == pytest.approx(np.full(CYCLES, 88.0), rel=0.01)
+    # clk_90 late by 2 degrees moves both its edges: window 90_0 closes 2 degrees
+    # sooner after it opens, window 180_90 stays open 2 degrees longer.
+    result = read(skew_deg=(0, 2.0, 0, 0))
+    assert result.steps_deg == pytest.approx(rows([92, 88, 90, 90]), abs=0.01)
+    assert result.fall_steps_deg == pytest.approx(rows([92, 88, 90, 90]), abs=0.01)
+    assert result.windows_deg == pytest.approx(rows([90, 88, 92, 90]), abs=0.01)
+    assert result.misses_deg == pytest.approx(rows([0, 2, 0, -2]), abs=0.01)
+    for name in ("rise", "fall", "window", "error"):
+        assert getattr(result, f"quadrature_{name}_deg") == pytest.approx(2.0, abs=0.01)
+    assert result.complement_miss_deg == pytest.approx(2.0, abs=0.01)
+    assert result.complement_miss_mean_deg == pytest.approx(0, abs=0.01)
 
 
 def test_skew_of_the_last_step_is_seen():
-    # clk_270 early by 1.5 degrees stretches the step back to the next clk_0.
-    time, waves = clocks(skew_deg=(0, 0, 0, -1.5))
-    assert measure(time, waves, THRESHOLD, START, CYCLES).quadrature_error_deg == pytest.approx(1.5, rel=0.01)
+    # clk_270 early by 1.5 degrees stretches the step back to the next clk_0
+    # and shortens the window that the next clk_0 opens.
+    result = read(skew_deg=(0, 0, 0, -1.5))
+    assert result.steps_deg == pytest.approx(rows([90, 90, 88.5, 91.5]), abs=0.01)
+    assert result.fall_steps_deg == pytest.approx(rows([90, 90, 88.5, 91.5]), abs=0.01)
+    assert result.windows_deg == pytest.approx(rows([88.5, 90, 90, 91.5]), abs=0.01)
+    assert result.misses_deg == pytest.approx(rows([0, 1.5, 0, -1.5]), abs=0.01)
+    assert result.quadrature_error_deg == pytest.approx(1.5, abs=0.01)
+
+
+def test_duty_error_with_perfect_rising_steps_fails():
+    # clk_90 high for 184 degrees (51.1 %, inside the duty row) with every rise
+    # in place: its fall is 4 degrees late, so the falling steps read 94 and 86,
+    # window 180_90 reads 94 and clk_270 rises 4 degrees before clk_90 falls.
+    result = read(duty=(0.5, 0.5 + 4 / 360, 0.5, 0.5))
+    assert result.quadrature_rise_deg == pytest.approx(0, abs=1e-6)
+    assert result.fall_steps_deg == pytest.approx(rows([94, 86, 90, 90]), abs=0.01)
+    assert result.windows_deg == pytest.approx(rows([90, 90, 94, 90]), abs=0.01)
+    assert result.quadrature_fall_deg == pytest.approx(4.0, abs=0.01)
+    assert result.quadrature_window_deg == pytest.approx(4.0, abs=0.01)
+    assert result.quadrature_error_deg == pytest.approx(4.0, abs=0.01)
+    assert result.quadrature_error_deg > 3
+    assert result.misses_deg == pytest.approx(rows([0, 0, 0, -4]), abs=0.01)
+    assert result.complement_miss_deg == pytest.approx(4.0, abs=0.01)
+    assert result.complement_miss_mean_deg == pytest.approx(-1.0, abs=0.01)
+
+
+def test_late_complement_fall_gives_a_signed_miss():
+    # clk_180 falls 2.5 degrees late: clk_0 rises before it, and every window
+    # but none of the rising steps shows it.
+    result = read(duty=(0.5, 0.5, 0.5 + 2.5 / 360, 0.5))
+    assert result.misses_deg[:, 0] == pytest.approx(np.full(CYCLES, -2.5), abs=0.01)
+    assert result.misses_deg[:, 1:] == pytest.approx(np.zeros((CYCLES, 3)), abs=0.01)
+    assert result.complement_miss_mean_deg == pytest.approx(-2.5 / 4, abs=0.01)
+    assert result.windows_deg == pytest.approx(rows([90, 90, 90, 92.5]), abs=0.01)
+
+
+def test_windows_sum_to_360_less_the_misses():
+    result = read(skew_deg=(0, 1.2, -0.7, 0.4), duty=(0.49, 0.505, 0.5, 0.512))
+    assert np.sum(result.windows_deg, axis=1) == pytest.approx(360 - np.sum(result.misses_deg, axis=1), abs=0.01)
+
+
+def test_windows_are_read_at_the_threshold():
+    # With equal 30 ps edges each pulse is high for 2.5 ps longer at 0.55 V than
+    # at mid-swing, which widens every window and every miss by that time.
+    result = read(threshold=0.55)
+    widened = 2.5e-12 / PERIOD * 360
+    assert result.quadrature_rise_deg == pytest.approx(0, abs=1e-6)
+    assert result.windows_deg == pytest.approx(rows([90 + widened] * 4), abs=0.01)
+    assert result.misses_deg == pytest.approx(rows([-widened] * 4), abs=0.01)
+    assert result.quadrature_window_deg == pytest.approx(widened, abs=0.01)
 
 
 def test_known_duty_read_back():
-    time, waves = clocks(duty=(0.47, 0.5, 0.525, 0.5))
-    result = measure(time, waves, VDD / 2, START, CYCLES)
+    result = read(duty=(0.47, 0.5, 0.525, 0.5))
     assert result.duty_min_pct == pytest.approx(47.0, rel=0.001)
     assert result.duty_max_pct == pytest.approx(52.5, rel=0.001)
     assert result.duty_pct["clk_90"] == pytest.approx(np.full(CYCLES, 50.0), rel=0.001)
@@ -99,12 +165,113 @@ def test_duty_is_read_at_the_threshold():
 def test_swapped_i_and_q_reads_near_180():
     time, waves = clocks()
     waves["clk_90"], waves["clk_270"] = waves["clk_270"], waves["clk_90"]
-    assert measure(time, waves, THRESHOLD, START, CYCLES).quadrature_error_deg == pytest.approx(180, abs=1)
+    result = measure(time, waves, THRESHOLD, START, CYCLES)
+    for name in ("rise", "fall", "window", "error"):
+        assert getattr(result, f"quadrature_{name}_deg") == pytest.approx(180, abs=1)
+
+
+def test_swapped_adjacent_phases_read_far_off():
+    # clk_0 and clk_90 exchanged: the cycle starts at the old clk_90, and its
+    # steps read 270, -180, 90 and 180 degrees on either edge.
+    time, waves = clocks()
+    waves["clk_0"], waves["clk_90"] = waves["clk_90"], waves["clk_0"]
+    result = measure(time, waves, THRESHOLD, START, CYCLES)
+    assert result.steps_deg == pytest.approx(rows([270, -180, 90, 180]), abs=0.01)
+    assert result.fall_steps_deg == pytest.approx(rows([270, -180, 90, 180]), abs=0.01)
+    assert result.windows_deg == pytest.approx(rows([0, -90, 360, 90]), abs=0.01)
+    assert result.quadrature_error_deg == pytest.approx(270, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the two ends
+# ----------------------------------------------------------------------------
+def test_range_takes_the_worse_end_in_either_order():
+    # One end has the worse rising steps and duty_min, the other the worse
+    # falling steps, windows, miss and duty_max.
+    skewed = read(skew_deg=(0, 2.0, 0, 0), duty=(0.5, 0.5, 0.5, 0.5 - 1 / 360))
+    stretched = read(duty=(0.5, 0.5 + 4 / 360, 0.5, 0.5))
+    assert skewed.quadrature_rise_deg == pytest.approx(2.0, abs=0.01)
+    assert skewed.quadrature_fall_deg == pytest.approx(2.0, abs=0.01)
+    assert skewed.complement_miss_deg == pytest.approx(3.0, abs=0.01)
+    for bottom, top in ((skewed, stretched), (stretched, skewed)):
+        figures = range_figures({"bottom": bottom, "top": top})
+        assert figures["quadrature_error_bottom_deg"] == bottom.quadrature_error_deg
+        assert figures["quadrature_window_top_deg"] == top.quadrature_window_deg
+        assert figures["complement_miss_mean_top_deg"] == top.complement_miss_mean_deg
+        assert figures["quadrature_rise_deg"] == pytest.approx(2.0, abs=0.01)
+        assert figures["quadrature_fall_deg"] == pytest.approx(4.0, abs=0.01)
+        assert figures["quadrature_window_deg"] == pytest.approx(4.0, abs=0.01)
+        assert figures["quadrature_error_deg"] == pytest.approx(4.0, abs=0.01)
+        assert figures["complement_miss_deg"] == pytest.approx(4.0, abs=0.01)
+        assert figures["duty_min_pct"] == pytest.approx(50 - 100 / 360, abs=0.001)
+        assert figures["duty_max_pct"] == pytest.approx(50 + 400 / 360, abs=0.001)
+
+
+def test_range_keeps_the_sign_of_the_larger_mean_miss():
+    early = read(duty=(0.5, 0.5, 0.5 - 8 / 360, 0.5))
+    late = read(duty=(0.5, 0.5 + 4 / 360, 0.5, 0.5))
+    assert early.complement_miss_mean_deg == pytest.approx(2.0, abs=0.01)
+    assert late.complement_miss_mean_deg == pytest.approx(-1.0, abs=0.01)
+    for bottom, top in ((early, late), (late, early)):
+        figures = range_figures({"bottom": bottom, "top": top})
+        assert figures["complement_miss_mean_deg"] == pytest.approx(2.0, abs=0.01)
+    small = read(duty=(0.5, 0.5, 0.5 - 2 / 360, 0.5))
+    for bottom, top in ((small, late), (late, small)):
+        figures = range_figures({"bottom": bottom, "top": top})
+        assert figures["complement_miss_mean_deg"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_range_needs_both_ends():
+    with pytest.raises(MeasurementError, match="need the ends"):
+        range_figures({"bottom": read()})
+    with pytest.raises(MeasurementError, match="need the ends"):
+        range_figures({"bottom": read(), "middle": read()})
 
 
 # ----------------------------------------------------------------------------
 # Refusals
 # ----------------------------------------------------------------------------
+def test_missing_phase_fails():
+    time, waves = clocks()
+    del waves["clk_90"]
+    with pytest.raises(MeasurementError, match="no waveform for clk_90"):
+        measure(time, waves, THRESHOLD, START, CYCLES)
+
+
+def test_not_a_number_fails():
+    time, waves = clocks()
+    waves["clk_180"][len(time) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="clk_180 is not one finite sample"):
+        measure(time, waves, THRESHOLD, START, CYCLES)
+
+
+def test_phase_that_never_falls_fails():
+    time, waves = clocks()
+    waves["clk_270"] = VDD * np.clip((time - START) / EDGE, 0, 1)
+    with pytest.raises(MeasurementError, match="clk_270 never crosses"):
+        measure(time, waves, THRESHOLD, START, CYCLES)
+
+
+def test_record_ending_before_the_last_fall_fails():
+    # Cut 60 degrees after the rise that closes the last cycle: clk_270's last
+    # pulse and the closing clk_0 pulse have not fallen yet.
+    time, waves = clocks()
+    closing = measure(time, waves, THRESHOLD, START, CYCLES).anchors_s[-1]
+    kept = time <= closing + PERIOD / 6
+    with pytest.raises(MeasurementError, match="does not fall after its rise"):
+        measure(time[kept], {name: wave[kept] for name, wave in waves.items()}, THRESHOLD, START, CYCLES)
+
+
+def test_record_starting_after_a_complement_fall_fails():
+    # clk_180 falls 5 degrees before the first counted clk_0 rise, and the
+    # record starts between the two, so clk_0's first rise has no partner.
+    time, waves = clocks(duty=(0.5, 0.5, 0.5 - 5 / 360, 0.5))
+    first = measure(time, waves, THRESHOLD, START, CYCLES).anchors_s[0]
+    kept = time >= first - 2 / 360 * PERIOD
+    with pytest.raises(MeasurementError, match="clk_180 has no fall within half a period of clk_0's rise"):
+        measure(time[kept], {name: wave[kept] for name, wave in waves.items()}, THRESHOLD, START, CYCLES)
+
+
 def test_missing_edge_fails():
     time, waves = clocks(missing={"clk_180": [4]})
     with pytest.raises(MeasurementError, match="clk_180 has 0 rising edges"):
