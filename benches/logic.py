@@ -37,12 +37,37 @@ RTL = ROOT / "rtl"
 START_CYCLES = 128
 STEP_CYCLES = 16 + WINDOW_CYCLES + 8
 SEARCH_BOUND = 1 + START_CYCLES + 5 * STEP_CYCLES + 30
+VERIFIED_BOUND = SEARCH_BOUND + STEP_CYCLES
 DIV_STUCK_BOUND = 1 + START_CYCLES + 4
 DIV_STOP_LOST_BOUND = 16 + 5
 DIV_STOP_FAIL_BOUND = DIV_STOP_LOST_BOUND + 2
 OVERRIDE_BOUND = 1 + START_CYCLES + STEP_CYCLES + 2
 ACQUIRE_CYCLES = 512
 FLAG_CYCLES = 8
+
+# A good channel's two counts of one code differ by at most one, so the verifying window repeats the search only
+# at a split of VERIFY_SPLIT or a miss of more than VERIFY_MISS.
+VERIFY_SPLIT = 2
+VERIFY_MISS = 3
+
+# div_out stopped in ACQUIRE: reference cycles into ACQUIRE, and how long it stays stopped (0 for ever).
+ACQUIRE_STOPS = [(20, 0.0), (40, 0.0), (60, 0.0), (40, 2e-6)]
+ACQUIRE_STOP_FAIL_BOUND = DIV_STOP_FAIL_BOUND
+
+# Reference glitches in every window of one search: missing rising edges, or 0 for a second edge 0.2 ns after one.
+GLITCH_FREF = 151.8e6
+GLITCH_PERIODS = [1, 3, 7, 0]
+GLITCH_DELAY = 100
+VOIDED_PERIODS = 3
+
+# Searches from random count phases at both reference ends; a good channel never repeats.
+SWEEP_PHASES = 16
+SWEEP_SEED = 5
+
+# The VCO moved by 2.5 counts in the verifying window, and an override whose band counts 4 over the target.
+VERIFY_OFFSET_COUNTS = 2.5
+MISS_FOUR_COUNT = 516.1
+REPEATED_BOUND = VERIFIED_BOUND + 6 * STEP_CYCLES
 
 # A count misses 2 x 256 x f / (32 fref) by less than one when div_out is square.
 COUNT_TOLERANCE = 1.0
@@ -159,7 +184,8 @@ class Run:
 RECORD_KINDS = {"state", "window", "lock_lost", "cal_fail", "locked", "released", "result", "reset_check",
                 "reset_summary", "div_stopped", "flag_forced", "flag_released", "bench_divider", "parameter",
                 "lock_lost_fell", "lock_lost_set", "ref_lost_set", "ref_lost_fell", "outage_released", "ref_stopped",
-                "outage", "ref_returned", "relocked", "cleared", "no_reference", "ref_started", "tear"}
+                "outage", "ref_returned", "relocked", "cleared", "no_reference", "ref_started", "tear", "glitch",
+                "div_resumed", "div_dead_outputs", "vco_offset"}
 FINISH_LINE = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
@@ -270,11 +296,18 @@ def common_problems(run, outage=False):
     return problems, result
 
 
-def window_problems(run, params, fref_hz, states=("SEARCH",)):
-    """Every window counted in the given states must match the fitted curve of its band within one count."""
+def window_problems(run, params, fref_hz, states=("SEARCH", "VERIFY"), skip_after=None):
+    """Every window counted in the given states must match the fitted curve of its band within one count.
+
+    Void windows are not judged, and neither is the first window to end after the time skip_after.
+    """
     problems = []
+    skipped = skip_after is None
     for window in run.all("window"):
-        if window["state"] not in states:
+        if not skipped and window["time"] > skip_after:
+            skipped = True
+            continue
+        if window["state"] not in states or window.get("void", 0):
             continue
         expected = exact_count(mid_rail_hz(params, window["band"]), fref_hz)
         if abs(window["sum"] - expected) >= COUNT_TOLERANCE:
@@ -282,7 +315,28 @@ def window_problems(run, params, fref_hz, states=("SEARCH",)):
     return problems
 
 
+def verify_problems(run, result):
+    """One verifying window after one search, on the chosen band, within the split and the miss of its search count."""
+    problems = []
+    checks = [window for window in run.all("window") if window["state"] == "VERIFY"]
+    if len(checks) != 1:
+        return [f"{len(checks)} verifying windows, not 1"]
+    check = checks[0]
+    searched = [window for window in run.all("window")
+                if window["state"] == "SEARCH" and window["band"] == check["band"] and window["cycle"] < check["cycle"]]
+    if check["band"] != result["band"]:
+        problems.append(f"verified band {check['band']}, chose {result['band']}")
+    if not searched:
+        problems.append(f"band {check['band']} verified but never counted in the search")
+    elif abs(check["sum"] - searched[-1]["sum"]) >= VERIFY_SPLIT or abs(check["sum"] - TARGET) > VERIFY_MISS:
+        problems.append(f"verifying count {check['sum']} against {searched[-1]['sum']} in the search")
+    if check.get("void", 0):
+        problems.append("the verifying window was void")
+    return problems
+
+
 def judge_search(run, params, fref_hz, accepted, windows_expected=(4, 5)):
+    """One search and its verifying window, ending in ACQUIRE on an accepted band within the bounds."""
     problems, result = common_problems(run)
     if result is None:
         return problems, ""
@@ -293,8 +347,13 @@ def judge_search(run, params, fref_hz, accepted, windows_expected=(4, 5)):
         problems.append(f"chose band {result['band']}, nearest {accepted}")
     if len(windows) not in windows_expected:
         problems.append(f"{len(windows)} search windows, not {' or '.join(map(str, windows_expected))}")
-    if result["cycle"] > SEARCH_BOUND:
-        problems.append(f"search ended at cycle {result['cycle']}, after {SEARCH_BOUND}")
+    verify = [record["cycle"] for record in run.all("state") if record["to"] == "VERIFY"]
+    if not verify or verify[0] > SEARCH_BOUND:
+        problems.append(f"band chosen at cycle {verify[0] if verify else 'never'}, bound {SEARCH_BOUND}")
+    if result["cycle"] > VERIFIED_BOUND:
+        problems.append(f"search verified at cycle {result['cycle']}, after {VERIFIED_BOUND}")
+    if result["state"] == "ACQUIRE":
+        problems += verify_problems(run, result)
     problems += window_problems(run, params, fref_hz)
     return problems, f"band {result['band']} count {result['count']} after {len(windows)} windows"
 
@@ -360,6 +419,102 @@ def judge_div_stop(run):
     if lost and failed:
         detail = f"lock_lost {lost['cycle'] - stopped['cycle']} and cal_fail {failed['cycle'] - stopped['cycle']} cycles after"
     return problems, detail
+
+
+def judge_acquire_div_stop(run, resumes):
+    """div_out stopped in ACQUIRE: FAILED with cal_fail alone within the bound, and locked never high meanwhile."""
+    problems, result = common_problems(run)
+    stopped = run.first("div_stopped")
+    outputs = run.first("div_dead_outputs")
+    failed = run.first("cal_fail")
+    if result is None or stopped is None or outputs is None:
+        return problems + ["div_out was never stopped in ACQUIRE"], ""
+    if stopped["state"] != "ACQUIRE":
+        problems.append(f"div_out stopped in {stopped['state']}")
+    latency = failed["cycle"] - stopped["cycle"] if failed else None
+    if latency is None or latency > ACQUIRE_STOP_FAIL_BOUND:
+        problems.append(f"cal_fail {latency if failed else 'never'} cycles after the stop, "
+                        f"bound {ACQUIRE_STOP_FAIL_BOUND}")
+    if outputs["locked"]:
+        problems.append(f"locked high for {outputs['locked']} cycles with div_out stopped")
+    if outputs["pump"] > ACQUIRE_STOP_FAIL_BOUND:
+        problems.append(f"pump on for {outputs['pump']} cycles with div_out stopped")
+    if result["state"] != "FAILED" or (result["locked"], result["lock_lost"], result["cal_fail"]) != (0, 0, 1):
+        problems.append(f"ended in {result['state']} with locked {result['locked']} lock_lost {result['lock_lost']} "
+                        f"cal_fail {result['cal_fail']}")
+    after = [record["to"] for record in run.all("state") if record["cycle"] >= stopped["cycle"]]
+    if after[:2] != ["SEARCH", "FAILED"]:
+        problems.append(f"states after the stop: {' '.join(after) or 'none'}")
+    if any(record["to"] == "LOCKED" for record in run.all("state")):
+        problems.append("LOCKED reached")
+    if resumes and run.first("div_resumed") is None:
+        problems.append("div_out never resumed")
+    detail = (f"lock count {stopped['lock_count']} at the stop and {outputs['lock_count_highest']} at most after it, "
+              f"cal_fail {latency if failed else '-'} cycles after, "
+              f"pump on {outputs['pump']} cycles" + (", still FAILED after div_out resumed" if resumes else ""))
+    return problems, detail
+
+
+def judge_glitch(run, params, fref_hz, periods):
+    """A glitch in one window: the nearest band in the end, with or without a repeated search, and no status.
+
+    A gap of VOIDED_PERIODS or more must void the window it falls in.
+    """
+    problems, result = common_problems(run)
+    glitch = run.first("glitch")
+    if result is None or glitch is None:
+        return problems + ["the glitch was never applied"], ""
+    if result["state"] != "ACQUIRE" or result["cal_fail"] or result["lock_lost"]:
+        problems.append(f"ended in {result['state']} with cal_fail {result['cal_fail']} "
+                        f"lock_lost {result['lock_lost']}")
+    accepted = nearest_codes(params, fref_hz)
+    if result["band"] not in accepted:
+        problems.append(f"chose band {result['band']}, nearest {accepted}")
+    hit = [window for window in run.all("window") if window["time"] > glitch["time"]][:1]
+    if not hit:
+        problems.append("no window ended after the glitch")
+    elif periods >= VOIDED_PERIODS and not hit[0]["void"]:
+        problems.append(f"a gap of {periods} periods left the count {hit[0]['sum']} of band {hit[0]['band']} standing")
+    problems += window_problems(run, params, fref_hz, skip_after=glitch["time"])
+    searches = sum(record["to"] == "SEARCH" for record in run.all("state"))
+    if hit:
+        effect = "void" if hit[0]["void"] else f"counted {hit[0]['sum']}"
+    else:
+        effect = "-"
+    return problems, (f"{glitch['state'].lower()} window on band {glitch['band']} {effect}, "
+                      f"{'search repeated, ' if searches > 1 else ''}band {result['band']}")
+
+
+def judge_repeat(run, accepted, fails):
+    """A verifying window out of step repeats the search once; a second sets cal_fail within REPEATED_BOUND.
+
+    accepted lists the bands that may end the run in ACQUIRE, when it must not fail.
+    """
+    problems, result = common_problems(run)
+    if result is None:
+        return problems, ""
+    states = [record["to"] for record in run.all("state")]
+    checks = [window for window in run.all("window") if window["state"] == "VERIFY"]
+    if states[2:] != ["SEARCH", "VERIFY", "SEARCH", "VERIFY", "FAILED" if fails else "ACQUIRE"]:
+        problems.append(f"states {' '.join(states)}")
+    if len(checks) != 2:
+        problems.append(f"{len(checks)} verifying windows, not 2")
+    if fails:
+        failed = run.first("cal_fail")
+        if result["state"] != "FAILED" or result["cal_fail"] != 1 or failed is None or failed["cycle"] > REPEATED_BOUND:
+            problems.append(f"ended in {result['state']} with cal_fail {result['cal_fail']} at cycle "
+                            f"{failed['cycle'] if failed else 'never'}, bound {REPEATED_BOUND}")
+    else:
+        if result["state"] != "ACQUIRE" or result["cal_fail"] or result["band"] not in accepted:
+            problems.append(f"ended in {result['state']} on band {result['band']} with cal_fail {result['cal_fail']}, "
+                            f"nearest {accepted}")
+        if result["cycle"] > REPEATED_BOUND:
+            problems.append(f"verified at cycle {result['cycle']}, bound {REPEATED_BOUND}")
+    if result["lock_lost"]:
+        problems.append("lock_lost set")
+    counts = ", ".join(str(window["sum"]) for window in checks)
+    ending = "cal_fail" if fails else f"band {result['band']}"
+    return problems, f"verifying counts {counts}, {ending} at cycle {result['cycle']}"
 
 
 def judge_acquire_timeout(run):
@@ -534,7 +689,8 @@ def judge_outage(run, params, fref_hz, state, level, edges):
     if not released or released[0]["state"] != "SEARCH" or released[0]["timer"] != 0:
         problems.append("the sequencer did not hold a new search at its start through the outage")
     states = [record["to"] for record in after(run.all("state"), returned["time"])]
-    if states[-2:] != ["ACQUIRE", "LOCKED"] or any(name not in ("SEARCH", "ACQUIRE", "LOCKED") for name in states):
+    if states[-2:] != ["ACQUIRE", "LOCKED"] or any(name not in ("SEARCH", "VERIFY", "ACQUIRE", "LOCKED")
+                                                   for name in states):
         problems.append(f"states after the return: {' '.join(states) or 'none'}")
     windows = [window for window in run.all("window") if window["state"] == "SEARCH"
                and window["cycle"] > returned["cycle"]]
@@ -574,7 +730,7 @@ def judge_no_reference(run, params, fref_hz):
     if quiet["div_edges"]:
         problems.append(f"div_out ran {quiet['div_edges']} cycles with no reference")
     states = [record["to"] for record in after(run.all("state"), started["time"])]
-    if states != ["START", "SEARCH", "ACQUIRE", "LOCKED"]:
+    if states != ["START", "SEARCH", "VERIFY", "ACQUIRE", "LOCKED"]:
         problems.append(f"states after the reference started: {' '.join(states) or 'none'}")
     if result["outcome"] != "done" or result["state"] != "LOCKED" or result["lock_lost"] or result["cal_fail"]:
         problems.append(f"ended {result['outcome']} in {result['state']} with lock_lost {result['lock_lost']} "
@@ -750,6 +906,53 @@ def run_cases(icarus, param_sets):
     nearest = nearest_codes(params, 150e6)[0]
     result = run("tt", "tt.override_reachable", scenario="override", override=nearest, fref_hz="150e6")
     add("tt.override_reachable", *judge_search(result, params, 150e6, [nearest], windows_expected=(1,)))
+
+    # ---- div_out stopped in ACQUIRE, for ever or for a while
+    for corner in param_sets:
+        for delay, length in ACQUIRE_STOPS:
+            name = f"{corner}.acquire_div_stop.{delay}_cycles" + (f".{length * 1e6:g}us" if length else "")
+            result = run(corner, name, scenario="acquire_div_stop", fref_hz="152.406e6", div_stop_delay=delay,
+                         div_stop_s=repr(length), max_cycles=4000)
+            add(name, *judge_acquire_div_stop(result, length > 0))
+
+    # ---- reference gaps and double edges in every window of one search
+    for corner, params in param_sets.items():
+        clean = run(corner, f"{corner}.glitch.none", scenario="search", fref_hz=repr(GLITCH_FREF))
+        add(f"{corner}.glitch.none", *judge_search(clean, params, GLITCH_FREF, nearest_codes(params, GLITCH_FREF)))
+        for window in range(1, len(clean.all("window")) + 1):
+            for periods in GLITCH_PERIODS:
+                name = f"{corner}.glitch.window{window}." + (f"gap{periods}" if periods else "double_edge")
+                result = run(corner, name, scenario="glitch", fref_hz=repr(GLITCH_FREF), glitch_window=window,
+                             glitch_delay=GLITCH_DELAY, glitch_periods=periods)
+                add(name, *judge_glitch(result, params, GLITCH_FREF, periods))
+
+    # ---- no repeated search from random count phases at both reference ends
+    generator = np.random.default_rng(SWEEP_SEED)
+    for corner, params in param_sets.items():
+        for fref in (REF_LOW, REF_HIGH):
+            problems, repeats = [], 0
+            for phase in generator.uniform(0.0, RATIO, SWEEP_PHASES):
+                name = f"{corner}.count_phases.{fref / 1e6:.2f}mhz.{phase:.3f}"
+                result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=repr(float(phase)))
+                found, _ = judge_search(result, params, fref, nearest_codes(params, fref))
+                repeats += sum(record["to"] == "SEARCH" for record in result.all("state")) > 1
+                problems += [f"phase {phase:.3f}: {problem}" for problem in found]
+            add(f"{corner}.count_phases.{fref / 1e6:.2f}mhz", problems,
+                f"{SWEEP_PHASES} phases, {repeats} repeated searches")
+
+    # ---- verifying windows out of step: the VCO moved, or a band that misses by 4 counts
+    for corner, params in param_sets.items():
+        offset = VERIFY_OFFSET_COUNTS * count_hz(150e6)
+        for offsets in (1, 2) if corner == "tt" else (1,):
+            name = f"{corner}.verify_split.{'once' if offsets == 1 else 'twice'}"
+            result = run(corner, name, scenario="verify_offset", fref_hz="150e6", verify_offset_hz=repr(offset),
+                         verify_offsets=offsets)
+            add(name, *judge_repeat(result, nearest_codes(params, 150e6), offsets == 2))
+    code = nearest_codes(param_sets["tt"], 150e6)[0]
+    fref = 2 * WINDOW_CYCLES * mid_rail_hz(param_sets["tt"], code) / (RATIO * MISS_FOUR_COUNT)
+    result = run("tt", "tt.verify_miss_4_counts", scenario="override", override=code, fref_hz=repr(fref),
+                 max_cycles=4000)
+    add("tt.verify_miss_4_counts", *judge_repeat(result, [], True))
 
     # ---- calibration that cannot succeed: no cycle ever unflagged
     result = run("tt", "tt.acquire_timeout", scenario="acquire_timeout", fref_hz="150e6", max_cycles=6000)

@@ -23,16 +23,16 @@ module pll_controller #(
 
     logic       rst_sync_n;
     logic       div_out_n;
-    logic       window_en, window_start, window_abort, window_idle, window_valid, window_timeout;
+    logic       window_en, window_start, window_abort, window_idle, window_valid, window_timeout, window_void;
     logic [8:0] count_rise, count_fall, count_whole;
     logic       done_rise, done_fall;
     logic [9:0] count_sum, last_count;
-    logic       div_dead;
+    logic       div_seen, div_dead;
     logic [2:0] state;
     logic       override_enable, restart, lock_lost_clear;
     logic [3:0] override_code;
     logic       pump_en_seq, hold_seq, locked_seq, lock_lost_seq;
-    logic       ref_lost, ref_down;
+    logic       ref_lost, ref_down, skip_rise, skip_fall;
 
     // reset, asserted at once and released on clk_ref
     // The counters' and the activity monitor's div_out flops share it. Their
@@ -55,22 +55,23 @@ module pll_controller #(
 
     pll_window window (
         .clk_ref, .rst_n(rst_sync_n), .start(window_start), .abort(window_abort),
-        .count_rise, .count_fall, .done_rise, .done_fall, .window_en, .idle(window_idle),
-        .valid(window_valid), .timeout(window_timeout), .count_sum, .count_whole);
+        .count_rise, .count_fall, .done_rise, .done_fall, .skip_rise, .skip_fall, .window_en, .idle(window_idle),
+        .valid(window_valid), .timeout(window_timeout), .void_count(window_void), .count_sum, .count_whole);
 
-    pll_div_monitor monitor (.clk_ref, .rst_n(rst_sync_n), .div_out, .dead(div_dead));
+    pll_div_monitor monitor (.clk_ref, .rst_n(rst_sync_n), .div_out, .seen(div_seen), .dead(div_dead));
 
     pll_ref_watchdog watchdog (
-        .clk_ref, .rst_n, .rst_sync_n, .div_out, .ref_lost, .ref_down);
+        .clk_ref, .rst_n, .rst_sync_n, .div_out, .ref_lost, .ref_down, .skip_rise, .skip_fall);
 
     // ------------------------------------------------------------------------
     // Sequencer and registers
     // ------------------------------------------------------------------------
     pll_sequencer #(.CAL_FAIL_COUNTS(CAL_FAIL_COUNTS)) sequencer (
-        .clk_ref, .rst_n(rst_sync_n), .flag, .div_dead, .ref_down, .en, .pump_en(pump_en_seq),
-        .hold(hold_seq), .band, .window_start, .window_abort, .window_idle, .window_valid,
-        .window_timeout, .count_sum, .count_whole, .override_enable, .override_code, .restart,
-        .lock_lost_clear, .state, .last_count, .locked(locked_seq), .lock_lost(lock_lost_seq), .cal_fail);
+        .clk_ref, .rst_n(rst_sync_n), .flag, .div_edge(div_seen), .div_dead, .ref_down, .en,
+        .pump_en(pump_en_seq), .hold(hold_seq), .band, .window_start, .window_abort, .window_idle,
+        .window_valid, .window_timeout, .window_void, .count_sum, .count_whole, .override_enable,
+        .override_code, .restart, .lock_lost_clear, .state, .last_count, .locked(locked_seq),
+        .lock_lost(lock_lost_seq), .cal_fail);
 
     // The status register samples on clk_ref, so it sees ref_down and never
     // ref_lost, which is asynchronous to it.

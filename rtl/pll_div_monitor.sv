@@ -7,6 +7,7 @@ module pll_div_monitor #(
     input  logic clk_ref,
     input  logic rst_n,
     input  logic div_out,
+    output logic seen,
     output logic dead
 );
 
@@ -36,6 +37,7 @@ module pll_div_monitor #(
                 quiet <= quiet + 5'd1;
         end
 
+    assign seen = (toggle_sync != toggle_last);
     assign dead = (quiet == 5'(QUIET_CYCLES));
 
 endmodule

@@ -9,12 +9,15 @@ module pll_ref_watchdog #(
     input  logic rst_sync_n,
     input  logic div_out,
     output logic ref_lost,
-    output logic ref_down
+    output logic ref_down,
+    output logic skip_rise,
+    output logic skip_fall
 );
 
     logic       toggle, toggle_rise, toggle_fall, rise_last, fall_last;
     logic       div_out_n, div_rst_n, seen_rise, seen_fall;
     logic       release_rst_n, ref_up;
+    logic       fall_last_n, seen_fall_n, rise_quiet, fall_quiet;
     logic [3:0] quiet;
 
     // reference toggle, launched on the falling edge
@@ -69,6 +72,39 @@ module pll_ref_watchdog #(
                 ref_lost <= 1'b0;
             else if (!seen_fall && quiet == 4'(QUIET_CYCLES - 1))
                 ref_lost <= 1'b1;
+        end
+
+    // ------------------------------------------------------------------------
+    // Lost reference edges, to half a divided cycle
+    // ------------------------------------------------------------------------
+    // Each toggle change is seen by one synchroniser and then by the other,
+    // half a divided cycle later, so two quiet half cycles in a row mean no
+    // reference edge for two divided cycles, which a running reference never
+    // leaves. A reference edge lost in a count window, or two edges close
+    // enough to hide each other, gives such a run. The first half cycle of the
+    // run toggles that edge's skip flop, and the window voids its count.
+    assign seen_fall_n = toggle_fall != fall_last_n;
+
+    always_ff @(posedge div_out or negedge div_rst_n)
+        if (!div_rst_n) begin
+            rise_quiet <= 1'b0;
+            skip_rise  <= 1'b0;
+        end else begin
+            rise_quiet <= !seen_rise;
+            if (!seen_rise && fall_quiet && !rise_quiet)
+                skip_rise <= !skip_rise;
+        end
+
+    always_ff @(negedge div_out or negedge div_rst_n)
+        if (!div_rst_n) begin
+            fall_last_n <= 1'b0;
+            fall_quiet  <= 1'b0;
+            skip_fall   <= 1'b0;
+        end else begin
+            fall_last_n <= toggle_fall;
+            fall_quiet  <= !seen_fall_n;
+            if (!seen_fall_n && rise_quiet && !fall_quiet)
+                skip_fall <= !skip_fall;
         end
 
     // ------------------------------------------------------------------------

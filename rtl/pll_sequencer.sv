@@ -9,6 +9,7 @@ module pll_sequencer #(
 
     // analog side
     input  logic       flag,
+    input  logic       div_edge,
     input  logic       div_dead,
     input  logic       ref_down,
     output logic       en,
@@ -22,6 +23,7 @@ module pll_sequencer #(
     input  logic       window_idle,
     input  logic       window_valid,
     input  logic       window_timeout,
+    input  logic       window_void,
     input  logic [9:0] count_sum,
     input  logic [8:0] count_whole,
 
@@ -45,7 +47,8 @@ module pll_sequencer #(
                            SEARCH  = 3'd2,
                            ACQUIRE = 3'd3,
                            LOCKED  = 3'd4,
-                           FAILED  = 3'd5;
+                           FAILED  = 3'd5,
+                           VERIFY  = 3'd6;
 
     localparam int START_CYCLES    = 128;
     localparam int SETTLE_CYCLES   = 16;
@@ -58,12 +61,18 @@ module pll_sequencer #(
     localparam logic [8:0] WHOLE_LOW    = 9'd254;
     localparam logic [8:0] WHOLE_HIGH   = 9'd258;
     localparam logic [9:0] MISS_ALLOWED = 10'(CAL_FAIL_COUNTS);
+    localparam logic [9:0] VERIFY_MISS  = 10'd3;
+    localparam logic [9:0] VERIFY_SPLIT = 10'd2;
 
     // search step kinds
     localparam logic [1:0] BINARY = 2'd0, FIFTH = 2'd1, SINGLE = 2'd2;
 
     function automatic logic [9:0] miss(input logic [9:0] count);
         return (count > TARGET) ? count - TARGET : TARGET - count;
+    endfunction
+
+    function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
+        return (a > b) ? a - b : b - a;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -75,6 +84,8 @@ module pll_sequencer #(
     logic [3:0] flag_count, flag_count_next;
     logic       flag_q, ref_down_q;
     logic       retried, retried_next;
+    logic       searched_again, searched_again_next;
+    logic [9:0] chosen_count, chosen_count_next;
 
     logic [1:0] step_kind, step_kind_next;
     logic [1:0] bit_index, bit_index_next;
@@ -95,9 +106,9 @@ module pll_sequencer #(
     // Next state
     // ------------------------------------------------------------------------
     always_comb begin
-        logic       enter_search, from_start, fail, missed, choose, lose, outage;
+        logic       enter_search, on_hold, fail, missed, choose, lose, outage;
         logic [3:0] code_a, code_b, chosen_code;
-        logic [9:0] count_a, count_b, chosen_count;
+        logic [9:0] count_a, count_b, choice_count;
         logic       two_candidates;
 
         state_next          = state;
@@ -105,6 +116,8 @@ module pll_sequencer #(
         lock_count_next     = lock_count;
         flag_count_next     = flag_count;
         retried_next        = retried;
+        searched_again_next = searched_again;
+        chosen_count_next   = chosen_count;
         step_kind_next      = step_kind;
         bit_index_next      = bit_index;
         counting_next       = counting;
@@ -123,7 +136,7 @@ module pll_sequencer #(
         window_abort        = 1'b0;
 
         enter_search   = 1'b0;
-        from_start     = (state == START);
+        on_hold        = (state == START || state == VERIFY);
         outage         = ref_down_q && state != RESET;
         fail           = 1'b0;
         missed         = 1'b0;
@@ -135,7 +148,7 @@ module pll_sequencer #(
         count_b        = count_sum;
         two_candidates = 1'b0;
         chosen_code    = trial;
-        chosen_count   = count_sum;
+        choice_count   = count_sum;
 
         case (state)
             RESET: begin
@@ -159,6 +172,10 @@ module pll_sequencer #(
                         first_step_next = 1'b0;
                     end else
                         timer_next = timer + 10'd1;
+                end else if (window_valid && window_void) begin
+                    // counted again after the settling wait
+                    counting_next = 1'b0;
+                    timer_next    = '0;
                 end else if (window_valid) begin
                     counting_next = 1'b0;
                     timer_next    = '0;
@@ -203,7 +220,7 @@ module pll_sequencer #(
                                 band_next      = 4'd0;
                             end else if (!have_rejected_next) begin
                                 chosen_code  = kept_code_next;
-                                chosen_count = kept_count_next;
+                                choice_count = kept_count_next;
                                 choose       = 1'b1;
                             end else begin
                                 // the last kept code is c and the last rejected is c + 1
@@ -215,8 +232,40 @@ module pll_sequencer #(
                     endcase
                 end
 
+            // the chosen code counted once more
+            // A count out of step with the search's own, by a lost or added
+            // reference period, repeats the search once. A second sets cal_fail.
+            VERIFY:
+                if (div_dead || window_timeout)
+                    fail = 1'b1;
+                else if (!counting) begin
+                    if (timer == 10'(SETTLE_CYCLES - 1)) begin
+                        window_start  = 1'b1;
+                        counting_next = 1'b1;
+                    end else
+                        timer_next = timer + 10'd1;
+                end else if (window_valid) begin
+                    counting_next = 1'b0;
+                    timer_next    = '0;
+                    if (!window_void) begin
+                        if (distance(count_sum, chosen_count) >= VERIFY_SPLIT || miss(count_sum) > VERIFY_MISS) begin
+                            if (searched_again)
+                                missed = 1'b1;
+                            else begin
+                                searched_again_next = 1'b1;
+                                enter_search        = 1'b1;
+                            end
+                        end else begin
+                            state_next      = ACQUIRE;
+                            lock_count_next = '0;
+                        end
+                    end
+                end
+
+            // A cycle counts toward lock only when a divided edge came in it,
+            // because the window detector holds its last flag without one.
             ACQUIRE:
-                if (timer == 10'(ACQUIRE_CYCLES - 1)) begin
+                if (div_dead || timer == 10'(ACQUIRE_CYCLES - 1)) begin
                     if (retried)
                         fail = 1'b1;
                     else begin
@@ -227,12 +276,15 @@ module pll_sequencer #(
                     timer_next = timer + 10'd1;
                     if (flag_q)
                         lock_count_next = '0;
-                    else if (lock_count == 7'(LOCK_CYCLES - 1)) begin
-                        state_next      = LOCKED;
-                        retried_next    = 1'b0;
-                        flag_count_next = '0;
-                    end else
-                        lock_count_next = lock_count + 7'd1;
+                    else if (div_edge) begin
+                        if (lock_count == 7'(LOCK_CYCLES - 1)) begin
+                            state_next          = LOCKED;
+                            retried_next        = 1'b0;
+                            searched_again_next = 1'b0;
+                            flag_count_next     = '0;
+                        end else
+                            lock_count_next = lock_count + 7'd1;
+                    end
                 end
 
             LOCKED: begin
@@ -260,27 +312,28 @@ module pll_sequencer #(
             if (two_candidates) begin
                 if (miss(count_a) < miss(count_b)) begin
                     chosen_code  = code_a;
-                    chosen_count = count_a;
+                    choice_count = count_a;
                 end else begin
                     chosen_code  = code_b;
-                    chosen_count = count_b;
+                    choice_count = count_b;
                 end
             end
-            band_next = chosen_code;
-            if (miss(chosen_count) > MISS_ALLOWED)
+            band_next         = chosen_code;
+            chosen_count_next = choice_count;
+            if (miss(choice_count) > MISS_ALLOWED)
                 missed = 1'b1;
             else begin
-                state_next      = ACQUIRE;
-                timer_next      = '0;
-                lock_count_next = '0;
+                state_next = VERIFY;
+                timer_next = '0;
             end
         end
 
         if (lose) begin
-            lock_lost_next = 1'b1;
-            window_abort   = 1'b1;
-            enter_search   = 1'b1;
-            retried_next   = 1'b0;
+            lock_lost_next      = 1'b1;
+            window_abort        = 1'b1;
+            enter_search        = 1'b1;
+            retried_next        = 1'b0;
+            searched_again_next = 1'b0;
         end else if (lock_lost_clear)
             lock_lost_next = 1'b0;
 
@@ -304,11 +357,12 @@ module pll_sequencer #(
         // cleared in RESET, because ref_down can leave reset one edge after
         // rst_sync_n when rst_n is released close to a clk_ref edge.
         if (restart && state != RESET && state != START || outage) begin
-            enter_search  = 1'b1;
-            window_abort  = 1'b1;
-            window_start  = 1'b0;
-            cal_fail_next = 1'b0;
-            retried_next  = 1'b0;
+            enter_search        = 1'b1;
+            window_abort        = 1'b1;
+            window_start        = 1'b0;
+            cal_fail_next       = 1'b0;
+            retried_next        = 1'b0;
+            searched_again_next = 1'b0;
         end
         if (outage)
             lock_lost_next = 1'b1;
@@ -321,7 +375,7 @@ module pll_sequencer #(
             state_next         = SEARCH;
             timer_next         = '0;
             counting_next      = 1'b0;
-            first_step_next    = !from_start || outage;
+            first_step_next    = !on_hold || outage;
             have_kept_next     = 1'b0;
             have_rejected_next = 1'b0;
             kept_code_next     = 4'd0;
@@ -349,6 +403,8 @@ module pll_sequencer #(
             flag_q         <= 1'b0;
             ref_down_q     <= 1'b0;
             retried        <= 1'b0;
+            searched_again <= 1'b0;
+            chosen_count   <= '0;
             step_kind      <= BINARY;
             bit_index      <= 2'd3;
             counting       <= 1'b0;
@@ -375,6 +431,8 @@ module pll_sequencer #(
             flag_q         <= flag;
             ref_down_q     <= ref_down && state != RESET;
             retried        <= retried_next;
+            searched_again <= searched_again_next;
+            chosen_count   <= chosen_count_next;
             step_kind      <= step_kind_next;
             bit_index      <= bit_index_next;
             counting       <= counting_next;

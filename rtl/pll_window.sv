@@ -13,10 +13,13 @@ module pll_window #(
     input  logic [8:0] count_fall,
     input  logic       done_rise,
     input  logic       done_fall,
+    input  logic       skip_rise,
+    input  logic       skip_fall,
     output logic       window_en,
     output logic       idle,
     output logic       valid,
     output logic       timeout,
+    output logic       void_count,
     output logic [9:0] count_sum,
     output logic [8:0] count_whole
 );
@@ -28,10 +31,34 @@ module pll_window #(
     logic       open_request;
     logic       rise_seen, fall_seen;
     logic       rise_sync, fall_sync;
+    logic       skip_rise_sync, skip_fall_sync, skip_rise_last, skip_fall_last, skip_seen, skipped;
 
     // done toggles into the reference domain
     pll_sync rise_done_sync (.clk(clk_ref), .rst_n, .d(done_rise), .q(rise_sync));
     pll_sync fall_done_sync (.clk(clk_ref), .rst_n, .d(done_fall), .q(fall_sync));
+
+    // lost reference edges from the watchdog
+    // A skip seen from the start to the handshake voids the count. Its toggle
+    // leaves the watchdog within the gap, ahead of the done toggles, which wait
+    // for the enable to fall on a reference edge after the gap.
+    pll_sync skip_rise_cell (.clk(clk_ref), .rst_n, .d(skip_rise), .q(skip_rise_sync));
+    pll_sync skip_fall_cell (.clk(clk_ref), .rst_n, .d(skip_fall), .q(skip_fall_sync));
+
+    assign skip_seen = skip_rise_sync != skip_rise_last || skip_fall_sync != skip_fall_last;
+
+    always_ff @(posedge clk_ref or negedge rst_n)
+        if (!rst_n) begin
+            skip_rise_last <= 1'b0;
+            skip_fall_last <= 1'b0;
+            skipped        <= 1'b0;
+        end else begin
+            skip_rise_last <= skip_rise_sync;
+            skip_fall_last <= skip_fall_sync;
+            if (phase == IDLE)
+                skipped <= 1'b0;
+            else if (skip_seen)
+                skipped <= 1'b1;
+        end
 
     // window timing and handshake
     // The toggles are recorded when the window closes, not when it opens, so a
@@ -45,6 +72,7 @@ module pll_window #(
             fall_seen    <= 1'b0;
             valid        <= 1'b0;
             timeout      <= 1'b0;
+            void_count   <= 1'b0;
             count_sum    <= '0;
             count_whole  <= '0;
         end else begin
@@ -74,6 +102,7 @@ module pll_window #(
                         if (rise_sync != rise_seen && fall_sync != fall_seen) begin
                             phase       <= IDLE;
                             valid       <= 1'b1;
+                            void_count  <= skipped || skip_seen;
                             count_sum   <= {1'b0, count_rise} + {1'b0, count_fall};
                             count_whole <= count_rise;
                         end else if (timer == 9'(HANDSHAKE_CYCLES - 1)) begin

@@ -116,15 +116,25 @@ def test_a_run_without_result_fails(tt):
 
 
 def result_line(**fields):
-    base = {"scenario": "search", "outcome": "done", "cycle": 1248, "state": "ACQUIRE", "band": 7, "locked": 0,
+    base = {"scenario": "search", "outcome": "done", "cycle": 1526, "state": "ACQUIRE", "band": 7, "locked": 0,
             "lock_lost": 0, "cal_fail": 0, "count": 514, "unknown": 0, "register_errors": 0}
     base.update(fields)
     return "result " + " ".join(f"{key}={item}" for key, item in base.items()) + "\n"
 
 
-def search_text(counts, **fields):
-    lines = [f"window cycle={409 + 279 * k} state=SEARCH band={band} sum={count} whole={count // 2}\n"
-             for k, (band, count) in enumerate(counts)]
+def window_line(k, state, band, count, void=0):
+    return (f"window cycle={409 + 279 * k} time={2.75e-6 + 1.86e-6 * k:.6e} state={state} band={band} sum={count} "
+            f"whole={count // 2} void={void}\n")
+
+
+def search_text(counts, verify=(), **fields):
+    """Search windows, then the choice of band 7 and its verifying windows (one of band 7's count by default)."""
+    lines = [window_line(k, "SEARCH", band, count) for k, (band, count) in enumerate(counts)]
+    chosen = fields.get("band", 7)
+    lines.append(f"state cycle={409 + 279 * (len(counts) - 1)} time=8.33e-06 to=VERIFY band={chosen}\n")
+    if verify == ():
+        verify = [count for band, count in counts if band == chosen][-1:]
+    lines += [window_line(len(counts) + k, "VERIFY", chosen, count) for k, count in enumerate(verify)]
     return "".join(lines) + result_line(**fields)
 
 
@@ -133,6 +143,43 @@ def test_search_judge_known_answer(tt):
     good = search_text([(8, 510), (4, 525), (6, 518), (7, 514)])
     assert bench.judge_search(run_of(good), tt, 150e6, [7])[0] == []
     assert bench.judge_search(run_of(good), tt, 150e6, [8])[0] != []
+
+
+def test_search_judge_needs_one_verifying_window_in_step(tt):
+    counts = [(8, 510), (4, 525), (6, 518), (7, 514)]
+    assert bench.judge_search(run_of(search_text(counts, verify=[513])), tt, 150e6, [7])[0] == []
+    assert bench.judge_search(run_of(search_text(counts, verify=[514])), tt, 150e6, [7])[0] == []
+    for count in (516, 512):
+        split = bench.judge_search(run_of(search_text(counts, verify=[count])), tt, 150e6, [7])[0]
+        assert any(f"verifying count {count} against 514" in problem for problem in split)
+    assert any("0 verifying windows" in problem
+               for problem in bench.judge_search(run_of(search_text(counts, verify=[])), tt, 150e6, [7])[0])
+    assert any("2 verifying windows" in problem
+               for problem in bench.judge_search(run_of(search_text(counts, verify=[514, 514])), tt, 150e6, [7])[0])
+    # a verifying window on a band the search never counted
+    other = search_text([(8, 510), (4, 525), (6, 518)], verify=[514])
+    assert any("never counted" in problem for problem in bench.judge_search(run_of(other), tt, 150e6, [7])[0])
+
+
+def test_search_judge_holds_the_choice_and_the_verification_to_their_bounds(tt):
+    counts = [(8, 510), (4, 525), (6, 518), (7, 514)]
+    late_result = search_text(counts, cycle=bench.VERIFIED_BOUND + 1)
+    assert any("after" in problem for problem in bench.judge_search(run_of(late_result), tt, 150e6, [7])[0])
+    late_choice = search_text(counts).replace("state cycle=1246 time=8.33e-06 to=VERIFY",
+                                              f"state cycle={bench.SEARCH_BOUND + 1} time=8.33e-06 to=VERIFY")
+    problems = bench.judge_search(run_of(late_choice), tt, 150e6, [7])[0]
+    assert any("band chosen at cycle" in problem for problem in problems)
+    no_choice = "".join(line for line in search_text(counts).splitlines(keepends=True) if "to=VERIFY" not in line)
+    assert any("never" in problem for problem in bench.judge_search(run_of(no_choice), tt, 150e6, [7])[0])
+
+
+def test_window_judge_skips_void_windows_and_the_one_glitched(tt):
+    # counts at 150 MHz: code 8 510.08, code 7 513.92
+    text = (window_line(0, "SEARCH", 8, 516, void=1) + window_line(1, "SEARCH", 8, 510)
+            + window_line(2, "SEARCH", 7, 512))
+    assert bench.window_problems(run_of(text), tt, 150e6) == ["band 7 counted 512 against 513.92"]
+    assert bench.window_problems(run_of(text), tt, 150e6, skip_after=5.0e-6) == []
+    assert bench.window_problems(run_of(text.replace("void=1", "void=0")), tt, 150e6, skip_after=5.0e-6) != []
 
 
 def test_search_judge_catches_a_doubled_or_shifted_count(tt):
@@ -208,13 +255,110 @@ def test_watchdog_firing_fails_any_other_case(tt):
 
 
 # ----------------------------------------------------------------------------
+# div_out stopped in ACQUIRE, reference glitches, repeated searches
+# ----------------------------------------------------------------------------
+def div_stop_text(after=20, locked=0, states=("SEARCH", "FAILED"), **fields):
+    stop = 1600
+    lines = [f"state cycle=1525 time=1.02e-05 to=ACQUIRE band=9\n",
+             f"div_stopped cycle={stop} time=1.07e-05 state=ACQUIRE lock_count=59\n"]
+    lines += [f"state cycle={stop + after - 1 + k} time=1.1e-05 to={state} band=9\n" for k, state in enumerate(states)]
+    lines.append(f"cal_fail cycle={stop + after}\n")
+    lines.append(f"div_dead_outputs cycles={after} locked={locked} pump={after - 1} lock_count_highest=62\n")
+    return "".join(lines) + result_line(scenario="acquire_div_stop", state="FAILED", cal_fail=1, **fields)
+
+
+def test_acquire_div_stop_judge_known_answer():
+    problems, detail = bench.judge_acquire_div_stop(run_of(div_stop_text()), False)
+    assert problems == [] and "cal_fail 20 cycles after" in detail and "62 at most" in detail
+    bound = bench.ACQUIRE_STOP_FAIL_BOUND
+    assert bench.judge_acquire_div_stop(run_of(div_stop_text(after=bound)), False)[0] == []
+    late = bench.judge_acquire_div_stop(run_of(div_stop_text(after=bound + 1)), False)[0]
+    assert any(f"{bound + 1} cycles after the stop" in problem for problem in late)
+
+
+def test_acquire_div_stop_judge_refuses_a_lock_or_another_ending():
+    assert any("locked high for 1 cycles" in problem
+               for problem in bench.judge_acquire_div_stop(run_of(div_stop_text(locked=1)), False)[0])
+    through_lock = div_stop_text(states=("LOCKED", "SEARCH", "FAILED"))
+    assert bench.judge_acquire_div_stop(run_of(through_lock), False)[0] != []
+    lost = div_stop_text(lock_lost=1)
+    assert bench.judge_acquire_div_stop(run_of(lost), False)[0] != []
+    # a 2 us stop must show div_out resuming
+    assert any("never resumed" in problem for problem in bench.judge_acquire_div_stop(run_of(div_stop_text()), True)[0])
+    resumed = div_stop_text().replace("div_dead_outputs", "div_resumed cycle=1900 time=1.27e-05 state=FAILED\n"
+                                                          "div_dead_outputs")
+    assert bench.judge_acquire_div_stop(run_of(resumed), True)[0] == []
+    no_outputs = "".join(line for line in div_stop_text().splitlines(keepends=True)
+                         if not line.startswith("div_dead_outputs"))
+    assert bench.judge_acquire_div_stop(run_of(no_outputs), False)[0] != []
+
+
+def glitch_text(first_void=1, final_band=7, **fields):
+    # a gap in the band-4 window at 150 MHz (code 4 525.44, code 6 517.76, code 7 513.92, code 8 510.08)
+    lines = [window_line(0, "SEARCH", 8, 510),
+             "glitch cycle=560 time=3.7e-06 window=2 periods=3 state=SEARCH band=4\n",
+             window_line(1, "SEARCH", 4, 531, void=first_void), window_line(2, "SEARCH", 4, 525),
+             window_line(3, "SEARCH", 6, 518), window_line(4, "SEARCH", 7, 514),
+             f"state cycle=1525 time=1.02e-05 to=VERIFY band={final_band}\n",
+             window_line(5, "VERIFY", final_band, 514)]
+    return "".join(lines) + result_line(scenario="glitch", band=final_band, cycle=1805, **fields)
+
+
+def test_glitch_judge_known_answer(tt):
+    problems, detail = bench.judge_glitch(run_of(glitch_text()), tt, 150e6, 3)
+    assert problems == [] and detail == "search window on band 4 void, band 7"
+    # a gap of 3 periods must void its window; a single period need not
+    standing = glitch_text(first_void=0)
+    assert any("left the count 531 of band 4 standing" in problem
+               for problem in bench.judge_glitch(run_of(standing), tt, 150e6, 3)[0])
+    assert bench.judge_glitch(run_of(standing), tt, 150e6, 1)[0] == []
+
+
+def test_glitch_judge_refuses_a_wrong_band_a_status_or_no_glitch(tt):
+    wrong = bench.judge_glitch(run_of(glitch_text(final_band=6)), tt, 150e6, 3)[0]
+    assert any("chose band 6" in problem for problem in wrong)
+    failed = glitch_text(state="FAILED", cal_fail=1)
+    assert bench.judge_glitch(run_of(failed), tt, 150e6, 3)[0] != []
+    assert bench.judge_glitch(run_of(glitch_text(lock_lost=1)), tt, 150e6, 3)[0] != []
+    no_glitch = "".join(line for line in glitch_text().splitlines(keepends=True) if not line.startswith("glitch"))
+    assert bench.judge_glitch(run_of(no_glitch), tt, 150e6, 3)[0] == ["the glitch was never applied"]
+
+
+def repeat_text(ending, checks=(515, 512)):
+    states = ["RESET", "START", "SEARCH", "VERIFY", "SEARCH", "VERIFY", ending]
+    lines = [f"state cycle={100 * k} time={1e-6 * k:.1e} to={state} band=9\n" for k, state in enumerate(states)]
+    lines += [window_line(4 + 5 * k, "VERIFY", 9, count) for k, count in enumerate(checks)]
+    if ending == "FAILED":
+        lines.append("cal_fail cycle=2921\n")
+        return "".join(lines) + result_line(scenario="verify_offset", state="FAILED", cal_fail=1, band=9, cycle=2921)
+    return "".join(lines) + result_line(scenario="verify_offset", band=9, cycle=2921)
+
+
+def test_repeat_judge_in_both_endings():
+    assert bench.judge_repeat(run_of(repeat_text("ACQUIRE")), [9], False) == (
+        [], "verifying counts 515, 512, band 9 at cycle 2921")
+    assert bench.judge_repeat(run_of(repeat_text("FAILED", (515, 515))), [], True)[0] == []
+    # each ending judged as the other fails
+    assert bench.judge_repeat(run_of(repeat_text("ACQUIRE")), [9], True)[0] != []
+    assert bench.judge_repeat(run_of(repeat_text("FAILED", (515, 515))), [9], False)[0] != []
+    elsewhere = bench.judge_repeat(run_of(repeat_text("ACQUIRE")), [8], False)[0]
+    assert any("nearest [8]" in problem for problem in elsewhere)
+    once = repeat_text("ACQUIRE", (515,))
+    assert any("1 verifying windows" in problem for problem in bench.judge_repeat(run_of(once), [9], False)[0])
+    late = repeat_text("FAILED", (515, 515)).replace("cal_fail cycle=2921",
+                                                     f"cal_fail cycle={bench.REPEATED_BOUND + 1}")
+    assert bench.judge_repeat(run_of(late), [], True)[0] != []
+
+
+# ----------------------------------------------------------------------------
 # Reference outage, reset with no reference, count copy
 # ----------------------------------------------------------------------------
-# The .log records are the testbench's output from benches/logic.py's scenarios
-# on the stand-in tt parameters, with the path of the $finish line shortened.
-# count_tear_torn.log was made the same way with the high count byte served
-# from last_count instead of its copy, and outage_pump_ungated.log with the
-# planted fault tests/faults/logic_watchdog_pump.patch applied.
+# The .log records are written by scripts/logic_records.py, the testbench's
+# output from benches/logic.py's scenarios on the stand-in tt parameters with
+# the path of the $finish line shortened. count_tear_torn.log is made with the
+# high count byte served from last_count instead of its copy, and
+# outage_pump_ungated.log with the planted fault
+# tests/faults/logic_watchdog_pump.patch applied.
 def record(name):
     return (CASES / name).read_text()
 
@@ -264,11 +408,11 @@ def test_outage_judge_catches_outputs_that_move_back_or_are_unknown(tt):
 def test_outage_judge_checks_the_release_race(tt):
     text = record("outage_locked_low.log")
     # ref_lost falling before the sequencer has set lock_lost
-    early = text.replace("ref_lost_fell cycle=1677 time=1.387664e-05", "ref_lost_fell cycle=1675 time=1.386000e-05")
+    early = text.replace("ref_lost_fell cycle=1903 time=1.538330e-05", "ref_lost_fell cycle=1901 time=1.536000e-05")
     assert any("before the sequencer set lock_lost" in problem for problem in outage(early, tt)[0])
     # the lock_lost port dropping before it was cleared
-    gap = text.replace("outage_released cycle=1680", "lock_lost_fell cycle=1677 time=1.387664e-05\n"
-                                                      "outage_released cycle=1680")
+    gap = text.replace("outage_released cycle=1906", "lock_lost_fell cycle=1903 time=1.538330e-05\n"
+                                                      "outage_released cycle=1906")
     assert any("before it was cleared" in problem for problem in outage(gap, tt)[0])
     unset = "".join(line for line in text.splitlines(keepends=True) if not line.startswith("lock_lost_set"))
     assert outage(unset, tt)[0] != []
@@ -280,11 +424,11 @@ def test_outage_judge_needs_a_new_search_and_lock(tt):
     returned = next(k for k, line in enumerate(lines) if line.startswith("ref_returned"))
     no_windows = "".join(lines[:returned] + [line for line in lines[returned:] if not line.startswith("window")])
     assert any("0 search windows" in problem for problem in outage(no_windows, tt)[0])
-    held = text.replace("outage_released cycle=1680 time=1.389528e-05 state=SEARCH timer=0",
-                        "outage_released cycle=1680 time=1.389528e-05 state=LOCKED timer=7")
+    held = text.replace("outage_released cycle=1906 time=1.540195e-05 state=SEARCH timer=0",
+                        "outage_released cycle=1906 time=1.540195e-05 state=LOCKED timer=7")
     assert outage(held, tt)[0] != []
-    kept_clear = text.replace("relocked cycle=3023 time=2.284862e-05 lock_lost=1",
-                              "relocked cycle=3023 time=2.284862e-05 lock_lost=0")
+    kept_clear = text.replace("relocked cycle=3492 time=2.597528e-05 lock_lost=1",
+                              "relocked cycle=3492 time=2.597528e-05 lock_lost=0")
     assert any("not set when lock was declared" in problem for problem in outage(kept_clear, tt)[0])
     never_returned = "".join(line for line in lines if not line.startswith("ref_returned"))
     assert outage(never_returned, tt)[0] == ["the reference never returned, the run ended done"]

@@ -383,7 +383,10 @@ def test_search_chooses_the_nearest_band(tmp_path, fref):
         exact = 2 * 256 * float(rnm.curve(params, band, level)) / target
         assert result["count"] == pytest.approx(exact, abs=1)
         assert misses[band] <= min(misses) + target / 512
-        assert result["windows"][0][0] == 8 and len(result["windows"]) == 4
+        # four search windows, then the chosen band's verifying window
+        assert result["windows"][0][0] == 8 and len(result["windows"]) == 5
+        assert result["windows"][-1][0] == band
+        assert abs(result["windows"][-1][1] - [count for code, count in result["windows"][:4] if code == band][-1]) <= 1
         assert not result["cal_fail"]
         assert result["settled_vctrl_v"] == pytest.approx(rnm.settled_vctrl(params, band, target), abs=1e-9)
         assert result["fref_hz"] == fref
@@ -401,9 +404,11 @@ def test_lock_time_from_reset(tmp_path):
     result = rnm.lock_time(CIRCUIT, 150e6, tmp_path)
     (search,) = rnm.search(CIRCUIT, [150e6], [0.0], tmp_path / "search")
     assert not result["cal_fail"] and result["band"] == search["band"]
-    # start, four windows with their settling and the 64 unflagged cycles are the least it can take
-    assert (128 + 4 * (16 + 256) + 64) / 150e6 < result["lock_time_s"] < 15e-6
-    assert result["acquire_s"] >= 64 / 150e6
+    # start, four windows and the verifying one with their settling and the 64 unflagged cycles are the least it
+    # can take
+    assert (128 + 5 * (16 + 256) + 64) / 150e6 < result["lock_time_s"] < 15e-6
+    # acquire_s starts on the falling edge after pump_en rises, half a cycle into ACQUIRE
+    assert result["acquire_s"] > 63.5 / 150e6 - 1e-12
     assert result["final_vctrl_v"] == pytest.approx(search["settled_vctrl_v"], abs=0.03)
     assert params["vco_vmin_v"] < result["final_vctrl_v"] < params["vco_vmax_v"]
 

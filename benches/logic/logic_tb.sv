@@ -21,8 +21,15 @@ module logic_tb;
     int     outage_bound;
     int     stop_level;
     real    ref_start_s;
+    int     div_stop_delay;
+    real    div_stop_s;
+    int     glitch_window;
+    int     glitch_delay;
+    int     glitch_periods;
+    real    verify_offset_hz;
+    int     verify_offsets;
 
-    localparam int RESET = 0, START = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5;
+    localparam int RESET = 0, START = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, FAILED = 5, VERIFY = 6;
 
     function automatic string state_name(input logic [2:0] code);
         case (code)
@@ -32,6 +39,7 @@ module logic_tb;
             3'd3:    return "ACQUIRE";
             3'd4:    return "LOCKED";
             3'd5:    return "FAILED";
+            3'd6:    return "VERIFY";
             default: return "ILLEGAL";
         endcase
     endfunction
@@ -72,18 +80,32 @@ module logic_tb;
     // Reference and bench divider
     // ------------------------------------------------------------------------
     // The reference can start late, and it stops at ref_stop_level once
-    // ref_stop_request is set, until ref_resume.
-    bit   ref_stop_request = 1'b0;
-    logic ref_stop_level   = 1'b0;
-    bit   ref_stopped      = 1'b0;
+    // ref_stop_request is set, until ref_resume. ref_double_request adds a
+    // second rising edge DOUBLE_EDGE_S after the next one, and the edges
+    // after it keep their times.
+    localparam real DOUBLE_EDGE_S = 0.2e-9;
+
+    bit   ref_stop_request   = 1'b0;
+    logic ref_stop_level     = 1'b0;
+    bit   ref_stopped        = 1'b0;
+    bit   ref_double_request = 1'b0;
     event ref_resume;
 
     initial begin
+        real early;
+        early = 0.0;
         if (!$value$plusargs("fref_hz=%f", fref_hz)) fref_hz = 150e6;
         if (!$value$plusargs("ref_start_s=%f", ref_start_s)) ref_start_s = 0.0;
         if (ref_start_s > 0.0) #(ref_start_s);
         forever begin
-            #(0.5 / fref_hz) ref_in = !ref_in;
+            #(0.5 / fref_hz - early) ref_in = !ref_in;
+            early = 0.0;
+            if (ref_double_request && ref_in) begin
+                ref_double_request = 1'b0;
+                #(DOUBLE_EDGE_S / 2) ref_in = 1'b0;
+                #(DOUBLE_EDGE_S / 2) ref_in = 1'b1;
+                early = DOUBLE_EDGE_S;
+            end
             if (ref_stop_request && ref_in == ref_stop_level) begin
                 ref_stopped = 1'b1;
                 @(ref_resume);
@@ -142,8 +164,8 @@ module logic_tb;
 
     always @(posedge clk_ref)
         if (dut.window_valid)
-            $display("window cycle=%0d state=%s band=%0d sum=%0d whole=%0d", cycle,
-                     state_name(dut.state), dut.band, dut.count_sum, dut.count_whole);
+            $display("window cycle=%0d time=%.6e state=%s band=%0d sum=%0d whole=%0d void=%0d", cycle, $realtime,
+                     state_name(dut.state), dut.band, dut.count_sum, dut.count_whole, dut.window_void);
 
     always @(posedge lock_lost) $display("lock_lost cycle=%0d", cycle);
     always @(negedge lock_lost) if (rst_n === 1'b1) $display("lock_lost_fell cycle=%0d time=%.6e", cycle, $realtime);
@@ -309,6 +331,13 @@ module logic_tb;
         if (!$value$plusargs("outage_edges=%d", outage_edges)) outage_edges = 400;
         if (!$value$plusargs("outage_bound=%d", outage_bound)) outage_bound = 12;
         if (!$value$plusargs("stop_level=%d", stop_level)) stop_level = 0;
+        if (!$value$plusargs("div_stop_delay=%d", div_stop_delay)) div_stop_delay = 20;
+        if (!$value$plusargs("div_stop_s=%f", div_stop_s)) div_stop_s = 0.0;
+        if (!$value$plusargs("glitch_window=%d", glitch_window)) glitch_window = 1;
+        if (!$value$plusargs("glitch_delay=%d", glitch_delay)) glitch_delay = 100;
+        if (!$value$plusargs("glitch_periods=%d", glitch_periods)) glitch_periods = 0;
+        if (!$value$plusargs("verify_offset_hz=%f", verify_offset_hz)) verify_offset_hz = 0.0;
+        if (!$value$plusargs("verify_offsets=%d", verify_offsets)) verify_offsets = 0;
 
         if (scenario == "div_stuck") div_source = STUCK_LOW;
         if (scenario == "acquire_timeout") flag_source = STUCK_HIGH;
@@ -333,9 +362,104 @@ module logic_tb;
 
         if (scenario == "search" || scenario == "override") begin
             wait_state(SEARCH, 200, reached);
-            while (cycle < max_cycles && dut.state == SEARCH) @(posedge clk_ref);
+            while (cycle < max_cycles && (dut.state == SEARCH || dut.state == VERIFY)) @(posedge clk_ref);
             #1e-12;
-            finish(dut.state == SEARCH ? "timeout" : "done");
+            finish(dut.state == SEARCH || dut.state == VERIFY ? "timeout" : "done");
+        end else if (scenario == "glitch") begin
+            int opened;
+            wait_state(SEARCH, 200, reached);
+
+            // the glitch_window-th window since the search began, glitch_delay cycles in
+            opened = 0;
+            while (opened < glitch_window && cycle < max_cycles && (dut.state == SEARCH || dut.state == VERIFY)) begin
+                @(posedge clk_ref);
+                #1e-12;
+                if (dut.window.phase == 2'd1 && dut.window.timer == 9'd0) opened++;
+            end
+            if (opened < glitch_window) finish("no_window");
+            repeat (glitch_delay) @(posedge clk_ref);
+            $display("glitch cycle=%0d time=%.6e window=%0d periods=%0d state=%s band=%0d", cycle, $realtime,
+                     glitch_window, glitch_periods, state_name(dut.state), dut.band);
+
+            // a gap of glitch_periods missing rising edges, or a double edge when zero
+            if (glitch_periods > 0) begin
+                @(negedge clk_ref);
+                ref_stop_level   = 1'b0;
+                ref_stop_request = 1'b1;
+                wait (ref_stopped);
+                #(glitch_periods / fref_hz);
+                -> ref_resume;
+            end else begin
+                @(negedge clk_ref);
+                ref_double_request = 1'b1;
+                @(posedge clk_ref);
+            end
+
+            while (cycle < max_cycles && dut.state != ACQUIRE && dut.state != FAILED) @(posedge clk_ref);
+            #1e-12;
+            finish(dut.state == ACQUIRE || dut.state == FAILED ? "done" : "timeout");
+        end else if (scenario == "verify_offset") begin
+            // the VCO moved by verify_offset_hz in each of the first verify_offsets verifying windows
+            fork
+                repeat (verify_offsets) begin
+                    wait (dut.state == VERIFY);
+                    analog.vco.offset_hz = verify_offset_hz;
+                    analog.vco.update;
+                    $display("vco_offset cycle=%0d time=%.6e hz=%.6e band=%0d", cycle, $realtime, verify_offset_hz,
+                             dut.band);
+                    wait (dut.state != VERIFY);
+                    analog.vco.offset_hz = 0.0;
+                    analog.vco.update;
+                    $display("vco_offset cycle=%0d time=%.6e hz=0 band=%0d", cycle, $realtime, dut.band);
+                end
+            join_none
+            wait_state(SEARCH, 200, reached);
+            while (cycle < max_cycles && dut.state != ACQUIRE && dut.state != FAILED) @(posedge clk_ref);
+            #1e-12;
+            finish(dut.state == ACQUIRE || dut.state == FAILED ? "done" : "timeout");
+        end else if (scenario == "acquire_div_stop") begin
+            int locked_cycles, pump_cycles, dead_cycles, count_highest;
+            bit resumed;
+            wait_state(ACQUIRE, max_cycles, reached);
+            if (!reached) finish("no_acquire");
+            repeat (div_stop_delay) @(posedge clk_ref);
+            @(negedge div_model);
+            div_source = STUCK_LOW;
+            $display("div_stopped cycle=%0d time=%.6e state=%s lock_count=%0d", cycle, $realtime,
+                     state_name(dut.state), dut.sequencer.lock_count);
+            if (div_stop_s > 0.0)
+                fork
+                    begin
+                        #(div_stop_s);
+                        div_source = FROM_MODEL;
+                        $display("div_resumed cycle=%0d time=%.6e state=%s", cycle, $realtime, state_name(dut.state));
+                    end
+                join_none
+
+            // outputs at every falling edge while div_out is held, then up to the end
+            locked_cycles = 0;
+            pump_cycles   = 0;
+            dead_cycles   = 0;
+            count_highest = 0;
+            while (cycle < max_cycles && dut.state != FAILED) begin
+                @(negedge clk_ref);
+                if (div_source == STUCK_LOW) begin
+                    dead_cycles++;
+                    if (dut.sequencer.lock_count > count_highest) count_highest = dut.sequencer.lock_count;
+                    if (locked !== 1'b0) locked_cycles++;
+                    if (pump_en !== 1'b0) pump_cycles++;
+                end
+            end
+            $display("div_dead_outputs cycles=%0d locked=%0d pump=%0d lock_count_highest=%0d", dead_cycles,
+                     locked_cycles, pump_cycles, count_highest);
+
+            // a stop that ends stays failed until a restart
+            if (div_stop_s > 0.0) begin
+                wait (div_source == FROM_MODEL);
+                repeat (100) @(negedge clk_ref);
+            end
+            #1e-12;
+            finish(dut.state == FAILED ? "done" : "timeout");
         end else if (scenario == "lock") begin
             wait_state(LOCKED, max_cycles, reached);
             if (!reached) finish("not_locked");

@@ -68,14 +68,10 @@ module controller_top;
   end
 
   // ---- windows of the search ------------------------------------------------------
-  // A window has closed at every reference edge where band moves on, or the
-  // pump starts, or cal_fail rises, and its count is in the registers from
-  // the next edge until the following window closes.
-  logic [3:0] band_before;
-  logic       pump_before = 1'b0;
-  logic       fail_before = 1'b0;
-  logic       searching = 1'b0;
-
+  // The sequencer takes a count on the edge after the window's valid pulse,
+  // with band still the counted code, and the count is in the registers from
+  // that edge until the following window closes. Windows of the search, of the
+  // verifying step and void ones are all listed, and windows in lock are not.
   logic [3:0] counted;
 
   // counted holds until the next window closes, long after the read.
@@ -91,16 +87,12 @@ module controller_top;
   always @(posedge clk_ref) begin
     if (rst_n) cycles++;
     if (rst_n && cycles > limit) $fatal(1, "controller_top: no end after %0d reference cycles", limit);
-    if (searching && (band !== band_before || (pump_en && !pump_before) || (cal_fail && !fail_before))) begin
-      counted = band_before;
+    if (rst_n && hold && controller.window_valid) begin
+      counted = band;
       fork
         read_count;
       join_none
     end
-    searching = rst_n && en && hold && !cal_fail;
-    band_before = band;
-    pump_before = pump_en;
-    fail_before = cal_fail;
   end
 
   // ---- ends ---------------------------------------------------------------------
