@@ -819,13 +819,14 @@ The states below are read from the STATE register.
    * - 2
      - SEARCH
      - hold high, pump off, band under trial
-     - a band is chosen (to ACQUIRE), or the search misses by more than 4
+     - a band is chosen (to VERIFY), or the search misses by more than 4
        counts, div_out stops or a window times out (to FAILED)
    * - 3
      - ACQUIRE
      - hold low, pump on
-     - 64 consecutive cycles without flag (to LOCKED); after 512 cycles the
-       search runs once more, and a second timeout goes to FAILED
+     - 64 consecutive cycles, each with a divided edge and without flag (to
+       LOCKED); after 512 cycles or a stopped div_out the search runs once
+       more, and a second such ending goes to FAILED
    * - 4
      - LOCKED
      - pump on, locked high
@@ -836,6 +837,12 @@ The states below are read from the STATE register.
      - FAILED
      - cal_fail high, hold high, pump off
      - a restart through the CONTROL register
+   * - 6
+     - VERIFY
+     - hold high, pump off, chosen band
+     - the chosen band's second count agrees with the search (to ACQUIRE),
+       or else the search runs once more, and a second disagreement, a
+       stopped div_out or a window timeout goes to FAILED
 
 A reference outage (section 8.4) sends every state but RESET to SEARCH once
 the reference returns, and sets lock_lost.
@@ -855,6 +862,32 @@ begins, so one written while the loop runs or is locked takes effect at the
 next search (a restart through the CONTROL register, a loss of lock or a
 reference outage), not at once.
 
+The chosen band, or the override's code, is then counted once more in
+VERIFY, 16 cycles after the choice. A lost or added reference period changes a count by 2, while two
+counts of one code on a steady reference differ by at most one. The search
+is therefore repeated once when the second count differs from the search's
+own count of that code by 2 or more, or misses the target by more than 3
+counts, and a second such count sets cal_fail.
+
+The reference watchdog (section 8.4) also reports a lost reference edge. Its
+toggle is sampled on both edges of div_out, and a skip is signalled when no
+change arrives for two divided cycles, measured to half a cycle. A running
+reference changes the toggle every 0.92 to 1.13 divided cycles over the
+bands, so a skip means that a reference edge was lost or that two edges came
+close enough to hide each other. A search or verifying window in which a
+skip arrives is void, and the same code is counted again after 16 cycles.
+Gaps of one reference period and double edges 0.2 ns apart are mostly caught
+this way too, and the verifying window catches a count they leave on the
+chosen band (note controller-lost-reference-edge).
+
+In ACQUIRE a cycle counts toward lock only when the div_out activity
+monitor has seen a divided edge in it, because the window detector holds its
+last flag without one. A stopped div_out therefore never completes a lock.
+It is caught by the activity watchdog after 16 quiet cycles, as in SEARCH and
+LOCKED, and the sequencer returns to SEARCH, where a div_out that is still
+stopped sets cal_fail at the next edge. A second stop, or a second timeout,
+in a later ACQUIRE sets cal_fail from ACQUIRE.
+
 The controller does not check the reference frequency. cal_fail is set only
 when the chosen band misses the target by more than 4 counts (37.5 MHz at
 the VCO), so a reference outside 147.5 to 153.75 MHz whose 32nd harmonic a
@@ -862,12 +895,16 @@ band reaches from mid-rail within that margin is searched, acquired and
 locked like one inside the range. The specification's figures hold only
 inside the range.
 
-Without a retry, the sequence from reset to LOCKED is at most 128 cycles of
-START, five windows of 256 cycles each after 16 cycles of settling, and 512
-cycles of ACQUIRE, with a few cycles of handshake a window: about 2030
-reference cycles, or 13.8 us at 147.5 MHz, against the 15 us of the
-lock_time row. The logic
-bench (benches/logic.py) runs the controller in Icarus around the
+Without a retry, the sequence from reset to ACQUIRE takes 128 cycles of
+START, four or five search windows and the verifying window, each of 256
+cycles after 16 cycles of settling and with about 7 cycles of handshake,
+which is at most 1804 reference cycles, or 12.2 us at 147.5 MHz. Acquisition takes 0.3
+to 1.0 us in the models, so lock is declared within about 13.3 us, against
+the 15 us of the lock_time row. The 512 cycles of ACQUIRE are a watchdog and
+not part of this budget. A void window adds 1.9 us, and a repeated search
+9.5 to 11.4 us.
+
+The logic bench (benches/logic.py) runs the controller in Icarus around the
 real-number models of tt, ss and ff: the search at every band boundary and
 both reference ends, odd and even counts across a boundary, a locked div_out
 swept over one period with a random sampling aperture over 1000 windows,
@@ -877,11 +914,49 @@ flags and by count on both sides of each bound, the registers, a read of
 the count that straddles an update, and reset. The reference outage cases
 of section 8.4 and a reset released with no reference at all run there too,
 and the sweep of div_out over one period runs at both ends of the reference
-range. In the sign-off run of commit 59e3bed its 95 cases passed, the
-longest lock took 8.96 us, and no output was unknown after reset. Yosys
-synthesises the controller to 1153 cells with no latch. The cal_fail bound
-of 4 counts lies inside the bracket of 3.30 to 5.53 counts that the fitted
-bands allow.
+range. The cases of the verifying window, the void window and the ACQUIRE
+watchdog are listed below with the ending that each must reach. Cycles are
+reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Models
+     - Required ending
+   * - div_out stopped 20, 40 and 60 cycles into ACQUIRE, and for 2 us
+       from 40 cycles, at 152.406 MHz
+     - tt, ss, ff
+     - FAILED with cal_fail alone within 23 cycles of the stop, locked never
+       high and the pump on for no more than 23 cycles meanwhile, still
+       FAILED once div_out runs again
+   * - reference gaps of 1, 3 and 7 periods and a double edge 0.2 ns apart,
+       100 cycles into each window of one search at 151.8 MHz, the
+       verifying window included
+     - tt, ss, ff
+     - ACQUIRE on the nearest band, with or without a repeated search, and
+       no status. A gap of 3 periods or more must void its window.
+   * - the VCO moved by 2.5 counts in the first verifying window, at
+       150 MHz
+     - tt, ss, ff
+     - one repeated search, then ACQUIRE on the nearest band
+   * - the VCO moved by 2.5 counts in both verifying windows, and a band
+       override whose count misses the target by 4
+     - tt
+     - FAILED with cal_fail after two verifying windows, within 3519 cycles
+   * - 16 searches from random count phases (seed 5) at 147.5 and at
+       153.75 MHz
+     - tt, ss, ff
+     - ACQUIRE on the nearest band after one verifying window, never a
+       repeated search
+
+In a run of benches/logic.py on the sources of this change, outside the
+sign-off and on the committed models of tt, ss and ff, the 181 cases
+passed, the longest lock took 11.23 us, and no output was unknown after
+reset. Every window of the glitch cases was void, and no search from a
+random count phase was repeated. Yosys synthesises the controller to 1391
+cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
+of 3.30 to 5.53 counts that the fitted bands allow.
 
 8.2 Registers
 -------------
@@ -900,7 +975,7 @@ one cycle after the address.
      - Reset
    * - 0x0
      - STATE
-     - [2:0] state code
+     - [2:0] state code, 0 to 6 (section 8.1)
      - read
      - 0
    * - 0x1
@@ -977,9 +1052,11 @@ band) get half a period and the status outputs' budget, because the core's
 own clock-to-output delays are not characterised. rst_n is timed for
 recovery.
 
-The following table gives the flow's figures from the flow bench of the
-sign-off run of commit 59e3bed. A run of benches/flow.py on the same
-sources before the commit gave the same figures.
+The following table gives the flow's figures from a run of benches/flow.py
+on the sources of this change, outside the sign-off, timed on the extracted
+routed layout. The sign-off run of commit 59e3bed, before the verifying
+window and the skip signal, gave 0.502 ns of setup and 0.062 ns of hold
+slack with 1443 cells.
 
 .. list-table::
    :header-rows: 1
@@ -989,26 +1066,27 @@ sources before the commit gave the same figures.
    * - detailed route violations (row logic_routed)
      - 0
    * - worst setup slack, slow and fast (row logic_setup)
-     - 0.502 ns and 1.413 ns
+     - 0.636 ns and 1.338 ns
    * - worst hold slack, slow and fast (row logic_hold)
-     - 0.150 ns and 0.062 ns
+     - 0.161 ns and 0.063 ns
    * - setup slack of clk_ref and of div_out paths, slow corner
-     - 0.502 ns and 1.485 ns
+     - 0.636 ns and 1.353 ns
    * - hold slack of clk_ref and of div_out paths, fast corner
-     - 0.065 ns and 0.062 ns
+     - 0.066 ns and 0.063 ns
    * - register port setup and hold slack, worst corner
-     - 0.816 ns and 0.150 ns
+     - 0.677 ns and 0.161 ns
    * - register and status output slack, valid and held, worst corner
-     - 1.133 ns and 0.326 ns
+     - 1.234 ns and 0.329 ns
    * - core and die area
-     - 43909 um2 and 60821 um2
+     - 50313 um2 and 68126 um2
    * - cells (flip-flops), cell area
-     - 1443 (195), 22337 um2
+     - 1656 (219), 25142 um2
 
-The worst setup path runs at the slow corner into the sequencer's hold
-flop, in clk_ref, arriving at 6.131 ns against 6.633 ns. The worst hold
-path is at the fast corner between the two stages of the synchroniser of
-the falling-edge counter's window, in div_out. With the watchdog added, the
+The worst setup path runs at the slow corner from the sequencer's counting
+flag into its state, in clk_ref, arriving at 6.013 ns against 6.649 ns. The
+worst hold path is at the fast corner between the two stages of the
+reference watchdog's falling-edge synchroniser, in div_out. With the
+watchdog added, the
 path from the band choice's arithmetic through the window abort to the
 window's count registers left 0.003 ns at the slow corner (a run of
 benches/flow.py before the change below). A band that
@@ -1027,7 +1105,8 @@ keeps running from the VCO. A toggle launched on every falling clk_ref edge
 is synchronised on both edges of div_out, and the watchdog fires after 8
 divided cycles with no change. Its output is a flop of its own and reaches
 hold, pump_en, locked and lock_lost through gates alone, so the macro is
-held while clk_ref is stopped.
+held while clk_ref is stopped. The same synchronisers give the skip signal
+of section 8.1.
 
 The outputs during and after an outage are given below, in divided cycles
 counted from the last rising reference edge.
@@ -1045,7 +1124,7 @@ counted from the last rising reference edge.
      - the hold is released through a reset synchroniser on clk_ref, and
        the sequencer, which has set lock_lost on the second returning
        edge, starts a new search
-   * - about 9 us after the return
+   * - about 11 us after the return
      - locked high again, lock_lost still set until cleared
 
 The search after an outage waits 128 cycles before its first window, as

@@ -173,7 +173,7 @@ Other targets:
 | benches/ | ngspice testbenches of the blocks, the lock, loop, blocks, phases and noise benches, the logic bench and the flow bench |
 | models/ | fitted parameter files, real-number SystemVerilog models, the Verilog-A VCO and divider, and the behavioural blocks of the bring-up |
 | selvedge/ | measurement code of the benches, the fits, the loop model, the noise budget and the operating-point search |
-| scripts/ | fits, sweeps, the crossings run, plots and the bench runner |
+| scripts/ | fits, sweeps, the crossings run, plots, the bench runner and the logic bench's recorded runs |
 | signoff/ | the sign-off configurations of the PLL and the drawn phase generator, the specification's limits and the open items |
 | doc/ | datasheet, design review table, bring-up notes and the design failures met (doc/failures/) |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
