@@ -30,16 +30,17 @@ def ends(vdd):
     return {"bottom": {"band": 15, "vctrl": WINDOW_MARGIN_V},
             "top":    {"band": 0,  "vctrl": round(vdd - WINDOW_MARGIN_V, 4)}}
 
-# The VCO starts within about 1 ns. The skew left by the start then decays
-# with about 2 ns, the time constant of the buffers' self-biased inputs, and
-# is below 0.06 degrees by 10 ns at every corner. A divider that cannot be set
-# (an extracted cell without the nets i_p and i_n) leaves its balanced state
-# about 1.5 ns later, so it gets 2 ns more. The stop time leaves room for the
-# window at 2 GHz, below the slowest end at any corner. A 4 ps step moved the
-# extracted cell's matched error at tt by 0.002 degrees against 2 ps and took
-# 29 s of CPU against 47 s.
-SETTLE = 10e-9
-SETTLE_UNSET = 12e-9
+# The VCO starts within about 1 ns and the clocks run by about 4 ns. The
+# common mode of each path's self-biased inputs then settles with about 3 ns:
+# at ss, top of the range, the miss of a rise against its complement's fall
+# is 0.2 degree short of its final value at 11 ns and within 0.02 degree of it
+# from 16 ns. A divider that cannot be set (an extracted cell without the nets
+# i_p and i_n) leaves its balanced state about 1.5 ns later, so it gets 2 ns
+# more. The stop time leaves room for the window at 2 GHz, below the slowest
+# end at any corner. A 4 ps step moved the extracted cell's matched error at
+# tt by 0.002 degrees against 2 ps and took 29 s of CPU against 47 s.
+SETTLE = 16e-9
+SETTLE_UNSET = 18e-9
 CYCLES = 4
 SLOWEST_HZ = 2.0e9
 TIME_STEP = 4e-12

@@ -19,30 +19,37 @@ XR1  vdd   cn    vss       rppd         w=2u   l=6u    b=0      $ 800 Ohm
 XR2  vdd   cp    vss       rppd         w=2u   l=6u    b=0      $ matches XR1
 
 * ----------------------------------------------------------------------------
-* Coupling and self-biased first stage
+* Coupling and first stage, biased from the path's own output
 * ----------------------------------------------------------------------------
-* Each chain's input sits near its own inverter's threshold through the
-* feedback resistor, so the buffer's DC offset does not reach the crossings.
+* Each chain's input is biased through 20 kOhm from the clock it makes, three
+* inversions on, rather than from its first stage. The mean of op then sets
+* the first stage's operating point, so a threshold offset anywhere in the
+* chain moves op's duty cycle by about a quarter of what it would alone, at
+* the cost of a common-mode settling of about 3 ns. The resistor must stay
+* at 20 kOhm or more: with 10 kOhm the three stages and the resistor ring on
+* their own at ss and the clocks stop.
 XCA  cn    xa               cap_cmim      w=10u  l=10u            $ 150 fF, 0.7 of the swing reaches xa
 XCB  cp    xb               cap_cmim      w=10u  l=10u            $ matches XCA
-XRA  a1    xa    vss        rppd          w=0.5u l=6.3u  b=5      $ 20 kOhm, settles within 10 ns
-XRB  b1    xb    vss        rppd          w=0.5u l=6.3u  b=5      $ matches XRA
+XRA  op    xa    vss        rppd          w=0.5u l=6.3u  b=5      $ 20 kOhm
+XRB  on    xb    vss        rppd          w=0.5u l=6.3u  b=5      $ matches XRA
 XN1A a1    xa    vss   vss  sg13_lv_nmos  w=5u   l=0.2u  ng=2     $ 1 um2; at 0.26 um the ss corner settled too slowly
-XP1A a1    xa    vdd   vdd  sg13_lv_pmos  w=10u  l=0.2u  ng=4     $ 2x NMOS, threshold near mid-supply
+XP1A a1    xa    vdd   vdd  sg13_lv_pmos  w=14u  l=0.2u  ng=6     $ sets the threshold that op's mean settles to
 XN1B b1    xb    vss   vss  sg13_lv_nmos  w=5u   l=0.2u  ng=2     $ matches XN1A
-XP1B b1    xb    vdd   vdd  sg13_lv_pmos  w=10u  l=0.2u  ng=4     $ matches XP1A
+XP1B b1    xb    vdd   vdd  sg13_lv_pmos  w=14u  l=0.2u  ng=6     $ matches XP1A
 
 * ----------------------------------------------------------------------------
 * Second stage and driver
 * ----------------------------------------------------------------------------
+* PMOS fingers of 2 to 2.5 um: the kit draws length once a finger, and at
+* 0.13 um a PMOS's length term leads the delay spread.
 XN2A a2    a1    vss   vss  sg13_lv_nmos  w=4u   l=0.13u ng=2     $ fanout 2
-XP2A a2    a1    vdd   vdd  sg13_lv_pmos  w=6u   l=0.13u ng=2     $ 1.5x NMOS
+XP2A a2    a1    vdd   vdd  sg13_lv_pmos  w=6u   l=0.13u ng=3     $ 1.5x NMOS
 XN2B b2    b1    vss   vss  sg13_lv_nmos  w=4u   l=0.13u ng=2     $ matches XN2A
-XP2B b2    b1    vdd   vdd  sg13_lv_pmos  w=6u   l=0.13u ng=2     $ matches XP2A
+XP2B b2    b1    vdd   vdd  sg13_lv_pmos  w=6u   l=0.13u ng=3     $ matches XP2A
 XN3A op    a2    vss   vss  sg13_lv_nmos  w=8u   l=0.13u ng=4     $ 85 fF of serializer, route and tap
-XP3A op    a2    vdd   vdd  sg13_lv_pmos  w=14u  l=0.13u ng=4     $ 1.75x NMOS centres the duty cycle
+XP3A op    a2    vdd   vdd  sg13_lv_pmos  w=14u  l=0.13u ng=7     $ 1.75x NMOS centres the duty cycle
 XN3B on    b2    vss   vss  sg13_lv_nmos  w=8u   l=0.13u ng=4     $ matches XN3A
-XP3B on    b2    vdd   vdd  sg13_lv_pmos  w=14u  l=0.13u ng=4     $ matches XP3A
+XP3B on    b2    vdd   vdd  sg13_lv_pmos  w=14u  l=0.13u ng=7     $ matches XP3A
 
 * ----------------------------------------------------------------------------
 * Cross-coupling
