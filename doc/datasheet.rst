@@ -1794,9 +1794,10 @@ signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
    * - Fault
      - Slip
      - Caught by
-   * - circuit_row_filter_resistor
-     - the loop filter's resistor at half its length
-     - row bandwidth_low at every corner (blocks bench, model)
+   * - circuit_row_pump_follower
+     - the pump's n-side follower input with drain and gate swapped, which
+       sinks 55 uA from vctrl
+     - row ref_spur at ss (blocks bench, schematic pump), -19.5 dBc
    * - circuit_buffer_bias_mirror
      - the buffers' bias mirror output at half its width
      - the operating-point test, bias currents at tt, ss and ff
