@@ -3,9 +3,14 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import os
+import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
+
+from .spice import merge_fingers
+from .waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -94,11 +99,50 @@ def relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+MISMATCH = re.compile(r"^[ \t]*(\.lib\b.*(_mismatch|_mm|_stat)\b|\.param\b.*\bmc_\w*_switch\s*=\s*1)", re.M | re.I)
+PLAIN_MOS = re.compile(r"^[ \t]*\.lib[ \t]+\S*cornerMOSlv\.lib[ \t]+mos_(tt|ss|ff|sf|fs)[ \t]*$", re.M | re.I)
+
+
+def draws_mismatch(header):
+    """Whether a deck header loads the kit's mismatch or statistical sections.
+
+    A header that loads neither those nor a plain low-voltage MOS corner cannot be judged, and raises.
+    """
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise MeasurementError(f"the header {header} cannot be read: {error}") from error
+    if MISMATCH.search(text):
+        return True
+    if PLAIN_MOS.search(text):
+        return False
+    raise MeasurementError(f"the header {header} loads no low-voltage MOS corner, so its mismatch is unknown")
+
+
+def merged_netlist(netlist, folder):
+    """The netlist with identical parallel fingers merged, written into the run folder; its path."""
+    text, before, after = merge_fingers(Path(netlist).read_text(), str(netlist))
+    target = Path(folder) / "cells_merged.spice"
+    target.write_text(f"* {Path(netlist).name} with identical parallel fingers merged (selvedge.spice.merge_fingers)\n"
+                      + text)
+    print(f"runs: {before} kit MOS instances of {Path(netlist).name} run as {after}, identical parallel fingers "
+          f"merged, because the run draws no mismatch", file=sys.stderr)
+    return target
+
+
 def signoff_setup():
-    """The set-up that signoff hands a command bench."""
+    """The set-up that signoff hands a command bench.
+
+    Without mismatch the cells run with their identical parallel fingers merged, because every
+    finger of an extracted cell is a PSP instance of its own. A mismatch run keeps one instance a
+    finger, since the kit draws each instance's mismatch.
+    """
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    return Setup(folder=folder, header=Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                 netlist=Path(os.environ["SIGNOFF_NETLIST"]).resolve(), corner=os.environ["SIGNOFF_CORNER"],
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    if not draws_mismatch(header):
+        netlist = merged_netlist(netlist, folder)
+    return Setup(folder=folder, header=header, netlist=netlist, corner=os.environ["SIGNOFF_CORNER"],
                  vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]),
                  environment=dict(os.environ), run=f"signoff, {relative(folder)}", stdcells=True)
 

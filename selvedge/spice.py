@@ -51,6 +51,145 @@ def read_netlist(path):
 
 
 # ----------------------------------------------------------------------------
+# Parallel fingers
+# ----------------------------------------------------------------------------
+# The kit's MOS subcircuits pass m to the PSP instance as mult. Without
+# mismatch, k identical fingers in parallel are one instance with m=k.
+FINGER_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+FINGER_KEYS = {"w", "l", "ng", "m", "mm_ok", "as", "ad", "ps", "pd", "trise", "z1", "z2", "wmin", "rfmode", "pre_layout"}
+SIDE_PAIRS = (("as", "ad"), ("ps", "pd"))
+PARAMETER = re.compile(r"[a-z_]\w*", re.I)
+NUMBER = re.compile(r"[0-9]+(\.[0-9]*)?")
+
+
+def spice_words(text, where):
+    """Words of one logical line, with NAME = VALUE joined and braces and quotes kept whole."""
+    words, word, closing = [], "", []
+    pairs = {"{": "}", "(": ")", "'": "'", '"': '"'}
+    for char in text:
+        if closing and char == closing[-1]:
+            closing.pop()
+        elif char in pairs and not (closing and closing[-1] in "'\""):
+            closing.append(pairs[char])
+        elif char in "})" and not (closing and closing[-1] in "'\""):
+            raise MeasurementError(f"{where}: unbalanced '{char}' in: {text.strip()[:120]}")
+        if char.isspace() and not closing:
+            if word:
+                words.append(word)
+            word = ""
+        else:
+            word += char
+    if closing:
+        raise MeasurementError(f"{where}: '{closing[-1]}' never closed in: {text.strip()[:120]}")
+    if word:
+        words.append(word)
+    joined = []
+    for word in words:
+        if joined and (word.startswith("=") or joined[-1].endswith("=")):
+            joined[-1] += word
+        else:
+            joined.append(word)
+    return joined
+
+
+def without_comment(line):
+    """A netlist line up to its inline comment ($ or ; after a space)."""
+    found = re.search(r"\s[$;]", line)
+    return line[:found.start()] if found else line
+
+
+def finger(words, where):
+    """(key, parameters) of a kit MOS instance's words, or None for any other line.
+
+    The key holds the model, the four nodes with drain and source in sorted order, and every
+    parameter but m, with the source and drain areas and perimeters exchanged where the order was
+    turned. A line that names a kit MOS but cannot be read raises.
+    """
+    positional = []
+    for word in words:
+        if "=" in word:
+            break
+        positional.append(word)
+    if not positional or not positional[0].lower().startswith("x") or positional[-1].lower() not in FINGER_MODELS:
+        return None
+    if len(positional) != 6:
+        raise MeasurementError(f"{where}: {positional[0]} has {len(positional) - 2} nodes, not 4")
+    parameters = {}
+    for word in words[len(positional):]:
+        name, equals, value = word.partition("=")
+        if not equals or not PARAMETER.fullmatch(name) or not value:
+            raise MeasurementError(f"{where}: {positional[0]} has a word that is no NAME=VALUE: {word}")
+        if name.lower() in parameters:
+            raise MeasurementError(f"{where}: {positional[0]} sets {name} twice")
+        parameters[name.lower()] = value.lower()
+    if set(parameters) - FINGER_KEYS or not NUMBER.fullmatch(parameters.get("m", "1")):
+        return None
+    drain, gate, source, bulk = (node.lower() for node in positional[1:5])
+    shared = {name: value for name, value in parameters.items() if name != "m"}
+    if drain > source:
+        drain, source = source, drain
+        for one, other in SIDE_PAIRS:
+            shared[one], shared[other] = parameters.get(other), parameters.get(one)
+    key = (positional[5].lower(), drain, gate, source, bulk, tuple(sorted((k, v) for k, v in shared.items() if v)))
+    return key, parameters
+
+
+def merge_fingers(text, where="netlist"):
+    """(text, instances before, instances after) with identical parallel kit MOS instances merged.
+
+    Instances merge within one subcircuit when they have the same model, the same gate and bulk,
+    the same drain and source in either order and the same parameters, m aside. The first keeps its
+    place and name and takes the sum of their m. The text is an included netlist, with no title
+    line. Only for runs without mismatch, where the kit draws nothing per instance.
+    """
+    # ---- logical lines ----
+    logical = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if stripped.startswith("+"):
+            owners = [entry for entry in logical if entry[1] and not entry[1].startswith("*")]
+            if not owners:
+                raise MeasurementError(f"{where}, line {number}: a continuation with no line before it")
+            owners[-1][1] += " " + without_comment(stripped[1:]).strip()
+            owners[-1][2].append(line)
+        elif stripped.startswith("*"):
+            logical.append([number, stripped, [line]])
+        else:
+            logical.append([number, without_comment(line).strip(), [line]])
+
+    # ---- groups of identical fingers ----
+    kept, groups, before, region = [], {}, 0, 0
+    for number, stripped, originals in logical:
+        if stripped.lower().startswith((".subckt", ".ends")):
+            region += 1
+        found = None
+        if stripped and not stripped.startswith(("*", ".")):
+            words = spice_words(stripped, f"{where}, line {number}")
+            found = finger(words, f"{where}, line {number}")
+        if found is None:
+            kept.append(originals)
+            continue
+        before += 1
+        key, parameters = found
+        if (region, key) not in groups:
+            groups[region, key] = {"words": words, "originals": originals, "m": 0.0, "count": 0, "slot": len(kept)}
+            kept.append(None)
+        group = groups[region, key]
+        group["m"] += float(parameters.get("m", "1"))
+        group["count"] += 1
+
+    # ---- one instance a group ----
+    for group in groups.values():
+        if group["count"] == 1:
+            kept[group["slot"]] = group["originals"]
+            continue
+        words = [word for word in group["words"] if not word.lower().startswith("m=")]
+        kept[group["slot"]] = [" ".join(words + [f"m={group['m']:g}"])]
+    merged = "\n".join(line for lines in kept for line in lines) + "\n"
+    return merged, before, len(groups)
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 _THREAD = threading.local()

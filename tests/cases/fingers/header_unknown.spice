@@ -1,0 +1,3 @@
+.include /somewhere/models.lib
+.temp 27
+.param vdd=1.2
