@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings vco-step crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock outage blocks loop logic flow noise fits vco-sweep vco-crossings vco-step crossings plots bench op phases layout clean
 
 all: signoff
 
@@ -37,6 +37,11 @@ signoff: setup layout
 # ---- benches ---------------------------------------------------------------
 lock: setup
 	$(PYTHON) benches/lock.py --corner $(CORNER) --out build/lock-$(CORNER)
+
+# Sign-off runs the lock bench's reference outage at tt alone. make outage
+# CORNER=ss runs the lock bench with its outage at another corner.
+outage: setup
+	$(PYTHON) benches/lock.py --corner $(CORNER) --outage --out build/outage-$(CORNER)
 
 blocks: setup
 	$(PYTHON) benches/blocks.py --corner $(CORNER) --out build/blocks-$(CORNER)

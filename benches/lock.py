@@ -34,6 +34,7 @@ PROBES = {"ref": "v(clk_ref)", "div": "v(div_out)", "flag": "v(flag)", "vctrl": 
           "v_vdd": "v(vdd)", "i_vdd": "i(vdd)"}
 
 # reference outage
+OUTAGE_CORNERS = ("tt",)  # in sign-off; make outage CORNER=ss runs the others
 STOP_LEVELS = ("low", "high")
 HOLD_EDGE  = 100e-12     # hold and pump_en edges
 HOLD_DELAY = 100e-12     # the watchdog's clock to output, after its bound edge
@@ -166,12 +167,15 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE over the deck's own, outside signoff")
     parser.add_argument("--behavioural", default="", help="comma-separated cells to run as bring-up models, outside signoff")
     parser.add_argument("--stop", default="low", choices=STOP_LEVELS, help="level at which the reference stops")
+    parser.add_argument("--outage", action="store_true",
+                        help=f"run the reference outage at a corner other than {', '.join(OUTAGE_CORNERS)}, outside signoff")
     args = parser.parse_args()
 
     ledger = Ledger()
     if "SIGNOFF_DIR" in os.environ:
-        if args.param or args.behavioural:
-            raise MeasurementError("--param and --behavioural are for bring-up runs and are refused under signoff")
+        if args.param or args.behavioural or args.outage:
+            raise MeasurementError("--param, --behavioural and --outage are for runs outside signoff and are refused "
+                                   "under signoff")
         setup = signoff_setup()
     else:
         setup = own_setup(args.corner, args.out, sys.argv,
@@ -197,8 +201,12 @@ def main():
         found = f"band {point.band}, vctrl {point.vctrl_v:.4f} V"
     preset["fref"] = FREF
 
+    # The outage costs about a third of the counted cycles' time, so sign-off
+    # runs it at tt alone. The deck's end stays the same either way.
+    with_outage = not args.behavioural and (args.outage or setup.corner in OUTAGE_CORNERS)
+
     # divided period at the pump's floor, for the outage
-    if not args.behavioural:
+    if with_outage:
         with ledger.part("outage_vco"):
             slower = stretch(folder, header, netlist, preset["band"], float(preset["vstart"]))
 
@@ -265,7 +273,7 @@ def main():
     # the VCO testbench, and the measurement checks the hold against the edge
     # the run produced.
     outage = None
-    if not args.behavioural:
+    if with_outage:
         driven = (f"hold and pump_en driven by the bench, not by the controller, at the stated latency of the "
                   f"watchdog, rising div_out edge {WATCHDOG_BOUND_CYCLES} after the last rising reference edge")
         session.command(f"echo outage: reference stopped {args.stop}. hold and pump_en are driven by the bench and not "
@@ -296,10 +304,10 @@ def main():
                         "delete all", f"stop when time > {hold + RUN_ON:.6e}", "resume",
                         f"wrdata outage.txt {' '.join(OUTAGE_PROBES)}")
     code = session.close()
-    ledger.add("outage", session.usage_s - locked_cpu, time.monotonic() - locked)
+    ledger.add("outage" if with_outage else "close", session.usage_s - locked_cpu, time.monotonic() - locked)
     if code:
         raise MeasurementError(f"ngspice ended with exit code {code} in {folder / 'lock.log'}")
-    if not args.behavioural:
+    if with_outage:
         table = read_wrdata(folder / "outage.txt", OUTAGE_PROBES)
         outage = outage_run({"time": table["time"], "ref": table[PROBES["ref"]], "div": table[PROBES["div"]],
                              "vctrl": table[PROBES["vctrl"]], "hold": table["v(hold)"], "pump_en": table["v(pump_en)"],
@@ -329,8 +337,10 @@ def main():
                     "outage_hold_latency_ns": outage.hold_latency_ns,
                     "outage_hold_after_edge_ps": outage.hold_after_edge_ps,
                     "outage_recovery_ns": outage.recovery_ns, "outage_vctrl_end_v": outage.vctrl_end_v}
-    else:
+    elif args.behavioural:
         print("outage: not run, because bring-up models stand in for some cells")
+    else:
+        print(f"outage: not run at {setup.corner}, which sign-off leaves to make outage CORNER={setup.corner}")
     print_figures(figures, ledger)
     return 0
 

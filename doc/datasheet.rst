@@ -1062,11 +1062,15 @@ The reference is held low after a falling edge. The controller is not in
 this run: the bench drives hold high and pump_en low through 1 kOhm with
 100 ps edges at the watchdog's bound, the 12th rising div_out edge after the
 last rising reference edge, predicted from the locked divided period
-stretched by the VCO's tuning down to the pump's floor. The table gives the
-figures of the sign-off run of commit 59e3bed. Stress is the largest
-gate-to-channel voltage of any varactor, or gate-to-node voltage of any
-closed bank switch, and the time above 1.26 V spans the first to the last
-instant above it, over the swing's cycles.
+stretched by the VCO's tuning down to the pump's floor. Sign-off runs the
+outage at tt alone, and ``make outage CORNER=ss`` runs the same bench with
+its outage at another corner. The tt column gives the sign-off run of commit
+59e3bed, with the phase generator extracted. The ss and ff columns give
+``make outage`` runs on the circuits of commit a96d2de, with the phase
+generator's schematic. Stress is the largest gate-to-channel voltage of any
+varactor, or gate-to-node voltage of any closed bank switch, and the time
+above 1.26 V spans the first to the last instant above it, over the swing's
+cycles.
 
 .. list-table::
    :header-rows: 1
@@ -1077,15 +1081,15 @@ instant above it, over the swing's cycles.
      - ff
    * - hold asserted after the last reference edge
      - 74.9 ns
-     - 74.6 ns
-     - 74.6 ns
+     - 75.1 ns
+     - 74.4 ns
    * - lowest vctrl during the outage
      - 7 mV
-     - 9 mV
+     - 12 mV
      - 1 mV
    * - largest varactor stress
      - 1.44 V
-     - 1.38 V
+     - 1.37 V
      - 1.49 V
    * - largest closed bank switch stress
      - 1.24 V
@@ -1093,16 +1097,16 @@ instant above it, over the swing's cycles.
      - 1.29 V
    * - time above 1.26 V
      - 67.0 ns
-     - 66.1 ns
-     - 67.3 ns
+     - 65.9 ns
+     - 67.4 ns
    * - stress ends after the hold
      - 1.8 ns
-     - 1.7 ns
+     - 1.6 ns
      - 1.8 ns
    * - vctrl back within 50 mV of vdd/2 after the hold
      - 8.4 ns
-     - 12.4 ns
-     - 9.3 ns
+     - 8.8 ns
+     - 11.7 ns
 
 The pump pulls vctrl to the floor within a few reference periods, so the
 varactors are stressed above their rating for about 67 ns of each outage,

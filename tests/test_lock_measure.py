@@ -367,7 +367,7 @@ def test_session_error_fails(tmp_path):
 # ----------------------------------------------------------------------------
 # Refusals under signoff and the record's provenance
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("option", [["--param", "band=3"], ["--behavioural", "vco"]])
+@pytest.mark.parametrize("option", [["--param", "band=3"], ["--behavioural", "vco"], ["--outage"]])
 def test_bring_up_options_refused_under_signoff(tmp_path, option):
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                                 "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.2",

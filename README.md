@@ -147,6 +147,7 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make blocks CORNER=ss` | the blocks bench at one corner: every block, the fits, the loop model and the search |
+| `make outage CORNER=ss` | the lock bench with its reference outage at one corner, which sign-off runs at tt alone |
 | `make loop CORNER=ss` | the loop bench at one corner: the Verilog-A settling runs and the 18-cycle transistor step |
 | `make logic` | the controller's Icarus bench around the tt, ss and ff models |
 | `make fits` | the committed parameter files models/fitted/CORNER.toml |
