@@ -1778,6 +1778,50 @@ of wall time). The longest single bench, the lock bench at ff, sets the
 least wall time on any number of cores. Each bench's ``minutes`` in
 signoff/pll.toml is at least 1.4 times its longest time here.
 
+Three more cuts were made after the 2-core CI run on commit 2be624f, which
+took 119.0 minutes, ahead of the mismatch rows at ss and ff. Each was
+measured at one corner before and after, one run a core with every other
+core of the machine busy, from the bench's own ``cpu_s`` and
+``cpu_PART_s`` lines:
+
+- The planted circuit fault is the pump's n-side follower input with drain
+  and gate swapped, which sinks 55 uA from vctrl, in place of the filter
+  resistor at half its length. Its row, ref_spur, is judged at ss alone,
+  so the fault reruns the blocks bench once where the old one reran it at
+  tt, ss and ff (27.3 CPU minutes in the run on commit 2be624f). With the
+  patch on a copy, ``signoff sim signoff/pll.toml blocks --corner ss``
+  (schematic pump, extracted phase generator) read -19.5 dBc against at
+  most -42 and met every other row, in 659 s of CPU. The clean blocks bench
+  at ss, before the finger merge below, took 648 s and read -75.5 dBc. Slips of the hold switch were tried
+  first: gates swapped or on the wrong control stopped the filter bench's
+  held-level check or left the spur run with no skew that brackets lock,
+  and its bulks on the wrong rails read -50.8 dBc.
+- The lock bench runs its reference outage at tt alone in sign-off, and
+  ``make outage CORNER=ss`` runs it at another corner (section 8.4). With
+  the phase generator's schematic the lock bench at ss took 1311 s of CPU
+  with the outage (``make outage``) and 870 s without it (``make lock``),
+  with the same lock figures to every printed digit. The outage and its
+  VCO runs took 303 s of the first, and 340 s of 1432 s in the same run
+  at ff.
+- Benches without mismatch run the cells with identical parallel fingers
+  merged into one kit instance whose m is their count
+  (``merge_fingers`` in selvedge/spice.py, called from the sign-off set-up
+  in selvedge/runs.py). The sign-off netlist's 428 kit MOS instances
+  become 333, of which the phase generator's 179 become 96. On a
+  two-device deck, two fingers and one instance with m=2 gave the same
+  currents and gate charge. The lock bench at tt (``signoff sim``,
+  extracted phase generator) took 1503 s of CPU against 1880 s, its
+  counted cycles 984 s against 1231 s. The loop bench at tt took 1009 s
+  against 1223 s, its step cycles 557 s against 713 s, and the phases
+  bench matched at tt 27.1 s against 50.7 s. The time steps differ, so
+  some figures move in their last digits: the lock bench's preset vctrl
+  from 0.6529 to 0.6531 V and its final phase error from 42.70 to
+  42.56 ps, the loop bench's model agreement from 8.58 to 8.60 % and its
+  VCO shift in the loop from -1.41 to -1.50 MHz, and the phases bench's
+  quadrature error at the top of the range from 0.1199 to 0.1215 deg.
+  Mismatch samples keep one instance a finger, because the kit draws
+  mismatch once an instance.
+
 14 Verification status
 ======================
 
