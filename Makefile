@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 export PATH     := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings vco-step crossings plots bench op phases layout clean
+.PHONY: all setup test unit signoff lock blocks loop logic flow noise fits vco-sweep vco-crossings vco-step crossings plots bench op phases delay-sigma layout clean
 
 all: signoff
 
@@ -103,6 +103,14 @@ bench: setup
 
 op: setup
 	$(PYTHON) scripts/run_bench.py benches/op.sp --corner $(CORNER) --out build/benches/op-$(CORNER)
+
+# make delay-sigma CORNER=ss gives the delay sigma of the extracted phase
+# generator with each group of its devices mismatched alone, at the top end of
+# the range. The corner's header and extracted cells come from a signoff sim
+# run without samples. Both start one ngspice a core, so run make under taskset.
+delay-sigma: setup layout
+	signoff sim signoff/pll.toml phases --corner $(CORNER) --samples 0
+	$(PYTHON) scripts/delay_sigma.py --corner $(CORNER)
 
 # ---- layout ----------------------------------------------------------------
 # The kit's PCells load in KLayout's own Python, so the scripts run there.
