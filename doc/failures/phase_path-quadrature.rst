@@ -117,8 +117,32 @@ Of a9's 1.12 degree, the half-period errors are 1.25 (I) and 1.60 (Q)
 degrees rms and the skew of Q against I 1.05 degrees rms. The divider alone
 gives 0.34 degree, with 1.48 degrees worst of 30 by itself.
 
+Extracted table
+---------------
+
+The stage table above was taken on the schematic, which draws one length
+for a whole multi-finger device, and it put the first stage near the top.
+The same breakdown on the extracted cell (``make delay-sigma CORNER=tt`` and
+``CORNER=ss``, top end, 30 samples a group, threshold apart from length)
+does not. At tt the divider is the largest single group (0.49 degree on
+both edges). In the paths the rising edge is led by the second stage's NMOS
+threshold (0.47) and the driver's PMOS length (0.37), the falling edge by
+the second stage's PMOS length (0.68) and the first stage's NMOS threshold
+(0.42), and nearly all the length term is PMOS. At ss the threshold terms
+lead: the second stage's NMOS threshold gives 1.13 degrees on the rising
+edge and the first stage's NMOS threshold 0.99 on the falling one, with the
+second stage's PMOS length (1.04) next. The datasheet's phase generator
+section has the whole table. The first stage's self-bias removes less of
+its own offset than the estimate above suggests, but the leading terms are
+the second stage and the driver, whose offsets reach the output as duty
+error because their inputs ramp slowly at ss.
+
 What is left
 ------------
+
+The paths were changed after this note: each chain's input is now biased
+from the clock it makes, which removes most of the duty error (note on duty
+loops on the phase paths). The text below is the state before that change.
 
 The quadrature row stays open with a9's figure from the sign-off run. A
 duty-cycle loop on each path, sensing the mean of op against that of on and
