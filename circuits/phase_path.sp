@@ -33,9 +33,9 @@ XCB  cp    xb               cap_cmim      w=10u  l=10u            $ matches XCA
 XRA  op    xa    vss        rppd          w=0.5u l=6.3u  b=5      $ 20 kOhm
 XRB  on    xb    vss        rppd          w=0.5u l=6.3u  b=5      $ matches XRA
 XN1A a1    xa    vss   vss  sg13_lv_nmos  w=5u   l=0.2u  ng=2     $ 1 um2; at 0.26 um the ss corner settled too slowly
-XP1A a1    xa    vdd   vdd  sg13_lv_pmos  w=14u  l=0.2u  ng=6     $ sets the threshold that op's mean settles to
+XP1A a1    xa    vdd   vdd  sg13_lv_pmos  w=14.1u l=0.2u  ng=6     $ sets op's mean, centred on the extracted cell at tt, ss and ff
 XN1B b1    xb    vss   vss  sg13_lv_nmos  w=5u   l=0.2u  ng=2     $ matches XN1A
-XP1B b1    xb    vdd   vdd  sg13_lv_pmos  w=14u  l=0.2u  ng=6     $ matches XP1A
+XP1B b1    xb    vdd   vdd  sg13_lv_pmos  w=14.1u l=0.2u  ng=6     $ matches XP1A
 
 * ----------------------------------------------------------------------------
 * Second stage and driver

@@ -429,7 +429,11 @@ latch on the I side and the slave latch mirrored on the Q side. The I path
 lies left of the divider and the Q path right of it as its mirror image.
 Within a path the clk_180 chain is the clk_0 chain mirrored about the path's
 centre line, and the cross links of each stage change metal where they pass
-it, so both nets of a pair have the same length. The configuration
+it, so both nets of a pair have the same length. Each self-bias resistor lies
+under its coupling capacitor. Its far end is fed from the driver output by a
+Metal2 run below the NMOS row, which passes no gate. A vss line under the run
+screens it from the cross links, because those are not mirror images and
+would otherwise load op and on unequally. The configuration
 signoff/phase_gen.toml judges the drawn cell alone with DRC, LVS and the
 matched quadrature error at every corner. The planted fault that leaves the
 dummies' gate loads unconnected is caught by LVS (45 nets in the layout
@@ -438,7 +442,7 @@ against 42 in the schematic).
 .. image:: ../plots/phase_gen_layout.png
 
 The following table gives the cell's layout figures from the sign-off run of
-signoff/phase_gen.toml.
+signoff/phase_gen.toml on the drawn layout, with XP1A and XP1B at 14.1 um.
 
 .. list-table::
    :header-rows: 1
@@ -446,11 +450,11 @@ signoff/phase_gen.toml.
    * - Figure
      - Value
    * - size
-     - 152.8 um by 31.8 um
+     - 159.2 um by 31.8 um
    * - area (phase_gen.area_um2)
-     - 4866 um2
+     - 5070 um2
    * - wiring capacitance (phase_gen.wiring_fF)
-     - 321.0 fF
+     - 344.7 fF
    * - DRC (kit deck), LVS (Magic and netgen)
      - no errors, match
 

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # phase_path.py  Layout of the differential phase path
 # ----------------------------------------------------------------------------
+import math
 import os
 import sys
 
@@ -33,17 +34,17 @@ SIZES = {
     "XRB":  dict(w=0.5,  l=6.3,  b=5),
 
     "XN1A": dict(w=5,    l=0.2,  ng=2),
-    "XP1A": dict(w=10,   l=0.2,  ng=4),
+    "XP1A": dict(w=14.1, l=0.2,  ng=6),
     "XN1B": dict(w=5,    l=0.2,  ng=2),
-    "XP1B": dict(w=10,   l=0.2,  ng=4),
+    "XP1B": dict(w=14.1, l=0.2,  ng=6),
     "XN2A": dict(w=4,    l=0.13, ng=2),
-    "XP2A": dict(w=6,    l=0.13, ng=2),
+    "XP2A": dict(w=6,    l=0.13, ng=3),
     "XN2B": dict(w=4,    l=0.13, ng=2),
-    "XP2B": dict(w=6,    l=0.13, ng=2),
+    "XP2B": dict(w=6,    l=0.13, ng=3),
     "XN3A": dict(w=8,    l=0.13, ng=4),
-    "XP3A": dict(w=14,   l=0.13, ng=4),
+    "XP3A": dict(w=14,   l=0.13, ng=7),
     "XN3B": dict(w=8,    l=0.13, ng=4),
-    "XP3B": dict(w=14,   l=0.13, ng=4),
+    "XP3B": dict(w=14,   l=0.13, ng=7),
 
     "XN2X": dict(w=1,    l=0.13, ng=1),
     "XP2X": dict(w=1.5,  l=0.13, ng=1),
@@ -82,7 +83,8 @@ INPUT      = 0.5      # ip contact, left of the pair
 TAIL_LINE  = 2.1      # tail drains and pair sources, Metal2
 CN_STACK   = 5.5      # cn up to the capacitor's top plate
 BIAS_BASE  = 2.0      # bottom of the self-bias resistor's body
-A1_LINE    = 7.0      # self-bias resistor to the first stage's output
+OP_LINE    = 0.8      # op under xa's wire, and the vss screen under the chain
+OP_CHAIN   = 1.3      # op under the chain, between the screen and the NMOS row
 CROSS_JOG  = 2.0      # riser of a stage output, left of the cross-coupled gate
 BRIDGE     = 0.35     # the cross links change sides this far about the centre line
 GAP        = 0.6      # between columns
@@ -134,7 +136,8 @@ def to_rail(cell, x, low, high):
 
 
 def finger(size):
-    return size["w"] / size["ng"]
+    """Finger width as the kit's PCell draws it, cut down to the 5 nm grid."""
+    return math.floor(size["w"] / size["ng"] * 200 + 1e-6) / 200
 
 
 def width(size):
@@ -206,8 +209,8 @@ def buffer(cell):
 # Coupling capacitor and self-bias resistor
 # ----------------------------------------------------------------------------
 def coupling(cell, pair_x, start):
-    """Capacitor from cn to xa, resistor from xa to a1 under it. Returns the x
-    of the bottom plate's stack and of the resistor's a1 contact."""
+    """Capacitor from cn to xa, resistor from xa to op under it. Returns the x
+    of the bottom plate's stack and of the resistor's op contact."""
     cap, bias = SIZES["XCA"], SIZES["XRA"]
     if bias["b"] % 2 == 0:
         raise ValueError("XRA needs an odd number of bends, for both contacts at the bottom")
@@ -226,20 +229,21 @@ def coupling(cell, pair_x, start):
     via(cell, "Metal1", "Metal5", stack, LINK, columns=2, rows=2)
     rect(cell, kit.METAL5, plate + cap["w"] - 1.0, LINK - 0.3, stack + 0.35, LINK + 0.3)
 
-    # resistor at the chain's end of the plate, xa on its left contact and a1
-    # on its right
+    # resistor at the chain's end of the plate, xa on its right contact and
+    # op on its left one
     stripes = bias["b"] + 1
     span_x = stripes * bias["w"] + (stripes - 1) * 0.18
     left = plate + cap["w"] - span_x - 0.3
     kit.place(cell, "rppd", left, BIAS_BASE, w=f"{bias['w']:g}u", l=f"{bias['l']:g}u", b=bias["b"])
     contact_y = BIAS_BASE - 0.28
-    xa = left + bias["w"] / 2
-    a1 = left + span_x - bias["w"] / 2
+    xa = left + span_x - bias["w"] / 2
+    op = left + bias["w"] / 2
     via(cell, "Metal1", "Metal2", xa, contact_y)
     wire(cell, kit.METAL2, xa, contact_y, stack, contact_y)
     wire(cell, kit.METAL2, stack, contact_y, stack, LINK)
-    wire(cell, kit.METAL1, a1, contact_y, a1, A1_LINE)
-    return stack, a1
+    via(cell, "Metal1", "Metal2", op, contact_y)
+    wire(cell, kit.METAL2, op, contact_y, op, OP_LINE)
+    return stack, op
 
 
 # ----------------------------------------------------------------------------
@@ -279,12 +283,12 @@ def inverter(cell, x, gate, n, p):
     return p_lines[0::2]
 
 
-def chain(cell, stack, a1):
+def chain(cell, stack, bias):
     """The stages and their cross-coupled inverters. Returns the cross
     gates' x and the cell's width."""
     cursor = stack + 0.65
     source = stack
-    crosses, outputs, tops, ties = [], [], [], []
+    crosses, risers, tops, ties = [], [], [], []
     for stage in STAGES:
         n, p = SIZES[f"XN{stage}A"], SIZES[f"XP{stage}A"]
         half = max(width(n), width(p)) / 2
@@ -294,7 +298,6 @@ def chain(cell, stack, a1):
         ties.append(sources[len(sources) // 2])
         via(cell, "GatPoly", "Metal1", gate, LINK)
         wire(cell, kit.METAL1, source, LINK, gate, LINK)
-        outputs.append(x)
         tops.append(ROW_P - finger(p))
         cursor = x + half + GAP
         source = x
@@ -310,6 +313,7 @@ def chain(cell, stack, a1):
         crosses.append((gate, gate - CROSS_JOG))
 
         # this output down to the centre line, the other half's one up to the gate
+        risers.append(gate - CROSS_JOG)
         via(cell, "Metal1", "Metal3", gate - CROSS_JOG, LINK)
         wire(cell, kit.METAL3, gate - CROSS_JOG, LINK, gate - CROSS_JOG, BRIDGE - LIFT)
         contact = ROW_N + finger(n) + 0.285
@@ -325,8 +329,23 @@ def chain(cell, stack, a1):
     edge = end + 1.2
     rect(cell, kit.METAL2, end, LINK - 0.1, edge, LINK + 0.1)
 
-    # self-bias resistor to the first output, over the first gate line
-    wire(cell, kit.METAL1, a1, A1_LINE, outputs[0], A1_LINE)
+    # op from the driver's riser back to the self-bias resistor, below the
+    # rows and so clear of every gate
+    if f"XN{STAGES[-1]}Y" not in SIZES:
+        raise ValueError("the self-bias resistor is fed from the driver's cross-coupled riser")
+    jog = stack + 0.6
+    via(cell, "Metal2", "Metal3", risers[-1], OP_CHAIN)
+    wire(cell, kit.METAL2, jog, OP_CHAIN, risers[-1], OP_CHAIN)
+    wire(cell, kit.METAL2, jog, OP_LINE, jog, OP_CHAIN)
+    wire(cell, kit.METAL2, bias, OP_LINE, jog, OP_LINE)
+
+    # A vss line under the run screens it from the cross bridges, which are
+    # not mirror images. Without it op took 0.03 fF more from a2 than on took
+    # from b2.
+    left, right = jog + 0.6, risers[-1] - 0.6
+    wire(cell, kit.METAL2, left, OP_LINE, right, OP_LINE)
+    for x in (left, right):
+        via(cell, "Metal1", "Metal2", x, OP_LINE, grow=False)
 
     # One well over every PMOS. Each tie is centred on a PMOS source, which
     # keeps its Metal1 clear of the neighbouring strips, and the ties stand
@@ -346,8 +365,8 @@ def chain(cell, stack, a1):
 def half(layout):
     cell = layout.create_cell("phase_path_half")
     pair_x, start, input_y = buffer(cell)
-    stack, a1 = coupling(cell, pair_x, start)
-    crosses, edge = chain(cell, stack, a1)
+    stack, bias = coupling(cell, pair_x, start)
+    crosses, edge = chain(cell, stack, bias)
 
     # rails, the vss rail reaching the centre line, and substrate ties
     rect(cell, kit.METAL1, 0, -LIFT, edge, RAIL)
