@@ -410,17 +410,29 @@ dummy drives a copy of the first TSPC stage's clock gates, so the four
 phases see one load. The I path turns the divider's I pair into clk_0 and
 clk_180, the Q path its Q pair into clk_90 and clk_270.
 
-Each path is a CML buffer (8 um pair, 1 mA tail mirrored 40:1 from a 25 uA
-diode on i_buf, 800 Ohm loads) whose two outputs are coupled through 150 fF
-into two inverter chains, one for each polarity. The first inverter of each
-chain is self-biased through 20 kOhm and drawn at 0.2 um. The second stage
+Each path is a CML buffer (6 um pair at 0.13 um, 1 mA tail mirrored 40:1
+from a 25 uA diode on i_buf, 800 Ohm loads) whose two outputs are coupled
+through 150 fF into two inverter chains, one for each polarity. The first
+inverter of each chain is drawn at 0.2 um, and its input is biased through
+20 kOhm from the clock that its chain makes (op for the chain of clk_0),
+three inversions on, not from its own output. The mean of op therefore
+settles to the first stage's threshold, and a threshold or drive offset
+anywhere in the chain moves op's duty cycle by a quarter to a sixth of what
+it moved with the first stage biased alone. The first stage's PMOS (14.1 um)
+sets that threshold, and with it the common duty of each pair of outputs,
+and it is centred on the extracted cell at tt, ss and ff. The second stage
 and the driver, sized for the serializer input (40 fF of gate and 30 fF of
-wire), are 0.13 um long, and quarter-width cross-coupled inverter pairs join
-the two chains after the second stage and at the outputs, so that each
+wire), are 0.13 um long with PMOS fingers of 2 to 2.5 um, because the kit
+draws a length for each finger and the PMOS length term leads the delay
+spread at 0.13 um. Quarter-width cross-coupled inverter pairs join the two
+chains after the second stage and at the outputs, so that each
 complementary pair crosses together. The first stage carries no pair,
-because at ss its partial swing could not overturn one. The note on
-differential phase paths and quadrature gives the variants that were run
-and why the plan's 0.26 um timing devices were not kept.
+because at ss its partial swing could not overturn one. The bias resistor
+must stay at 20 kOhm or more: at 10 kOhm the three stages and the resistor
+rang on their own at ss and the clocks stopped. The note on differential
+phase paths and quadrature gives the variants of the paths that were run,
+and the note on duty loops on the phase paths the active duty loops that
+were tried and not kept.
 
 The layout is written by layout/phase_gen.py, layout/phase_path.py,
 layout/cml_div2.py and layout/phase_tap.py with klayout.db from the kit's
@@ -461,7 +473,10 @@ signoff/phase_gen.toml on the drawn layout, with XP1A and XP1B at 14.1 um.
 The phases bench (benches/phases.py) runs the phase generator behind the
 transistor VCO at both ends of its range, band 15 at vctrl 0.3 V and band 0
 at vdd - 0.3 V, with bias_gen, the serializer loads and the first TSPC
-stage. After 10 ns of settling it reads four clk_0 cycles. Duty cycle and
+stage. After 16 ns of settling it reads four clk_0 cycles. The common mode of
+each path's biased inputs settles with about 3 ns, and at ss the mean
+complement miss moves by less than 0.02 degree after 16 ns (with 10 ns, as
+before, it read 0.2 degree short at ss with either design of the paths). Duty cycle and
 edges are taken at the serializer input's switching threshold, found in the
 same run from a copy of its inverter with input and output tied. In every
 cycle the bench takes the four steps between adjacent rising edges, the four

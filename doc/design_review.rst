@@ -698,3 +698,116 @@ to Q4 the plan's. A row marked no has its open item in signoff/pending.
        and fault's wall and CPU time, in the datasheet's run-time section.
      - yes
 
+
+9 Review of the differential phase paths, the watchdog and the noise sources
+=============================================================================
+
+The landed design was read again as a designer reads netlists and
+waveforms: the phases bench was run on a new draw at tt, ss and ff, the
+sensitivity of each path device was run alone, the controller was run in
+Icarus around the fitted models, and a clean clone's CI was timed on two
+cores. S1 to S7 are those findings. The revised plan for them and for the
+trim mode was read by a reviewer with no part in it, whose findings are T1
+to T5. T1, T2, T3 and T5 concern the trim mode and are open with it; T4
+shaped the verifying window of S6. A row marked no has its open item in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - S1
+     - Mismatch spreads the phases most at the slow corner, and only tt
+       was judged: 8.97 degrees worst of 30 at ss on a new draw, with the
+       duty cycle at 46.81 to 53.25 %.
+     - high
+     - Mismatch samples at ss and ff as well (10 a corner). Each chain's
+       input is biased from the clock it makes, which cuts its duty error
+       by four to six times, and the stage-1 PMOS is centred on the
+       extracted cell.
+     - Rows quadrature_corners and duty_samples_corners_low and _high.
+       The duty rows are met at ss and ff; quadrature_corners is met at ff
+       and missed at ss (datasheet's phase generator section).
+     - no
+   * - S2
+     - The quadrature figure saw rising edges only. The four windows in
+       which two adjacent phases are high read 4.99 degrees on the sign-off
+       draw where the rising steps read 4.43.
+     - high
+     - The figure is the worst of the rising steps, the falling steps and
+       the four windows, each printed.
+     - tests/test_phases_measure.py: one phase's duty off with every
+       rising step at 90 degrees fails through the falls and windows, a
+       swapped pair fails, and missing, garbled or truncated waveforms
+       fail.
+     - yes
+   * - S3
+     - Each output's rise missed its complement's fall by 1.40 degrees rms.
+     - medium
+     - The miss is printed at every corner and the common miss is centred
+       by the stage-1 PMOS, which the output's own bias makes the one
+       knob for it. A differential driver was not built: stronger output
+       pairs moved the miss but left it corner-dependent.
+     - Figures complement_miss_deg and complement_miss_mean_deg of the
+       phases bench; the matched cell's worst window is at most 0.49 degree
+       at tt, ss and ff (signoff/phase_gen.toml).
+     - yes
+   * - S4
+     - The spread was traced to the first stage on the schematic, which
+       draws one length a device.
+     - medium
+     - The delay-sigma table is made on the extracted cell, threshold
+       apart from length and PMOS apart from NMOS (``make delay-sigma``).
+       The second stage and the driver lead, and the datasheet's and the
+       failure note's account follow the table.
+     - The table at tt and ss in the datasheet's phase generator section,
+       for the paths before and after the change.
+     - yes
+   * - S5
+     - With div_out dead in ACQUIRE, locked rose for a cycle, or the flag
+       froze and the pump ran for 3.33 us.
+     - high
+     - ACQUIRE tests the div_out watchdog, and a cycle counts toward lock
+       only when a divided edge arrived in it.
+     - Logic bench: div_out stopped 20, 40 and 60 cycles into ACQUIRE and
+       for 2 us there, at the three corners' models; each ends in FAILED
+       with cal_fail 20 cycles after the stop and locked never high.
+     - yes
+   * - S6
+     - A reference gap or a double edge in a search window picked a wrong
+       band without a status.
+     - high
+     - A window in which the reference watchdog saw the reference quiet is
+       void and counted again, measured to half a divided cycle (note on
+       the lost reference edge), and a verifying window counts the chosen
+       code again before ACQUIRE.
+     - Logic bench: gaps of 1, 3 and 7 periods and a double edge in each
+       of the five windows at three corners, each ending on the nearest
+       band; 16 random count phases at both reference ends with no
+       repeated search; lock_time row with the verifying window.
+     - yes
+   * - S7
+     - CI took 119.0 minutes on two cores, 59 s under its limit.
+     - high
+     - The filter-resistor fault is replaced by a pump slip judged on
+       ref_spur at ss alone, the outage runs at tt in sign-off and at ss
+       and ff from ``make outage``, and benches without mismatch merge
+       identical parallel fingers.
+     - The measured 2-core run in the datasheet's run-time section.
+     - yes
+   * - T4
+     - A 128-cycle verifying window cannot resolve its threshold, so good
+       channels would repeat their search.
+     - medium
+     - A 256-cycle verifying window that repeats the search only on a
+       count 2 or more from the search's own or more than 3 from the
+       target.
+     - Logic bench sweeps at 147.5 and 153.75 MHz with random count
+       phases; lock_time row (10.8 us at ss, blocks bench).
+     - yes
