@@ -492,133 +492,190 @@ output's rise less its complement's fall (clk_0 against clk_180), positive
 when the rise is late, and is printed as its worst magnitude
 (complement_miss_deg) and its mean (complement_miss_mean_deg). The four
 windows sum to 360 degrees less the four misses. The sign-off run's mismatch
-samples are numbered 1 to 30. The design was tuned on another draw (seed 1,
-samples 10001 to 10030, schematic), and the frozen cell was also run on a
-third draw (seed 2, samples 20001 to 20030, extracted).
+samples are numbered 1 to 30 at tt and 1 to 10 at ss and ff. The paths were
+designed on a third draw (seeds 50001 to 50012, top end, schematic with
+each finger drawn as an instance of its own, run outside signoff), and the
+frozen cell was run on a second draw of 30 samples at each corner
+(``signoff sim signoff/pll.toml phases --corner C --samples 30 --seed 3``,
+samples 30001 to 30030), which the design was not tuned on.
 
-The following table gives quadrature and duty cycle, each the worse of the
-two ends of the range. The schematic figures come from ``signoff sim
-signoff/pll.toml phases --schematic`` on this design, and the extracted ones
-from the sign-off runs of signoff/phase_gen.toml (matched) and
-signoff/pll.toml (30 samples), and from ``signoff sim signoff/pll.toml
-phases --corner tt --samples 30 --seed 2``.
+The following table gives the quadrature error (worst of the rising steps,
+falling steps and windows) and the duty cycle, each the worse of the two
+ends of the range, on the extracted cell. The matched figures come from the
+sign-off run of signoff/phase_gen.toml, the others from ``signoff sim
+signoff/pll.toml phases --corner C`` on commit 8681882 (the sign-off draw)
+and from the second draw.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Quadrature error, schematic (deg)
-     - Quadrature error, extracted (deg)
-     - Duty cycle, schematic (%)
-     - Duty cycle, extracted (%)
-   * - tt, matched
-     - 0.07
-     - 0.12
-     - 49.7 to 49.8
-     - 49.6 to 49.7
+     - Quadrature error (deg)
+     - Samples above 3 deg
+     - Duty cycle (%)
+   * - tt, matched (bottom, top)
+     - 0.488, 0.443
+     -
+     - 50.09 to 50.13
    * - ss, matched
-     - 0.09
-     - 0.17
-     - 49.5 to 49.6
-     - 49.5 to 49.7
+     - 0.204, 0.494
+     -
+     - 49.88 to 49.96
    * - ff, matched
-     - 0.05
-     - 0.09
-     - 49.6 to 49.7
-     - 49.5 to 49.6
+     - 0.299, 0.093
+     -
+     - 49.92 to 50.01
    * - tt, 30 samples, sign-off draw
-     - 0.32 to 3.71
-     - 0.26 to 4.43
-     - 48.8 to 50.6
-     - 48.9 to 50.5
-   * - tt, 30 samples, seed 2
-     - not run
-     - 0.58 to 3.99
-     - not run
-     - 48.8 to 50.5
+     - 1.22 to 4.17
+     - 3
+     - 49.64 to 50.52
+   * - ss, 10 samples, sign-off draw
+     - 1.14 to 4.23
+     - 3
+     - 49.48 to 50.22
+   * - ff, 10 samples, sign-off draw
+     - 0.53 to 2.87
+     - 0
+     - 49.70 to 50.23
+   * - tt, 30 samples, second draw
+     - 0.82 to 4.84
+     - 2
+     - 49.72 to 50.52
+   * - ss, 30 samples, second draw
+     - 1.34 to 5.03
+     - 13
+     - 49.45 to 50.40
+   * - ff, 30 samples, second draw
+     - 0.60 to 3.23
+     - 1
+     - 49.63 to 50.34
    * - limit
-     - 3 (0.5 matched, extracted)
+     - 3 (0.5 matched)
      -
      - 47 to 53
-     -
 
-The extracted netlist carries one device for each finger, and each finger
-draws its own mismatch, while the schematic's multi-finger device draws
-once. The extracted spread is therefore smaller than the schematic's for
-the same kind of draw, and the two columns are not comparable sample by
-sample.
+With the first stage biased alone, the paths read 4.43 degrees worst of 30
+at tt on rising steps only (CI run on commit 59e3bed) and, run on this
+figure's rising steps alone at ss, 7.97 degrees worst of 30 with the duty
+cycle at 47.0 to 51.8 % (``signoff sim`` on commit 2be624f with the
+mismatch rows at ss and ff copied in). The duty cycle
+now stays within 49.4 to 50.5 % at every corner, so the duty rows hold with
+wide margin. The quadrature rows are met at ff on the sign-off draw and
+missed at tt and ss. What is left is skew, the common delay of each path,
+which no bias of the first stage moves. On the design draw at ss the
+chains give 1.05 degrees rms of I-to-Q skew, the divider 0.51 and the CML
+buffer 0.32. The matched cell's worst window, 0.49 degree at ss, adds to
+every sample.
 
-With matched devices the extracted cell's error is at most 0.17 degree,
-within the 0.5 degree that the plan leaves to wiring. The duty cycle holds at
-every corner and over the samples. The quadrature error over the samples
-misses the 3 degree row, on the sign-off draw (3 of 30 samples above 3
-degrees, delay sigma 0.91 degree) and on the third draw (5 of 30, 0.96
-degree). The
-following table gives the delay sigma by stage, each group of devices
-mismatched alone on the schematic at tt (seed 1), against the plan's
-budget. The stage rows were run on the circuit before its CML pair was cut
-from 8 um at 0.26 um to 6 um at 0.13 um, the last change (note on
-differential phase paths and quadrature), and were not rerun on the circuit
-in use. The delay sigma is the rms over the four phases and 30 samples of
-each phase's offset from the mean of the four.
+The delay-sigma table below comes from ``make delay-sigma CORNER=tt`` and
+``CORNER=ss`` on the extracted cell, at the top end of the range, 30
+samples a group with every other device matched, threshold (with mobility)
+apart from length (with width). It was run on the paths with the first
+stage biased alone (commit a96d2de). The sigma is the rms over the four
+phases and the samples of each phase's edge offset from the mean of the
+four.
 
 .. list-table::
    :header-rows: 1
 
    * - Devices mismatched
-     - Before the pair change (deg)
-     - In use (deg)
-     - Budget (deg)
-   * - every device of the bench
-     - 1.18
-     - 1.12
-     - 0.56
-   * - divider (cml_div2)
-     - 0.34
-     -
-     - 0.45
-   * - both phase paths
-     -
-     - 1.04
+     - Kind
+     - tt rise (deg)
+     - tt fall (deg)
+     - ss rise (deg)
+     - ss fall (deg)
+   * - every device of the phase generator
+     - both
+     - 0.94
+     - 1.11
+     - 2.07
+     - 2.43
+   * - divider
+     - both
+     - 0.49
+     - 0.49
+     - 0.49
+     - 0.37
+   * - CML buffer
+     - both
+     - 0.26
+     - 0.17
+     - 0.28
      - 0.33
-   * - CML buffer (diode, tail, pair, loads)
-     - 0.19
-     -
-     -
-   * - coupling capacitors and self-bias resistors
-     - 0.02
-     -
-     -
-   * - first stage
-     - 0.47
-     -
-     -
-   * - second stage with its cross-coupled pair
-     - 0.52
-     -
-     -
-   * - driver with its cross-coupled pair
-     - 0.76
-     -
-     -
-   * - taps, dummy loads, serializer loads, TSPC stage
+   * - first stage NMOS
+     - threshold, length
+     - 0.15, 0.06
+     - 0.42, 0.05
+     - 0.40, 0.11
+     - 0.99, 0.08
+   * - first stage PMOS
+     - threshold, length
+     - 0.22, 0.21
+     - 0.10, 0.11
+     - 0.39, 0.26
+     - 0.19, 0.12
+   * - second stage NMOS
+     - threshold, length
+     - 0.47, 0.07
+     - 0.19, 0.07
+     - 1.13, 0.10
+     - 0.62, 0.12
+   * - second stage PMOS
+     - threshold, length
+     - 0.10, 0.19
+     - 0.24, 0.68
+     - 0.30, 0.40
+     - 0.59, 1.04
+   * - driver NMOS
+     - threshold, length
+     - 0.06, 0.07
+     - 0.29, 0.06
+     - 0.12, 0.09
+     - 0.51, 0.08
+   * - driver PMOS
+     - threshold, length
+     - 0.12, 0.37
+     - 0.04, 0.11
+     - 0.19, 0.45
+     - 0.07, 0.10
+   * - cross-coupled pairs NMOS
+     - threshold, length
+     - 0.14, 0.06
+     - 0.14, 0.05
+     - 0.41, 0.08
+     - 0.45, 0.08
+   * - cross-coupled pairs PMOS
+     - threshold, length
+     - 0.06, 0.06
+     - 0.06, 0.06
+     - 0.13, 0.13
+     - 0.14, 0.13
+   * - coupling, self-bias, taps and dummies
+     - both
+     - 0.05
+     - 0.04
+     - 0.07
      - 0.06
+   * - budget (divider 0.34, paths 0.37)
      -
-     -
+     - 0.50
+     - 0.50
+     - 0.50
+     - 0.50
 
-The paths' own 1.04 degree is three times their 0.33 degree share. Most of
-it is duty error: the self-biased first stage turns its threshold offset
-into a duty error of about d / (vdd + pi A) for an input of amplitude A
-(0.2 V here), and the 0.13 um second stage and driver move their two edges
-apart by their own offsets and the kit's 2 nm length mismatch. A duty-cycle
-loop on each path is the next step and is not built (note on differential
-phase paths and quadrature).
+The divider is the largest single group at tt. In the paths the rising
+edge is led by the second stage's NMOS threshold and the driver's PMOS
+length, the falling edge by the second stage's PMOS length and the first
+stage's NMOS threshold, and nearly all the length term is PMOS. At ss the
+threshold terms lead. Most of these terms were duty error, which the bias
+from the output now removes, and the rest is the skew above. At ss the
+groups' rss is 25 % below the run with every device mismatched, so the
+stages do not add linearly there.
 
-The phase generator draws 7.45 mW at tt at the top of the range, from
-the phases bench's own supply, against the plan's 14.5 mW for the divider
-(2.5 mW) and the two paths with their loads (12 mW). It draws 6.01 mW at ss
-and 8.63 mW at ff. The whole IP draws 10.94 mW at tt in the lock bench
-(section 11).
+The phase generator draws 7.63 mW at tt at the top of the range, from the
+phases bench's own supply, 6.20 mW at ss and 8.83 mW at ff. The whole IP
+draws 11.10 mW at tt in the lock bench (``signoff sim signoff/pll.toml lock
+--corner tt`` on commit 8681882; section 11).
 
 6 Loop
 ======
@@ -1934,13 +1991,16 @@ core of the machine busy, from the bench's own ``cpu_s`` and
 14 Verification status
 ======================
 
-Every row of the specification but one is met in the sign-off run at every
-corner it names (section 3). The quadrature row is missed on the extracted
-phase generator, 6.18 deg against 3 deg over 30 mismatch samples, after ten
-recorded buffer variants, and stays on the open list with its best figure
-(section 5). The quadrature-trim loop that the specification names as the
-next step would close it. signoff/phase_gen.toml ends SIGNOFF PASS and
-signoff/pll.toml SIGNOFF OPEN, with that row as its only open row.
+Every row of the specification is met in the sign-off run at every corner
+it names (section 3), except the quadrature rows under mismatch. On the
+extracted phase generator the worst of 30 samples reads 4.17 degrees at tt
+and the worst of 10 reads 4.23 degrees at ss, against 3 degrees, with no
+trim; at ff the row is met with 2.87 degrees. The duty rows under mismatch
+are met at every corner. These rows stay on the open list with their best
+figures and recorded attempts (section 5 and the failure notes on the phase
+paths). The quadrature-trim mode, whose rows are locked and not built yet,
+is the specification's next step. signoff/phase_gen.toml ends SIGNOFF PASS
+and signoff/pll.toml SIGNOFF OPEN.
 
 Four planted faults run with every sign-off of signoff/pll.toml and one with
 signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
@@ -1961,20 +2021,24 @@ signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
    * - logic_whole_count_high
      - the controller accepts a whole-cycle count of 258 in LOCKED
      - row logic_bench
+   * - logic_watchdog_pump
+     - the reference watchdog's pump gate left out, so the pump runs
+       through a reference outage
+     - row logic_bench
    * - layout_dummy_load_open
      - the dummy taps' gate loads left unconnected in the layout
      - LVS of the phase generator
 
-signoff/pending lists the open row and the budgets of the plan that the
+signoff/pending lists the open rows and the budgets of the plan that the
 design still misses, each with its reason and best figure: the sine-driven
 reference edges, the VCO tail current at ss and power at ff, band 15's
 tuning at ff_hot_low, the bank switch and varactor stress, KVCO at the top
 ss channels, the capacitance on vctrl, the pump's returning charge, the
 top-level operating point at ss_cold_high, the pump's jitter share, the
 divider latches' share of quadrature, the loop bench's charge check at
-ff, the review's findings not built yet and the trim mode. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
---release`` on the commit after e5e3fa5, whose circuits and layout are the
-same) ends SIGNOFF PASS. No release run of signoff/pll.toml was made,
+ff, and the trim mode with its rows. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
+--release`` on a clean clone of commit 9d8cb62, whose circuits and layout are
+those of this datasheet) ends SIGNOFF PASS. No release run of signoff/pll.toml was made,
 because it takes as long as CI. By signoff's rules a pending row stands at a
 release only where the limits record its out-of-reach attempts, and the
 locked quadrature row has no such record, so that row stands between the IP
