@@ -61,7 +61,7 @@ chip sees the ports below. Logic ports are 1.2 V CMOS.
      - 50 uA from the chip's reference, sunk into the macro
    * - clk_0, clk_90, clk_180, clk_270
      - output
-     - 2.4 GHz phases to the serializer
+     - 2.4 GHz phases to the serializer, valid once locked is high
    * - rst_n
      - input
      - controller reset, active low, asserted at once and released on clk_ref
@@ -74,6 +74,13 @@ chip sees the ports below. Logic ports are 1.2 V CMOS.
    * - locked, lock_lost, cal_fail
      - output
      - status, also in the STATUS register
+
+The phases and div_out are not static while rst_n is low or whenever the
+VCO does not run. Each phase path's first stage is biased through 20 kOhm
+from the clock it makes, so the two chains then ring on their own, the
+phases and div_out toggle at a frequency of their own, and the macro still
+draws supply current. A serializer that must be parked gates its own
+clocks, and takes the phases as valid only once locked is high.
 
 The analog core's own level has the ports below besides the supplies,
 ref_in, ibias and the four phases. They connect the core to the controller
