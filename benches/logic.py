@@ -78,6 +78,15 @@ OUTAGE_EDGES = 400
 SHORT_OUTAGE_EDGES = WATCHDOG_BOUND_CYCLES + 1
 NO_REFERENCE_S = 3e-6
 
+# Locked div_out held where lock places it: reference, rising edge this far from clk_ref's (ps), seed. Each runs
+# this many reference cycles after lock, where sixteen alternating resolutions of one synchroniser take about
+# 65,000 cycles.
+HOLD_CASES = [(REF_LOW, 20, 3), (REF_LOW, -30, 4), (REF_HIGH, 20, 5), (REF_HIGH, -30, 6)]
+HOLD_CYCLES = 1500000
+HOLD_FIELDS = ("cycles", "offset_ps", "windows", "losses", "exits", "dead_in_lock", "lock_lost", "cal_fail",
+               "whole_min", "whole_max", "hits_rise", "hits_fall", "hits_monitor", "hits_watchdog", "ref_lost_rises",
+               "unknown", "state")
+
 # A bench divider of 255.75 cycles a window gives sums of 511 and 512 in turn.
 TEAR_RATIO = 511.5 / 512
 TEAR_UPDATES = ((511, 512), (512, 511))
@@ -630,6 +639,41 @@ def judge_aperture(run, windows_wanted):
                       f"{result.get('hits_watchdog', 0)} watchdog hits")
 
 
+def judge_aperture_hold(run, offset_ps, cycles_wanted):
+    """Lock kept over the whole hold: no exit from LOCKED, no lock_lost, no cal_fail, no stopped-div_out alarm."""
+    problems = []
+    if run.fatal:
+        problems.append(run.fatal)
+    problems += run.errors[:3]
+    result = run.first("result")
+    if result is None or result.get("outcome") != "done":
+        return problems + ["the hold did not run to its end"], ""
+    missing = [key for key in HOLD_FIELDS if key not in result]
+    if missing:
+        return problems + [f"the result lacks {', '.join(missing)}"], ""
+    if abs(result["offset_ps"] - offset_ps) > 0.5:
+        problems.append(f"div_out held {result['offset_ps']} ps from clk_ref, not {offset_ps} ps")
+    lost = run.first("lock_lost")
+    failed = run.first("cal_fail")
+    if result["exits"] or result["losses"] or result["lock_lost"] or result["cal_fail"] or result["state"] != 4:
+        problems.append(f"lock lost {result['exits']} times"
+                        + (f", first {lost['since_lock']} cycles after lock" if lost else "")
+                        + f", {result['dead_in_lock']} stopped-div_out alarms"
+                        + (f", cal_fail {failed['since_lock']} cycles after lock" if failed else "")
+                        + f", ended in state {result['state']}")
+    if result["cycles"] < cycles_wanted:
+        problems.append(f"{result['cycles']} cycles after lock, not {cycles_wanted}")
+    if result["windows"] and not 255 <= result["whole_min"] <= result["whole_max"] <= 257:
+        problems.append(f"whole counts {result['whole_min']} to {result['whole_max']}")
+    if result["unknown"]:
+        problems.append(f"{result['unknown']} edges saw an unknown output")
+    if result["ref_lost_rises"]:
+        problems.append(f"the reference watchdog fired {result['ref_lost_rises']} times")
+    return problems, (f"{result['cycles']} cycles after lock, {result['windows']} windows, "
+                      f"{result['hits_monitor']} monitor, {result['hits_watchdog']} watchdog, "
+                      f"{result['hits_rise']} rising and {result['hits_fall']} falling enable hits")
+
+
 def after(records, moment):
     return [record for record in records if record["time"] > moment]
 
@@ -879,6 +923,13 @@ def run_cases(icarus, param_sets):
         result = icarus.run(aperture, name, {"fref_hz": repr(fref), "windows": windows_wanted,
                                              "per_step": 8, "step_s": "50e-12", "seed": 1})
         add(name, *judge_aperture(result, windows_wanted))
+
+    # ---- locked div_out held at the monitor's sampling edge, random resolution, at both reference ends
+    for fref, offset_ps, seed in HOLD_CASES:
+        name = f"aperture_hold.{fref / 1e6:.2f}mhz.{'after' if offset_ps > 0 else 'before'}_{abs(offset_ps)}ps"
+        result = icarus.run(aperture, name, {"fref_hz": repr(fref), "hold_s": f"{offset_ps}e-12",
+                                             "cycles": HOLD_CYCLES, "seed": seed})
+        add(name, *judge_aperture_hold(result, offset_ps, HOLD_CYCLES))
 
     # ---- finding 3 and lock time: each model at both reference ends
     for corner, params in param_sets.items():

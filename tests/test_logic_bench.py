@@ -236,6 +236,40 @@ def test_aperture_judge_needs_watchdog_hits_and_no_firing():
     assert bench.judge_aperture(run_of(aperture_text(drop=("ref_lost_rises",))), 1000)[0] != []
 
 
+def hold_text(drop=(), lost_at=(), **fields):
+    base = {"outcome": "done", "cycles": 1500000, "offset_ps": 20.0, "windows": 5496, "losses": 0, "exits": 0,
+            "dead_in_lock": 0, "lock_lost": 0, "cal_fail": 0, "whole_min": 255, "whole_max": 257, "off_nominal": 40,
+            "hits_rise": 0, "hits_fall": 2836, "hits_reference": 5496, "hits_monitor": 0, "hits_watchdog": 1501680,
+            "ref_lost_rises": 0, "unknown": 0, "state": 4}
+    base.update(fields)
+    lines = [f"lock_lost cycle={cycle + 1663} since_lock={cycle} div_dead=1 state=2" for cycle in lost_at]
+    return "\n".join(lines + ["result " + " ".join(f"{key}={item}" for key, item in base.items() if key not in drop)]) + "\n"
+
+
+def test_hold_judge_passes_a_kept_lock():
+    assert bench.judge_aperture_hold(run_of(hold_text()), 20, 1500000)[0] == []
+    assert bench.judge_aperture_hold(run_of(hold_text(offset_ps=-30.0)), -30, 1500000)[0] == []
+
+
+def test_hold_judge_names_the_loss():
+    text = hold_text(lost_at=[26500], losses=1, exits=2, dead_in_lock=2, lock_lost=1, cal_fail=1, state=5,
+                     cycles=61000)
+    problems = bench.judge_aperture_hold(run_of(text), 20, 1500000)[0]
+    assert any("lock lost 2 times, first 26500 cycles after lock" in problem for problem in problems)
+    assert any("61000 cycles after lock, not 1500000" in problem for problem in problems)
+
+
+def test_hold_judge_refuses_a_wrong_or_short_hold():
+    assert bench.judge_aperture_hold(run_of(hold_text(offset_ps=120.0)), 20, 1500000)[0] != []
+    assert bench.judge_aperture_hold(run_of(hold_text(cycles=1499999)), 20, 1500000)[0] != []
+    assert bench.judge_aperture_hold(run_of(hold_text(whole_max=258)), 20, 1500000)[0] != []
+    assert bench.judge_aperture_hold(run_of(hold_text(ref_lost_rises=1)), 20, 1500000)[0] != []
+    assert bench.judge_aperture_hold(run_of(hold_text(dead_in_lock=1, exits=1)), 20, 1500000)[0] != []
+    # a result line without its fields, or no result at all, fails
+    assert bench.judge_aperture_hold(run_of(hold_text(drop=("exits",))), 20, 1500000)[0] != []
+    assert bench.judge_aperture_hold(run_of("lock_lost cycle=5 since_lock=3 div_dead=1 state=2\n"), 20, 1500000)[0] != []
+
+
 def test_reset_judge_counts_unknown_bits():
     checks = "".join(f"reset_check when=w{k} unknown_bits={bits}\n" for k, bits in enumerate([0, 2, 0, 1, 0]))
     text = checks + "reset_summary unknown_bits=3 wrong=2 relocked=1\n" + result_line(scenario="reset", state="LOCKED")
