@@ -24,6 +24,9 @@ CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
+# div_out's duty cycle from the TSPC chain's bench (benches/tspc_div2.sp) at ss and ff, which places its falling
+# edge in the lock check
+DIVIDED_DUTY = {"slow": 0.508, "fast": 0.504}
 STAGE_LOGS = ["1_2_yosys.log", "2_1_floorplan.log", "3_3_place_gp.log", "3_5_place_dp.log", "4_1_cts.log",
               "5_1_grt.log", "5_2_route.log", "5_3_fillcell.log"]
 
@@ -72,7 +75,7 @@ def path_lines(path, corner):
     return lines
 
 
-def write_summary(folder, setup, hold, ports, clocks, area, violations, parasitics):
+def write_summary(folder, setup, hold, ports, clocks, area, violations, parasitics, lock, lock_path):
     text = ["Controller through the stock OpenROAD flow, ihp-sg13g2", "",
             f"Detailed route violations: {violations}",
             f"Parasitics: {parasitics}",
@@ -88,8 +91,15 @@ def write_summary(folder, setup, hold, ports, clocks, area, violations, parasiti
     for kind, clock in next(iter(clocks.values())):
         row = "".join(f"{clocks[corner][kind, clock]:>8.3f}" for corner in clocks)
         text.append(f"  {kind + ' ' + clock:<24}" + row)
+    text += ["", "Crossings with the clocks in phase, first stage slack, ns"]
+    text += [f"  {'':<24}" + "".join(f"{corner:>8}" for corner in lock)]
+    for key in flow.LOCK_KEYS:
+        text.append(f"  {key:<24}" + "".join(f"{lock[corner][key]:>8.3f}" for corner in lock))
     for title, (corner, path) in (("Worst setup path", setup), ("Worst hold path", hold)):
         text += ["", title] + [f"  {line}" for line in path_lines(path, corner)]
+    corner, path = lock_path
+    text += ["", f"Activity monitor's capture with the clocks in phase, corner {corner}"]
+    text += [f"  {line.rstrip()}" for line in path if line.strip()]
     (folder / "flow_summary.txt").write_text("\n".join(text) + "\n")
 
 
@@ -149,7 +159,7 @@ def main():
         area = flow.area(text)
 
         # ---- timing, one corner at a time
-        setup, hold, worst_setup, worst_hold, ports, clocks = {}, {}, {}, {}, {}, {}
+        setup, hold, worst_setup, worst_hold, ports, clocks, lock, lock_paths = {}, {}, {}, {}, {}, {}, {}, {}
         for corner, liberty in CORNERS.items():
             with ledger.part("timing"):
                 text = openroad(FLOW / "timing.tcl", folder, f"timing_{corner}.log", environment,
@@ -167,11 +177,22 @@ def main():
             print(f"corner {corner}: setup {setup[corner]:.3f} ns at {worst_setup[corner].end}, "
                   f"hold {hold[corner]:.3f} ns at {worst_hold[corner].end}", flush=True)
 
+            # crossings again, with div_out in phase with clk_ref
+            with ledger.part("timing"):
+                text = openroad(FLOW / "lock_timing.tcl", folder, f"lock_{corner}.log", environment,
+                                {"TIMING_LIBERTY": str(platform / "lib" / liberty), "TIMING_ODB": str(routed),
+                                 "LOCK_SDC": str(FLOW / "lock.sdc"), "TIMING_SPEF": str(spef),
+                                 "LOCK_DUTY": repr(DIVIDED_DUTY[corner])})
+            lock[corner] = flow.lock_slacks(text)
+            lock_paths[corner] = flow.section(text, "lock paths")
+
         setup_corner, setup_slack = flow.worst_corner(setup)
         hold_corner, hold_slack = flow.worst_corner(hold)
+        monitor_corner = min(lock, key=lambda name: lock[name]["monitor_hold"])
         write_summary(folder, (setup_corner, worst_setup[setup_corner]), (hold_corner, worst_hold[hold_corner]),
                       ports, clocks, area, violations,
-                      "OpenRCX on the routed layout with the platform's rules, at both corners")
+                      "OpenRCX on the routed layout with the platform's rules, at both corners",
+                      lock, (monitor_corner, lock_paths[monitor_corner]))
     except (ToolError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         print("\n".join(ledger.lines()))
@@ -185,6 +206,8 @@ def main():
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
         for (kind, clock), slack in clocks[corner].items():
             print(f"{kind}_slack_{clock}_{corner}_ns = {slack:.4f}")
+        for kind in flow.KINDS:
+            print(f"lock_monitor_{kind}_slack_{corner}_ns = {lock[corner]['monitor_' + kind]:.4f}")
     print(f"core_area_um2 = {area['core_area_um2']:.1f}")
     print(f"die_area_um2 = {area['die_area_um2']:.1f}")
     print(f"instance_area_um2 = {area['cell_area_um2']:.1f}")

@@ -64,6 +64,16 @@ if (t_start le 0) or (t_stop le t_start)
   quit 1
 end
 
+* div_out high time, from the window's first rise to the fall after it
+let t_fall = -1
+meas tran t_fall when v(div_out)=$&half fall=1 td=$&t_start
+if t_fall le t_start
+  echo "error: div_out does not fall"
+  quit 1
+end
+let duty_pct = 100*(t_fall - t_start)*cycles/(t_stop - t_start)
+set duty = $&duty_pct
+
 let i_chain = 1
 meas tran i_chain avg i(vchain) from=$&t_start to=$&t_stop
 if i_chain ge 0
@@ -106,5 +116,7 @@ print edges_clk edges_1 edges_2 edges_3 edges_4
 print ratio divides_by_16
 let power_chain_uw = $power
 print power_chain_uw
+let div_out_duty_pct = $duty
+print div_out_duty_pct
 .endc
 .end

@@ -13,6 +13,9 @@ KINDS = {"setup": "max", "hold": "min"}
 CLOCKS = ("clk_ref", "div_out")
 AREA_KEYS = ("core_area_um2", "die_area_um2", "cells", "flip_flops", "fill_cells", "cell_area_um2")
 PORT_KEYS = ("register_input_setup", "register_input_hold", "register_output_setup", "register_output_hold")
+LOCK_CROSSINGS = ("monitor", "rise_done", "fall_done", "skip_rise", "skip_fall", "watchdog_rise", "watchdog_fall",
+                  "window_rise", "window_fall")
+LOCK_KEYS = tuple(f"{crossing}_{kind}" for crossing in LOCK_CROSSINGS for kind in KINDS)
 
 
 def number(word, what):
@@ -167,3 +170,11 @@ def area(text):
 def port_slacks(text):
     """Worst slack of the register port's inputs and outputs, setup and hold, in ns."""
     return values(text, "ports", PORT_KEYS)
+
+
+# ----------------------------------------------------------------------------
+# Crossings in lock
+# ----------------------------------------------------------------------------
+def lock_slacks(text):
+    """Setup and hold slack of each crossing's first stage with the clocks in phase, in ns."""
+    return values(text, "lock", LOCK_KEYS)

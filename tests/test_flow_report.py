@@ -151,3 +151,32 @@ def test_port_slacks():
 def test_port_without_path_fails():
     with pytest.raises(MeasurementError, match="register_output_hold"):
         flow.port_slacks(case("timing_fast_violated.log"))
+
+
+# ----------------------------------------------------------------------------
+# Crossings with the clocks in phase
+# ----------------------------------------------------------------------------
+def test_lock_slacks():
+    # the slow corner with the activity toggle launched on div_out's rising edge
+    slacks = flow.lock_slacks(case("timing_lock.log"))
+    assert set(slacks) == set(flow.LOCK_KEYS)
+    assert slacks["monitor_setup"] == pytest.approx(6.0388)
+    assert slacks["monitor_hold"] == pytest.approx(-0.1002)
+    assert slacks["watchdog_fall_setup"] == pytest.approx(-0.866)
+    assert slacks["window_rise_hold"] == pytest.approx(3.6289)
+
+
+def test_lock_crossing_without_path_fails():
+    text = case("timing_lock.log").replace("monitor_hold -0.1002", "monitor_hold none")
+    with pytest.raises(MeasurementError, match="not a number"):
+        flow.lock_slacks(text)
+
+
+def test_lock_crossing_missing_or_twice_fails():
+    text = case("timing_lock.log")
+    with pytest.raises(MeasurementError, match="lacks skip_fall_hold"):
+        flow.lock_slacks(text.replace("skip_fall_hold 3.2619\n", ""))
+    with pytest.raises(MeasurementError, match="given twice"):
+        flow.lock_slacks(text.replace("skip_fall_hold 3.2619", "monitor_hold 3.2619"))
+    with pytest.raises(MeasurementError, match="no 'lock' section"):
+        flow.lock_slacks(text.replace("==== lock\n", ""))
