@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -79,8 +80,7 @@ SHORT_OUTAGE_EDGES = WATCHDOG_BOUND_CYCLES + 1
 NO_REFERENCE_S = 3e-6
 
 # Locked div_out held where lock places it: reference, rising edge this far from clk_ref's (ps), seed. Each runs
-# this many reference cycles after lock, where sixteen alternating resolutions of one synchroniser take about
-# 65,000 cycles.
+# this many reference cycles after lock, where 16 alternating resolutions of one synchroniser take about 2^16.
 HOLD_CASES = [(REF_LOW, 20, 3), (REF_LOW, -30, 4), (REF_HIGH, 20, 5), (REF_HIGH, -30, 6)]
 HOLD_CYCLES = 1500000
 HOLD_FIELDS = ("cycles", "offset_ps", "windows", "losses", "exits", "dead_in_lock", "lock_lost", "cal_fail",
@@ -632,11 +632,13 @@ def judge_aperture(run, windows_wanted):
         problems.append(f"{result['unknown']} edges saw an unknown output")
     if result.get("hits_watchdog", 0) == 0:
         problems.append("the sweep never put a reference toggle inside the watchdog synchroniser's aperture")
+    if result.get("hits_monitor", 0) == 0:
+        problems.append("the sweep never put the div_out toggle inside the activity monitor's aperture")
     if result.get("ref_lost_rises", 1):
         problems.append(f"the reference watchdog fired {result.get('ref_lost_rises', 'an unknown number of')} times")
     return problems, (f"{result['windows']} windows over {result['swept_ps']} ps, whole {result['whole_min']} to "
-                      f"{result['whole_max']}, {result['hits_rise']} rising, {result['hits_fall']} falling and "
-                      f"{result.get('hits_watchdog', 0)} watchdog hits")
+                      f"{result['whole_max']}, {result['hits_rise']} rising, {result['hits_fall']} falling, "
+                      f"{result.get('hits_monitor', 0)} monitor and {result.get('hits_watchdog', 0)} watchdog hits")
 
 
 def judge_aperture_hold(run, offset_ps, cycles_wanted):
@@ -882,174 +884,183 @@ def run_cases(icarus, param_sets):
     def run(image_name, name, **plusargs):
         return icarus.run(images[image_name], name, {"seed": 1, **plusargs})
 
-    # ---- finding 1: nearest code at every band boundary and both reference ends
-    for corner, params in param_sets.items():
-        for code, sign, fref in boundary_points(params):
-            name = f"{corner}.boundary.band{code:02d}.{'minus' if sign < 0 else 'plus'}1mhz"
-            result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=0.37 * code)
-            add(name, *judge_search(result, params, fref, [code]))
-        for fref in (REF_LOW, REF_HIGH):
-            name = f"{corner}.reference_end.{fref / 1e6:.2f}mhz"
-            result = run(corner, name, scenario="search", fref_hz=repr(fref))
-            add(name, *judge_search(result, params, fref, nearest_codes(params, fref)))
-
-    # ---- finding 2: odd counts across a boundary, in 1 MHz steps
-    for corner, params in param_sets.items():
-        code = min(range(16), key=lambda c: abs(mid_rail_hz(params, c) - 4.8e9))
-        problems, counts = [], []
-        for step in range(-10, 11):
-            fref = (mid_rail_hz(params, code) + step * 1e6) / RATIO
-            result = run(corner, f"{corner}.odd_counts.{step:+d}mhz", scenario="override", override=code,
-                         fref_hz=repr(fref), vco_phase_init=0.11 * (step + 10))
-            found, _ = common_problems(result)
-            problems += found
-            windows = [window for window in result.all("window") if window["state"] == "SEARCH"]
-            if len(windows) != 1 or windows[0]["band"] != code:
-                problems.append(f"{len(windows)} windows at {step:+d} MHz")
-                continue
-            counts.append(windows[0]["sum"])
-            problems += window_problems(result, params, fref)
-        parities = {count % 2 for count in counts}
-        if parities != {0, 1}:
-            problems.append(f"counts {sorted(set(counts))} are all {'even' if parities == {0} else 'odd'}")
-        if not counts or not (min(counts) <= TARGET < max(counts)):
-            problems.append(f"counts {sorted(set(counts))} do not cross the target")
-        add(f"{corner}.odd_counts.band{code:02d}", problems, f"counts {sorted(set(counts))}")
-
-    # ---- finding 2: locked div_out swept over a period with random resolution, at both reference ends
-    windows_wanted = 1000
-    for fref in (REF_LOW, REF_HIGH):
-        name = f"aperture_sweep.{fref / 1e6:.2f}mhz"
-        result = icarus.run(aperture, name, {"fref_hz": repr(fref), "windows": windows_wanted,
-                                             "per_step": 8, "step_s": "50e-12", "seed": 1})
-        add(name, *judge_aperture(result, windows_wanted))
-
     # ---- locked div_out held at the monitor's sampling edge, random resolution, at both reference ends
+    # These are the longest cases by far, so they run one after another on a second core beside the rest and are
+    # judged last.
+    holding = ThreadPoolExecutor(max_workers=1)
+    held = []
     for fref, offset_ps, seed in HOLD_CASES:
         name = f"aperture_hold.{fref / 1e6:.2f}mhz.{'after' if offset_ps > 0 else 'before'}_{abs(offset_ps)}ps"
-        result = icarus.run(aperture, name, {"fref_hz": repr(fref), "hold_s": f"{offset_ps}e-12",
-                                             "cycles": HOLD_CYCLES, "seed": seed})
-        add(name, *judge_aperture_hold(result, offset_ps, HOLD_CYCLES))
+        held.append((name, offset_ps, holding.submit(icarus.run, aperture, name, {
+            "fref_hz": repr(fref), "hold_s": f"{offset_ps}e-12", "cycles": HOLD_CYCLES, "seed": seed})))
+    try:
+        # ---- finding 1: nearest code at every band boundary and both reference ends
+        for corner, params in param_sets.items():
+            for code, sign, fref in boundary_points(params):
+                name = f"{corner}.boundary.band{code:02d}.{'minus' if sign < 0 else 'plus'}1mhz"
+                result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=0.37 * code)
+                add(name, *judge_search(result, params, fref, [code]))
+            for fref in (REF_LOW, REF_HIGH):
+                name = f"{corner}.reference_end.{fref / 1e6:.2f}mhz"
+                result = run(corner, name, scenario="search", fref_hz=repr(fref))
+                add(name, *judge_search(result, params, fref, nearest_codes(params, fref)))
 
-    # ---- finding 3 and lock time: each model at both reference ends
-    for corner, params in param_sets.items():
+        # ---- finding 2: odd counts across a boundary, in 1 MHz steps
+        for corner, params in param_sets.items():
+            code = min(range(16), key=lambda c: abs(mid_rail_hz(params, c) - 4.8e9))
+            problems, counts = [], []
+            for step in range(-10, 11):
+                fref = (mid_rail_hz(params, code) + step * 1e6) / RATIO
+                result = run(corner, f"{corner}.odd_counts.{step:+d}mhz", scenario="override", override=code,
+                             fref_hz=repr(fref), vco_phase_init=0.11 * (step + 10))
+                found, _ = common_problems(result)
+                problems += found
+                windows = [window for window in result.all("window") if window["state"] == "SEARCH"]
+                if len(windows) != 1 or windows[0]["band"] != code:
+                    problems.append(f"{len(windows)} windows at {step:+d} MHz")
+                    continue
+                counts.append(windows[0]["sum"])
+                problems += window_problems(result, params, fref)
+            parities = {count % 2 for count in counts}
+            if parities != {0, 1}:
+                problems.append(f"counts {sorted(set(counts))} are all {'even' if parities == {0} else 'odd'}")
+            if not counts or not (min(counts) <= TARGET < max(counts)):
+                problems.append(f"counts {sorted(set(counts))} do not cross the target")
+            add(f"{corner}.odd_counts.band{code:02d}", problems, f"counts {sorted(set(counts))}")
+
+        # ---- finding 2: locked div_out swept over a period with random resolution, at both reference ends
+        windows_wanted = 1000
         for fref in (REF_LOW, REF_HIGH):
-            name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
-            result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
-            problems, detail, lock_time = judge_lock(result, params, fref)
+            name = f"aperture_sweep.{fref / 1e6:.2f}mhz"
+            result = icarus.run(aperture, name, {"fref_hz": repr(fref), "windows": windows_wanted,
+                                                 "per_step": 8, "step_s": "50e-12", "seed": 1})
+            add(name, *judge_aperture(result, windows_wanted))
+
+        # ---- finding 3 and lock time: each model at both reference ends
+        for corner, params in param_sets.items():
+            for fref in (REF_LOW, REF_HIGH):
+                name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
+                result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
+                problems, detail, lock_time = judge_lock(result, params, fref)
+                add(name, problems, detail)
+                if lock_time is not None:
+                    lock_times.append(lock_time)
+        result = run("ss_band0_4g85", "ss.band0_top_4g85.153.75mhz", scenario="search", fref_hz=repr(REF_HIGH))
+        add("ss.band0_top_4g85.153.75mhz", *judge_failure(result, 0, SEARCH_BOUND))
+        result = run("ff_band15_4g79", "ff.band15_bottom_4g79.147.50mhz", scenario="search", fref_hz=repr(REF_LOW))
+        add("ff.band15_bottom_4g79.147.50mhz", *judge_failure(result, 15, SEARCH_BOUND))
+
+        # ---- finding 7: dead div_out, div_out stopping, unreachable override
+        params = param_sets["tt"]
+        result = run("tt", "tt.div_stuck_from_reset", scenario="div_stuck", fref_hz="150e6", max_cycles=2000)
+        add("tt.div_stuck_from_reset", *judge_failure(result, None, DIV_STUCK_BOUND))
+        result = run("tt", "tt.div_stops_in_lock", scenario="div_stop", fref_hz="150e6")
+        add("tt.div_stops_in_lock", *judge_div_stop(result))
+        farthest = max(range(16), key=lambda c: abs(mid_rail_hz(params, c) - RATIO * REF_HIGH))
+        result = run("tt", "tt.override_unreachable", scenario="override", override=farthest, fref_hz=repr(REF_HIGH))
+        add("tt.override_unreachable", *judge_failure(result, farthest, OVERRIDE_BOUND))
+        nearest = nearest_codes(params, 150e6)[0]
+        result = run("tt", "tt.override_reachable", scenario="override", override=nearest, fref_hz="150e6")
+        add("tt.override_reachable", *judge_search(result, params, 150e6, [nearest], windows_expected=(1,)))
+
+        # ---- div_out stopped in ACQUIRE, for ever or for a while
+        for corner in param_sets:
+            for delay, length in ACQUIRE_STOPS:
+                name = f"{corner}.acquire_div_stop.{delay}_cycles" + (f".{length * 1e6:g}us" if length else "")
+                result = run(corner, name, scenario="acquire_div_stop", fref_hz="152.406e6", div_stop_delay=delay,
+                             div_stop_s=repr(length), max_cycles=4000)
+                add(name, *judge_acquire_div_stop(result, length > 0))
+
+        # ---- reference gaps and double edges in every window of one search
+        for corner, params in param_sets.items():
+            clean = run(corner, f"{corner}.glitch.none", scenario="search", fref_hz=repr(GLITCH_FREF))
+            add(f"{corner}.glitch.none", *judge_search(clean, params, GLITCH_FREF, nearest_codes(params, GLITCH_FREF)))
+            for window in range(1, len(clean.all("window")) + 1):
+                for periods in GLITCH_PERIODS:
+                    name = f"{corner}.glitch.window{window}." + (f"gap{periods}" if periods else "double_edge")
+                    result = run(corner, name, scenario="glitch", fref_hz=repr(GLITCH_FREF), glitch_window=window,
+                                 glitch_delay=GLITCH_DELAY, glitch_periods=periods)
+                    add(name, *judge_glitch(result, params, GLITCH_FREF, periods))
+
+        # ---- no repeated search from random count phases at both reference ends
+        generator = np.random.default_rng(SWEEP_SEED)
+        for corner, params in param_sets.items():
+            for fref in (REF_LOW, REF_HIGH):
+                problems, repeats = [], 0
+                for phase in generator.uniform(0.0, RATIO, SWEEP_PHASES):
+                    name = f"{corner}.count_phases.{fref / 1e6:.2f}mhz.{phase:.3f}"
+                    result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=repr(float(phase)))
+                    found, _ = judge_search(result, params, fref, nearest_codes(params, fref))
+                    repeats += sum(record["to"] == "SEARCH" for record in result.all("state")) > 1
+                    problems += [f"phase {phase:.3f}: {problem}" for problem in found]
+                add(f"{corner}.count_phases.{fref / 1e6:.2f}mhz", problems,
+                    f"{SWEEP_PHASES} phases, {repeats} repeated searches")
+
+        # ---- verifying windows out of step: the VCO moved, or a band that misses by 4 counts
+        for corner, params in param_sets.items():
+            offset = VERIFY_OFFSET_COUNTS * count_hz(150e6)
+            for offsets in (1, 2) if corner == "tt" else (1,):
+                name = f"{corner}.verify_split.{'once' if offsets == 1 else 'twice'}"
+                result = run(corner, name, scenario="verify_offset", fref_hz="150e6", verify_offset_hz=repr(offset),
+                             verify_offsets=offsets)
+                add(name, *judge_repeat(result, nearest_codes(params, 150e6), offsets == 2))
+        code = nearest_codes(param_sets["tt"], 150e6)[0]
+        fref = 2 * WINDOW_CYCLES * mid_rail_hz(param_sets["tt"], code) / (RATIO * MISS_FOUR_COUNT)
+        result = run("tt", "tt.verify_miss_4_counts", scenario="override", override=code, fref_hz=repr(fref),
+                     max_cycles=4000)
+        add("tt.verify_miss_4_counts", *judge_repeat(result, [], True))
+
+        # ---- calibration that cannot succeed: no cycle ever unflagged
+        result = run("tt", "tt.acquire_timeout", scenario="acquire_timeout", fref_hz="150e6", max_cycles=6000)
+        add("tt.acquire_timeout", *judge_acquire_timeout(result))
+
+        # ---- loss of lock by flags and by count
+        for flagged in (FLAG_CYCLES - 1, FLAG_CYCLES):
+            name = f"tt.flag_loss.{flagged}_cycles"
+            result = run("tt", name, scenario="flag_loss", fref_hz="150e6", flag_cycles=flagged)
+            add(name, *judge_flag_loss(result, flagged))
+        for cycles, must_see in ((256.75, (257, False)), (257.25, (258, True)),
+                                 (255.25, (255, False)), (254.75, (254, True))):
+            name = f"tt.count_loss.{cycles:.2f}_cycles"
+            result = run("tt", name, scenario="count_loss", fref_hz="150e6", hold_windows=4,
+                         bench_ratio=repr(cycles / WINDOW_CYCLES))
+            add(name, *judge_count_loss(result, must_see))
+
+        # ---- reference outages in every running state, stopped high and low
+        latencies = []
+        outages = [(corner, state, level, OUTAGE_EDGES) for corner in param_sets for state in OUTAGE_STATES
+                   for level in (1, 0)]
+        outages.append(("tt", "LOCKED", 0, SHORT_OUTAGE_EDGES))
+        for corner, state, level, edges in outages:
+            code, delay = OUTAGE_STATES[state]
+            name = (f"{corner}.ref_outage.{state.lower()}.stopped_{'high' if level else 'low'}"
+                    + (".short" if edges < OUTAGE_EDGES else ""))
+            result = run(corner, name, scenario="outage", fref_hz="150e6", outage_state=code, outage_delay=delay,
+                         outage_edges=edges, outage_bound=WATCHDOG_BOUND_CYCLES, stop_level=level, max_cycles=8000)
+            problems, detail, latency = judge_outage(result, param_sets[corner], 150e6, state, level, edges)
             add(name, problems, detail)
-            if lock_time is not None:
-                lock_times.append(lock_time)
-    result = run("ss_band0_4g85", "ss.band0_top_4g85.153.75mhz", scenario="search", fref_hz=repr(REF_HIGH))
-    add("ss.band0_top_4g85.153.75mhz", *judge_failure(result, 0, SEARCH_BOUND))
-    result = run("ff_band15_4g79", "ff.band15_bottom_4g79.147.50mhz", scenario="search", fref_hz=repr(REF_LOW))
-    add("ff.band15_bottom_4g79.147.50mhz", *judge_failure(result, 15, SEARCH_BOUND))
+            latencies.append(latency)
 
-    # ---- finding 7: dead div_out, div_out stopping, unreachable override
-    params = param_sets["tt"]
-    result = run("tt", "tt.div_stuck_from_reset", scenario="div_stuck", fref_hz="150e6", max_cycles=2000)
-    add("tt.div_stuck_from_reset", *judge_failure(result, None, DIV_STUCK_BOUND))
-    result = run("tt", "tt.div_stops_in_lock", scenario="div_stop", fref_hz="150e6")
-    add("tt.div_stops_in_lock", *judge_div_stop(result))
-    farthest = max(range(16), key=lambda c: abs(mid_rail_hz(params, c) - RATIO * REF_HIGH))
-    result = run("tt", "tt.override_unreachable", scenario="override", override=farthest, fref_hz=repr(REF_HIGH))
-    add("tt.override_unreachable", *judge_failure(result, farthest, OVERRIDE_BOUND))
-    nearest = nearest_codes(params, 150e6)[0]
-    result = run("tt", "tt.override_reachable", scenario="override", override=nearest, fref_hz="150e6")
-    add("tt.override_reachable", *judge_search(result, params, 150e6, [nearest], windows_expected=(1,)))
+        # ---- registers and reset
+        result = run("tt", "tt.registers", scenario="registers", fref_hz="150e6", max_cycles=8000)
+        add("tt.registers", *judge_registers(result))
+        result = run("tt", "tt.count_tear", scenario="count_tear", fref_hz="150e6", bench_ratio=repr(TEAR_RATIO),
+                     max_cycles=8000)
+        add("tt.count_tear", *judge_count_tear(result))
+        result = run("tt", "tt.reset", scenario="reset", fref_hz="150e6")
+        problems, detail, unknown = judge_reset(result)
+        add("tt.reset", problems, detail)
+        parameter = result.first("parameter")
+        result = run("tt", "tt.no_reference", scenario="no_reference", fref_hz="150e6",
+                     ref_start_s=repr(NO_REFERENCE_S))
+        problems, detail, quiet_unknown = judge_no_reference(result, param_sets["tt"], 150e6)
+        add("tt.no_reference", problems, detail)
+        unknown = None if unknown is None or quiet_unknown is None else unknown + quiet_unknown
 
-    # ---- div_out stopped in ACQUIRE, for ever or for a while
-    for corner in param_sets:
-        for delay, length in ACQUIRE_STOPS:
-            name = f"{corner}.acquire_div_stop.{delay}_cycles" + (f".{length * 1e6:g}us" if length else "")
-            result = run(corner, name, scenario="acquire_div_stop", fref_hz="152.406e6", div_stop_delay=delay,
-                         div_stop_s=repr(length), max_cycles=4000)
-            add(name, *judge_acquire_div_stop(result, length > 0))
-
-    # ---- reference gaps and double edges in every window of one search
-    for corner, params in param_sets.items():
-        clean = run(corner, f"{corner}.glitch.none", scenario="search", fref_hz=repr(GLITCH_FREF))
-        add(f"{corner}.glitch.none", *judge_search(clean, params, GLITCH_FREF, nearest_codes(params, GLITCH_FREF)))
-        for window in range(1, len(clean.all("window")) + 1):
-            for periods in GLITCH_PERIODS:
-                name = f"{corner}.glitch.window{window}." + (f"gap{periods}" if periods else "double_edge")
-                result = run(corner, name, scenario="glitch", fref_hz=repr(GLITCH_FREF), glitch_window=window,
-                             glitch_delay=GLITCH_DELAY, glitch_periods=periods)
-                add(name, *judge_glitch(result, params, GLITCH_FREF, periods))
-
-    # ---- no repeated search from random count phases at both reference ends
-    generator = np.random.default_rng(SWEEP_SEED)
-    for corner, params in param_sets.items():
-        for fref in (REF_LOW, REF_HIGH):
-            problems, repeats = [], 0
-            for phase in generator.uniform(0.0, RATIO, SWEEP_PHASES):
-                name = f"{corner}.count_phases.{fref / 1e6:.2f}mhz.{phase:.3f}"
-                result = run(corner, name, scenario="search", fref_hz=repr(fref), vco_phase_init=repr(float(phase)))
-                found, _ = judge_search(result, params, fref, nearest_codes(params, fref))
-                repeats += sum(record["to"] == "SEARCH" for record in result.all("state")) > 1
-                problems += [f"phase {phase:.3f}: {problem}" for problem in found]
-            add(f"{corner}.count_phases.{fref / 1e6:.2f}mhz", problems,
-                f"{SWEEP_PHASES} phases, {repeats} repeated searches")
-
-    # ---- verifying windows out of step: the VCO moved, or a band that misses by 4 counts
-    for corner, params in param_sets.items():
-        offset = VERIFY_OFFSET_COUNTS * count_hz(150e6)
-        for offsets in (1, 2) if corner == "tt" else (1,):
-            name = f"{corner}.verify_split.{'once' if offsets == 1 else 'twice'}"
-            result = run(corner, name, scenario="verify_offset", fref_hz="150e6", verify_offset_hz=repr(offset),
-                         verify_offsets=offsets)
-            add(name, *judge_repeat(result, nearest_codes(params, 150e6), offsets == 2))
-    code = nearest_codes(param_sets["tt"], 150e6)[0]
-    fref = 2 * WINDOW_CYCLES * mid_rail_hz(param_sets["tt"], code) / (RATIO * MISS_FOUR_COUNT)
-    result = run("tt", "tt.verify_miss_4_counts", scenario="override", override=code, fref_hz=repr(fref),
-                 max_cycles=4000)
-    add("tt.verify_miss_4_counts", *judge_repeat(result, [], True))
-
-    # ---- calibration that cannot succeed: no cycle ever unflagged
-    result = run("tt", "tt.acquire_timeout", scenario="acquire_timeout", fref_hz="150e6", max_cycles=6000)
-    add("tt.acquire_timeout", *judge_acquire_timeout(result))
-
-    # ---- loss of lock by flags and by count
-    for flagged in (FLAG_CYCLES - 1, FLAG_CYCLES):
-        name = f"tt.flag_loss.{flagged}_cycles"
-        result = run("tt", name, scenario="flag_loss", fref_hz="150e6", flag_cycles=flagged)
-        add(name, *judge_flag_loss(result, flagged))
-    for cycles, must_see in ((256.75, (257, False)), (257.25, (258, True)),
-                             (255.25, (255, False)), (254.75, (254, True))):
-        name = f"tt.count_loss.{cycles:.2f}_cycles"
-        result = run("tt", name, scenario="count_loss", fref_hz="150e6", hold_windows=4,
-                     bench_ratio=repr(cycles / WINDOW_CYCLES))
-        add(name, *judge_count_loss(result, must_see))
-
-    # ---- reference outages in every running state, stopped high and low
-    latencies = []
-    outages = [(corner, state, level, OUTAGE_EDGES) for corner in param_sets for state in OUTAGE_STATES
-               for level in (1, 0)]
-    outages.append(("tt", "LOCKED", 0, SHORT_OUTAGE_EDGES))
-    for corner, state, level, edges in outages:
-        code, delay = OUTAGE_STATES[state]
-        name = (f"{corner}.ref_outage.{state.lower()}.stopped_{'high' if level else 'low'}"
-                + (".short" if edges < OUTAGE_EDGES else ""))
-        result = run(corner, name, scenario="outage", fref_hz="150e6", outage_state=code, outage_delay=delay,
-                     outage_edges=edges, outage_bound=WATCHDOG_BOUND_CYCLES, stop_level=level, max_cycles=8000)
-        problems, detail, latency = judge_outage(result, param_sets[corner], 150e6, state, level, edges)
-        add(name, problems, detail)
-        latencies.append(latency)
-
-    # ---- registers and reset
-    result = run("tt", "tt.registers", scenario="registers", fref_hz="150e6", max_cycles=8000)
-    add("tt.registers", *judge_registers(result))
-    result = run("tt", "tt.count_tear", scenario="count_tear", fref_hz="150e6", bench_ratio=repr(TEAR_RATIO),
-                 max_cycles=8000)
-    add("tt.count_tear", *judge_count_tear(result))
-    result = run("tt", "tt.reset", scenario="reset", fref_hz="150e6")
-    problems, detail, unknown = judge_reset(result)
-    add("tt.reset", problems, detail)
-    parameter = result.first("parameter")
-    result = run("tt", "tt.no_reference", scenario="no_reference", fref_hz="150e6", ref_start_s=repr(NO_REFERENCE_S))
-    problems, detail, quiet_unknown = judge_no_reference(result, param_sets["tt"], 150e6)
-    add("tt.no_reference", problems, detail)
-    unknown = None if unknown is None or quiet_unknown is None else unknown + quiet_unknown
+        for name, offset_ps, future in held:
+            add(name, *judge_aperture_hold(future.result(), offset_ps, HOLD_CYCLES))
+    finally:
+        holding.shutdown(wait=True, cancel_futures=True)
     return cases, lock_times, unknown, parameter, latencies
 
 

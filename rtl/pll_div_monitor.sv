@@ -14,9 +14,12 @@ module pll_div_monitor #(
     logic       toggle, toggle_sync, toggle_last;
     logic [4:0] quiet;
 
+    // div_out toggle, launched on the falling edge
     // A toggle at half the divided rate stays visible to clk_ref even when
-    // div_out runs slightly faster than the reference.
-    always_ff @(posedge div_out or negedge rst_n)
+    // div_out runs slightly faster than the reference. Lock places div_out's
+    // rising edge on clk_ref's rising edge, which samples the toggle, so the
+    // toggle is launched on the falling edge, half a divided cycle away.
+    always_ff @(negedge div_out or negedge rst_n)
         if (!rst_n)
             toggle <= 1'b0;
         else

@@ -213,8 +213,8 @@ def test_count_loss_judge_in_both_directions():
 
 def aperture_text(drop=(), **fields):
     base = {"outcome": "done", "windows": 1048, "swept_ps": 6550, "losses": 0, "lock_lost": 0, "whole_min": 255,
-            "whole_max": 257, "off_nominal": 7, "hits_rise": 32, "hits_fall": 33, "hits_reference": 4239,
-            "hits_watchdog": 8408, "ref_lost_rises": 0, "unknown": 0, "state": 4}
+            "whole_max": 257, "off_nominal": 7, "hits_rise": 32, "hits_fall": 33, "hits_reference": 34,
+            "hits_monitor": 4204, "hits_watchdog": 8406, "ref_lost_rises": 0, "unknown": 0, "state": 4}
     base.update(fields)
     return "result " + " ".join(f"{key}={item}" for key, item in base.items() if key not in drop) + "\n"
 
@@ -236,6 +236,11 @@ def test_aperture_judge_needs_watchdog_hits_and_no_firing():
     assert bench.judge_aperture(run_of(aperture_text(drop=("ref_lost_rises",))), 1000)[0] != []
 
 
+def test_aperture_judge_needs_monitor_hits():
+    assert bench.judge_aperture(run_of(aperture_text(hits_monitor=0)), 1000)[0] != []
+    assert bench.judge_aperture(run_of(aperture_text(drop=("hits_monitor",))), 1000)[0] != []
+
+
 def hold_text(drop=(), lost_at=(), **fields):
     base = {"outcome": "done", "cycles": 1500000, "offset_ps": 20.0, "windows": 5496, "losses": 0, "exits": 0,
             "dead_in_lock": 0, "lock_lost": 0, "cal_fail": 0, "whole_min": 255, "whole_max": 257, "off_nominal": 40,
@@ -243,7 +248,8 @@ def hold_text(drop=(), lost_at=(), **fields):
             "ref_lost_rises": 0, "unknown": 0, "state": 4}
     base.update(fields)
     lines = [f"lock_lost cycle={cycle + 1663} since_lock={cycle} div_dead=1 state=2" for cycle in lost_at]
-    return "\n".join(lines + ["result " + " ".join(f"{key}={item}" for key, item in base.items() if key not in drop)]) + "\n"
+    result = "result " + " ".join(f"{key}={item}" for key, item in base.items() if key not in drop)
+    return "\n".join(lines + [result]) + "\n"
 
 
 def test_hold_judge_passes_a_kept_lock():
@@ -267,7 +273,8 @@ def test_hold_judge_refuses_a_wrong_or_short_hold():
     assert bench.judge_aperture_hold(run_of(hold_text(dead_in_lock=1, exits=1)), 20, 1500000)[0] != []
     # a result line without its fields, or no result at all, fails
     assert bench.judge_aperture_hold(run_of(hold_text(drop=("exits",))), 20, 1500000)[0] != []
-    assert bench.judge_aperture_hold(run_of("lock_lost cycle=5 since_lock=3 div_dead=1 state=2\n"), 20, 1500000)[0] != []
+    no_result = "lock_lost cycle=5 since_lock=3 div_dead=1 state=2\n"
+    assert bench.judge_aperture_hold(run_of(no_result), 20, 1500000)[0] != []
 
 
 def test_reset_judge_counts_unknown_bits():
