@@ -849,7 +849,8 @@ at ff. The noise bench runs at tt only, as the row asks.
 The controller (rtl/pll_controller.sv) is synthesisable SystemVerilog clocked
 by clk_ref. It starts the macro, chooses the band, closes the loop and
 watches lock. Its reset is asserted at once and released on clk_ref. The
-window counters and the reference watchdog (section 8.4) run on div_out.
+window counters, the activity monitor's toggle and the reference watchdog
+(section 8.4) run on div_out.
 
 The controller's ports are given below. The register port and the status
 outputs are ports of the macro (section 2), and the others connect to the
@@ -975,6 +976,21 @@ LOCKED, and the sequencer returns to SEARCH, where a div_out that is still
 stopped sets cal_fail at the next edge. A second stop, or a second timeout,
 in a later ACQUIRE sets cal_fail from ACQUIRE.
 
+The activity monitor (rtl/pll_div_monitor.sv) toggles a flop on every
+falling edge of div_out and samples it on clk_ref through a two-flop
+synchroniser. A change of the toggle seen in a cycle is the divided edge of
+ACQUIRE, and 16 cycles without one raise div_dead. Lock places div_out's
+rising edge on clk_ref's rising edge, so the toggle changes half a divided
+cycle from the edge that samples it. The TSPC chain's duty cycle is 50.4 to
+50.8 % at tt, ss, ff and the four crossings (``make bench B=tspc_div2``,
+schematic, at 150 MHz out on commit f5bbc4b), which places the change
+about 3.3 ns from the sampling edge at 153.75 MHz. In SEARCH and
+VERIFY div_out runs at the trial band's frequency, and the toggle can stay
+at the sampling edge for 16 cycles only while that frequency is within
+about 0.1 % of the reference. Alternating resolutions there would read as a
+stopped div_out and set cal_fail (note on the activity monitor sampling its
+toggle at the toggle's edge in lock).
+
 The controller does not check the reference frequency. cal_fail is set only
 when the chosen band misses the target by more than 4 counts (37.5 MHz at
 the VCO), so a reference outside 147.5 to 153.75 MHz whose 32nd harmonic a
@@ -995,15 +1011,16 @@ The logic bench (benches/logic.py) runs the controller in Icarus around the
 real-number models of tt, ss and ff: the search at every band boundary and
 both reference ends, odd and even counts across a boundary, a locked div_out
 swept over one period with a random sampling aperture over 1000 windows,
+a locked div_out held at the activity monitor's sampling edge,
 bands that cannot reach the target, div_out stuck and stopping, an
 unreachable override, a calibration that cannot succeed, loss of lock by
 flags and by count on both sides of each bound, the registers, a read of
 the count that straddles an update, and reset. The reference outage cases
 of section 8.4 and a reset released with no reference at all run there too,
 and the sweep of div_out over one period runs at both ends of the reference
-range. The cases of the verifying window, the void window and the ACQUIRE
-watchdog are listed below with the ending that each must reach. Cycles are
-reference cycles.
+range. The cases of the verifying window, the void window, the ACQUIRE
+watchdog and the held div_out are listed below with the ending that each
+must reach. Cycles are reference cycles.
 
 .. list-table::
    :header-rows: 1
@@ -1036,14 +1053,29 @@ reference cycles.
      - tt, ss, ff
      - ACQUIRE on the nearest band after one verifying window, never a
        repeated search
+   * - div_out at the reference frequency, its rising edge held 20 ps after
+       and 30 ps before clk_ref's rising edge, every synchroniser resolving
+       at random inside a 100 ps aperture (seeds 3 to 6), at 147.5 and
+       153.75 MHz
+     - none (the controller alone)
+     - LOCKED for 1,500,000 cycles after lock, no lock_lost, no cal_fail,
+       whole counts 255 to 257 and the reference watchdog never firing
 
-In a run of benches/logic.py on the sources of this change, outside the
-sign-off and on the committed models of tt, ss and ff, the 181 cases
-passed, the longest lock took 11.23 us, and no output was unknown after
-reset. Every window of the glitch cases was void, and no search from a
-random count phase was repeated. Yosys synthesises the controller to 1391
-cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
-of 3.30 to 5.53 counts that the fitted bands allow.
+In a run of benches/logic.py on commit e33f560 (``taskset -c 0,1
+build/venv/bin/python benches/logic.py``), outside the sign-off and on the
+committed models of tt, ss and ff, the 185 cases passed, the longest lock
+took 11.23 us, and no output was unknown after reset. Every window of the
+glitch cases was void, and no search from a random count phase was
+repeated. In each held case the monitor's synchroniser saw one sample in
+the aperture, at start-up, while the reference watchdog's falling-edge
+synchroniser saw one on every cycle (section 8.3). Yosys synthesises the
+controller to 1391 cells with no latch. The cal_fail bound of 4 counts lies
+inside the bracket of 3.30 to 5.53 counts that the fitted bands allow.
+
+The run took 297 CPU seconds and 191 s of wall time on two cores. The 181
+cases before the held ones took 119 CPU seconds (commit 3b74c34, one core),
+so the held cases run one after another on a second core beside the
+others.
 
 8.2 Registers
 -------------
@@ -1127,11 +1159,11 @@ corners.
 clk_ref is constrained at 6.504 ns, the period at 153.75 MHz. div_out is a
 clock of its own at 6.0 ns, because during the search it follows the band
 under trial, up to 5.318 GHz at ss, or 166 MHz after the divider. The two
-clocks are asynchronous. Each crossing ends on a synchroniser's first stage,
-on the count bus that the handshake holds steady, on the div_out flops'
-reset, on the reset of a reset synchroniser, or, for the reference
-watchdog's output, on the ports that it gates, and is bounded by a 6.0 ns
-maximum delay. The watchdog's path to the ports is bounded from div_out with
+clocks are treated as asynchronous. Each crossing ends on a synchroniser's
+first stage, on the count bus that the handshake holds steady, on the
+div_out flops' reset, on the reset of a reset synchroniser, or, for the
+reference watchdog's output, on the ports that it gates, and is bounded by
+a 6.0 ns maximum delay. The watchdog's path to the ports is bounded from div_out with
 the output budget included, because clk_ref may be stopped when it acts. Inputs are driven by
 sg13g2_buf_4 and outputs carry 10 fF. The analog core's outputs into the
 controller (flag) and the controller's outputs to it (en, pump_en, hold and
@@ -1139,8 +1171,56 @@ band) get half a period and the status outputs' budget, because the core's
 own clock-to-output delays are not characterised. rst_n is timed for
 recovery.
 
-The following table gives the flow's figures from a run of benches/flow.py
-on the sources of this change, outside the sign-off, timed on the extracted
+In lock the clocks are not asynchronous. div_out then runs at the
+reference period with its rising edge on clk_ref's, and a crossing can
+sample at the same instant on every cycle. The bench therefore times the
+routed layout a second time at each corner with div_out as a 6.504 ns
+clock in phase with clk_ref at the ports (flow/lock.sdc and
+flow/lock_timing.tcl), its falling edge at the TSPC chain's duty cycle of
+that corner (50.8 % slow, 50.4 % fast, section 8.1), clocks propagated and
+the same derate. The uncertainty between the two clocks is 0.15 ns, the
+specification's 100 ps bound on the mean phase error in lock and 50 ps for
+jitter and for the wires from the PFD's inputs to the controller's pins.
+The activity monitor's capture must keep positive setup and hold slack
+there.
+
+Four other crossings sample at the launching edge in lock by design. The
+table below lists them with their slack in that check (``taskset -c 0,1
+make flow`` on commit e33f560, routed layout) and the reason each is safe.
+The first-stage slacks of every crossing are in the bench's
+flow_summary.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (first stage)
+     - Launch, capture
+     - Slack in lock, slow and fast
+     - Why it is safe
+   * - rising counter's done toggle (window.rise_done_sync)
+     - div_out rising, clk_ref rising
+     - hold -0.072 ns and -0.120 ns
+     - It changes once a window, and a sample at the change costs the
+       handshake one cycle. The count bus is steady until the next window.
+   * - rising skip toggle (window.skip_rise_cell)
+     - div_out rising, clk_ref rising
+     - hold -0.078 ns and -0.124 ns
+     - It changes only after a lost reference edge, and is seen one cycle
+       late at worst.
+   * - reference watchdog's toggle into its falling-edge synchroniser
+       (watchdog.toggle_fall_sync)
+     - clk_ref falling, div_out falling
+     - setup -0.874 ns and -0.445 ns
+     - The rising-edge synchroniser, half a divided cycle away, sees every
+       change.
+   * - window enable into the falling counter (counter_fall.window_sync)
+     - clk_ref falling, div_out falling
+     - setup -0.826 ns and -0.428 ns
+     - The falling count may open or close one edge early or late, which
+       the whole-cycle count of 255 to 257 in lock allows.
+
+The following table gives the flow's figures from ``taskset -c 0,1 make
+flow`` on commit e33f560, outside the sign-off, timed on the extracted
 routed layout. The sign-off run of commit 59e3bed, before the verifying
 window and the skip signal, gave 0.502 ns of setup and 0.062 ns of hold
 slack with 1443 cells.
@@ -1153,26 +1233,32 @@ slack with 1443 cells.
    * - detailed route violations (row logic_routed)
      - 0
    * - worst setup slack, slow and fast (row logic_setup)
-     - 0.636 ns and 1.338 ns
+     - 0.607 ns and 1.324 ns
    * - worst hold slack, slow and fast (row logic_hold)
-     - 0.161 ns and 0.063 ns
+     - 0.177 ns and 0.0635 ns
    * - setup slack of clk_ref and of div_out paths, slow corner
-     - 0.636 ns and 1.353 ns
+     - 0.607 ns and 1.341 ns
    * - hold slack of clk_ref and of div_out paths, fast corner
-     - 0.066 ns and 0.063 ns
+     - 0.063 ns and 0.068 ns
    * - register port setup and hold slack, worst corner
-     - 0.677 ns and 0.161 ns
+     - 0.637 ns and 0.177 ns
    * - register and status output slack, valid and held, worst corner
-     - 1.234 ns and 0.329 ns
+     - 0.995 ns and 0.331 ns
+   * - activity monitor's capture with the clocks in phase, setup slack,
+       slow and fast (lock_monitor_setup_slack_slow_ns, _fast_ns)
+     - 2.680 ns and 2.929 ns
+   * - activity monitor's capture with the clocks in phase, hold slack,
+       slow and fast (lock_monitor_hold_slack_slow_ns, _fast_ns)
+     - 3.252 ns and 3.167 ns
    * - core and die area
-     - 50313 um2 and 68126 um2
+     - 50313 um2 and 68210 um2
    * - cells (flip-flops), cell area
-     - 1656 (219), 25142 um2
+     - 1643 (219), 25015 um2
 
-The worst setup path runs at the slow corner from the sequencer's counting
-flag into its state, in clk_ref, arriving at 6.013 ns against 6.649 ns. The
-worst hold path is at the fast corner between the two stages of the
-reference watchdog's falling-edge synchroniser, in div_out. With the
+The worst setup path runs at the slow corner from the reference watchdog's
+release synchroniser to the pump_en port, in clk_ref, arriving at 1.693 ns
+against 2.300 ns. The worst hold path is at the fast corner between the two
+stages of the rising skip toggle's synchroniser, in clk_ref. With the
 watchdog added, the
 path from the band choice's arithmetic through the window abort to the
 window's count registers left 0.003 ns at the slow corner (a run of

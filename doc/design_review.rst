@@ -546,6 +546,14 @@ note in doc/failures/.
        slack.
      - Flow bench, rows logic_routed, logic_setup and logic_hold.
      - yes
+   * - 27
+     - In lock the activity monitor sampled its toggle at the change, and
+       alternating resolutions lost lock and set cal_fail.
+     - high
+     - Toggle launched on div_out's falling edge.
+     - Logic bench aperture_hold cases and the flow bench's in-phase timing
+       check.
+     - yes
 
 8 Review of the corners, the drawn phase generator and the plan for the phase paths
 ===================================================================================
