@@ -61,17 +61,23 @@ flow: setup
 noise: setup
 	$(PYTHON) benches/noise.py --corner $(CORNER) --out build/noise-$(CORNER)
 
-# Writes the committed parameter sets that the logic bench uses.
+# Writes the committed parameter sets that the logic bench uses: the three
+# corners, and the two crossings of slow devices, bcs passives and 1.26 V,
+# which lift the bank furthest above the lowest channel. The PFD and divider
+# chain decks find no operating point at ss_cold_high, so that set fits its VCO
+# and filter and takes the other blocks from ss_hot_high.
 fits: setup
-	for corner in tt ss ff; do \
+	for corner in tt ss ff ss_hot_high; do \
 	    $(PYTHON) scripts/fit_models.py --corner $$corner --out models/fitted/$$corner.toml || exit 1; \
 	done
+	$(PYTHON) scripts/fit_models.py --corner ss_cold_high --out models/fitted/ss_cold_high.toml \
+	    --blocks-from models/fitted/ss_hot_high.toml
 
 vco-sweep: setup
 	$(PYTHON) scripts/sweep_vco.py --corner $(CORNER) --out build/vco-sweep-$(CORNER)
 
 vco-crossings: setup
-	for crossing in ff_hot_low ss_cold_high tt_wcs_low tt_bcs_high; do \
+	for crossing in ff_hot_low ss_cold_high ss_hot_high tt_wcs_low tt_bcs_high; do \
 	    $(PYTHON) scripts/sweep_vco.py --corner $$crossing --step 0.1 --out build/vco-sweep-$$crossing || exit 1; \
 	done
 

@@ -29,6 +29,9 @@ REF_LOW = 147.5e6
 REF_HIGH = 153.75e6
 WINDOW_MARGIN_V = 0.3
 CORNERS = ["tt", "ss", "ff"]
+# Crossings that lift the whole bank, slow devices with bcs passives at 1.26 V, where band 15 at mid-rail comes
+# nearest the lowest channel
+CROSSING_SETS = ["ss_hot_high", "ss_cold_high"]
 FITTED = ROOT / "models" / "fitted"
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
@@ -819,10 +822,10 @@ def compile_model(icarus, name, params):
     return icarus.compile(name, sources, "logic_tb", folder)
 
 
-def run_cases(icarus, param_sets):
+def run_cases(icarus, param_sets, crossing_sets):
     cases = []
     lock_times = []
-    images = {corner: compile_model(icarus, corner, params) for corner, params in param_sets.items()}
+    images = {corner: compile_model(icarus, corner, params) for corner, params in (param_sets | crossing_sets).items()}
     slow_top = shifted(param_sets["ss"], 0, 4.85e9, top=True)
     fast_bottom = shifted(param_sets["ff"], 15, 4.79e9, top=False)
     images["ss_band0_4g85"] = compile_model(icarus, "ss_band0_4g85", slow_top)
@@ -885,6 +888,17 @@ def run_cases(icarus, param_sets):
         for fref in (REF_LOW, REF_HIGH):
             name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
             result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
+            problems, detail, lock_time = judge_lock(result, params, fref)
+            add(name, problems, detail)
+            if lock_time is not None:
+                lock_times.append(lock_time)
+    for crossing, params in crossing_sets.items():
+        for fref in (REF_LOW, REF_HIGH):
+            name = f"{crossing}.reference_end.{fref / 1e6:.2f}mhz"
+            result = run(crossing, name, scenario="search", fref_hz=repr(fref))
+            add(name, *judge_search(result, params, fref, nearest_codes(params, fref)))
+            name = f"{crossing}.lock.{fref / 1e6:.2f}mhz"
+            result = run(crossing, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
             problems, detail, lock_time = judge_lock(result, params, fref)
             add(name, problems, detail)
             if lock_time is not None:
@@ -1005,7 +1019,8 @@ def run_cases(icarus, param_sets):
 def main():
     parser = argparse.ArgumentParser(description="controller bench in Icarus around the analog models")
     parser.add_argument("--out", default=str(ROOT / "build/logic"), help="run folder, outside signoff")
-    parser.add_argument("--params", default=str(FITTED), help="folder of tt.toml, ss.toml and ff.toml, outside signoff")
+    parser.add_argument("--params", default=str(FITTED),
+                        help="folder of tt.toml, ss.toml, ff.toml and the crossings' files, outside signoff")
     args = parser.parse_args()
 
     ledger = Ledger()
@@ -1022,23 +1037,25 @@ def main():
 
     failures = 0
     try:
-        param_sets = {}
-        for corner in CORNERS:
+        loaded = {}
+        for corner in CORNERS + CROSSING_SETS:
             path = Path(args.params) / f"{corner}.toml"
             try:
-                param_sets[corner] = rnm.load(path)
+                loaded[corner] = rnm.load(path)
             except MeasurementError as error:
                 raise ToolError(str(error)) from None
-            if param_sets[corner]["corner"] != corner:
-                raise ToolError(f"{path} holds corner {param_sets[corner]['corner']}")
+            if loaded[corner]["corner"] != corner:
+                raise ToolError(f"{path} holds corner {loaded[corner]['corner']}")
+        param_sets = {corner: loaded[corner] for corner in CORNERS}
+        crossing_sets = {crossing: loaded[crossing] for crossing in CROSSING_SETS}
         print(f"parameters from {Path(args.params).resolve().relative_to(ROOT) if Path(args.params).resolve().is_relative_to(ROOT) else args.params}")
 
         icarus = Icarus(folder)
         with ledger.part("cases"):
-            cases, lock_times, unknown, parameter, latencies = run_cases(icarus, param_sets)
+            cases, lock_times, unknown, parameter, latencies = run_cases(icarus, param_sets, crossing_sets)
 
         # ---- cal_fail bracket from the parameter sets
-        lower, upper = cal_fail_bracket(list(param_sets.values()))
+        lower, upper = cal_fail_bracket(list(loaded.values()))
         limit = parameter["cal_fail_counts"] if parameter else None
         problems = []
         if limit is None:

@@ -132,7 +132,9 @@ meas tran vavgn avg v(outn) from=$&t1 to=$&t2
 meas tran dmax max vdiff from=$&t1 to=$&t2
 meas tran icore avg i(vcore) from=$&t1 to=$&t2
 meas tran ibias avg i(vbias) from=$&t1 to=$&t2
-if (vmax < -9) | (vmin > 9) | (vavgp < -9) | (vavgn < -9) | (dmax < -9) | (icore > 0) | (ibias > 0)
+* The vco_bias supply feeds only the enable inverter, whose leakage reads a few
+* fA of either sign at -40 C, so ibias fails only when it keeps its start value.
+if (vmax < -9) | (vmin > 9) | (vavgp < -9) | (vavgn < -9) | (dmax < -9) | (icore > 0) | (ibias > 0.5)
   echo Error: a measurement failed
   quit 1
 end

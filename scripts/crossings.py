@@ -123,6 +123,10 @@ def budgets():
         Budget("vco", "least_tuning_mhz", ("least_tuning_mhz",), low=100),
         Budget("vco", "kvco_settled_min", ("kvco_settled_min",), low=160),
         Budget("vco", "kvco_settled_max", ("kvco_settled_max",), high=250),
+
+        # the search holds vctrl at mid-rail, so the bank must span the channels there
+        Budget("vco", "mid_rail_low_ghz", ("mid_rail_low_ghz",), high=4.72),
+        Budget("vco", "mid_rail_high_ghz", ("mid_rail_high_ghz",), low=4.92),
         Budget("vco", "f_rail_ghz", ("f_rail_ghz",)),
         Budget("vco", "stress_switch_v", ("stress_switch_v",)),
 

@@ -108,6 +108,8 @@ def summary(rows, vdd):
         "largest_spacing_channels_mhz": max(near, default=math.nan),
         "least_overlap_pct": overlap * 100,
         "least_reach_mhz": min(min(mid - low, high - mid) for _, low, high, mid in table),
+        "mid_rail_low_ghz": min(entry[3] for entry in table) / 1e3,
+        "mid_rail_high_ghz": max(entry[3] for entry in table) / 1e3,
         "search_miss_mhz": max(near, default=math.nan) / 2 + COUNT_MHZ,
         "kvco_settled_min": min(settled),
         "kvco_settled_max": max(settled),

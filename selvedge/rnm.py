@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .runs import CROSSINGS
 from .spice import run_program
 from .waves import MeasurementError
 
@@ -44,8 +45,8 @@ def check_params(params, where):
     absent = [key for key in ["corner", *SCALARS, *ARRAYS] if key not in params]
     if absent:
         raise MeasurementError(f"{where}: no {', '.join(absent)}")
-    if params["corner"] not in ("tt", "ss", "ff"):
-        raise MeasurementError(f"{where}: corner {params['corner']!r} is not tt, ss or ff")
+    if params["corner"] not in ("tt", "ss", "ff", *CROSSINGS):
+        raise MeasurementError(f"{where}: corner {params['corner']!r} is not tt, ss, ff or a crossing")
     for key in SCALARS:
         value = params[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):

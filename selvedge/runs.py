@@ -37,6 +37,7 @@ def corners():
 # bcs passives.
 CROSSINGS = {
     "ss_cold_high": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_hot_high":  {"process": "ss", "vdd": 1.26, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     "ff_hot_low":   {"process": "ff", "vdd": 1.14, "temp": 105, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "tt_wcs_low":   {"process": "tt", "vdd": 1.14, "temp": 27,  "res": "wcs", "cap": "wcs", "hbt": "wcs"},
     "tt_bcs_high":  {"process": "tt", "vdd": 1.26, "temp": 27,  "res": "bcs", "cap": "bcs", "hbt": "bcs"},
