@@ -25,7 +25,7 @@ Rsubn subn  vss   150
 
 * tank
 Xcoil outp outn vss coil_2n
-XCfix outp outn cap_cmim w=9.25u l=9.25u   $ 131 fF, sets the top of band 0
+XCfix outp outn cap_cmim w=9.4u l=9.4u     $ 134 fF, sets the top of band 0
 
 * cross-coupled pairs
 * Wide pairs are needed because the lv thresholds leave the tail only 60 to
@@ -90,34 +90,34 @@ XMv2n vctrl gate2n vctrl vss sg13_lv_nmos w=48u l=0.25u ng=8 rfmode=1 as=10.92p 
 * bits are a few percent larger than binary because the switch parasitic
 * takes a larger share of them.
 
-* bit 0, about 36 MHz
+* bit 0, about 40 MHz near the channels
 Xinv0    bandb0 band0  vbank vss sg13g2_inv_1
-XCb0p    outp   bank0p cap_cmim w=3.25u l=4.2u         $ 21 fF
-XCb0n    outn   bank0n cap_cmim w=3.25u l=4.2u
+XCb0p    outp   bank0p cap_cmim w=3.25u l=4.62u        $ 23 fF
+XCb0n    outn   bank0n cap_cmim w=3.25u l=4.62u
 XRpull0p bank0p bandb0 vss rppd w=0.5u l=38u b=0       $ 20 kOhm
 XRpull0n bank0n bandb0 vss rppd w=0.5u l=38u b=0
 XMs0 bank0p band0 bank0n vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ on-resistance against off capacitance
 
 * bit 1
 Xinv1    bandb1 band1  vbank vss sg13g2_inv_1
-XCb1p    outp   bank1p cap_cmim w=3.25u l=8.27u
-XCb1n    outn   bank1n cap_cmim w=3.25u l=8.27u
+XCb1p    outp   bank1p cap_cmim w=3.25u l=9.1u
+XCb1n    outn   bank1n cap_cmim w=3.25u l=9.1u
 XRpull1p bank1p bandb1 vss rppd w=0.5u l=38u b=0
 XRpull1n bank1n bandb1 vss rppd w=0.5u l=38u b=0
 XMs1 bank1p band1 bank1n vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12u pd=7.52u
 
 * bit 2
 Xinv2    bandb2 band2  vbank vss sg13g2_inv_1
-XCb2p    outp   bank2p cap_cmim w=6.5u l=8.1u
-XCb2n    outn   bank2n cap_cmim w=6.5u l=8.1u
+XCb2p    outp   bank2p cap_cmim w=6.5u l=8.91u
+XCb2n    outn   bank2n cap_cmim w=6.5u l=8.91u
 XRpull2p bank2p bandb2 vss rppd w=0.5u l=38u b=0
 XRpull2n bank2n bandb2 vss rppd w=0.5u l=38u b=0
 XMs2 bank2p band2 bank2n vss sg13_lv_nmos w=12u l=0.13u ng=8 as=2.73p ad=2.28p ps=18.64u pd=15.04u
 
 * bit 3
 Xinv3    bandb3 band3  vbank vss sg13g2_inv_1
-XCb3p    outp   bank3p cap_cmim w=6.5u l=15.86u
-XCb3n    outn   bank3n cap_cmim w=6.5u l=15.86u
+XCb3p    outp   bank3p cap_cmim w=6.5u l=17.45u
+XCb3n    outn   bank3n cap_cmim w=6.5u l=17.45u
 XRpull3p bank3p bandb3 vss rppd w=0.5u l=38u b=0
 XRpull3n bank3n bandb3 vss rppd w=0.5u l=38u b=0
 XMs3 bank3p band3 bank3n vss sg13_lv_nmos w=24u l=0.13u ng=16 as=5.01p ad=4.56p ps=33.68u pd=30.08u

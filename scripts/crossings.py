@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# crossings.py  Block benches judged at the four crossings
+# crossings.py  Block benches judged at the crossings
 # ----------------------------------------------------------------------------
 import argparse
 import csv

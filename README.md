@@ -151,7 +151,7 @@ Other targets:
 | `make loop CORNER=ss` | the loop bench at one corner: the Verilog-A settling runs and the 18-cycle transistor step |
 | `make logic` | the controller's Icarus bench around the tt, ss and ff models |
 | `make fits` | the committed parameter files models/fitted/CORNER.toml |
-| `make vco-sweep CORNER=ss`, `make vco-crossings` | every band every 0.05 V at a corner, or at the four crossings |
+| `make vco-sweep CORNER=ss`, `make vco-crossings` | every band every 0.05 V at a corner, or at the five crossings |
 | `make vco-step CORNER=ss` | the VCO's frequency lag after a 50 mV step of vctrl at one corner, against a run with vctrl held (`PARAMS="vstep=-0.05 tstop=100n"` sets the step and the run length) |
 | `make bench B=vco CORNER=ss` | one block testbench at one corner (`PARAMS="name=value ..."` sets its parameters) |
 | `make op` | the bias currents of the whole PLL |
@@ -160,7 +160,7 @@ Other targets:
 | `make bench B=buffers CORNER=ss_cold_high` | the phase generator behind a sine source, at a corner or crossing |
 | `make noise CORNER=tt` | the noise bench: VCO sensitivities and device noise, the budget, jitter by source |
 | `make flow` | the controller through the stock OpenROAD flow, routed and timed at the slow and fast corners |
-| `make crossings` | each block's shortest bench at the four crossings, judged against the plan's block budgets |
+| `make crossings` | each block's shortest bench at the five crossings, judged against the plan's block budgets |
 | `make plots` | the four plots above |
 
 ## Repository
