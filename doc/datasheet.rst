@@ -297,7 +297,11 @@ flow rows are the same to the digits given.
 Each block has its own testbench, and the blocks bench (benches/blocks.py)
 measures at every corner what the models need. The table gives each block's
 main figures from the blocks bench of the sign-off run unless a row names
-another run.
+another run. The VCO, vctrl and divider rows come from the blocks bench run
+alone on commit 12ada68 (``signoff sim signoff/pll.toml blocks --corner
+C`` at tt, ss and ff), after the bank was widened (note
+vco-mid-rail-coverage), and the tail current from ``make vco-sweep`` on the
+same commit.
 
 .. list-table::
    :header-rows: 1
@@ -329,44 +333,44 @@ another run.
      - 14.3 kOhm, 11.6 pF
    * - capacitance on vctrl at the operating level (running VCO, pump, filter)
      -
-     - 0.57 pF
-     - 0.61 pF
-     - 0.54 pF
+     - 0.586 pF
+     - 0.602 pF
+     - 0.534 pF
    * - vco
-     - 40 um NMOS and 120 um PMOS pairs, two varactor slices, 4-bit bank, 2 pF on the tail
-     - 4.525 to 5.234 GHz
-     - 4.525 to 5.309 GHz
-     - 4.506 to 5.120 GHz
+     - 40 um NMOS and 120 um PMOS pairs, two varactor slices, 4-bit bank of 23 to 172 fF a side, 134 fF fixed, 2 pF on the tail
+     - 4.460 to 5.210 GHz
+     - 4.455 to 5.281 GHz
+     - 4.446 to 5.095 GHz
    * - vco band spacing, largest
      -
-     - 44.6 MHz
-     - 51.2 MHz
-     - 37.3 MHz
+     - 48.4 MHz
+     - 55.3 MHz
+     - 40.6 MHz
    * - vco KVCO at the settled points of the channels
      -
-     - 203 to 231 MHz/V
-     - 212 to 245 MHz/V
+     - 199 to 231 MHz/V
+     - 208 to 249 MHz/V
      - 190 to 213 MHz/V
    * - vco tail current and power (``make vco-sweep``)
      - 46:1 mirror from vco_bias, 3.7 kOhm and 21.6 pF gate filter
-     - 2.09 to 2.30 mA, 2.82 mW
-     - 1.67 to 1.96 mA, 2.29 mW
-     - 2.46 to 2.56 mA, 3.29 mW
+     - 2.09 to 2.33 mA, 2.79 mW
+     - 1.67 to 1.99 mA, 2.26 mW
+     - 2.48 to 2.60 mA, 3.27 mW
    * - cml_div2, highest input (extracted, with the phase paths)
      - two AC-coupled CML latches, 800 Ohm loads
-     - 8.47 GHz
-     - 6.34 GHz
-     - 10.2 GHz
+     - 8.92 GHz
+     - 6.55 GHz
+     - 10.9 GHz
    * - tspc_div2, highest input of the first stage
      - nine-transistor TSPC toggle stage and two inverters
-     - 6.09 GHz
-     - 4.30 GHz
-     - 6.44 GHz
+     - 6.06 GHz
+     - 4.40 GHz
+     - 6.41 GHz
    * - dividers, VCO edge to div_out
      -
-     - 754 ps
-     - 1054 ps
-     - 561 ps
+     - 706 ps
+     - 1004 ps
+     - 522 ps
    * - ref_buffer, delay
      - two inverters
      - 110 ps
@@ -391,7 +395,7 @@ another run.
 The bias_gen figures come from benches/op.sp on the schematic, as recorded
 in tests/test_operating_point.py. The varactor sees at most 1.22 V from gate to channel inside
 the control window at the corners and crossings, and a closed bank switch up
-to 1.30 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
+to 1.32 V (``make vco-sweep``, ``make vco-crossings``). With vctrl at 0 V or
 at the rail, outside the window, the blocks bench measures up to 1.50 V
 across a varactor (1.46, 1.40 and 1.50 V at tt, ss and ff). The VCO
 testbench loads the VCO with the drawn divider alone (section 13), and the
@@ -992,7 +996,9 @@ not part of this budget. A void window adds 1.9 us, and a repeated search
 9.5 to 11.4 us.
 
 The logic bench (benches/logic.py) runs the controller in Icarus around the
-real-number models of tt, ss and ff: the search at every band boundary and
+real-number models of tt, ss and ff, and of the ss_hot_high and ss_cold_high
+crossings for the search and the lock at both reference ends (section 9.1):
+the search at every band boundary and
 both reference ends, odd and even counts across a boundary, a locked div_out
 swept over one period with a random sampling aperture over 1000 windows,
 bands that cannot reach the target, div_out stuck and stopping, an
@@ -1037,13 +1043,13 @@ reference cycles.
      - ACQUIRE on the nearest band after one verifying window, never a
        repeated search
 
-In a run of benches/logic.py on the sources of this change, outside the
-sign-off and on the committed models of tt, ss and ff, the 181 cases
-passed, the longest lock took 11.23 us, and no output was unknown after
-reset. Every window of the glitch cases was void, and no search from a
-random count phase was repeated. Yosys synthesises the controller to 1391
+In a run of benches/logic.py on commit 12ada68, outside the sign-off and
+on the committed sets of tt, ss, ff, ss_hot_high and ss_cold_high, the 187
+cases passed, the longest lock took 11.18 us, and no output was unknown
+after reset. Every window of the glitch cases was void, and no search from
+a random count phase was repeated. Yosys synthesises the controller to 1391
 cells with no latch. The cal_fail bound of 4 counts lies inside the bracket
-of 3.30 to 5.53 counts that the fitted bands allow.
+of 3.51 to 5.60 counts that the five fitted sets allow.
 
 8.2 Registers
 -------------
@@ -1297,11 +1303,18 @@ committed with its generator). The blocks bench writes its own copy at each
 corner of the sign-off run, so the rows are judged on the circuits of the
 run and not on the committed files.
 
+``make fits`` also writes the sets of the ss_hot_high and ss_cold_high
+crossings (section 12), on whose bands the logic bench runs the search and
+the lock (section 8.1). The PFD and divider chain decks find no operating
+point at ss_cold_high (note op-crossing-ss-cold), so that set fits its VCO
+and filter there and takes every other block from ss_hot_high, as its
+header states.
+
 9.1 Fitted parameters
 ---------------------
 
 The table gives the fitted values at each corner, from ``make fits`` on the
-schematic.
+schematic of commit 12ada68.
 
 .. list-table::
    :header-rows: 1
@@ -1311,24 +1324,24 @@ schematic.
      - ss
      - ff
    * - band 7 at 0.6 V (c0), slope there (c1)
-     - 4.880 GHz, 229 MHz/V
-     - 4.924 GHz, 244 MHz/V
-     - 4.808 GHz, 203 MHz/V
+     - 4.824 GHz, 223 MHz/V
+     - 4.863 GHz, 238 MHz/V
+     - 4.758 GHz, 198 MHz/V
    * - R, C1
      - 16.0 kOhm, 12.9 pF
      - 17.9 kOhm, 14.2 pF
      - 14.3 kOhm, 11.6 pF
    * - C2, the total on vctrl at the operating level
-     - 0.581 pF
-     - 0.595 pF
-     - 0.534 pF
+     - 0.569 pF
+     - 0.610 pF
+     - 0.540 pF
    * - hold level, hold resistance
      - 0.600 V, 3.7 kOhm
      - 0.571 V, 4.9 kOhm
      - 0.630 V, 2.9 kOhm
    * - pump idle side: depth, collapse and recovery time constants
      - 0.34, 39.6 ns, 2.6 ns
-     - 0.23, 41.1 ns, 3.1 ns
+     - 0.23, 41.1 ns, 3.0 ns
      - 0.31, 27.6 ns, 2.3 ns
    * - PFD reset, PFD delay
      - 207 ps, 490 ps
@@ -1343,18 +1356,60 @@ schematic.
      - 137 ps
      - 90 ps
    * - CML highest input, TSPC first stage highest input
-     - 8.49 GHz, 6.10 GHz
-     - 6.35 GHz, 4.30 GHz
-     - 10.2 GHz, 6.45 GHz
+     - 12.4 GHz, 6.07 GHz
+     - 9.07 GHz, 4.28 GHz
+     - 12.8 GHz, 6.42 GHz
    * - divider delay, VCO edge to div_out
-     - 754 ps
-     - 1054 ps
-     - 561 ps
+     - 677 ps
+     - 957 ps
+     - 506 ps
 
-The pump's current against vctrl is a table in 0.05 V steps from 0 V to
-vdd. The VCO of each band is a cubic fitted through its frequency at 0 V,
-0.3 V, vdd/2, vdd - 0.3 V and vdd, because the pump can drive vctrl to
-either rail during acquisition.
+The dividers of ``make fits`` run on the schematic phase generator, which
+is why their highest inputs and delay differ from those of the blocks bench
+on the extracted cell (section 4). The pump's current against vctrl is a
+table in 0.05 V steps from 0 V to vdd. The VCO of each band is a cubic
+fitted through its frequency at 0 V, 0.3 V, vdd/2, vdd - 0.3 V and vdd,
+because the pump can drive vctrl to either rail during acquisition.
+
+The search counts each band at the hold level, so the fitted bank there
+sets which channels it can reach. The following table gives the fastest and
+slowest band at the hold level in each set of the same run, with the count
+of band 15 at 147.5 MHz and of band 0 at 153.75 MHz against the target of
+512.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Hold level
+     - Band 0
+     - Band 15
+     - Counts (band 15, band 0)
+   * - tt
+     - 0.600 V
+     - 5.151 GHz
+     - 4.520 GHz
+     - 490.3, 536.1
+   * - ss
+     - 0.571 V
+     - 5.227 GHz
+     - 4.515 GHz
+     - 489.8, 544.0
+   * - ff
+     - 0.630 V
+     - 5.038 GHz
+     - 4.504 GHz
+     - 488.6, 524.2
+   * - ss_hot_high
+     - 0.631 V
+     - 5.331 GHz
+     - 4.701 GHz
+     - 510.0, 554.8
+   * - ss_cold_high
+     - 0.630 V
+     - 5.321 GHz
+     - 4.694 GHz
+     - 509.2, 553.7
 
 9.2 Real-number models
 ----------------------
@@ -1588,81 +1643,100 @@ against the plan's allocation.
 ``make crossings`` (scripts/crossings.py) runs each block's shortest bench
 once at the crossings that the specification's ranges allow, outside CI,
 and judges its figures against the plan's block budgets. The crossings are
-ss devices at -40 C and 1.26 V with bcs passives (ss_cold_high), ff devices
-at 105 C and 1.14 V with wcs passives (ff_hot_low), and tt devices with wcs
-passives at 1.14 V (tt_wcs_low) and with bcs passives at 1.26 V
-(tt_bcs_high). The VCO runs every band every 0.1 V. The run took 58.5
-minutes of wall time on two processes.
+ss devices at 1.26 V with bcs passives at -40 C (ss_cold_high) and at 105 C
+(ss_hot_high), ff devices at 105 C and 1.14 V with wcs passives
+(ff_hot_low), and tt devices with wcs passives at 1.14 V (tt_wcs_low) and
+with bcs passives at 1.26 V (tt_bcs_high). The two ss crossings put the
+bank highest and the two low-supply crossings lowest. The VCO runs every
+band every 0.1 V, and the search's reach is judged by band 15 and band 0 at
+mid-rail, where the search holds vctrl.
 
-The following table gives the judged figures.
+The VCO rows come from ``make vco-crossings`` on commit 12ada68, after
+the bank was widened (note vco-mid-rail-coverage), and the divider rows and
+the ss_hot_high column from scripts/crossings.py on the same commit, whose
+dividers run at 1.1 times that VCO's top. The other rows come from an
+earlier ``make crossings`` run, which took 58.5 minutes of wall time on two
+processes, and their blocks have not changed since. The following table
+gives the judged figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 24 14 12 12 12 12 12
 
    * - Block, figure
      - Budget
      - ss_cold_high
+     - ss_hot_high
      - ff_hot_low
      - tt_wcs_low
      - tt_bcs_high
    * - ref_buffer, edge at the PFD from a pulse
      - at most 50 ps
      - 27.1 ps
+     - 32.5 ps
      - 30.6 ps
      - 32.3 ps
      - 27.0 ps
    * - ref_buffer, edge at the PFD from a full-swing sine
      - (50 ps, open)
      - 73.4 ps
+     - 77.7 ps
      - 74.4 ps
      - 80.2 ps
      - 68.6 ps
    * - pfd, reset pulse width
      - present
      - 174 ps
+     - 153 ps
      - 221 ps
      - 228 ps
      - 185 ps
    * - pfd, net pulse at +200 ps and -200 ps skew
      - right sign
      - 201, -263 ps
+     - 207, -289 ps
      - 187, -247 ps
      - 195, -258 ps
      - 195, -251 ps
    * - pfd, least gap of the complementary pairs
      - at least 0 ps
      - 6.6 ps
+     - 15.0 ps
      - 7.3 ps
      - 9.8 ps
      - 7.0 ps
    * - window_detector, threshold with ref leading, div leading
      - 0.4 to 0.65 ns
      - 0.449, 0.514 ns
+     - 0.356 (missed), 0.440 ns
      - 0.537, 0.600 ns
      - 0.543, 0.611 ns
      - 0.444, 0.502 ns
    * - charge_pump, current in the control window
      - 237.5 to 262.5 uA
      - 250 to 253 uA
+     - 246 to 256 uA
      - 249 to 258 uA
      - 248 to 252 uA
      - 252 to 257 uA
    * - charge_pump, UP/DN mismatch
      - at most 5 %
      - 1.2 %
+     - 3.5 %
      - 3.1 %
      - 1.1 %
      - 1.6 %
    * - bias_gen, each output
      - 50 uA +-20 %
      - 50.3 to 50.5 uA
+     - 50.6 to 50.7 uA
      - 50.9 to 51.1 uA
      - 50.1 to 50.3 uA
      - 50.8 to 51.0 uA
    * - buffers, duty cycle (sine-driven, schematic)
      - 47 to 53 %
      - 51.0 %
+     - not measured (failed)
      - 50.0 to 50.3 %
      - 50.4 to 50.7 %
      - 50.0 %
@@ -1672,46 +1746,72 @@ The following table gives the judged figures.
      - pass
      - pass
      - pass
+     - pass
    * - vco, lowest and highest frequency in the window
      - 4.72 GHz or lower, 4.92 GHz or higher
-     - 4.708, 5.429 GHz
-     - 4.354, 5.048 GHz
-     - 4.464, 5.214 GHz
-     - 4.625, 5.305 GHz
+     - 4.637, 5.397 GHz
+     - 4.644, 5.413 GHz
+     - 4.284, 5.014 GHz
+     - 4.390, 5.179 GHz
+     - 4.557, 5.273 GHz
+   * - vco, band 15 and band 0 at mid-rail
+     - 4.72 GHz or lower, 4.92 GHz or higher
+     - 4.694, 5.319 GHz
+     - 4.701, 5.331 GHz
+     - 4.328, 4.948 GHz
+     - 4.439, 5.111 GHz
+     - 4.610, 5.196 GHz
    * - vco, least tuning of a band in the window
      - at least 100 MHz
-     - 117.2 MHz
-     - 94.7 MHz (missed)
-     - 100.4 MHz
-     - 114.5 MHz
+     - 112.8 MHz
+     - 116.4 MHz
+     - 90.8 MHz (missed)
+     - 96.6 MHz (missed)
+     - 110.6 MHz
    * - vco, KVCO at the settled points
      - 160 to 250 MHz/V
-     - 167 to 221 MHz/V
-     - 209 to 243 MHz/V
-     - 222 to 248 MHz/V
-     - 180 to 212 MHz/V
+     - 189 to 219 MHz/V
+     - 185 to 215 MHz/V
+     - 208 to 246 MHz/V
+     - 224 to 251 MHz/V (missed)
+     - 181 to 214 MHz/V
    * - cml_div2, divides at 1.1 times the VCO's top
      - divides
-     - 5.99 GHz
-     - 5.60 GHz
-     - 5.77 GHz
-     - 5.87 GHz
+     - 5.96 GHz
+     - 5.99 GHz (missed)
+     - 5.56 GHz
+     - 5.73 GHz
+     - 5.83 GHz
    * - tspc_div2 chain, divides by 16 at 1.1 times half the VCO's top
      - divides
-     - 3.00 GHz
-     - 2.80 GHz
-     - 2.89 GHz
-     - 2.93 GHz
+     - 2.98 GHz
+     - 2.99 GHz
+     - 2.78 GHz
+     - 2.87 GHz
+     - 2.92 GHz
 
-Two cases fail. Band 15 tunes 94.7 MHz at ff_hot_low, because the wcs
-passives raise the fixed capacitance against the varactor. Those bands then
-lie below every channel, and the channels settle in bands 1 to 6, so the
-range and overlap rows still hold there. The top-level operating point
+Band 15 tunes 90.8 MHz at ff_hot_low and 96.6 MHz at tt_wcs_low, because
+the wcs passives raise the fixed capacitance against the varactor, and the
+widened bank lowered it from 94.7 and 100.4 MHz. Those bands then lie below
+every channel, and the channels settle in bands 0 to 4 at ff_hot_low and 4
+to 8 at tt_wcs_low, so the range and overlap rows still hold there. The
+KVCO of 251 MHz/V at tt_wcs_low is the slope between two points 0.1 V apart
+at 4.91 GHz in band 4 (249 MHz/V before the bank change).
+
+Three cases of the ss_hot_high crossing, which was added with the bank
+change, fail in blocks that did not change. The window detector flags at
+0.356 ns with ref leading, below 0.4 ns. The schematic CML divider, driven
+by the bench's 0.45 V sine at 0.6 V, divides at 5.0 GHz and not at 5.2 GHz
+or above, while with 0.55 V at 0.63 V, nearer the VCO's own swing at
+1.26 V, it divides at 5.99 GHz. The sine-driven phase generator bench,
+with the same drive at 4.8 GHz, gives too few clk_0 edges to be measured.
+These stay on the open list (crossing-ss-hot-high). The top-level operating point
 (benches/op.sp) finds no DC solution at ss_cold_high, because the TSPC
 stages' dynamic nodes have no DC path but leakage with the divided clocks
-static (note op-crossing-ss-cold). The TSPC chain itself divides there. Both
-stay on the open list. The PFD bench, which was earlier thought to fail at
-ss_cold_high, converges there. The window detector's thresholds were
+static (note op-crossing-ss-cold). The TSPC chain itself divides there. It
+stays on the open list, as do the tuning and KVCO misses above. The PFD
+bench converges at ss_cold_high with its five skews, while the fit's run of
+one skew finds no operating point there (section 9). The window detector's thresholds were
 checked again at 20 ps steps at ff_hot_low and tt_wcs_low, the two nearest
 0.65 ns, and gave at most 0.591 ns. The lock, loop, blocks and phases
 benches were not run at the crossings, and no mismatch samples were run
@@ -2032,12 +2132,13 @@ signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
 signoff/pending lists the open rows and the budgets of the plan that the
 design still misses, each with its reason and best figure: the sine-driven
 reference edges, the VCO tail current at ss and power at ff, band 15's
-tuning at ff_hot_low, the bank switch and varactor stress, KVCO at the top
-ss channels, the capacitance on vctrl, the pump's returning charge, the
-top-level operating point at ss_cold_high, the pump's jitter share, the
+tuning at ff_hot_low and tt_wcs_low, the bank switch and varactor stress,
+KVCO at the top ss and tt_wcs_low channels, the capacitance on vctrl, the
+pump's returning charge, the top-level operating point at ss_cold_high, the
+window threshold and divider drive at ss_hot_high, the pump's jitter share, the
 divider latches' share of quadrature, the loop bench's charge check at
 ff, and the trim mode with its rows. A release run of signoff/phase_gen.toml (``signoff run signoff/phase_gen.toml
---release`` on a clean clone of commit 9d8cb62, whose circuits and layout are
+--release`` on a clean clone of commit 9d8cb62, whose phase generator circuits and layout are
 those of this datasheet) ends SIGNOFF PASS. No release run of signoff/pll.toml was made,
 because it takes as long as CI. By signoff's rules a pending row stands at a
 release only where the limits record its out-of-reach attempts, and the

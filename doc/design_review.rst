@@ -546,6 +546,14 @@ note in doc/failures/.
        slack.
      - Flow bench, rows logic_routed, logic_setup and logic_hold.
      - yes
+   * - 27
+     - With ss, bcs and 1.26 V, band 15 ran 4.769 GHz at mid-rail and
+       147.5 MHz set cal_fail.
+     - high
+     - Bank capacitors 10 % longer, fixed capacitor 134 fF.
+     - Logic bench lock cases on crossing sets; note
+       vco-mid-rail-coverage.
+     - yes
 
 8 Review of the corners, the drawn phase generator and the plan for the phase paths
 ===================================================================================

@@ -114,9 +114,9 @@ The lock transient is the tt record of the CI run on commit 59e3bed,
 drawn by scripts/plot_lock.py, and the phase noise by source comes from the
 noise bench of the same run, drawn by scripts/plot_noise.py; each prints the
 configuration, bench, corner and commit of its run under the plot. The tuning curves
-come from `make vco-sweep` at tt, ss and ff on the schematic of an earlier
-commit (the VCO testbench then loaded the VCO with the divider alone), drawn
-by scripts/plot_vco.py. The layout plot is drawn from
+come from `make vco-sweep` at tt, ss and ff on the schematic of commit
+12ada68, with the drawn divider alone loading the VCO, drawn by
+scripts/plot_vco.py. The layout plot is drawn from
 build/gds/phase_gen.gds by scripts/plot_layout.py. `make plots` redraws all
 four from a sign-off run's records and the sweeps.
 
