@@ -63,5 +63,8 @@ sections).
 The larger bank capacitance costs the slow bands about 4 % of their tuning,
 because they now run lower. Band 15 tunes 96.6 MHz at tt_wcs_low and
 90.8 MHz at ff_hot_low against 100 MHz, where it lies below every channel.
+It had tuned 100.4 MHz at tt_wcs_low, and any bank that brings band 15 down
+to 4.72 GHz at ss_hot_high takes it about 50 MHz lower at tt_wcs_low, which
+leaves about 98 MHz, so no bank that mends the search keeps that budget.
 The top channels at tt_wcs_low now settle in band 4 near 0.6 V, where the
 slope reads 250.7 MHz/V against 250 MHz/V. These stay on the open list.
