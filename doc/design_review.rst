@@ -554,6 +554,14 @@ note in doc/failures/.
      - Logic bench aperture_hold cases and the flow bench's in-phase timing
        check.
      - yes
+   * - 28
+     - With ss, bcs and 1.26 V, band 15 ran 4.769 GHz at mid-rail and
+       147.5 MHz set cal_fail.
+     - high
+     - Bank capacitors 10 % longer, fixed capacitor 134 fF.
+     - Logic bench lock cases on crossing sets; note
+       vco-mid-rail-coverage.
+     - yes
 
 8 Review of the corners, the drawn phase generator and the plan for the phase paths
 ===================================================================================
