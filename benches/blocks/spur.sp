@@ -70,6 +70,10 @@ rset  set   vctrl 1g
 .ic v(vctrl)={vstart} v(xfilter.zero)={vstart}
 
 .option method=trap
+
+* The default 100 iterations of the operating point left the transient's
+* first point unsolved at some vctrl starts, so the limits are raised.
+.option itl1=1000 itl2=1000
 .control
 set wr_singlescale
 set wr_vecnames
