@@ -25,16 +25,16 @@ The phase generator (divider, phase paths and taps) is drawn, and every
 transistor bench of the sign-off runs simulates its extracted netlist. The
 other blocks are simulated from their schematics.
 
-Every figure below names the run that made it. Sections 7 and 8 and the
-README's results table come from the sign-off runs
-(``make signoff``: signoff/phase_gen.toml, then signoff/pll.toml) of the CI
-run on a clean clone of commit 59e3bed on eight cores, with the reference
-watchdog and the bias generator feeding every VCO testbench. Sections 5 and
-11 come from the same runs of the CI run on commit 6aad0b2, with the
-differential phase paths. Unless a table says otherwise, the other sections' figures come
-from the CI run on a clean clone of commit fbdd3e6 on two cores
-(``taskset -c 0,1 bash .ci/run`` with an empty HOME, section 13), with the
-single-ended buffers, and were not redone. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
+Every figure below names the run that made it. Sections 3, 7, 10 and 11
+and the README's results table come from the sign-off runs (``make
+signoff``: signoff/phase_gen.toml, then signoff/pll.toml) of the CI run on
+a clean clone of commit 4425286 on eight cores. Section 5 names its own
+runs of the phases bench, sections 4, 9 and 12 the runs made for the
+widened bank, and section 8 the logic and flow runs of the controller.
+Unless a table says otherwise, the other sections' figures come from the
+CI run on a clean clone of commit fbdd3e6 on two cores (``taskset -c 0,1
+bash .ci/run`` with an empty HOME, section 13), with the single-ended
+buffers, and were not redone. The corners are tt (1.2 V, 27 C), ss (1.14 V, 105 C, wcs
 passives) and ff (1.26 V, -40 C, bcs passives).
 
 2 Ports
@@ -124,10 +124,10 @@ extracted netlist (C only), the Verilog-A VCO and dividers around the
 transistor PFD, pump and filter, the fitted model (the linear loop model and
 the real-number SystemVerilog models fitted at the corner), the noise
 estimate (section 7), the logic in Icarus, or the flow's routed layout. The
-run column names the bench of the sign-off run (section 1) that printed it.
-The table is from the run on commit fbdd3e6, with the single-ended buffers.
-The same rows from the run on commit 6aad0b2 are in the README's results
-table.
+run column names the bench of the sign-off run that printed it. Every
+figure comes from the sign-off runs of the CI run on a clean clone of
+commit 4425286 on eight cores (``bash .ci/run`` with an empty HOME), the
+same run as the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -141,105 +141,105 @@ table.
      - Source, run
    * - VCO range, lowest and highest frequency in the control window
      - 4.72 GHz or lower, 4.92 GHz or higher
-     - 4.525, 5.234 GHz
-     - 4.525, 5.309 GHz
-     - 4.506, 5.120 GHz
+     - 4.460, 5.210 GHz
+     - 4.455, 5.281 GHz
+     - 4.446, 5.095 GHz
      - schematic, blocks
    * - least overlap of adjacent bands
      - at least 25 %
-     - 67.5 %
-     - 62.4 %
-     - 71.6 %
+     - 64.2 %
+     - 58.7 %
+     - 68.8 %
      - schematic, blocks
    * - KVCO at the settled points of the channels
      - 160 to 250 MHz/V (plan)
-     - 203 to 231 MHz/V
-     - 212 to 245 MHz/V
+     - 199 to 231 MHz/V
+     - 208 to 249 MHz/V
      - 190 to 213 MHz/V
      - schematic, blocks
    * - least headroom of a divider stage at the VCO's highest frequency
      - at least 10 %
-     - 60.9 %
-     - 18.8 %
-     - 98.4 %
+     - 70.3 %
+     - 23.4 %
+     - 112.5 %
      - schematic, blocks
    * - loop bandwidth over the channels
      - 2.5 to 6 MHz
-     - 3.90 to 4.40 MHz
-     - 4.34 to 4.99 MHz
-     - 3.39 to 3.78 MHz
+     - 3.83 to 4.41 MHz
+     - 4.25 to 5.03 MHz
+     - 3.38 to 3.77 MHz
      - model, blocks
    * - least phase margin over the channels
      - at least 55 deg
-     - 59.8 deg
-     - 56.9 deg
-     - 60.2 deg
+     - 59.9 deg
+     - 56.7 deg
+     - 60.3 deg
      - model, blocks
    * - lock time from reset, worst reference frequency
      - at most 15 us
-     - 9.28 us
-     - 8.94 us
-     - 9.29 us
+     - 11.32 us
+     - 10.94 us
+     - 11.34 us
      - model, blocks
    * - least vctrl margin to the control window after the search
      - at least 0 V
-     - 0.189 V
-     - 0.156 V
-     - 0.221 V
+     - 0.178 V
+     - 0.145 V
+     - 0.206 V
      - model, blocks
    * - reference spur
      - at most -42 dBc at ss
      -
-     - -75.7 dBc
+     - -81.8 dBc
      -
      - model from schematic ripple, blocks
    * - random jitter of the I clock, 10 kHz to 75 MHz
      - at most 1.5 ps rms at tt
-     - 0.447 ps
+     - 0.734 ps
      -
      -
      - estimate, noise
-   * - quadrature error, worst of 30 mismatch samples
+   * - quadrature error, worst of the mismatch samples (30 at tt, 10 at ss and ff)
      - at most 3 deg
-     - 6.18 deg (missed)
-     -
-     -
+     - 4.18 deg, 3 above 3 (missed)
+     - 4.19 deg, 3 above 3 (missed)
+     - 2.86 deg, 0 above 3
      - extracted, phases
    * - quadrature error, matched (the layout's own)
      - at most 0.5 deg
-     - 0.064 deg
-     - 0.182 deg
-     - 0.082 deg
-     - extracted, phase_gen.toml
+     - 0.476 deg
+     - 0.454 deg
+     - 0.326 deg
+     - extracted, phases
    * - duty cycle of every phase, matched
      - 47 to 53 %
-     - 50.1 to 50.5 %
-     - 48.3 to 50.8 %
-     - 49.7 to 49.9 %
+     - 50.09 to 50.12 %
+     - 49.88 to 49.95 %
+     - 49.91 to 50.01 %
      - extracted, phases
-   * - duty cycle of every phase, 30 mismatch samples
+   * - duty cycle of every phase, mismatch samples
      - 47 to 53 %
-     - 48.7 to 51.8 %
-     -
-     -
+     - 49.64 to 50.52 %
+     - 49.49 to 50.21 %
+     - 49.69 to 50.22 %
      - extracted, phases
    * - supply power of the whole IP in lock, buffers included
      - at most 36 mW at tt
-     - 9.08 mW
-     - 7.45 mW
-     - 10.58 mW
+     - 11.11 mW
+     - 9.12 mW
+     - 12.93 mW
      - schematic, lock
    * - lock on transistors: error at the first counted edge, flags in the last 16 of 40 cycles, mean error of the last 4
      - at least 0.6 ns, 0, at most 100 ps
-     - 0.780 ns, 0, 41.0 ps
-     - 0.806 ns, 0, 13.9 ps
-     - 0.756 ns, 0, 83.7 ps
+     - 0.778 ns, 0, 54.1 ps
+     - 0.802 ns, 0, 6.8 ps
+     - 0.755 ns, 0, 69.1 ps
      - schematic, lock
    * - settling run: first error, flags in the last 64 cycles, mean error of the last 16
      - at least 0.6 ns, 0, at most 100 ps
-     - 0.711 ns, 0, 5.76 ps
-     - 0.710 ns, 0, 6.84 ps
-     - 0.777 ns, 0, 8.98 ps
+     - 0.734 ns, 0, 7.04 ps
+     - 0.701 ns, 0, 7.05 ps
+     - 0.773 ns, 0, 8.67 ps
      - Verilog-A, loop
    * - ten cycles started in lock: wrong counts, corrections of the wrong sign
      - 0, 0
@@ -249,11 +249,11 @@ table.
      - schematic, loop
    * - model against transistors on a 0.6 ns step
      - at most 20 % of step
-     - 8.85 %
-     - 6.34 %
-     - 18.88 %
+     - 10.73 %
+     - 8.66 %
+     - 17.41 %
      - model and schematic, loop
-   * - logic bench failures of 67 cases, outputs unknown after reset
+   * - logic bench failures of 191 cases, outputs unknown after reset
      - 0, 0
      - 0, 0
      -
@@ -261,42 +261,28 @@ table.
      - logic, logic
    * - controller: route violations, worst setup and hold slack (slow and fast Liberty)
      - 0, at least 0 ns, at least 0 ns
-     - 0, 0.394 ns, 0.065 ns
+     - 0, 0.607 ns, 0.0635 ns
      -
      -
      - routed layout, flow
 
-Against the previous recorded run (CI on commit e5e3fa5, 8 cores), every
-figure was compared row by row and corner by corner. These moved, for these
-reasons:
+The quadrature rows under mismatch are missed at tt and ss and stay on the
+open list (section 5). Against the earlier recorded runs the figures moved
+for these reasons:
 
-- The VCO rows and every row fitted from the VCO: the VCO testbench is now
-  loaded by the drawn divider alone (section 13). The band edges moved by
-  0 to 9 MHz (lowest 4.525 against 4.530 GHz at tt, highest 5.309 against
-  5.318 GHz at ss), the least overlap and KVCO by up to 6 MHz/V, the
-  bandwidth by up to 0.12 MHz (ss low end 4.34 against 4.22 MHz), the
-  phase margin by 0.1 deg, the lock time by up to 0.41 us (ff 9.29 against
-  8.88 us) and the search margin by 3 to 11 mV, each still inside its limit
-  with the margins of section 3.
-- ref_spur at ss reads -75.7 dBc against -84.6 dBc: the refitted ss
-  parameters set a different operating band and vctrl for the spur run. It
-  stays 33.7 dB inside the -42 dBc limit.
-- The noise bench's kick runs are loaded by the drawn divider alone, and the
-  jitter reads 0.447 ps against 0.445 ps.
-- The lock bench: its search takes its slope from the VCO testbench, and its
-  pre-run is folded into the lock run (section 10). The error at the first
-  counted edge is 0.03 to 0.06 ns larger, and the mean error of the last 4
-  cycles 2.0 ps (tt), 0.8 ps (ss) and 3.1 ps (ff) larger. At ss the VCO
-  testbench's search at vdd/2 now picks band 9 where it picked band 10, so
-  both whole-loop benches run ss at band 9, 0.516 V (power 7.45 against
-  7.43 mW).
-- The loop bench: at ss on band 9 the settling run's last 16 cycles average
-  6.84 ps against 2.73 ps and model_agreement reads 6.34 % against 13.46 %;
-  at tt and ff model_agreement reads 8.85 % and 18.88 % against 9.17 % and
-  19.21 %, through the VCO points of the bench's own fit.
-
-The phases rows, the quadrature of the drawn cell, the logic rows and the
-flow rows are the same to the digits given.
+- The VCO rows, the bandwidth, phase margin, search margin and reference
+  spur: the bank was widened and lowered so that the search reaches
+  147.5 MHz at the ss crossings with bcs passives at 1.26 V (section 12 and
+  note vco-mid-rail-coverage).
+- The lock time: the verifying window adds a 256-cycle count after the
+  search (section 8.1). It was 8.94 to 9.29 us before that window.
+- Quadrature, duty cycle and power: the differential phase paths with each
+  first stage biased from its own output (section 5). The whole IP draws
+  11.11 mW at tt in lock.
+- The jitter: the reference-side and divider edges are counted in the
+  estimate (section 7).
+- The logic and flow rows: the reference watchdog, the verifying and void
+  windows and the activity monitor's falling-edge toggle (section 8).
 
 4 Blocks
 ========
@@ -735,7 +721,7 @@ and device noise, made by the noise bench (benches/noise.py) at tt. The
 budget (selvedge/noise.py) follows the impulse-sensitivity-function method
 of LC Oscillators and Phase Noise, Section 11.7 (RFIC Design with
 Open-Source Tools, Chapter 11). The VCO is run at the operating band and
-vctrl of the fitted tt parameters (band 9, 0.597 V, 4.79 GHz) with the drawn
+vctrl of the fitted tt parameters (band 8, 0.653 V, 4.79 GHz) with the drawn
 divider as its load, as in the VCO testbench (section 13). Every testbench
 of the VCO and its bias feeds vco_bias and the CML divider from the bias
 generator, as the macro does, so the generator's mirror noise reaches the
@@ -773,11 +759,11 @@ band, as sampling at the edge does. The reference-side edges pass through
 the loop's reference transfer, and the clk_0 path is returned through the
 loop like the VCO, because clk_0 also clocks the tap. Every source passes
 through the linear loop at the measured R, C1, C2, Icp and KVCO (4.14 MHz
-bandwidth).
+bandwidth, 216 MHz/V).
 
 The following table gives each source's share of the I clock's jitter
 variance from 10 kHz to 75 MHz, from the noise bench of the sign-off run
-of commit 59e3bed (noise estimate, schematic, section 1). The rms jitter
+of commit 4425286 (noise estimate, schematic, section 1). The rms jitter
 column is the square root of each share of the total variance.
 
 .. list-table::
@@ -787,22 +773,22 @@ column is the square root of each share of the total variance.
      - Share of variance
      - rms jitter
    * - reference buffer, behind the sine
-     - 36.6 %
+     - 36.5 %
      - 0.44 ps
    * - charge pump
-     - 25.0 %
+     - 24.9 %
      - 0.37 ps
    * - PFD flip-flops
-     - 17.7 %
+     - 17.5 %
      - 0.31 ps
    * - VCO tail bias (bias generator, filter and tail device)
-     - 6.4 %
+     - 6.8 %
      - 0.19 ps
    * - tap and TSPC output inverters
-     - 6.0 %
+     - 5.9 %
      - 0.18 ps
    * - reference
-     - 3.9 %
+     - 3.8 %
      - 0.14 ps
    * - VCO core (pairs and tank)
      - 1.4 %
@@ -811,20 +797,20 @@ column is the square root of each share of the total variance.
      - 1.3 %
      - 0.08 ps
    * - filter resistor
-     - 1.1 %
+     - 1.0 %
      - 0.08 ps
    * - CML divider and clk_0 path
-     - 0.7 %
-     - 0.06 ps
+     - 0.8 %
+     - 0.07 ps
    * - total
      - 100 %
-     - 0.733 ps, against 1.5 ps
+     - 0.734 ps, against 1.5 ps
 
 .. image:: ../plots/phase_noise.png
 
 The rms jitter of one edge is 803 fs for the reference buffer behind the
-sine (133 fs behind the pulse), 471 fs for the PFD, 305 fs for the tap and
-output inverters, 240 fs for the latches and 165 fs for the clk_0 path.
+sine (133 fs behind the pulse), 469 fs for the PFD, 305 fs for the tap and
+output inverters, 241 fs for the latches and 176 fs for the clk_0 path.
 These sit on every reference edge, and the loop passes them in band with
 the gain of 32 in phase, so the reference buffer and the PFD outweigh the
 reference itself. The edge sources together give 0.58 ps against the
@@ -834,8 +820,8 @@ jitter-pump-allocation). The total holds the row with 0.77 ps to spare.
 Before the in-band sources were added and the bias was fed from the
 generator, the estimate was 0.442 ps (CI run on commit 6aad0b2).
 
-The free-running VCO has -98.0 dBc/Hz at 1 MHz and a figure of merit of
-167.3 dB at 2.67 mW (noise bench of the same run). The course VCO of LC
+The free-running VCO has -97.8 dBc/Hz at 1 MHz and a figure of merit of
+167.1 dB at 2.68 mW (noise bench of the same run). The course VCO of LC
 Oscillators and Phase Noise, Sections 11.7 and 11.8, reaches -116.7 dBc/Hz
 at 1 MHz and 191.6 dB at 0.766 mW. Most of the difference is the tail bias.
 In this VCO the frequency moves by about 150 MHz per mA of tail current,
@@ -849,7 +835,7 @@ and the tank alone gave -110.7 dBc/Hz and 179.9 dB with the ideal feed
 rest is the lower tank Q (8.4 with the specification's coil of Q 11,
 against 14.9) and the larger current that the rail-to-rail swing and the
 divider's input need. Inside the loop's bandwidth the loop suppresses the
-VCO's noise, so the VCO core and its bias give 7.9 % of the jitter. The
+VCO's noise, so the VCO core and its bias give 8.2 % of the jitter. The
 tail-gate gain is -0.39 GHz/V at ss and -4.41 GHz/V at ff by the same
 measurement run outside the sign-off, so the VCO's close-in noise is worst
 at ff. The noise bench runs at tt only, as the row asks.
@@ -1329,7 +1315,7 @@ last rising reference edge, predicted from the locked divided period
 stretched by the VCO's tuning down to the pump's floor. Sign-off runs the
 outage at tt alone, and ``make outage CORNER=ss`` runs the same bench with
 its outage at another corner. The tt column gives the sign-off run of commit
-59e3bed, with the phase generator extracted. The ss and ff columns give
+4425286, with the phase generator extracted. The ss and ff columns give
 ``make outage`` runs on the circuits of commit a96d2de, with the phase
 generator's schematic. Stress is the largest gate-to-channel voltage of any
 varactor, or gate-to-node voltage of any closed bank switch, and the time
@@ -1344,11 +1330,11 @@ cycles.
      - ss
      - ff
    * - hold asserted after the last reference edge
-     - 74.9 ns
+     - 74.6 ns
      - 75.1 ns
      - 74.4 ns
    * - lowest vctrl during the outage
-     - 7 mV
+     - 5 mV
      - 12 mV
      - 1 mV
    * - largest varactor stress
@@ -1360,15 +1346,15 @@ cycles.
      - 1.19 V
      - 1.29 V
    * - time above 1.26 V
-     - 67.0 ns
+     - 67.2 ns
      - 65.9 ns
      - 67.4 ns
    * - stress ends after the hold
-     - 1.8 ns
+     - 1.9 ns
      - 1.6 ns
      - 1.8 ns
    * - vctrl back within 50 mV of vdd/2 after the hold
-     - 8.4 ns
+     - 11.3 ns
      - 8.8 ns
      - 11.7 ns
 
@@ -1582,7 +1568,7 @@ and vctrl held at vdd/2. The loop bench takes the line's slope from a second
 loop run with vctrl preset 0.15 V toward the target, because it also places
 the Verilog-A VCO's curve on both loop levels; the lock bench takes it from
 the VCO testbench at the same two levels, which at tt put the preset 0.7 mV
-above the loop's own slope (0.652 V against 0.651 V).
+above the loop bench's (0.542 V against 0.540 V).
 
 The controller is not part of these runs. They start near lock, where its
 outputs are static, so the benches drive en, pump_en, hold and the band code
@@ -1602,7 +1588,8 @@ the reference still; the cause was not looked into. Now it comes 6 ps and
 8 ps after the edge extrapolated from the pause (``signoff sim
 signoff/pll.toml lock`` at tt and ff, before and after), so the error at
 the first counted edge is nearer the 0.6 ns asked at the sources plus the
-buffer's delay. The table gives its figures.
+buffer's delay. The table gives its figures from the sign-off run of
+commit 4425286 (section 3).
 
 .. list-table::
    :header-rows: 1
@@ -1614,14 +1601,14 @@ buffer's delay. The table gives its figures.
      - ff
    * - band, preset vctrl
      -
-     - 9, 0.652 V
-     - 9, 0.516 V
-     - 7, 0.636 V
+     - 7, 0.542 V
+     - 8, 0.574 V
+     - 6, 0.656 V
    * - phase error at the first counted reference edge
      - at least 0.6 ns
-     - 0.780 ns
-     - 0.806 ns
-     - 0.756 ns
+     - 0.778 ns
+     - 0.802 ns
+     - 0.755 ns
    * - window-detector flags in the last 16 of 40 cycles
      - 0
      - 0
@@ -1629,14 +1616,14 @@ buffer's delay. The table gives its figures.
      - 0
    * - mean absolute phase error over the last 4 of 40 cycles
      - at most 100 ps
-     - 41.0 ps
-     - 13.9 ps
-     - 83.7 ps
+     - 54.1 ps
+     - 6.8 ps
+     - 69.1 ps
    * - supply power of the whole IP in lock
      - at most 36 mW at tt
-     - 9.08 mW
-     - 7.45 mW
-     - 10.58 mW
+     - 11.11 mW
+     - 9.12 mW
+     - 12.93 mW
 
 The loop bench (benches/loop.py) runs the settling run with the Verilog-A
 VCO and dividers fitted at the corner, around the transistor PFD, window
@@ -1650,6 +1637,7 @@ vctrl, C1 plate, frequency and error, takes the same step, and the largest
 difference of their phase errors is given in percent of the step. The worse
 of that and the same comparison against the 3 ns Verilog-A run is the
 model_agreement figure.
+The table gives the loop bench's figures from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1661,9 +1649,9 @@ model_agreement figure.
      - ff
    * - settling run: error at the first counted edge
      - at least 0.6 ns
-     - 0.711 ns
-     - 0.710 ns
-     - 0.777 ns
+     - 0.734 ns
+     - 0.701 ns
+     - 0.773 ns
    * - settling run: flags in the last 64 cycles
      - 0
      - 0
@@ -1671,9 +1659,9 @@ model_agreement figure.
      - 0
    * - settling run: mean error over the last 16 cycles
      - at most 100 ps
-     - 5.76 ps
-     - 6.84 ps
-     - 8.98 ps
+     - 7.04 ps
+     - 7.05 ps
+     - 8.67 ps
    * - transistor cycles without exactly 32 VCO periods
      - 0
      - 0
@@ -1681,14 +1669,14 @@ model_agreement figure.
      - 0
    * - cycles corrected with the wrong sign (judged lagging, leading)
      - 0
-     - 0 (5, 10)
-     - 0 (5, 9)
+     - 0 (5, 11)
+     - 0 (6, 9)
      - 0 (5, 13)
    * - model against transistors, against Verilog-A
      - at most 20 % of step
-     - 8.85 %, 0.40 %
-     - 6.34 %, 2.06 %
-     - 18.88 %, 1.20 %
+     - 10.73 %, 0.26 %
+     - 8.66 %, 2.31 %
+     - 17.41 %, 1.47 %
 
 11 Power
 ========
@@ -1697,13 +1685,12 @@ The lock bench measures the supply power of the whole IP in lock, averaged
 over the last 16 of its 40 cycles, with the buffers driving the serializer's
 inputs (40 fF of gate and 30 fF of wire on each phase). The serializer loads
 run from their own supply, so their own switching is not counted, while the
-buffers' charging of them is. The figure is 10.94 mW at tt against 36 mW
-in the run on commit 6aad0b2 (9.08 mW with the single-ended buffers on
-fbdd3e6, 7.45 mW at ss and 10.58 mW at ff).
+buffers' charging of them is. The figure is 11.11 mW at tt against 36 mW,
+9.12 mW at ss and 12.93 mW at ff, in the sign-off run of commit 4425286.
 
 The whole-loop run has one supply, so the share of each block comes from
 the benches that run it alone. The following table gives them at tt
-against the plan's allocation.
+against the plan's allocation, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1713,19 +1700,19 @@ against the plan's allocation.
      - Run
      - Plan
    * - VCO core and vco_bias at the operating point (4.79 GHz)
-     - 2.73 mW
+     - 2.68 mW
      - noise bench
      - 3.0 mW
    * - phase generator (CML divider, two phase paths with the serializer loads, taps)
-     - 6.95 to 7.45 mW over the range (commit 6aad0b2)
+     - 7.05 to 7.61 mW over the range
      - phases bench, extracted
      - 14.5 mW
    * - reference buffer, PFD, window detector, pump, bias, filter, TSPC chain
-     - about 1 mW, the rest of 9.08 mW
+     - about 1 mW, the rest of 11.11 mW
      - lock bench, by difference
      - 1.8 mW
    * - whole IP in lock
-     - 9.08 mW
+     - 11.11 mW
      - lock bench
      - 13.3 mW, against 36 mW
 
@@ -2206,7 +2193,7 @@ signoff/phase_gen.toml, each a copy of the project with a deliberate slip:
    * - circuit_row_pump_follower
      - the pump's n-side follower input with drain and gate swapped, which
        sinks 55 uA from vctrl
-     - row ref_spur at ss (blocks bench, schematic pump), -19.5 dBc
+     - row ref_spur at ss (blocks bench, schematic pump), -18.8 dBc
    * - circuit_buffer_bias_mirror
      - the buffers' bias mirror output at half its width
      - the operating-point test, bias currents at tt, ss and ff

@@ -30,7 +30,7 @@ analog core (circuits/pll.sp).
 
 Every figure below comes from one run of `make signoff` (the sign-off runs of
 signoff/phase_gen.toml and signoff/pll.toml) in CI on a clean clone of
-commit 59e3bed, run on eight cores (`bash .ci/run` with an empty HOME). The
+commit 4425286, run on eight cores (`bash .ci/run` with an empty HOME). The
 phase generator (divider, phase paths, tap and dummies) is drawn, and every
 transistor bench simulates its extracted netlist (C only); the other blocks
 are simulated from their schematics. The source column says
@@ -45,34 +45,38 @@ wcs passives, the fast corner ff at 1.26 V and -40 C with bcs passives.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| vco_range_low: lowest frequency of band 15 in the window | at most 4.72 GHz | 4.525 | 4.525 | 4.506 | schematic, phase generator extracted |
-| vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.234 | 5.309 | 5.120 | schematic, phase generator extracted |
-| band_overlap: least overlap of adjacent bands | at least 25 % | 67.5 | 62.4 | 71.6 | schematic, phase generator extracted |
-| divider_headroom: least margin of a divider stage | at least 10 % | 70.3 | 23.4 | 107.8 | schematic, phase generator extracted |
-| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.86 to 4.40 | 4.29 to 4.99 | 3.41 to 3.77 | model |
-| phase_margin: least over the channels | at least 55 deg | 59.9 | 57.0 | 60.3 | model |
-| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 9.25 | 9.01 | 9.28 | model |
-| search_window: least vctrl margin after the search | at least 0 V | 0.181 | 0.153 | 0.217 | model |
-| ref_spur (slow corner only) | at most -42 dBc | | -75.5 | | model from schematic ripple |
-| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.733 | | | estimate, phase generator extracted |
-| quadrature: worst of 30 mismatch samples (typical only) | at most 3 deg | 4.43 (missed) | | | phase generator extracted |
-| power: whole IP in lock, phase paths included (typical only) | at most 36 mW | 10.94 | | | schematic, phase generator extracted |
-| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.778 | 0.802 | 0.756 | schematic, phase generator extracted |
+| vco_range_low: lowest frequency of band 15 in the window | at most 4.72 GHz | 4.460 | 4.455 | 4.446 | schematic, phase generator extracted |
+| vco_range_high: highest frequency of band 0 in the window | at least 4.92 GHz | 5.210 | 5.281 | 5.095 | schematic, phase generator extracted |
+| band_overlap: least overlap of adjacent bands | at least 25 % | 64.2 | 58.7 | 68.8 | schematic, phase generator extracted |
+| divider_headroom: least margin of a divider stage | at least 10 % | 70.3 | 23.4 | 112.5 | schematic, phase generator extracted |
+| bandwidth_low, bandwidth_high: unity-gain frequency over the channels | 2.5 to 6 MHz | 3.83 to 4.41 | 4.25 to 5.03 | 3.38 to 3.77 | model |
+| phase_margin: least over the channels | at least 55 deg | 59.9 | 56.7 | 60.3 | model |
+| lock_time: reset to locked, worst of 147.5, 150.625 and 153.75 MHz | at most 15 us | 11.32 | 10.94 | 11.34 | model |
+| search_window: least vctrl margin after the search | at least 0 V | 0.178 | 0.145 | 0.206 | model |
+| ref_spur (slow corner only) | at most -42 dBc | | -81.8 | | model from schematic ripple |
+| jitter: I clock, 10 kHz to 75 MHz (typical only) | at most 1.5 ps rms | 0.734 | | | estimate, phase generator extracted |
+| quadrature, quadrature_corners: worst of the mismatch samples (30 at tt, 10 at ss and ff) | at most 3 deg | 4.18 (missed) | 4.19 (missed) | 2.86 | phase generator extracted |
+| power: whole IP in lock, phase paths included (typical only) | at most 36 mW | 11.11 | | | schematic, phase generator extracted |
+| lock_typical_start, lock_transistor_corners_start: error at the first counted edge | at least 0.6 ns | 0.778 | 0.802 | 0.755 | schematic, phase generator extracted |
 | lock_typical_flags, lock_transistor_corners_flags: flags in the last 16 of 40 cycles | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 42.6 | 8.66 | 71.8 | schematic, phase generator extracted |
-| lock_corners_start: settling run's first error | at least 0.6 ns | 0.710 | 0.711 | 0.777 | Verilog-A |
+| lock_typical_error, lock_transistor_corners_error: mean error, last 4 of 40 cycles | at most 100 ps | 54.1 | 6.83 | 69.1 | schematic, phase generator extracted |
+| lock_corners_start: settling run's first error | at least 0.6 ns | 0.734 | 0.701 | 0.773 | Verilog-A |
 | lock_corners_flags: flags in the last 64 cycles | 0 | 0 | 0 | 0 | Verilog-A |
-| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 5.89 | 7.14 | 8.97 | Verilog-A |
+| lock_corners_error: mean error, last 16 cycles | at most 100 ps | 7.04 | 7.05 | 8.67 | Verilog-A |
 | lock_corners_count: cycles without exactly 32 VCO periods, 10 in lock | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
 | lock_corners_sign: correction of the wrong sign | 0 | 0 | 0 | 0 | schematic, phase generator extracted |
-| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 8.58 | 6.14 | 18.18 | model and schematic, phase generator extracted |
-| duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 49.6 to 49.7 | 49.5 to 49.7 | 49.5 to 49.6 | phase generator extracted |
-| duty_low, duty_high: every phase, both ends, worst of 30 mismatch samples | 47 to 53 % | 48.9 to 50.5 | | | phase generator extracted |
-| quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.120 | 0.169 | 0.093 | phase generator extracted |
-| logic_bench: failed checks of 95 cases | 0 | 0 | | | logic |
+| model_agreement: model against transistors on a 0.6 ns step | at most 20 % of step | 10.73 | 8.66 | 17.41 | model and schematic, phase generator extracted |
+| duty_corners_low, duty_corners_high: every phase, both ends of the range, matched | 47 to 53 % | 50.09 to 50.12 | 49.88 to 49.95 | 49.91 to 50.01 | phase generator extracted |
+| duty_low, duty_high, duty_samples_corners_low, duty_samples_corners_high: every phase, both ends, worst of the mismatch samples | 47 to 53 % | 49.64 to 50.52 | 49.49 to 50.21 | 49.69 to 50.22 | phase generator extracted |
+| quadrature_matched (signoff/phase_gen.toml): the layout's own error, matched | at most 0.5 deg | 0.476 | 0.454 | 0.326 | phase generator extracted |
+| logic_bench: failed checks of 191 cases | 0 | 0 | | | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | logic |
 | logic_routed: detailed route violations of the controller | 0 | 0 | | | routed layout |
-| logic_setup, logic_hold: worst slack over the slow and fast Liberty, 5 % derate | at least 0 ns | 0.502, 0.062 | | | routed layout |
+| logic_setup, logic_hold: worst slack over the slow and fast Liberty, 5 % derate | at least 0 ns | 0.607, 0.064 | | | routed layout |
+
+The flow bench also times the routed controller with div_out in phase with
+clk_ref, as lock places them. There the activity monitor's capture keeps
+2.680 ns of setup and 3.167 ns of hold slack at the worse corner.
 
 The transistor runs do not show acquisition. Each settles from a band and
 vctrl that the bench finds at its own corner (the controller's search on the
@@ -82,21 +86,22 @@ after a phase step with div leading. Frequency acquisition from reset, the
 band search, loss of lock and failed calibration are shown by the controller
 on the fitted real-number models.
 
-The quadrature row is missed: over 30 mismatch samples at tt the worst
-error is 4.43 deg against 3 deg, with differential phase paths in place of
-the single-ended buffers (6.18 deg before). The paths' own spread, 1.04 deg
-sigma on the schematic against the plan's 0.33 deg, comes mostly from duty
-error in the self-biased first stage and the 0.13 um second stage and
-driver, and nine variants were run without meeting the row (note on
-differential phase paths and quadrature). The jitter is an
+The quadrature rows are missed: over 30 mismatch samples at tt the worst
+error is 4.18 deg against 3 deg (3 samples above 3 deg), and over 10 samples
+at ss 4.19 deg (3 above), while the 10 samples at ff stay within 2.86 deg.
+Each phase path's first stage is biased through 20 kOhm from the clock it
+makes, which holds the duty cycle within 49.49 to 50.52 % on every sample and
+corner. What remains is skew, the common delay of each path, from the
+chains, the divider and the CML buffer (notes on differential phase paths
+and quadrature and on duty loops on the phase paths). The jitter is an
 estimate, because ngspice devices are silent in transient: the VCO's node
 sensitivities come from charge kicks and each device's noise from .noise at
 frozen points over one cycle, and each edge from the reference pin to the
-pump is frozen at its crossing. The reference buffer (37 % of the variance),
-the pump (25 %) and the PFD (18 %) dominate.
+pump is frozen at its crossing. The reference buffer (36 % of the variance),
+the pump (25 %) and the PFD (17 %) dominate.
 signoff/phase_gen.toml, which judges the drawn cell alone (DRC, LVS and its
 matched quadrature error), ends SIGNOFF PASS, and signoff/pll.toml ends
-SIGNOFF OPEN with the quadrature row open. The budgets of the plan that the
+SIGNOFF OPEN with the quadrature rows open. The budgets of the plan that the
 design still misses are in signoff/pending, which `make test` prints before
 the sign-off runs, each with its reason. doc/datasheet.rst has the figures
 of every block, the noise by source, the controller's flow run, the
@@ -110,7 +115,7 @@ crossings and the run time.
 
 ![Phase generator layout](plots/phase_gen_layout.png)
 
-The lock transient is the tt record of the CI run on commit 59e3bed,
+The lock transient is the tt record of the CI run on commit 4425286,
 drawn by scripts/plot_lock.py, and the phase noise by source comes from the
 noise bench of the same run, drawn by scripts/plot_noise.py; each prints the
 configuration, bench, corner and commit of its run under the plot. The tuning curves
@@ -149,8 +154,8 @@ Other targets:
 | `make blocks CORNER=ss` | the blocks bench at one corner: every block, the fits, the loop model and the search |
 | `make outage CORNER=ss` | the lock bench with its reference outage at one corner, which sign-off runs at tt alone |
 | `make loop CORNER=ss` | the loop bench at one corner: the Verilog-A settling runs and the 18-cycle transistor step |
-| `make logic` | the controller's Icarus bench around the tt, ss and ff models |
-| `make fits` | the committed parameter files models/fitted/CORNER.toml |
+| `make logic` | the controller's Icarus bench around the models of tt, ss, ff and the two ss crossings with bcs passives at 1.26 V |
+| `make fits` | the committed parameter files models/fitted/NAME.toml of the three corners and the two ss crossings |
 | `make vco-sweep CORNER=ss`, `make vco-crossings` | every band every 0.05 V at a corner, or at the five crossings |
 | `make vco-step CORNER=ss` | the VCO's frequency lag after a 50 mV step of vctrl at one corner, against a run with vctrl held (`PARAMS="vstep=-0.05 tstop=100n"` sets the step and the run length) |
 | `make bench B=vco CORNER=ss` | one block testbench at one corner (`PARAMS="name=value ..."` sets its parameters) |
