@@ -1899,6 +1899,17 @@ there.
 13 Run time
 ===========
 
+The last CI run, on a clean clone of commit 56547b6 on eight cores
+(``bash .ci/run`` with an empty HOME), took 49.3 minutes of wall time. Its
+benches and faults took 263 CPU minutes as the CI log prints them: the lock
+bench 1078 to 1545 s a corner, the loop bench 1035 to 1263 s, the blocks
+bench 593 to 627 s, the noise bench 712 s, the logic bench 343 s with its
+held div_out cases, and the four faults 25 minutes together. No 2-core run
+was made on this commit. Scaled from the 2-core runs below, it would take
+about 135 to 150 minutes against the 100 minutes allowed (open item
+ci-run-time). The rest of this section is the 2-core measurement on commit
+fbdd3e6 and the cuts made after it.
+
 The run of section 1 is the project's measurement of CI on a 2-core
 machine: a clean clone of commit fbdd3e6 beside nothing but the shared
 folder, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, with nothing
@@ -2172,9 +2183,9 @@ core of the machine busy, from the bench's own ``cpu_s`` and
 
 Every row of the specification is met in the sign-off run at every corner
 it names (section 3), except the quadrature rows under mismatch. On the
-extracted phase generator the worst of 30 samples reads 4.17 degrees at tt
-and the worst of 10 reads 4.23 degrees at ss, against 3 degrees, with no
-trim; at ff the row is met with 2.87 degrees. The duty rows under mismatch
+extracted phase generator the worst of 30 samples reads 4.18 degrees at tt
+and the worst of 10 reads 4.19 degrees at ss, against 3 degrees, with no
+trim; at ff the row is met with 2.86 degrees. The duty rows under mismatch
 are met at every corner. These rows stay on the open list with their best
 figures and recorded attempts (section 5 and the failure notes on the phase
 paths). The quadrature-trim mode, whose rows are locked and not built yet,
