@@ -615,14 +615,19 @@ def judge_reset(run):
     return problems, f"{unknown} unknown output bits over {len(checks)} checks", unknown
 
 
-def judge_aperture(run, windows_wanted):
-    problems = []
-    if run.fatal:
-        problems.append(run.fatal)
-    problems += run.errors[:3]
+def aperture_result(run, what):
+    """The aperture bench's errors and its result line, or None for a run that did not reach its end."""
+    problems = ([run.fatal] if run.fatal else []) + run.errors[:3]
     result = run.first("result")
     if result is None or result.get("outcome") != "done":
-        return problems + ["the sweep did not run to its end"], ""
+        return problems + [f"the {what} did not run to its end"], None
+    return problems, result
+
+
+def judge_aperture(run, windows_wanted):
+    problems, result = aperture_result(run, "sweep")
+    if result is None:
+        return problems, ""
     if result["windows"] < windows_wanted:
         problems.append(f"{result['windows']} windows, not {windows_wanted}")
     if result["losses"] or result["lock_lost"] or result["state"] != 4:
@@ -646,13 +651,9 @@ def judge_aperture(run, windows_wanted):
 
 def judge_aperture_hold(run, offset_ps, cycles_wanted):
     """Lock kept over the whole hold: no exit from LOCKED, no lock_lost, no cal_fail, no stopped-div_out alarm."""
-    problems = []
-    if run.fatal:
-        problems.append(run.fatal)
-    problems += run.errors[:3]
-    result = run.first("result")
-    if result is None or result.get("outcome") != "done":
-        return problems + ["the hold did not run to its end"], ""
+    problems, result = aperture_result(run, "hold")
+    if result is None:
+        return problems, ""
     missing = [key for key in HOLD_FIELDS if key not in result]
     if missing:
         return problems + [f"the result lacks {', '.join(missing)}"], ""
@@ -939,22 +940,18 @@ def run_cases(icarus, param_sets, crossing_sets):
                                                  "per_step": 8, "step_s": "50e-12", "seed": 1})
             add(name, *judge_aperture(result, windows_wanted))
 
-        # ---- finding 3 and lock time: each model at both reference ends
-        for corner, params in param_sets.items():
-            for fref in (REF_LOW, REF_HIGH):
-                name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
-                result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
-                problems, detail, lock_time = judge_lock(result, params, fref)
-                add(name, problems, detail)
-                if lock_time is not None:
-                    lock_times.append(lock_time)
+        # ---- the search on the crossings' bands at both reference ends
         for crossing, params in crossing_sets.items():
             for fref in (REF_LOW, REF_HIGH):
                 name = f"{crossing}.reference_end.{fref / 1e6:.2f}mhz"
                 result = run(crossing, name, scenario="search", fref_hz=repr(fref))
                 add(name, *judge_search(result, params, fref, nearest_codes(params, fref)))
-                name = f"{crossing}.lock.{fref / 1e6:.2f}mhz"
-                result = run(crossing, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
+
+        # ---- finding 3 and lock time: each model and crossing set at both reference ends
+        for corner, params in (param_sets | crossing_sets).items():
+            for fref in (REF_LOW, REF_HIGH):
+                name = f"{corner}.lock.{fref / 1e6:.2f}mhz"
+                result = run(corner, name, scenario="lock", fref_hz=repr(fref), hold_windows=3)
                 problems, detail, lock_time = judge_lock(result, params, fref)
                 add(name, problems, detail)
                 if lock_time is not None:
